@@ -33,3 +33,32 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 
 clean:
 	rm -rf build
+
+# logic
+LOGIC_RTL := $(addprefix rtl/,kedss_pkg.sv kedss_regs.sv kedss_sequencer.sv \
+	kedss_lock_detector.sv kedss_mash.sv kedss_logic.sv)
+LOGIC_WRAPPERS := search loop cold
+LOGIC_VVP := $(LOGIC_WRAPPERS:%=build/cosim/kedss_cosim_%.vvp)
+LOGIC_IVERILOG := iverilog -g2012 -Wall -Wno-timescale
+
+.PHONY: cosim logic-test cosim-check
+all: cosim
+
+cosim: $(LOGIC_VVP)
+
+build/cosim/kedss_cosim_%.vvp: benches/cosim/kedss_cosim_%.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(LOGIC_IVERILOG) -s kedss_cosim_$* -o $@ $(LOGIC_RTL) $<
+
+logic-test:
+	python3 -m pytest -q tests/test_logic.py
+
+# stand-alone, loads the kit itself; about a minute
+cosim-check: build/cosim/kedss_cosim_cold.vvp
+	cd build/cosim && printf 'set num_threads=1\n' > .spiceinit && \
+		OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/benches/cosim/kedss_logic_check.sp \
+		> kedss_logic_check.log 2>&1
+	@tr '\r' '\n' < build/cosim/kedss_logic_check.log | \
+		grep -E '_mid =|_ns =|_slot =|frame|timing_errors|Total (elapsed|analysis) time'
+	@! grep -q '^Error' build/cosim/kedss_logic_check.log
+	@grep -q '^timing_errors = 0$$' build/cosim/kedss_logic_check.log

@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""The core netlist closing the loop at N = 24.0, from the chosen band with vctrl and C1 20 mV below lock
+and the divided clock 3 ns late."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from kedss.corebench import TARGET, CoreBench, body  # noqa: E402
+from kedss.loop import lock_figures  # noqa: E402
+from kedss.measure import MeasureError, crossings, read_wrdata  # noqa: E402
+from kedss.netlist import mosfets  # noqa: E402
+from kedss.plots import lock_transient  # noqa: E402
+from kedss.stimulus import reference_pwl  # noqa: E402
+
+RATIO = 24
+STEPS_PER_CYCLE = 50
+RUN = 2e-6
+HELD = 0.5e-6
+SLICE = 0.1e-6
+SETTLE = 0.3e-6
+NEVER = 1000000
+OFFSET = -0.020
+PHASE = 3e-9
+CPU_LIMIT = 30 * 60
+TRACES = {"ref": "v(xcore.ref)", "fb": "v(xcore.fdiv)", "vctrl": "v(xcore.vctrl)", "boost": "v(boost)",
+          "pump_en": "v(pump_en)", "lock": "v(lock)"}
+
+
+class Run(CoreBench):
+    def loop_lines(self, band, vstart, reference, stop, release):
+        vvp = self.folder / "kedss_cosim_loop.vvp"
+        vvp.unlink(missing_ok=True)
+        vvp.symlink_to(ROOT / "build/cosim/kedss_cosim_loop.vvp")
+        step = 1 / (STEPS_PER_CYCLE * TARGET)
+        return [
+            body(ROOT / "benches/loop.sp"),
+            f".include {ROOT / 'benches/cosim/kedss_logic_cosim.spice'}",
+            '.model kedss_logic_vvp d_cosim(simulation="ivlng" delay=10p'
+            f' sim_args=["./{vvp.name}" "+band={band}" "+release={release}"])',
+            f"vref ref_source 0 {reference}",
+            f".ic v(xcore.vctrl)={vstart:.4f} v(xcore.xfilter.{self.c1_node()})={vstart:.4f}",
+            ".options method=trap",
+            ".control",
+            f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+            f"wrdata traces.txt {' '.join(TRACES.values())}",
+            ".endc",
+        ]
+
+
+def main():
+    run = Run()
+    devices = mosfets(run.found, "kedss_core")
+    vpre = run.vpre()
+    band, vlock, kvco, _ = run.band_and_lock(vpre)
+    window = run.window()
+    vstart = vlock + OFFSET
+
+    # the pump held off while the bias settles; this also times a slice and gives the divided clock's phase
+    _, cpu = run.simulate("slice", run.loop_lines(band, vstart, "0", SETTLE + SLICE, NEVER))
+    cpu_per_us = cpu / ((SETTLE + SLICE) * 1e6)
+    time, traces = read_wrdata(run.folder / "traces.txt", list(TRACES))
+    edges = crossings(time, traces["fb"], run.vdd / 2, "rise")
+    later = np.nonzero(edges > SETTLE)[0]
+    if later.size < 2 or later[0] == 0:
+        raise MeasureError("the divided clock is not running after the bias settles")
+    first = edges[later[0]] - PHASE
+    clear = edges[later[0] - 1] + 2e-9
+    for name, value in (("devices", devices), ("band", band), ("vpre_v", vpre), ("vlock_v", vlock),
+                        ("kvco_mhz_per_v", kvco / 1e6), ("window_ns", window * 1e9), ("cpu_s_per_us", cpu_per_us)):
+        print(f"{name} = {value:.6g}")
+    stop = first + RUN
+    if cpu_per_us * stop * 1e6 > CPU_LIMIT:
+        print(f"loop run stopped: {cpu_per_us * stop * 1e6 / 60:.0f} minutes projected", file=sys.stderr)
+        return 1
+
+    # the clearing pulse is the logic's first falling edge, so the pump starts on the second
+    reference = reference_pwl(first, stop, clear_at=clear)
+    _, cpu = run.simulate("loop", run.loop_lines(band, vstart, reference, stop, 2))
+    time, traces = read_wrdata(run.folder / "traces.txt", list(TRACES))
+    figures = lock_figures(time, traces["ref"], traces["fb"], run.vdd / 2, window, stop - HELD, stop)
+    boosted = crossings(time, traces["boost"], run.vdd / 2, "rise").size
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"boost_cycles = {boosted}")
+    print(f"loop_cpu_s_per_us = {cpu / (stop * 1e6):.6g}")
+    title = f"bench loop, corner {run.corner}, schematic: band {band}, N = {RATIO}"
+    lock_transient(run.folder / "lock.png", time, traces, window, title, run.vdd / 2)
+    np.savez_compressed(run.folder / "traces.npz", time=time, **traces)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

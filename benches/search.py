@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Band search on transistors toward N = 24.0, from two bands below the band that holds it, vctrl preset to vpre."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from kedss.corebench import TARGET, CoreBench, body  # noqa: E402
+from kedss.measure import MeasureError, crossings, read_wrdata  # noqa: E402
+
+FRAME = 8 * 25e-9
+FRAMES = 6
+STEPS_PER_CYCLE = 50
+TRACES = {"pump_en": "v(pump_en)", "band_3": "v(band_3)", "band_2": "v(band_2)", "band_1": "v(band_1)",
+          "band_0": "v(band_0)", "vctrl": "v(xcore.vctrl)", "faster": "v(xcore.faster)", "done": "v(xcore.done)"}
+
+
+def chosen_band(time, traces, threshold):
+    """The band code on the logic's outputs when the pump is enabled, and that time."""
+    fired = crossings(time, traces["pump_en"], threshold, "rise")
+    if fired.size == 0:
+        raise MeasureError("the comparator never fired")
+    index = int(np.searchsorted(time, fired[0]))
+    band = sum(int(traces[f"band_{bit}"][index] > threshold) << bit for bit in range(4))
+    return band, float(fired[0])
+
+
+def main():
+    run = CoreBench()
+    vpre = run.vpre()
+    holding, _, _, _ = run.band_and_lock(vpre)
+    start = max(holding - 2, 0)
+
+    vvp = run.folder / "kedss_cosim_search.vvp"
+    vvp.unlink(missing_ok=True)
+    vvp.symlink_to(ROOT / "build/cosim/kedss_cosim_search.vvp")
+    step = 1 / (STEPS_PER_CYCLE * TARGET)
+    stop = (FRAMES + 1) * FRAME
+    lines = [
+        body(ROOT / "benches/loop.sp"),
+        f".include {ROOT / 'benches/cosim/kedss_logic_cosim.spice'}",
+        f'.model kedss_logic_vvp d_cosim(simulation="ivlng" delay=10p sim_args=["./{vvp.name}" "+band={start}"])',
+        "vref ref_source 0 pulse(0 {vdd} 5n 0.3n 0.3n 12.2n 25n)",
+        ".options method=trap",
+        ".control",
+        f"stop when v(pump_en) > {run.vdd / 2}",
+        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        f"wrdata traces.txt {' '.join(TRACES.values())}",
+        ".endc",
+    ]
+    _, cpu = run.simulate("search", lines)
+    time, traces = read_wrdata(run.folder / "traces.txt", list(TRACES))
+    band, fired = chosen_band(time, traces, run.vdd / 2)
+
+    low, high = run.frequencies([(band, 0.5), (band, 1.2)])
+    margin = min(high - TARGET, TARGET - low) / TARGET * 100
+    for name, value in (("band_start", start), ("band_holding", holding), ("band_chosen", band),
+                        ("fire_us", fired * 1e6), ("f_low_mhz", low / 1e6), ("f_high_mhz", high / 1e6),
+                        ("band_margin_pct", margin), ("search_cpu_s", cpu)):
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,36 @@
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from kedss.measure import crossings  # noqa: E402
+
+
+def lock_transient(path, time, traces, window, title, threshold):
+    """vctrl, the phase error of every reference cycle against the window, and the boost level."""
+    reference = crossings(time, traces["ref"], threshold, "rise")
+    feedback = crossings(time, traces["fb"], threshold, "rise")
+    errors = []
+    for edge in reference:
+        near = feedback[np.argmin(np.abs(feedback - edge))]
+        if abs(near - edge) < 12.5e-9:
+            errors.append((edge, near - edge))
+    errors = np.array(errors)
+
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 6.5), dpi=90)
+    axes[0].plot(time * 1e6, traces["vctrl"], lw=0.8)
+    axes[0].set_ylabel("vctrl (V)")
+    axes[1].plot(errors[:, 0] * 1e6, errors[:, 1] * 1e9, ".", ms=4)
+    for sign in (1, -1):
+        axes[1].axhline(sign * window * 1e9, color="tab:red", lw=0.8, ls="--")
+    axes[1].set_ylabel("fb − ref (ns)")
+    axes[2].plot(time * 1e6, traces["boost"], lw=0.8, color="tab:orange")
+    axes[2].set_ylabel("boost (V)")
+    axes[2].set_xlabel("time (µs)")
+    axes[0].set_title(title, fontsize=10)
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
