@@ -6,8 +6,15 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x \
 
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists test signoff check lock clean
-all: netlists cosim
+.PHONY: all setup netlists test signoff check lock clean
+all: setup netlists cosim
+
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p $(@D)
+	python3 -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 test: all
 	python3 -m pytest -q tests
@@ -26,7 +33,7 @@ lock: all
 
 netlists: $(NETLISTS)
 
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@test -s $@

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The core netlist closing the loop at N = 24.0, from the chosen band with vctrl and C1 20 mV below lock
 and the divided clock 3 ns late."""
+import re
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kedss.corebench import TARGET, CoreBench, body  # noqa: E402
+from kedss.corebench import TARGET, XSPICE_INIT, CoreBench, body, logic_levels  # noqa: E402
 from kedss.loop import lock_figures  # noqa: E402
 from kedss.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 from kedss.netlist import mosfets  # noqa: E402
@@ -20,8 +21,8 @@ RATIO = 24
 STEPS_PER_CYCLE = 50
 RUN = 2e-6
 HELD = 0.5e-6
-SLICE = 0.1e-6
-SETTLE = 0.3e-6
+SLICE = 0.05e-6
+SETTLE = 0.05e-6
 NEVER = 1000000
 OFFSET = -0.020
 PHASE = 3e-9
@@ -30,25 +31,49 @@ TRACES = {"ref": "v(xcore.ref)", "fb": "v(xcore.fdiv)", "vctrl": "v(xcore.vctrl)
           "pump_en": "v(pump_en)", "lock": "v(lock)"}
 
 
+def start_levels(band):
+    """What the loop wrapper drives from its first event: BOOST at the band, pump held off, tvc in reset."""
+    levels = {name: 0 for name in ("preset", "pump_en", "boost", "tvc_start", "tvc_compare")}
+    levels.update({"tvc_reset": 1, "bias_en": 1, "vco_en": 1})
+    levels.update({f"band_{bit}": (band >> bit) & 1 for bit in range(4)})
+    levels.update({f"p_{bit}": ((RATIO - 16) >> bit) & 1 for bit in range(4)})
+    return levels
+
+
+def deck_lines(band, vstart, reference, stop, release, c1_node, vvp):
+    """The loop deck above the core: the logic through its bridges, the reference and the start state."""
+    step = 1 / (STEPS_PER_CYCLE * TARGET)
+    return [
+        body(ROOT / "benches/loop.sp"),
+        f".include {ROOT / 'benches/cosim/kedss_logic_cosim.spice'}",
+        '.model kedss_logic_vvp d_cosim(simulation="ivlng" delay=10p'
+        f' sim_args=["./{vvp}" "+band={band}" "+release={release}"])',
+        f"vref ref_source 0 {reference}",
+        f".ic v(xcore.vctrl)={vstart:.4f} v(xcore.xfilter.{c1_node})={vstart:.4f} v(xcore.ring)=0",
+        f".ic {logic_levels(start_levels(band))}",
+        ".options method=trap bypass=1",
+        ".control",
+        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        f"wrdata traces.txt {' '.join(TRACES.values())}",
+        "rusage all",
+        ".endc",
+    ]
+
+
+def transient_seconds(text):
+    """The CPU seconds ngspice spent in the transient itself, operating point left out."""
+    match = re.search(r"(?m)^Transient analysis time = (\S+)", text)
+    if not match:
+        raise MeasureError("ngspice reported no transient analysis time")
+    return float(match[1])
+
+
 class Run(CoreBench):
     def loop_lines(self, band, vstart, reference, stop, release):
         vvp = self.folder / "kedss_cosim_loop.vvp"
         vvp.unlink(missing_ok=True)
         vvp.symlink_to(ROOT / "build/cosim/kedss_cosim_loop.vvp")
-        step = 1 / (STEPS_PER_CYCLE * TARGET)
-        return [
-            body(ROOT / "benches/loop.sp"),
-            f".include {ROOT / 'benches/cosim/kedss_logic_cosim.spice'}",
-            '.model kedss_logic_vvp d_cosim(simulation="ivlng" delay=10p'
-            f' sim_args=["./{vvp.name}" "+band={band}" "+release={release}"])',
-            f"vref ref_source 0 {reference}",
-            f".ic v(xcore.vctrl)={vstart:.4f} v(xcore.xfilter.{self.c1_node()})={vstart:.4f}",
-            ".options method=trap",
-            ".control",
-            f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-            f"wrdata traces.txt {' '.join(TRACES.values())}",
-            ".endc",
-        ]
+        return deck_lines(band, vstart, reference, stop, release, self.c1_node(), vvp.name)
 
 
 def main():
@@ -59,9 +84,9 @@ def main():
     window = run.window()
     vstart = vlock + OFFSET
 
-    # the pump held off while the bias settles; this also times a slice and gives the divided clock's phase
-    _, cpu = run.simulate("slice", run.loop_lines(band, vstart, "0", SETTLE + SLICE, NEVER))
-    cpu_per_us = cpu / ((SETTLE + SLICE) * 1e6)
+    # the pump held off while the oscillator starts; this also times a slice and gives the divided clock's phase
+    text, _ = run.simulate("slice", run.loop_lines(band, vstart, "0", SETTLE + SLICE, NEVER), XSPICE_INIT)
+    cpu_per_us = transient_seconds(text) / ((SETTLE + SLICE) * 1e6)
     time, traces = read_wrdata(run.folder / "traces.txt", list(TRACES))
     edges = crossings(time, traces["fb"], run.vdd / 2, "rise")
     later = np.nonzero(edges > SETTLE)[0]
@@ -79,14 +104,15 @@ def main():
 
     # the clearing pulse is the logic's first falling edge, so the pump starts on the second
     reference = reference_pwl(first, stop, clear_at=clear)
-    _, cpu = run.simulate("loop", run.loop_lines(band, vstart, reference, stop, 2))
+    text, cpu = run.simulate("loop", run.loop_lines(band, vstart, reference, stop, 2), XSPICE_INIT)
     time, traces = read_wrdata(run.folder / "traces.txt", list(TRACES))
     figures = lock_figures(time, traces["ref"], traces["fb"], run.vdd / 2, window, stop - HELD, stop)
     boosted = crossings(time, traces["boost"], run.vdd / 2, "rise").size
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"boost_cycles = {boosted}")
-    print(f"loop_cpu_s_per_us = {cpu / (stop * 1e6):.6g}")
+    print(f"loop_cpu_s_per_us = {transient_seconds(text) / (stop * 1e6):.6g}")
+    print(f"loop_cpu_s = {cpu:.6g}")
     title = f"bench loop, corner {run.corner}, schematic: band {band}, N = {RATIO}"
     lock_transient(run.folder / "lock.png", time, traces, window, title, run.vdd / 2)
     np.savez_compressed(run.folder / "traces.npz", time=time, **traces)

@@ -19,6 +19,15 @@ from kedss.stimulus import reference_pwl  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 REFERENCE = 25e-9
+COMBINED = PDK / "libs.tech/combined"
+# the same continuous models that signoff simulates with, at the typical corner
+MODELS_TT = [".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+             *[f".include {COMBINED}/continuous/{name}.spice" for name in (
+                 "parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet",
+                 "models_bjt", "models_diodes", "models_resistors", "models_capacitors")],
+             f".include {COMBINED}/corners/tt.spice", f".include {COMBINED}/corners/tt/specialized_cells.spice",
+             f".include {COMBINED}/rescap/res_typical__cap_typical.spice",
+             f".include {COMBINED}/rescap/res_typical__cap_typical__lin.spice", ".temp 27"]
 WINDOW = 2.8e-9
 STOP = 2e-6
 VLOCK = 0.95
@@ -31,7 +40,7 @@ def deck(transistor, reference_delay, stop, vstart, band, ratio, enable=True, vl
 
     lines = [
         "* loop bring-up",
-        f".lib {PDK}/libs.tech/combined/sky130.lib.spice tt",
+        *MODELS_TT,
         f".include {PDK}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
         f".include {ROOT}/benches/loop_behavioural_blocks.spice",
         *[f".include {ROOT}/build/netlist/{name}.spice" for name in sorted(transistor)],
@@ -68,7 +77,7 @@ def deck(transistor, reference_delay, stop, vstart, band, ratio, enable=True, vl
         "alow low beh_low",
         "aboostdac [boost_d] [boost] beh_dac",
         ".model beh_inverter d_inverter(rise_delay=20p fall_delay=20p)",
-        f".ic v(vctrl)={vstart}" + ("" if "vco" in transistor else " v(xvco.phase)=0"),
+        f".ic v(vctrl)={vstart}" + ("" if "vco" in transistor else " v(xvco.phase)=0.25"),
         ".options method=trap",
         ".control",
         f"tran 20p {stop} 0 20p",

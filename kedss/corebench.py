@@ -11,6 +11,18 @@ from kedss.netlist import subcircuits
 
 ROOT = Path(__file__).resolve().parents[1]
 TARGET = 960e6
+# XSPICE lowers trtol to 1 for every run with a bridge, which halves the time step of the whole core; the
+# step is bounded by 50 a VCO cycle anyway
+XSPICE_INIT = ["set xtrtol=7"]
+BUFFERED = {"preset": "fpreset", "pump_en": "pen", "boost": "pboost", "tvc_start": "tstart", "tvc_reset": "treset",
+            "tvc_compare": "tcompare", "bias_en": "ben", "vco_en": "ven",
+            **{f"band_{bit}": f"vband[{bit}]" for bit in range(4)}, **{f"p_{bit}": f"dp[{bit}]" for bit in range(4)}}
+
+
+def logic_levels(levels):
+    """An .ic for the core's side of the logic buffers: the bridges give 0 V to every logic output at the
+    operating point, and the logic's own levels only after the first event."""
+    return " ".join(f"v(xcore.{BUFFERED[name]})={{vdd*{int(bool(level))}}}" for name, level in sorted(levels.items()))
 
 
 def body(path):
@@ -40,8 +52,8 @@ class CoreBench:
             ".end",
         ]) + "\n"
 
-    def simulate(self, name, lines):
-        text, cpu = ngspice.run(self.deck(name, lines), self.folder, name)
+    def simulate(self, name, lines, init=()):
+        text, cpu = ngspice.run(self.deck(name, lines), self.folder, name, init=init)
         self.cpu += cpu
         return text, cpu
 
@@ -60,7 +72,7 @@ class CoreBench:
             "xbias vdd ibias_pump ibias_tvc vpre vdd 0 bias",
             "xpump 0 vdd 0 vdd 0 0 ibias_pump out vdd 0 pump",
             "vout out 0 0.95",
-            "xtvc 0 0 0 vdd 0 0 faster done ibias_tvc vdd 0 tvc",
+            "xtvc 0 0 0 vdd 0 faster done ibias_tvc vdd 0 tvc",
             ".control", "op", "print v(vpre)", ".endc",
         ]
         text, _ = self.simulate("vpre", lines)
@@ -81,37 +93,55 @@ class CoreBench:
             "cload clk_out 0 200f",
             "xdivider clk_div vdd 0 0 0 fdiv vdd 0 divider",
             "xfb fdiv 0 0 vdd vdd fdiv_logic sky130_fd_sc_hd__buf_1",
-            ".options method=trap",
+            ".options method=trap bypass=1",
+            "* the ring held low at the start, so it starts at once",
+            ".ic v(ring)=0",
             ".control",
         ]
         for index, (band, volts) in enumerate(points):
             lines += [f"alter vctrl = {volts}"]
             lines += [f"alter vb{bit} = {self.vdd * ((band >> bit) & 1)}" for bit in range(4)]
             lines += [
-                "tran 20p 70n 0 20p",
-                f"meas tran first{index} when v(clk_out)={self.vdd / 2} rise=20",
-                f"meas tran last{index} when v(clk_out)={self.vdd / 2} rise=50",
+                "tran 20p 45n 0 20p uic",
+                f"meas tran first{index} when v(clk_out)={self.vdd / 2} rise=5",
+                f"meas tran last{index} when v(clk_out)={self.vdd / 2} rise=25",
             ]
         lines += [".endc"]
         names = [f"{kind}{index}" for index in range(len(points)) for kind in ("first", "last")]
         found = self.measures("vco_points", lines, names)
-        return [30 / (found[f"last{index}"] - found[f"first{index}"]) for index in range(len(points))]
+        return [20 / (found[f"last{index}"] - found[f"first{index}"]) for index in range(len(points))]
 
     def band_and_lock(self, vpre):
-        at_preset = self.frequencies([(band, vpre) for band in range(16)])
-        holding = [band for band, frequency in enumerate(at_preset) if frequency > TARGET]
-        if not holding:
-            raise MeasureError(f"no band reaches {TARGET / 1e6:.0f} MHz at vpre {vpre:.3f} V")
-        band = holding[0]
-        grid = [vpre - 0.25, vpre - 0.15, vpre - 0.05, vpre + 0.05]
+        """The lowest band above the target at vpre (the one the search stops on), and vctrl at the target in it."""
+        measured = {}
+
+        def at_preset(bands):
+            missing = [band for band in bands if band not in measured]
+            for band, frequency in zip(missing, self.frequencies([(band, vpre) for band in missing])):
+                measured[band] = frequency
+
+        at_preset([8])
+        guess = 8 + int(np.ceil(np.log(TARGET / measured[8]) / np.log(1.056)))
+        band = int(np.clip(guess, 0, 15))
+        for _ in range(16):
+            at_preset([band] + [band - 1] * (band > 0))
+            if measured[band] <= TARGET:
+                if band == 15:
+                    raise MeasureError(f"band 15 reaches only {measured[15] / 1e6:.1f} MHz at vpre {vpre:.3f} V")
+                band += 1
+            elif band > 0 and measured[band - 1] > TARGET:
+                band -= 1
+            else:
+                break
+        grid = [vpre - 0.3, vpre - 0.15, vpre]
         curve = self.frequencies([(band, volts) for volts in grid])
         if not all(np.diff(curve) > 0):
             raise MeasureError(f"band {band} does not rise with vctrl: {curve}")
         if not curve[0] < TARGET < curve[-1]:
-            raise MeasureError(f"band {band} does not hold {TARGET / 1e6:.0f} MHz near vpre: {curve}")
+            raise MeasureError(f"band {band} does not hold {TARGET / 1e6:.0f} MHz between {grid[0]:.3f} and {grid[-1]:.3f} V: {curve}")
         vlock = float(np.interp(TARGET, curve, grid))
         slope = float(np.interp(vlock, grid[:-1], np.diff(curve) / np.diff(grid)))
-        return band, vlock, slope, at_preset
+        return band, vlock, slope, measured
 
     def window(self):
         deck = body(ROOT / "benches/pfd.sp")

@@ -9,7 +9,9 @@ LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky13
 
 def standard_cells(texts, library=LIBRARY):
     """The kit's .subckt text of every sky130_fd_sc_hd cell that the texts instantiate."""
-    wanted = sorted({name.lower() for text in texts for name in re.findall(r"(?im)^x\S*\s.*?\s(sky130_fd_sc_hd__\w+)\s*$", text)})
+    defined = {name.lower() for text in texts for name in re.findall(r"(?im)^\.subckt\s+(sky130_fd_sc_hd__\w+)", text)}
+    used = {name.lower() for text in texts for name in re.findall(r"(?im)^x\S*\s.*?\s(sky130_fd_sc_hd__\w+)\s*$", text)}
+    wanted = sorted(used - defined)
     if not wanted:
         return ""
     source = Path(library).read_text()

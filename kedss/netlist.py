@@ -61,8 +61,12 @@ def subcircuits(texts):
 
 def instance_model(line):
     """The subcircuit or device an X line instantiates."""
-    words = [word for word in re.split(r"\s+", line) if word]
-    names = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
+    plain = re.sub(r"\s*=\s*", "=", re.sub(r"'[^']*'|\{[^}]*\}", "0", line))
+    names = []
+    for word in plain.split()[1:]:
+        if "=" in word or word.lower() == "params:":
+            break
+        names.append(word)
     if not names:
         raise NetlistError(f"an instance with no model: {line!r}")
     return names[-1]
@@ -82,7 +86,7 @@ def mosfets(found, top):
             total += 1
         elif model.lower() in found:
             total += mosfets(found, model)
-        elif line[0].lower() == "x":
+        elif line[0].lower() == "x" and not model.lower().startswith("sky130_fd_pr__"):
             raise NetlistError(f"{top}: {model} is defined nowhere")
     return total
 

@@ -5,7 +5,11 @@ import subprocess
 from pathlib import Path
 
 FAILURE = re.compile(r"(?im)^(error|.*\berror:|.*timestep too small|.*simulation\(s\) aborted|.*singular matrix|"
-                     r".*no such vector|.*could not find|.*measure .* failed|.*not found)")
+                     r".*no such vector|.*could not find|.*measure .* failed|.*not found|.*simulation interrupted|.*too many parameters|"
+                     r".*too few parameters|.*unknown subckt)")
+
+
+INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 
 class SimulationError(RuntimeError):
@@ -20,16 +24,25 @@ def signoff_files():
         raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
 
 
-def run(deck, folder, name, minutes=30):
-    """Run one deck in batch mode on one thread. Returns the log and the CPU seconds it took."""
+def run(deck, folder, name, minutes=30, init=()):
+    """Run one deck in batch mode on one thread. Returns the log and the CPU seconds it took.
+
+    init adds lines to the start-up file that signoff gives ngspice (or, outside signoff, to the same settings)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
+    given = os.environ.get("SPICE_USERINIT_DIR")
+    lines = (Path(given) / ".spiceinit").read_text().splitlines() if given else INIT
+    settings = folder / f"{name}.init"
+    settings.mkdir(exist_ok=True)
+    (settings / ".spiceinit").write_text("\n".join([*lines, *init]) + "\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(settings))
     before = os.times()
     try:
         done = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder, timeout=minutes * 60,
+                              stdin=subprocess.DEVNULL, env=environment,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{path}: ngspice ran past {minutes} minutes") from None

@@ -71,3 +71,10 @@ def test_each_ideal_element_between_blocks_is_caught(line):
 def test_ideal_element_inside_a_cell_is_caught():
     bad = CELL.replace("cest_m m vss 2f", "rshort m y 1")
     assert offenders(subcircuits([bad, KIT, BENCH]), ["vdd", "source"])
+
+
+def test_model_is_found_before_quoted_parameters():
+    from kedss.netlist import instance_model
+    line = "XM1 d g s b sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' m = 1"
+    assert instance_model(line) == "sky130_fd_pr__nfet_01v8"
+    assert instance_model("x1 a b inv params: w = {2 * wmin}") == "inv"
