@@ -21,7 +21,7 @@ RATIO = 24
 STEPS_PER_CYCLE = 50
 RUN = 2e-6
 HELD = 0.5e-6
-SLICE = 0.05e-6
+SLICE = 0.1e-6
 SETTLE = 0.05e-6
 NEVER = 1000000
 OFFSET = -0.020
@@ -82,20 +82,27 @@ def main():
     vpre = run.vpre()
     band, vlock, kvco, _ = run.band_and_lock(vpre)
     window = run.window()
-    vstart = vlock + OFFSET
 
-    # the pump held off while the oscillator starts; this also times a slice and gives the divided clock's phase
-    text, _ = run.simulate("slice", run.loop_lines(band, vstart, "0", SETTLE + SLICE, NEVER), XSPICE_INIT)
+    # the pump held off while the oscillator starts: the first slice corrects the lock voltage for the
+    # core's own loads, the second times the run and gives the divided clock's phase
+    vstart = vlock + OFFSET
+    for name in ("lock_point", "slice"):
+        text, _ = run.simulate(name, run.loop_lines(band, vstart, "0", SETTLE + SLICE, NEVER), XSPICE_INIT)
+        time, traces = read_wrdata(run.folder / "traces.txt", list(TRACES))
+        edges = crossings(time, traces["fb"], run.vdd / 2, "rise")
+        later = np.nonzero(edges > SETTLE)[0]
+        if later.size < 3 or later[0] == 0:
+            raise MeasureError("the divided clock is not running after the start")
+        frequency = RATIO * (later.size - 1) / (edges[later[-1]] - edges[later[0]])
+        if name == "lock_point":
+            vlock = vstart + (TARGET - frequency) / kvco
+            vstart = vlock + OFFSET
     cpu_per_us = transient_seconds(text) / ((SETTLE + SLICE) * 1e6)
-    time, traces = read_wrdata(run.folder / "traces.txt", list(TRACES))
-    edges = crossings(time, traces["fb"], run.vdd / 2, "rise")
-    later = np.nonzero(edges > SETTLE)[0]
-    if later.size < 2 or later[0] == 0:
-        raise MeasureError("the divided clock is not running after the bias settles")
     first = edges[later[0]] - PHASE
     clear = edges[later[0] - 1] + 2e-9
     for name, value in (("devices", devices), ("band", band), ("vpre_v", vpre), ("vlock_v", vlock),
-                        ("kvco_mhz_per_v", kvco / 1e6), ("window_ns", window * 1e9), ("cpu_s_per_us", cpu_per_us)):
+                        ("vstart_v", vstart), ("start_mhz", frequency / 1e6), ("kvco_mhz_per_v", kvco / 1e6),
+                        ("window_ns", window * 1e9), ("cpu_s_per_us", cpu_per_us)):
         print(f"{name} = {value:.6g}")
     stop = first + RUN
     if cpu_per_us * stop * 1e6 > CPU_LIMIT:

@@ -10,6 +10,8 @@ module kedss_cosim_loop
   logic [3:0] start_band;
   int         release_edge;
   int         falling;
+  logic       pump_en;
+  logic       released;
 
   // an unknown or floating input reads as 0, so no false clock edge appears at t = 0
   logic [5:0] level;
@@ -31,7 +33,7 @@ module kedss_cosim_loop
     .band         (logic_out[17:14]),
     .p            (logic_out[13:10]),
     .preset       (logic_out[9]),
-    .pump_en      (logic_out[8]),
+    .pump_en      (pump_en),
     .boost        (logic_out[7]),
     .tvc_start    (logic_out[6]),
     .tvc_reset    (logic_out[5]),
@@ -70,16 +72,17 @@ module kedss_cosim_loop
     u_logic.u_sequencer.hold       <= 1'b0;
     u_logic.u_sequencer.tvc_reset  <= 1'b1;
     rst_n = 1'b1;
-    if (release_edge > 0)
-      force u_logic.u_sequencer.pump_en = 1'b0;
   end
 
-  // the pump stays off until the given falling reference edge, so the bias settles and the
-  // pfd is put in a known state before the loop closes
+  // the pump stays off until the given falling reference edge, so the pfd is put in a known
+  // state before the loop closes
+  initial released = 1'b0;
   always @(negedge level[5]) begin
     falling = falling + 1;
-    if (falling == release_edge)
-      release u_logic.u_sequencer.pump_en;
+    if (falling >= release_edge)
+      released = 1'b1;
   end
+
+  assign logic_out[8] = pump_en && (released || release_edge == 0);
 
 endmodule
