@@ -61,7 +61,7 @@ def main():
         f"wrdata traces.txt {' '.join(TRACES.values())}",
         ".endc",
     ]
-    _, cpu = run.simulate("search", lines, XSPICE_INIT)
+    _, cpu = run.simulate("search", lines, XSPICE_INIT, allowed=[r"^tran simulation interrupted$"])
     time, traces = read_wrdata(run.folder / "traces.txt", list(TRACES))
     band, fired = chosen_band(time, traces, run.vdd / 2)
 

@@ -67,3 +67,18 @@ The plan was reviewed before design by reviewers who had no part in it and were 
      - the verification plan could not run
      - The loop run starts at the chosen band for 2 µs, the search gets its own run, the core stays under 600 MOSFETs, and a 0.1 µs slice is timed first.
      - loop bench (devices, cpu_s_per_us) at every corner.
+   * - D1
+     - A band chosen at one temperature leaves little room for drift. With the smallest span, step, converter error and ratio offset use 9.7% of the 10.7% below the preset, so a part that locks cold and then warms to 125 °C with the supply 5% low can need a control voltage outside 0.5 to 1.2 V, and lose lock.
+     - loses lock in operation
+     - DRIFT_FIX
+     - DRIFT_COVER
+   * - D2
+     - After spread is disabled, or after a fractional target, the MASH's first accumulator keeps a residue, so the second keeps overflowing and the ratio dithers between 23 and 25 at an integer target.
+     - breaks the integer jitter limit
+     - Both accumulators and the carry delay are cleared during hold and whenever NFRAC and the deviation are both zero.
+     - Logic bench (tb_mash): a fractional target then 24.0, and a spread residue at 24.0 with and without a hold, each requiring a constant p. The case with the triangle itself comes with SPREAD.
+   * - D3
+     - LOCK is entered after 16 cycles inside the window, when a loop with a 0.33 µs time constant can still be 1,900 ppm off, so the flag rises before lock by the specification's measure.
+     - lock flag wrong for up to 2 µs
+     - The in-window count must cover the settling to 40 ppm at every corner, and the model's lock time is taken at the later of the flag and the settling.
+     - Model lock-time runs (to come). The rule stands in the sequencer description, and the case is on the pending list.

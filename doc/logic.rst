@@ -118,6 +118,13 @@ the state is BOOST, LOCK or SPREAD. The 16th inside sample in a row moves
 BOOST to LOCK on that mid-cycle. The 4th outside sample in a row moves LOCK to
 BOOST on that mid-cycle and sets the loss-of-lock bit on the same edge.
 
+The in-window count of 16 is a first value. The loop settles with a time
+constant of about 0.33 µs, so 16 cycles (0.4 µs) inside the window can still
+leave the output well over 40 ppm off. The count must be long enough that the
+model shows the output within 40 ppm before the flag rises at every corner, and
+the model's lock time is taken at the later of the flag and the settling. Until
+the model sets it, this stands open in signoff/pending.
+
 An accepted TARGET write in any state after BIAS restarts SEARCH at band 0
 one cycle later, with the 8-cycle preset and a new transfer.
 

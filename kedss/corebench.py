@@ -25,6 +25,19 @@ def logic_levels(levels):
     return " ".join(f"v(xcore.{BUFFERED[name]})={{vdd*{int(bool(level))}}}" for name, level in sorted(levels.items()))
 
 
+def window_edge(is_outside, sign, low=0.5e-9, high=8e-9, steps=7):
+    """Bisect the lag magnitude at which the pfd reports outside, for one sign of the lag."""
+    if is_outside(sign * low) or not is_outside(sign * high):
+        raise MeasureError(f"outside does not flip between {low * 1e9:g} and {high * 1e9:g} ns for sign {sign}")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if is_outside(sign * middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
 def body(path):
     lines = Path(path).read_text().splitlines()
     return "\n".join(lines[1:])
@@ -52,8 +65,8 @@ class CoreBench:
             ".end",
         ]) + "\n"
 
-    def simulate(self, name, lines, init=()):
-        text, cpu = ngspice.run(self.deck(name, lines), self.folder, name, init=init)
+    def simulate(self, name, lines, init=(), allowed=()):
+        text, cpu = ngspice.run(self.deck(name, lines), self.folder, name, init=init, allowed=allowed)
         self.cpu += cpu
         return text, cpu
 
@@ -82,9 +95,12 @@ class CoreBench:
         return float(match[1])
 
     # oscillator with its buffer and divider, band by static levels through kit buffers
-    def frequencies(self, points):
+    def frequencies(self, points, temperature=None, supply=None):
+        """Oscillator frequency at each (band, vctrl), at the corner or at another temperature and supply."""
+        supply = supply or self.vdd
         lines = [
-            "vdd vdd 0 {vdd}",
+            f"vdd vdd 0 {supply}",
+            *([f".temp {temperature}"] if temperature is not None else []),
             "vctrl vctrl 0 0.9",
             *[f"vb{bit} b{bit} 0 0" for bit in range(4)],
             *[f"xbb{bit} b{bit} 0 0 vdd vdd band{bit} sky130_fd_sc_hd__buf_1" for bit in range(4)],
@@ -100,16 +116,16 @@ class CoreBench:
         ]
         for index, (band, volts) in enumerate(points):
             lines += [f"alter vctrl = {volts}"]
-            lines += [f"alter vb{bit} = {self.vdd * ((band >> bit) & 1)}" for bit in range(4)]
+            lines += [f"alter vb{bit} = {supply * ((band >> bit) & 1)}" for bit in range(4)]
             lines += [
-                "tran 20p 45n 0 20p uic",
-                f"meas tran first{index} when v(clk_out)={self.vdd / 2} rise=5",
-                f"meas tran last{index} when v(clk_out)={self.vdd / 2} rise=25",
+                "tran 20p 70n 0 20p uic",
+                f"meas tran first{index} when v(clk_out)={supply / 2} rise=4",
+                f"meas tran last{index} when v(clk_out)={supply / 2} rise=20",
             ]
         lines += [".endc"]
         names = [f"{kind}{index}" for index in range(len(points)) for kind in ("first", "last")]
         found = self.measures("vco_points", lines, names)
-        return [20 / (found[f"last{index}"] - found[f"first{index}"]) for index in range(len(points))]
+        return [16 / (found[f"last{index}"] - found[f"first{index}"]) for index in range(len(points))]
 
     def band_and_lock(self, vpre):
         """The lowest band above the target at vpre (the one the search stops on), and vctrl at the target in it."""
@@ -143,13 +159,41 @@ class CoreBench:
         slope = float(np.interp(vlock, grid[:-1], np.diff(curve) / np.diff(grid)))
         return band, vlock, slope, measured
 
+    def outside(self, lag):
+        """The pfd's outside level at mid-cycle after the fourth reference edge, with fb lagging ref by lag.
+
+        One short pulse before the first edges, on ref for a lag and on fb for a lead, puts the flip-flops
+        in step whatever state the operating point left them in."""
+        clear_ref, clear_fb = ("{vdd}", 0) if lag > 0 else (0, "{vdd}")
+        lines = [
+            "vdd vdd 0 {vdd}",
+            "vref_pulses ref_pulses 0 pulse(0 {vdd} 12n 0.3n 0.3n 12.2n 25n)",
+            f"vref_clear ref_source ref_pulses pwl(0 0 1n 0 1.3n {clear_ref} 2n {clear_ref} 2.3n 0)",
+            "rref ref_source ref_in 100",
+            "xrefbuf ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
+            f"vfb_pulses fb_pulses 0 pulse(0 {{vdd}} {12e-9 + lag:.6g} 0.3n 0.3n 6n 25n)",
+            f"vfb_clear fb_source fb_pulses pwl(0 0 1n 0 1.3n {clear_fb} 2n {clear_fb} 2.3n 0)",
+            "rfb fb_source fb_in 100",
+            "xfbbuf fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__buf_1",
+            "xpfd ref fb up upb dn dnb outside late vdd 0 pfd",
+            "xpump up upb dn dnb 0 vdd ibias out vdd 0 pump",
+            "iibias ibias 0 10u",
+            "xfilter out vpre 0 0 filter",
+            "vpre vpre 0 0.9",
+            f".ic v(out)=0.9 v(xfilter.{self.c1_node()})=0.9",
+            "xoutside outside 0 0 vdd vdd outside_logic sky130_fd_sc_hd__buf_1",
+            ".options method=trap",
+            ".control",
+            "tran 20p 100.3n 0 20p",
+            "meas tran outside0 find v(outside_logic) at=99.5n",
+            ".endc",
+        ]
+        found = self.measures("pfd_window", lines, ["outside0"])
+        return found["outside0"] > self.vdd / 2
+
     def window(self):
-        deck = body(ROOT / "benches/pfd.sp")
-        text, _ = self.simulate("pfd_window", [deck])
-        found = ngspice.measures(text)
-        if "window_ns" not in found:
-            raise MeasureError("the pfd deck printed no window_ns")
-        return found["window_ns"] * 1e-9
+        """The smaller magnitude of the phase error at which outside sets, fb late and fb early."""
+        return min(window_edge(self.outside, sign) for sign in (1, -1))
 
     def c1_node(self):
         ports, lines = self.found["filter"]

@@ -24,10 +24,11 @@ def signoff_files():
         raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
 
 
-def run(deck, folder, name, minutes=30, init=()):
+def run(deck, folder, name, minutes=30, init=(), allowed=()):
     """Run one deck in batch mode on one thread. Returns the log and the CPU seconds it took.
 
-    init adds lines to the start-up file that signoff gives ngspice (or, outside signoff, to the same settings)."""
+    init adds lines to the start-up file that signoff gives ngspice (or, outside signoff, to the same settings).
+    allowed lists patterns of lines that this deck expects, such as the end of a run that a 'stop when' cut."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -50,7 +51,8 @@ def run(deck, folder, name, minutes=30, init=()):
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     text = log.read_text(errors="replace") if log.exists() else ""
     text += done.stdout
-    bad = [line for line in text.splitlines() if FAILURE.match(line) and "warning" not in line.lower()]
+    bad = [line for line in text.splitlines() if FAILURE.match(line) and "warning" not in line.lower()
+           and not any(re.search(pattern, line) for pattern in allowed)]
     if done.returncode != 0 or bad:
         raise SimulationError(f"{path}: ngspice exit {done.returncode}: {bad[:3]}")
     return text, cpu

@@ -1,0 +1,40 @@
+Charge pump failures
+====================
+
+Charge from the source nodes of switched sources
+------------------------------------------------
+
+The first cut switched each current source at its source, because a pfet
+switch at the drain was thought to fail with ``out`` near 0.5 V. Between
+pulses the source node of each long device drifted by 0.15 to 0.27 V, and
+its channel carried that charge into ``out`` over the whole cycle. The ripple
+on ``vctrl`` in lock was 42 mV peak to peak, a 40 MHz amplitude of 8.8 mV and
+a spur of −29.7 dBc with an assumed 300 MHz/V. The pump now steers the
+current at the drains into an idle node. The pfet switch works at low
+``out`` because it acts as a cascode, and the ripple fell to 3.9 mV peak to
+peak. Shown by a prototype of the lock run at tt.
+
+Switch drops not copied in the mirrors
+--------------------------------------
+
+With the enable and output switches in series with the sources, their drops
+lowered the up current to 17.6 µA, and in boost mode both halves shared one
+switch, so the boosted mismatch was 11.7 %. The reference diode and the
+replica now carry copies of the switches at the same current density, and
+the boost half has its own switches. The mismatch fell to 1.2 %. Shown by a
+prototype of the DC sweep at tt.
+
+Sink output resistance
+----------------------
+
+Sinks of L 2 µm changed by 5.5 % between 0.5 and 1.2 V, and the worst
+mismatch was 6.1 % at 1.2 V at the slow corner. The sinks are now L 4 µm at
+the same current density. Shown by a prototype of the DC sweep at slow.
+
+Leakage of the enable switches
+------------------------------
+
+The pfet enable switches of L 0.15 µm leaked 13.5 nA into ``out`` at the
+slow corner with ``en`` low and ``up`` closed. At L 0.5 µm the leakage is
+below 0.5 nA, most of it junction leakage. Shown by a prototype of the
+leakage sweep at slow.

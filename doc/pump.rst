@@ -1,0 +1,130 @@
+Charge pump
+===========
+
+The pump is a current-steering pump with a replica-biased sink. Each of the
+two halves (normal and boost) has a pfet source of 24 µA and an nfet sink of
+24 µA that never turn off while the pump is enabled. Their currents are
+steered between ``out`` and an idle node ``vx`` by minimum-length switches at
+their drains. The boost half is enabled by ``boost`` AND ``en``, so the boosted
+current is 48 µA.
+
+Ports
+-----
+
+=========  ======  ============================================================
+port       dir     use
+=========  ======  ============================================================
+``up``     in      from the pfd, opens the up idle switches
+``upb``    in      from the pfd, closes the up output switches
+``dn``     in      from the pfd, closes the dn output switches
+``dnb``    in      from the pfd, opens the dn idle switches
+``boost``  in      doubles the current, from the logic through a kit buffer
+``en``     in      enables the pump, from the logic through a kit buffer
+``ibias``  inout   10 µA drawn out by the bias cell from the diode M2
+``out``    inout   control voltage, to the filter and the oscillator
+``vdd``    inout   supply
+``vss``    inout   ground
+=========  ======  ============================================================
+
+Reference and mirrors
+---------------------
+
+The bias cell pulls 10 µA from the diode M2 (W/L 20/2, five 4 µm fingers),
+which sits behind M1, a copy of the enable switch. The sources M4 and M8
+(48/2, twelve fingers) mirror it 12:5 to 24 µA each. Because the bias current
+is made on ``res_high_po``, Icp·R follows the filter resistor (0.46 V at tt,
+0.44 V at slow, 0.48 V at fast).
+
+The replica M19 to M24 copies one up path and one dn path at 10 µA: the
+enable switch, the source, the output switch, the sink and its enable switch,
+each at the same current density as in the main path. Its sink M23 is
+diode-connected through the replica switch, so ``vbn`` is the voltage at
+which a sink carries exactly what a source gives. At ``out`` = ``vbn``
+(about 0.83 V, the middle of the 0.5 to 1.2 V range) up and dn match, and
+away from it the mismatch grows only with the sources' output resistance.
+The sinks are 12/4 and the sources 48/2 for that reason. No amplifier is
+needed: the bench shows 1.2 to 1.6 % worst mismatch over the range.
+
+Switches
+--------
+
+The pfet output switch has its gate at 0 when closed, so its source ``du``
+settles where the switch carries the source current, about 1.1 V, whatever
+``out`` is below that. It behaves as a cascode rather than a resistor, which
+is why a pfet switch at the drain works with ``out`` as low as 0.2 V. The
+nfet switches do the same from the other side. With the idle current
+steered into ``vx`` (held near half the supply by two 96 kΩ resistors), the
+sources stay in saturation between pulses and their drain nodes move by
+little, so no charge is dumped into ``out`` when a pulse starts.
+
+Enable and boost
+----------------
+
+``en`` low opens M3 and M12 (and through the NAND, M7 and M16) at the sources
+of the main devices, while the bias and the replica keep running, so no bias
+node has to settle again when ``en`` rises. The pfet enable switches have
+a length of 0.5 µm because at 0.15 µm they leaked 13.5 nA into ``out`` at the
+slow corner. The reference diode and the replica carry copies of the enable
+switches, so their drops are matched.
+
+Compliance
+----------
+
+The boosted current stays within 10 % of its value at 0.85 V from 0.25 V to
+1.52 V on ``out`` at the slow corner (bench figures below). From the top of
+the control range (1.2 V) a boosted up pulse may therefore lift ``out`` by
+0.32 V. With the slow corner's Icp of 38 µA, R of 23.4 kΩ and C2 of 0.91 pF,
+the step response of the filter, Icp·R·(1 − exp(−t / R·C2)), reaches 0.32 V
+after about 9 ns. From the preset voltage the boosted pump stays in
+compliance for a whole reference period.
+
+Bench
+-----
+
+``benches/pump_spur.py`` (bench ``pump``) is a command bench with three
+parts, all at the same corner:
+
+- DC sweeps of ``out`` from 0.2 to 1.7 V with ``up`` or ``dn`` held closed,
+  normal and boosted, the pump fed by the real bias cell and its logic inputs
+  by kit buffers. With ``en`` low the same sweeps give the leakage.
+- The pfd, pump, filter and bias in lock: ``ref`` and ``fb`` from one 40 MHz
+  source through two kit ``clkbuf_4``, ``vctrl`` starting at 0.95 V, 500 ns.
+  The 40 MHz amplitude of ``vctrl`` is taken over twelve cycles after the
+  first eight, with the drift removed.
+- The oscillator with its output buffer and the divider: from band 8 the
+  band holding 960 MHz at 0.95 V is found, and Kvco is measured there between
+  0.90 and 1.00 V. The spur is 20·log10(Kvco·A / 2·fref).
+
+The bench exits non-zero if any simulation fails.
+
+Results
+~~~~~~~
+
+All figures are from the schematic, bench ``pump`` at each corner.
+
+=======================  ========  ========  ========
+figure                   tt        slow      fast
+=======================  ========  ========  ========
+``i_up_ua``              23.1      18.9      27.9
+``i_dn_ua``              23.2      19.0      27.9
+``i_up_boost_ua``        46.2      37.7      55.9
+``i_dn_boost_ua``        46.4      38.0      55.9
+``mismatch_pct``         1.19      1.25      1.62
+``compliance_low_v``     0.22      0.25      0.20
+``compliance_high_v``    1.62      1.52      1.70
+``leak_off_na``          0.012     0.50      0.013
+``ripple_uv``            828       1595      430
+``kvco_band``            10        14        4
+``kvco_mhz_per_v``       332       276       341
+``spur_dbc``             −49.3     −45.2     −54.7
+=======================  ========  ========  ========
+
+The currents are read at 0.95 V. The compliance limits are the edges of the
+sweep's 10 % band (1.70 V is the end of the sweep). The leakage at the slow
+corner is junction leakage of the large devices on ``out`` and flows with
+either switch closed.
+
+Budget
+------
+
+The cell has 32 MOSFETs against its limit of 40.
