@@ -76,3 +76,6 @@ schematics:
 	python3 tools/schematics/divider.py xschem
 	python3 tools/schematics/tvc.py xschem
 	python3 tools/schematics/bias.py xschem
+	python3 tools/schematics/pfd.py xschem
+	python3 tools/schematics/pump.py xschem
+	python3 tools/schematics/filter.py xschem

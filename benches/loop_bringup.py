@@ -80,7 +80,8 @@ def deck(transistor, reference_delay, stop, vstart, band, ratio, enable=True, vl
         f".ic v(vctrl)={vstart}" + ("" if "vco" in transistor else " v(xvco.phase)=0.25"),
         ".options method=trap",
         ".control",
-        f"tran 20p {stop} 0 20p",
+        # the TSPC divider has no operating point of its own, so a run with it starts from zero
+        f"tran 20p {stop} 0 20p" + (" uic" if "divider" in transistor else ""),
         f"wrdata traces.txt {' '.join(f'v({name})' for name in TRACES)}",
         ".endc",
         ".end",

@@ -13,6 +13,9 @@ GENERATED = {
     "divider": ["divider.sch", "divider_cell.sch", "divider_cell.sym"],
     "tvc": ["tvc.sch", "tvc_comparator.sch", "tvc_comparator.sym", "tvc_flop.sch", "tvc_flop.sym"],
     "bias": ["bias.sch"],
+    "pfd": ["pfd.sch"],
+    "pump": ["pump.sch"],
+    "filter": ["filter.sch"],
 }
 
 

@@ -1,0 +1,78 @@
+import sys
+from pathlib import Path
+
+from sheet import Sheet, write
+
+LENGTH = 0.15
+
+# res_high_po_0p35 length and mim side in um
+IDLE_RESISTOR = 96
+DECOUPLING_SIDE = 30
+
+
+def pump():
+    sheet = Sheet(__file__, columns=6)
+    sheet.group("reference diode behind a replica of the enable switch")
+    sheet.mos("p", "pb", "vss", "vdd", "vdd", 5, 0.5, "replica of enable switch", fingers=5)
+    sheet.mos("p", "ibias", "ibias", "pb", "vdd", 20, 2, "10 ua in, 2 ua a finger", fingers=5)
+
+    sheet.group("up sources, normal and boost halves")
+    sheet.mos("p", "sp", "en_b", "vdd", "vdd", 12, 0.5, "enable, l 0.5 for leakage", fingers=12)
+    sheet.mos("p", "du", "ibias", "sp", "vdd", 48, 2, "24 ua, long for rout", fingers=12)
+    sheet.mos("p", "out", "upb", "du", "vdd", 4, LENGTH, "steers to out", fingers=2)
+    sheet.mos("p", "vx", "up", "du", "vdd", 4, LENGTH, "steers to vx when idle", fingers=2)
+    sheet.mos("p", "sp2", "boostn", "vdd", "vdd", 12, 0.5, "boost enable", fingers=12)
+    sheet.mos("p", "du2", "ibias", "sp2", "vdd", 48, 2, "second 24 ua", fingers=12)
+    sheet.mos("p", "out", "upb", "du2", "vdd", 4, LENGTH, "steers to out", fingers=2)
+    sheet.mos("p", "vx", "up", "du2", "vdd", 4, LENGTH, "steers to vx when idle", fingers=2)
+
+    sheet.group("dn sinks, normal and boost halves")
+    sheet.mos("n", "dd", "vbn", "sn", "vss", 12, 4, "24 ua, long for rout", fingers=12)
+    sheet.mos("n", "sn", "en", "vss", "vss", 6, LENGTH, "enable", fingers=12)
+    sheet.mos("n", "out", "dn", "dd", "vss", 2, LENGTH, "steers from out")
+    sheet.mos("n", "vx", "dnb", "dd", "vss", 2, LENGTH, "steers from vx when idle")
+    sheet.mos("n", "dd2", "vbn", "sn2", "vss", 12, 4, "second 24 ua", fingers=12)
+    sheet.mos("n", "sn2", "boosta", "vss", "vss", 6, LENGTH, "boost enable", fingers=12)
+    sheet.mos("n", "out", "dn", "dd2", "vss", 2, LENGTH, "steers from out")
+    sheet.mos("n", "vx", "dnb", "dd2", "vss", 2, LENGTH, "steers from vx when idle")
+
+    sheet.group("replica of one up and one dn path at 10 ua, sets vbn")
+    sheet.mos("p", "r1", "vss", "vdd", "vdd", 5, 0.5, "replica of enable switch", fingers=5)
+    sheet.mos("p", "r2", "ibias", "r1", "vdd", 20, 2, "replica of up source", fingers=5)
+    sheet.mos("p", "vbn", "vss", "r2", "vdd", 1.67, LENGTH, "replica of up switch")
+    sheet.mos("n", "vbn", "vdd", "r3", "vss", 0.83, LENGTH, "replica of dn switch")
+    sheet.mos("n", "r3", "vbn", "r4", "vss", 5, 4, "sets vbn, match at vbn", fingers=5)
+    sheet.mos("n", "r4", "vdd", "vss", "vss", 2.5, LENGTH, "replica of enable switch", fingers=5)
+
+    sheet.group("idle node")
+    sheet.res("vdd", "vx", "vss", IDLE_RESISTOR, "holds vx near vdd/2")
+    sheet.res("vx", "vss", "vss", IDLE_RESISTOR, "holds vx near vdd/2")
+
+    sheet.group("enable and boost control")
+    sheet.mos("p", "en_b", "en", "vdd", "vdd", 1, LENGTH, "min inverter")
+    sheet.mos("n", "en_b", "en", "vss", "vss", 0.5, LENGTH, "min inverter")
+    sheet.mos("p", "boostn", "en", "vdd", "vdd", 1, LENGTH, "nand of en, boost")
+    sheet.mos("p", "boostn", "boost", "vdd", "vdd", 1, LENGTH, "nand of en, boost")
+    sheet.mos("n", "boostn", "en", "nb", "vss", 1, LENGTH, "nand of en, boost")
+    sheet.mos("n", "nb", "boost", "vss", "vss", 1, LENGTH, "nand of en, boost")
+    sheet.mos("p", "boosta", "boostn", "vdd", "vdd", 1, LENGTH, "min inverter")
+    sheet.mos("n", "boosta", "boostn", "vss", "vss", 0.5, LENGTH, "min inverter")
+
+    sheet.group("bias decoupling")
+    sheet.cap("ibias", "vdd", DECOUPLING_SIDE, DECOUPLING_SIDE, "holds vbp against kicks")
+    sheet.cap("vbn", "vss", DECOUPLING_SIDE, DECOUPLING_SIDE, "holds vbn against kicks")
+
+    for net, direction in (("up", "in"), ("upb", "in"), ("dn", "in"), ("dnb", "in"), ("boost", "in"), ("en", "in"),
+                           ("ibias", "inout"), ("out", "inout"), ("vdd", "inout"), ("vss", "inout")):
+        sheet.port(net, direction)
+    return sheet
+
+
+def main():
+    sheet = pump()
+    write(Path(sys.argv[1]) / "pump.sch", sheet.schematic())
+    print(f"pump: {sheet.mosfets} mosfets")
+
+
+if __name__ == "__main__":
+    main()
