@@ -1,0 +1,32 @@
+Loop failures
+=============
+
+Behavioural oscillator with no DC path
+--------------------------------------
+
+The first behavioural loop crashed ngspice in the operating point. The pump stand-in left its ibias pin unconnected, so the node had a current source and nothing else. The stand-in now loads the pin with a resistor to vdd. The same run then gave an operating point of about 10^20 V on the oscillator's phase node, because a current into a capacitor has no DC solution. The phase node now gets an initial condition. Run: behavioural bring-up, tt.
+
+PFD paired with the wrong edge at the start
+-------------------------------------------
+
+The divided clock's first edge came at t = 0, before any reference edge, and set dn. The first reference edge then reset it, so every later divided edge paired with the reference edge after it, and the loop saw a 22 ns lead in place of a 3 ns lag. The run now holds the pump off for the first cycle, and the reference source gives one short pulse after the last divided edge before the run's first reference edge, which puts the pfd in step whatever state it starts in. Run: behavioural bring-up, tt.
+
+Transistor divider without an operating point
+---------------------------------------------
+
+With the transistor divider driven by the behavioural oscillator, the operating point failed gmin and source stepping and fell back to a transient operating point that did not finish in 8 minutes. The TSPC stages have no DC path while their clock is low. A start from zero (uic) avoided the operating point but let the pump's internal nodes charge vctrl from 0.93 V down to 0.04 V before the pump was enabled, so that run (3,562 ppm at the end) says nothing about the loop. The core loop run holds the ring node low by an initial condition, which gives the divider a defined clock, and its operating point converges. Run: bring-up with filter, pump, pfd and divider on transistors, tt.
+
+Bias and oscillator off at the operating point
+----------------------------------------------
+
+The first full transistor run began with vctrl at 0.29 V after 40 ns. The d_cosim bridges give 0 V on every logic output at the operating point, so the bias, the oscillator and the band were off until the logic's first event, and the wrapper's force on the pump enable did not reach the cosimulated output, so the pump ran from the start. The core's side of each logic buffer now gets an initial condition at the level the logic drives, and the loop wrapper gates its pump enable output until the release edge. Run: loop bench, tt, schematic (first attempt, 1,266 ppm after 2 µs).
+
+Lock voltage taken from the oscillator alone
+--------------------------------------------
+
+The lock voltage measured on the oscillator with its buffer and divider was 36 mV below the voltage at which the core locked, because the core adds its estimated wire loads to the ring and the buffer. The start was then 56 mV off lock, not 20 mV. The run now measures the divided frequency in a 0.15 µs slice of the core itself with the pump off, corrects the lock voltage with the measured Kvco, and takes the start from that. Run: loop bench, tt, schematic.
+
+CPU time over budget
+--------------------
+
+The first timed slice of the core ran at 1,378 CPU seconds a simulated microsecond (53 minutes projected for the run). XSPICE lowers trtol to 1 in any circuit with a bridge, which added about 40% more time points and rejected steps, and every device was evaluated at every iteration. ``set xtrtol=7`` restores the default tolerance (the step stays bounded at 50 a VCO cycle), and ``.options bypass=1`` skips devices whose voltages have not moved. A 40 ns test went from 36.7 s to 23.9 s of transient time, and the operating point from 17 s to 7 s. Run: loop bench slice, tt, schematic.
