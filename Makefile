@@ -80,3 +80,4 @@ schematics:
 	python3 tools/schematics/pfd.py xschem
 	python3 tools/schematics/pump.py xschem
 	python3 tools/schematics/filter.py xschem
+	python3 tools/schematics/vco.py xschem

@@ -23,7 +23,7 @@ RUN = 2e-6
 HELD = 0.5e-6
 SLICE = 0.1e-6
 SETTLE = 0.05e-6
-NEVER = 1000000
+NEVER = 1.0
 OFFSET = -0.020
 PHASE = 3e-9
 CPU_LIMIT = 30 * 60
@@ -47,7 +47,7 @@ def deck_lines(band, vstart, reference, stop, release, c1_node, vvp):
         body(ROOT / "benches/loop.sp"),
         f".include {ROOT / 'benches/cosim/kedss_logic_cosim.spice'}",
         '.model kedss_logic_vvp d_cosim(simulation="ivlng" delay=10p'
-        f' sim_args=["./{vvp}" "+band={band}" "+release={release}"])',
+        f' sim_args=["./{vvp}" "+band={band}" "+release_ns={release * 1e9:.4f}"])',
         f"vref ref_source 0 {reference}",
         f".ic v(xcore.vctrl)={vstart:.4f} v(xcore.xfilter.{c1_node})={vstart:.4f} v(xcore.ring)=0",
         f".ic {logic_levels(start_levels(band))}",
@@ -109,9 +109,9 @@ def main():
         print(f"loop run stopped: {cpu_per_us * stop * 1e6 / 60:.0f} minutes projected", file=sys.stderr)
         return 1
 
-    # the clearing pulse is the logic's first falling edge, so the pump starts on the second
+    # the pump starts on the falling edge of the first reference cycle, after the clearing pulse
     reference = reference_pwl(first, stop, clear_at=clear)
-    text, cpu = run.simulate("loop", run.loop_lines(band, vstart, reference, stop, 2), XSPICE_INIT)
+    text, cpu = run.simulate("loop", run.loop_lines(band, vstart, reference, stop, first + 5e-9), XSPICE_INIT)
     time, traces = read_wrdata(run.folder / "traces.txt", list(TRACES))
     figures = lock_figures(time, traces["ref"], traces["fb"], run.vdd / 2, window, stop - HELD, stop)
     boosted = crossings(time, traces["boost"], run.vdd / 2, "rise").size

@@ -19,7 +19,8 @@ def lock_figures(time, reference, feedback, threshold, window, start, stop):
         raise MeasureError("a reference edge has no divided edge near it, so the loop is not locked")
     worst = float(np.max(np.abs(errors)))
     return {
-        "frequency_error_ppm": (ratio - 1.0) * 1e6,
+        "frequency_error_ppm": abs(ratio - 1.0) * 1e6,
+        "frequency_offset_ppm": (ratio - 1.0) * 1e6,
         "phase_error_max_ns": worst * 1e9,
         "window_margin_ns": (window - worst) * 1e9,
     }

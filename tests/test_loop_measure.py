@@ -34,7 +34,8 @@ def test_slow_feedback_is_negative():
     time, reference = clock(40e6, 2e-6)
     _, feedback = clock(40e6 * (1 - 2e-3), 2e-6)
     figures = lock_figures(time, reference, feedback, 0.9, 2.8e-9, 1.5e-6, 2.0e-6)
-    assert figures["frequency_error_ppm"] == pytest.approx(-2000, abs=20)
+    assert figures["frequency_offset_ppm"] == pytest.approx(-2000, abs=20)
+    assert figures["frequency_error_ppm"] == pytest.approx(2000, abs=20)
 
 
 def test_unlocked_or_missing_input_fails():

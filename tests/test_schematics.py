@@ -16,6 +16,7 @@ GENERATED = {
     "pfd": ["pfd.sch"],
     "pump": ["pump.sch"],
     "filter": ["filter.sch"],
+    "vco": ["outbuf.sch", "vco.sch"],
 }
 
 

@@ -8,8 +8,7 @@ module kedss_cosim_loop
 
   logic       rst_n;
   logic [3:0] start_band;
-  int         release_edge;
-  int         falling;
+  real        release_ns;
   logic       pump_en;
   logic       released;
 
@@ -51,9 +50,8 @@ module kedss_cosim_loop
   initial begin
     if (!$value$plusargs("band=%d", start_band))
       start_band = 4'd0;
-    if (!$value$plusargs("release=%d", release_edge))
-      release_edge = 0;
-    falling = 0;
+    if (!$value$plusargs("release_ns=%f", release_ns))
+      release_ns = 0.0;
 
     rst_n = 1'b1;
     #0 rst_n = 1'b0;
@@ -74,15 +72,13 @@ module kedss_cosim_loop
     rst_n = 1'b1;
   end
 
-  // the pump stays off until the given falling reference edge, so the pfd is put in a known
-  // state before the loop closes
+  // the pump stays off until the first falling reference edge after the given time, so the
+  // pfd is put in a known state before the loop closes
   initial released = 1'b0;
-  always @(negedge level[5]) begin
-    falling = falling + 1;
-    if (falling >= release_edge)
+  always @(negedge level[5])
+    if ($realtime >= release_ns)
       released = 1'b1;
-  end
 
-  assign logic_out[8] = pump_en && (released || release_edge == 0);
+  assign logic_out[8] = pump_en && (released || release_ns == 0.0);
 
 endmodule

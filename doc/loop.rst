@@ -1,0 +1,71 @@
+Loop
+====
+
+Design
+------
+
+The loop is a third-order charge-pump PLL. The pump drives a series resistor R and capacitor C1 with a small capacitor C2 across them, and the oscillator gain is set per band. With the values below the open-loop gain crosses unity near 1 MHz with the normal pump and near 1.9 MHz with the doubled pump.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+     - source
+   * - pump current
+     - 24 µA, 48 µA boosted
+     - pump cell
+   * - R, C1, C2
+     - 20 kΩ, 31 pF, 0.84 pF
+     - filter cell
+   * - zero, pole
+     - 0.26 MHz, 9.7 MHz
+     - 1/(2π R C1), 1/(2π R C1 C2 / (C1 + C2))
+   * - Kvco at 960 MHz
+     - KVCO_TT MHz/V (band BAND_TT)
+     - loop bench, tt, schematic
+   * - unity gain, normal pump
+     - Icp R Kvco / (2π N) ≈ 1 MHz
+     - hand calculation with 300 MHz/V and N = 24
+
+The closed loop has a pair of poles near 3 Mrad/s with a damping factor close to 1, so a phase step decays with a time constant of about 0.33 µs. A start from a frequency error and a phase error of the same sign settles fastest, because the two tails partly cancel. A hand simulation of the sampled loop (the pump charge per reference cycle into R, C1 and C2, and the oscillator phase integrated over the cycle) gives these figures for the loop run's start, averaged over the last 0.5 µs of 2 µs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - start: vctrl and C1 offset, phase of the divided clock
+     - frequency error
+     - largest phase error
+   * - −20 mV, 3 ns late
+     - −16 ppm
+     - 12 ps
+   * - +20 mV, 3 ns late
+     - −246 ppm
+     - 161 ps
+   * - −20 mV on vctrl alone, 3 ns late
+     - −128 ppm
+     - 84 ps
+
+The loop run therefore starts with vctrl and C1 both 20 mV below the lock voltage, which is the state the preset leaves when vpre lies below lock, and with the divided clock 3 ns late, so the first pump pulse lies outside the window and is doubled.
+
+Loop run
+--------
+
+``benches/loop.py`` is the command bench ``loop``. At each corner it first measures what the start needs, on the corner's transistors: vpre from the bias cell loaded by the pump and the tvc, the oscillator (with its buffer and the divider as load) at vpre band by band to find the band the search stops on (the lowest band above 960 MHz at vpre), three points of that band's tuning curve to find the lock voltage and Kvco, and the pfd window from the pfd bench's deck. The core netlist then runs with the logic cosimulated in the loop wrapper (``benches/cosim/kedss_cosim_loop.sv``), which starts in BOOST at the chosen band with N = 24.0.
+
+The start needs care in three places:
+
+- At the operating point every bridge output is 0 V, so the core's side of each logic buffer gets an initial condition at the level the logic drives from its first event (bias and oscillator enabled, band, p = 8). Without it the bias starts from off, which took the first 0.3 µs of the run.
+- The pfd's two flip-flops pair whatever edges come first. A divided edge that falls before the first reference edge leaves the pfd one edge out of step, and the loop then sees a 22 ns error instead of 3 ns. The reference source therefore gives one short pulse after the last divided edge before the run's first reference edge. That pulse either clears a pending dn or sets up, and in both cases the first divided edge after the first reference edge leaves the pfd reset.
+- The wrapper holds the pump off until the second falling reference edge (the first is the clearing pulse's), so the first pump pulse is the one at reference edge 1, with the divided clock 3 ns late.
+
+A first run of 0.1 µs with the pump off times the simulation and gives the divided clock's phase. The main run lasts 2 µs from the first reference edge, with trap integration and at most 1/(50 × 960 MHz) a step. The bench prints the frequency error of the divided clock against the reference over the last 0.5 µs (``frequency_error_ppm``), the window less the largest phase error over the same interval (``window_margin_ns``), the number of boosted cycles, the MOSFET count of the core, and the CPU seconds per simulated microsecond. It writes the lock transient to ``lock.png`` in its run folder.
+
+Two settings keep the run inside its CPU budget. XSPICE lowers trtol to 1 in any circuit with a bridge, which roughly doubled the number of time points of the whole core; ``set xtrtol=7`` restores the default, and the step stays bounded at 50 a VCO cycle. Device bypass (``.options bypass=1``) skips the evaluation of devices whose terminal voltages have not moved, which cut the load time by a fifth in a 40 ns test.
+
+Bring-up
+--------
+
+The loop was closed first on behavioural blocks in ``benches/loop_bringup.py`` with ``benches/loop_behavioural_blocks.spice`` (an oscillator that integrates its frequency into a phase, an XSPICE frequency divider and flip-flop pfd, a behavioural pump and an ideal filter), and the transistor cells were then swapped in one at a time. Each run starts as the loop run does, at 960 MHz with N = 24, typical corner.
+
+BRINGUP_TABLE
