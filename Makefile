@@ -4,8 +4,8 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-# five at a time: the three loop runs are each near their 30-minute CPU budget, and more neighbours slow them
-JOBS ?= 5
+# four at a time: the three loop runs are each near their 30-minute CPU budget, and more neighbours slow them
+JOBS ?= 4
 
 .PHONY: all setup netlists test signoff check lock clean
 all: setup netlists cosim

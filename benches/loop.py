@@ -84,10 +84,13 @@ def main():
     window = run.window()
 
     # the pump held off while the oscillator starts: the first slice corrects the lock voltage for the
-    # core's own loads, the second times the run and gives the divided clock's phase
+    # core's own loads, the second gives the divided clock's phase, and the difference of their CPU
+    # times, which leaves out the operating point and the start, times the run
     vstart = vlock + OFFSET
-    for name in ("lock_point", "slice"):
-        text, _ = run.simulate(name, run.loop_lines(band, vstart, "0", SETTLE + SLICE, NEVER), XSPICE_INIT)
+    seconds = {}
+    for name, length in (("lock_point", SLICE), ("slice", 2 * SLICE)):
+        text, _ = run.simulate(name, run.loop_lines(band, vstart, "0", SETTLE + length, NEVER), XSPICE_INIT)
+        seconds[name] = transient_seconds(text)
         time, traces = read_wrdata(run.folder / "traces.txt", list(TRACES))
         edges = crossings(time, traces["fb"], run.vdd / 2, "rise")
         later = np.nonzero(edges > SETTLE)[0]
@@ -97,7 +100,7 @@ def main():
         if name == "lock_point":
             vlock = vstart + (TARGET - frequency) / kvco
             vstart = vlock + OFFSET
-    cpu_per_us = transient_seconds(text) / ((SETTLE + SLICE) * 1e6)
+    cpu_per_us = (seconds["slice"] - seconds["lock_point"]) / (SLICE * 1e6)
     first = edges[later[0]] - PHASE
     clear = edges[later[0] - 1] + 2e-9
     for name, value in (("devices", devices), ("band", band), ("vpre_v", vpre), ("vlock_v", vlock),

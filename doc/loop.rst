@@ -22,7 +22,7 @@ The loop is a third-order charge-pump PLL. The pump drives a series resistor R a
      - 0.26 MHz, 9.7 MHz
      - 1/(2π R C1), 1/(2π R C1 C2 / (C1 + C2))
    * - Kvco at 960 MHz
-     - KVCO_TT MHz/V (band BAND_TT)
+     - 328 MHz/V (band 10)
      - loop bench, tt, schematic
    * - unity gain, normal pump
      - Icp R Kvco / (2π N) ≈ 1 MHz
@@ -68,4 +68,28 @@ Bring-up
 
 The loop was closed first on behavioural blocks in ``benches/loop_bringup.py`` with ``benches/loop_behavioural_blocks.spice`` (an oscillator that integrates its frequency into a phase, an XSPICE frequency divider and flip-flop pfd, a behavioural pump and an ideal filter), and the transistor cells were then swapped in one at a time. Each run starts as the loop run does, at 960 MHz with N = 24, typical corner.
 
-BRINGUP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - blocks on transistors
+     - frequency error, last 0.5 µs
+     - largest phase error
+     - boosted cycles
+   * - none
+     - 0 ppm
+     - 25 ps
+     - 1
+   * - filter, pump
+     - 187 ppm
+     - 105 ps
+     - 1
+   * - filter, pump, pfd
+     - 43 ppm
+     - 21 ps
+     - 0
+   * - filter, pump, pfd, divider
+     - no result (the start failed, see doc/failures/loop.rst)
+     -
+     -
+
+The behavioural runs resolve the divided edge only to the time step at its bridge, so their small errors are not a measure of the loop. With the transistor pfd the window is 3.03 ns, so the 3 ns start was inside it and no cycle was boosted. The step with the transistor divider was replaced by the full core run, whose start holds the ring node and so gives the divider a defined clock.
