@@ -70,8 +70,8 @@ The plan was reviewed before design by reviewers who had no part in it and were 
    * - D1
      - A band chosen at one temperature leaves little room for drift. With the smallest span, step, converter error and ratio offset use 9.7% of the 10.7% below the preset, so a part that locks cold and then warms to 125 °C with the supply 5% low can need a control voltage outside 0.5 to 1.2 V, and lose lock.
      - loses lock in operation
-     - DRIFT_FIX
-     - DRIFT_COVER
+     - None yet. The ring needs temperature compensation of its starving current, or a wider span per band, and the band plan must budget held-band drift over -40 to 125 °C and ±5% supply.
+     - Project row held_band_drift (bench drift): the band chosen at one extreme of temperature and supply, vctrl read at the other. At tt it misses by more than 100 mV both ways, so the row stands open in signoff/pending.
    * - D2
      - After spread is disabled, or after a fractional target, the MASH's first accumulator keeps a residue, so the second keeps overflowing and the ratio dithers between 23 and 25 at an integer target.
      - breaks the integer jitter limit
