@@ -28,8 +28,8 @@ Every figure below is from the transistor schematics with estimated wire loads (
 | the same, smallest decision margin | none | 5.27 mV | 3.90 mV | 6.65 mV | CI |
 | search_band, room around 960 MHz in the chosen band (search.band_margin_pct) | at least 1% | 8.8 | 5.3 | 11.1 | CI |
 | reference_spur (pump.spur_dbc) | at most −35 dBc | −49.6 | −45.2 | −54.7 | CI (fast: block) |
-| lock_frequency_typical (loop.frequency_error_ppm) | at most 40 ppm | not yet measured on the final commit | pending | pending | loop tt |
-| lock_phase_typical (loop.window_margin_ns) | at least 0 ns | not yet measured on the final commit | pending | pending | loop tt |
+| lock_frequency_typical (loop.frequency_error_ppm) | at most 40 ppm | 136 (missed) | pending | pending | loop tt |
+| lock_phase_typical (loop.window_margin_ns) | at least 0 ns | 2.80 | pending | pending | loop tt |
 | held_band_drift, the project's row (drift.margin_mv) | at least 0 mV | −100 | not run | not run | CI |
 | lock_time, phase margins, jitter, spread depth, model agreement | | pending | | | model not built |
 | power, logic bench, reset test, slack, routing | | pending | | | not built |
