@@ -7,6 +7,7 @@ vvco vddvco 0 {vdd}
 vbuf vddbuf 0 {vdd}
 
 * static band levels and en through kit buffers
+* en drops for 0.2 ns at the start, which kicks the ring out of its balanced operating point
 vband3 band3_src 0 0
 vband2 band2_src 0 0
 vband1 band1_src 0 0

@@ -4,9 +4,10 @@ vco tuning: every band at 0.5 V, vpre and 1.2 V, loaded by outbuf
 * supplies, the vco and outbuf apart for their power
 vsup vdd 0 {vdd}
 vvco vddvco 0 {vdd}
-vbuf vddbuf 0 {vdd}
+voutbuf vddoutbuf 0 {vdd}
 
 * static band levels and en through kit buffers
+* en drops for 0.2 ns at the start, which kicks the ring out of its balanced operating point
 vband3 band3_src 0 0
 vband2 band2_src 0 0
 vband1 band1_src 0 0
@@ -28,7 +29,7 @@ vtune vctrl_src 0 {vpre}
 rtune vctrl_src vctrl 100
 
 xvco vctrl band[3] band[2] band[1] band[0] en out vddvco 0 vco
-xbuf out clk_div clk_out vddbuf 0 outbuf
+xoutbuf out clk_div clk_out vddoutbuf 0 outbuf
 
 * loads: 200 fF on clk_out, the divider clock input as 10 fF and a kit inverter on clk_div
 * the real divider is left to the outbuf bench, because here it doubles the run time and never reaches the ring
@@ -37,7 +38,6 @@ cdiv clk_div 0 10f
 xdivload clk_div 0 0 vdd vdd div_load sky130_fd_sc_hd__inv_1
 
 .option method=trap
-
 
 .control
 set num_threads=1

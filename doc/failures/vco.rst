@@ -66,7 +66,7 @@ bench, slow, schematic.
 Span near the floor at the slow corner
 --------------------------------------
 
-With Rtune at 9.2 kohm, Kvco at 960 MHz was 309 MHz/V at tt but the smallest
-span at the slow corner was 16.8% of the frequency at vpre, against a floor
-of 16%. Rtune was shortened to 8.4 um (about 9%), which gives 17.9% at slow
-and 323 MHz/V at tt. Runs: vco bench at tt and slow, schematic.
+With Rtune 9.2 um long (about 10.3 kohm), Kvco at 960 MHz was 309 MHz/V at
+tt but the smallest span at the slow corner was 16.8% of the frequency at
+vpre, against a floor of 16%. Rtune was shortened to 8.4 um (9.4 kohm), which
+gives 17.9% at slow and 321 MHz/V at tt. Runs: vco bench at tt and slow, schematic.

@@ -66,17 +66,17 @@ class Drawing:
         self.label(x - 20, y, "vss", right=False)
         self.lines.append(text(reason, x + 40, y - 20, 0.25))
 
-    def cap(self, x, y, name, top, bottom, side, units, reason):
+    def cap(self, x, y, name, top, bottom, side, reason):
         self.lines.append(instance(
             "sky130_fd_pr/cap_mim_m3_1.sym", x, y,
-            f"name={name} model=cap_mim_m3_1 W={number(side)} L={number(side)} MF={units} spiceprefix=X"))
+            f"name={name} model=cap_mim_m3_1 W={number(side)} L={number(side)} MF=1 spiceprefix=X"))
         self.label(x, y - 30, top, right=True)
         self.label(x, y + 30, bottom, right=True)
         self.lines.append(text(reason, x + 40, y - 20, 0.25))
 
 
 def reference(drawing, core):
-    drawing.title("reference current: fixed floor through rfloor plus vctrl through ntune", 0, -950)
+    drawing.title("reference current: fixed floor through rfloor plus vctrl through mtune", 0, -950)
     drawing.mos(0, -800, "Mpark", "pfet_01v8", "pbias", "en", "vdd", core["Mpark"], "holds pbias at vdd when off")
     drawing.mos(0, -650, "Mref", "pfet_01v8_lvt", "pbias", "pbias", "vdd", core["Mref"],
                 "mirror input, 2x lmin for flicker")
@@ -122,15 +122,14 @@ def bank(drawing, net, segments, tie, y):
         x = 300 * column
         bits = segment["bits"]
         if not bits:
-            drawing.cap(x, y, f"C{net}_fixed", net, "vss", segment["side"], segment["units"], "fixed load, sets band 15")
+            drawing.cap(x, y, f"C{net}_fixed", net, "vss", segment["side"], "fixed load, sets band 15")
             continue
 
         # a segment's switch sits in series with the switch of the segment one bit shorter
         bottom = f"{net}_b{bits}"
         parent = f"{net}_b{bits[:-1]}" if len(bits) > 1 else "vss"
         names = " and ".join(f"bit {bit}" for bit in bits)
-        drawing.cap(x, y, f"C{net}_{bits}", net, bottom, segment["side"], segment["units"],
-                    f"{names}, {segment['fF']:.1f} fF in like units")
+        drawing.cap(x, y, f"C{net}_{bits}", net, bottom, segment["side"], f"{names}, {segment['fF']:.1f} fF")
         width = segment["switch"]
         switch = {"W": width, "L": LENGTH, "nf": fingers(width)}
         reason = "ron*c near 10 ps" if len(bits) == 1 else f"and with bit {bits[-2]} switch"
