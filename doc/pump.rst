@@ -67,6 +67,19 @@ a length of 0.5 µm because at 0.15 µm they leaked 13.5 nA into ``out`` at the
 slow corner. The reference diode and the replica carry copies of the enable
 switches, so their drops are matched.
 
+The four switch gates are driven through gates with ``en``, so a held ``up``
+or ``dn`` cannot reach ``out`` while the pump is off. Each switch has one gate
+of its own, so every path from the pfd to a switch is one gate long:
+
+============  =====================  ===================================
+switch        gate drive             sizing
+============  =====================  ===================================
+up to out     NAND(up, en)           nfets 2/0.15 for a fast fall
+up to vx      NOR(upb, en_b)         series pfets 4/0.15
+dn to out     NOR(dnb, en_b)         series pfets 2.5/0.15, rise matched
+dn to vx      NAND(dn, en)           minimum
+============  =====================  ===================================
+
 Compliance
 ----------
 
@@ -100,7 +113,10 @@ The bench exits non-zero if any simulation fails.
 Results
 ~~~~~~~
 
-All figures are from the schematic, bench ``pump`` at each corner.
+All figures are from the schematic, bench ``pump`` at each corner, before the
+switch drives were gated with ``en``. With the gated drives the tt run gives
+a mismatch of 1.18 %, 1.7 pA of leakage, a ripple of 704 µV and a spur of
+−51.0 dBc (Kvco 320 MHz/V in band 9); slow and fast were not run again.
 
 =======================  ========  ========  ========
 figure                   tt        slow      fast
@@ -127,4 +143,5 @@ either switch closed.
 Budget
 ------
 
-The cell has 32 MOSFETs against its limit of 40.
+The cell has 48 MOSFETs, above the 40 first set for it, because the gated
+switch drives add 16. The core stays under its limit of 600.

@@ -38,3 +38,17 @@ The pfet enable switches of L 0.15 µm leaked 13.5 nA into ``out`` at the
 slow corner with ``en`` low and ``up`` closed. At L 0.5 µm the leakage is
 below 0.5 nA, most of it junction leakage. Shown by a prototype of the
 leakage sweep at slow.
+
+Held dn reaching out with the pump off
+--------------------------------------
+
+The first loop run on transistors started with ``vctrl`` falling by 120 mV in
+3 ns and recovering over 100 ns, with the pump disabled. At the operating point
+the pfd's flip-flops sat between states with ``up`` and ``dn`` near 0.85 V,
+and ``dn`` then settled high with no reference edge to reset it. ``en`` only
+opened the sources, so the dn switch joined ``out`` to the discharged drains of
+both sinks (72 µA at 0.5 ns), and each sink then kept pulling charge from
+``out`` into its floating source node. The switch drives are now gated with
+``en``, so ``out`` is isolated whatever the pfd holds. Run: loop bench start,
+tt, schematic, traced with sense sources on ``vctrl``.
+

@@ -10,6 +10,20 @@ IDLE_RESISTOR = 96
 DECOUPLING_SIDE = 30
 
 
+def nand(sheet, out, inputs, middle, pull_up, pull_down):
+    for name in inputs:
+        sheet.mos("p", out, name, "vdd", "vdd", pull_up[0], LENGTH, pull_up[1])
+    sheet.mos("n", out, inputs[0], middle, "vss", pull_down[0], LENGTH, pull_down[1])
+    sheet.mos("n", middle, inputs[1], "vss", "vss", pull_down[0], LENGTH, pull_down[1])
+
+
+def nor(sheet, out, inputs, middle, pull_up, pull_down):
+    sheet.mos("p", middle, inputs[0], "vdd", "vdd", pull_up[0], LENGTH, pull_up[1])
+    sheet.mos("p", out, inputs[1], middle, "vdd", pull_up[0], LENGTH, pull_up[1])
+    for name in inputs:
+        sheet.mos("n", out, name, "vss", "vss", pull_down[0], LENGTH, pull_down[1])
+
+
 def pump():
     sheet = Sheet(__file__, columns=6)
     sheet.group("reference diode behind a replica of the enable switch")
@@ -19,22 +33,22 @@ def pump():
     sheet.group("up sources, normal and boost halves")
     sheet.mos("p", "sp", "en_b", "vdd", "vdd", 12, 0.5, "enable, l 0.5 for leakage", fingers=12)
     sheet.mos("p", "du", "ibias", "sp", "vdd", 48, 2, "24 ua, long for rout", fingers=12)
-    sheet.mos("p", "out", "upb", "du", "vdd", 4, LENGTH, "steers to out", fingers=2)
-    sheet.mos("p", "vx", "up", "du", "vdd", 4, LENGTH, "steers to vx when idle", fingers=2)
+    sheet.mos("p", "out", "upb_on", "du", "vdd", 4, LENGTH, "steers to out", fingers=2)
+    sheet.mos("p", "vx", "up_on", "du", "vdd", 4, LENGTH, "steers to vx when idle", fingers=2)
     sheet.mos("p", "sp2", "boostn", "vdd", "vdd", 12, 0.5, "boost enable", fingers=12)
     sheet.mos("p", "du2", "ibias", "sp2", "vdd", 48, 2, "second 24 ua", fingers=12)
-    sheet.mos("p", "out", "upb", "du2", "vdd", 4, LENGTH, "steers to out", fingers=2)
-    sheet.mos("p", "vx", "up", "du2", "vdd", 4, LENGTH, "steers to vx when idle", fingers=2)
+    sheet.mos("p", "out", "upb_on", "du2", "vdd", 4, LENGTH, "steers to out", fingers=2)
+    sheet.mos("p", "vx", "up_on", "du2", "vdd", 4, LENGTH, "steers to vx when idle", fingers=2)
 
     sheet.group("dn sinks, normal and boost halves")
     sheet.mos("n", "dd", "vbn", "sn", "vss", 12, 4, "24 ua, long for rout", fingers=12)
     sheet.mos("n", "sn", "en", "vss", "vss", 6, LENGTH, "enable", fingers=12)
-    sheet.mos("n", "out", "dn", "dd", "vss", 2, LENGTH, "steers from out")
-    sheet.mos("n", "vx", "dnb", "dd", "vss", 2, LENGTH, "steers from vx when idle")
+    sheet.mos("n", "out", "dn_on", "dd", "vss", 2, LENGTH, "steers from out")
+    sheet.mos("n", "vx", "dnb_on", "dd", "vss", 2, LENGTH, "steers from vx when idle")
     sheet.mos("n", "dd2", "vbn", "sn2", "vss", 12, 4, "second 24 ua", fingers=12)
     sheet.mos("n", "sn2", "boosta", "vss", "vss", 6, LENGTH, "boost enable", fingers=12)
-    sheet.mos("n", "out", "dn", "dd2", "vss", 2, LENGTH, "steers from out")
-    sheet.mos("n", "vx", "dnb", "dd2", "vss", 2, LENGTH, "steers from vx when idle")
+    sheet.mos("n", "out", "dn_on", "dd2", "vss", 2, LENGTH, "steers from out")
+    sheet.mos("n", "vx", "dnb_on", "dd2", "vss", 2, LENGTH, "steers from vx when idle")
 
     sheet.group("replica of one up and one dn path at 10 ua, sets vbn")
     sheet.mos("p", "r1", "vss", "vdd", "vdd", 5, 0.5, "replica of enable switch", fingers=5)
@@ -51,12 +65,17 @@ def pump():
     sheet.group("enable and boost control")
     sheet.mos("p", "en_b", "en", "vdd", "vdd", 1, LENGTH, "min inverter")
     sheet.mos("n", "en_b", "en", "vss", "vss", 0.5, LENGTH, "min inverter")
-    sheet.mos("p", "boostn", "en", "vdd", "vdd", 1, LENGTH, "nand of en, boost")
-    sheet.mos("p", "boostn", "boost", "vdd", "vdd", 1, LENGTH, "nand of en, boost")
-    sheet.mos("n", "boostn", "en", "nb", "vss", 1, LENGTH, "nand of en, boost")
-    sheet.mos("n", "nb", "boost", "vss", "vss", 1, LENGTH, "nand of en, boost")
+    nand(sheet, "boostn", ("en", "boost"), "nb", (1, "nand of en, boost"), (1, "nand of en, boost"))
     sheet.mos("p", "boosta", "boostn", "vdd", "vdd", 1, LENGTH, "min inverter")
     sheet.mos("n", "boosta", "boostn", "vss", "vss", 0.5, LENGTH, "min inverter")
+
+    # a held up or dn must not reach out while the pump is off, or the floating source nodes share
+    # their charge with vctrl
+    sheet.group("switch drives gated by en")
+    nand(sheet, "upb_on", ("up", "en"), "up_low", (1.5, "nand of up, en"), (2, "fast fall: closes the up switch"))
+    nor(sheet, "up_on", ("upb", "en_b"), "up_high", (4, "nor of upb, en_b: series pair"), (1, "nor of upb, en_b"))
+    nor(sheet, "dn_on", ("dnb", "en_b"), "dn_high", (2.5, "rise matched to the up nand fall"), (1, "nor of dnb, en_b"))
+    nand(sheet, "dnb_on", ("dn", "en"), "dn_low", (1, "nand of dn, en"), (1.5, "nand of dn, en"))
 
     sheet.group("bias decoupling")
     sheet.cap("ibias", "vdd", DECOUPLING_SIDE, DECOUPLING_SIDE, "holds vbp against kicks")
