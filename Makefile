@@ -4,8 +4,9 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-# four at a time: the three loop runs are each near their 30-minute CPU budget, and more neighbours slow them
-JOBS ?= 4
+# one run a core of the 2-core CI machine (nproc can report more than its share): each loop run takes over
+# 20 CPU minutes, and a shared core would double its wall time against the bench's 60-minute limit
+JOBS ?= 2
 
 .PHONY: all setup netlists test signoff check lock clean
 all: setup netlists cosim

@@ -10,8 +10,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kedss.corebench import TARGET, XSPICE_INIT, CoreBench, body, logic_levels  # noqa: E402
-from kedss.loop import lock_figures  # noqa: E402
+from kedss.corebench import TARGET, XSPICE_INIT, CoreBench, body, logic_levels, start_levels  # noqa: E402
+from kedss.loop import edge_delay, lock_figures, start_figures  # noqa: E402
 from kedss.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 from kedss.netlist import mosfets  # noqa: E402
 from kedss.plots import lock_transient  # noqa: E402
@@ -22,6 +22,7 @@ STEPS_PER_CYCLE = 50
 RUN = 2e-6
 HELD = 0.5e-6
 SLICE = 0.1e-6
+PERIOD = 25e-9
 SETTLE = 0.05e-6
 NEVER = 1.0
 OFFSET = -0.020
@@ -29,15 +30,6 @@ PHASE = 3e-9
 CPU_LIMIT = 30 * 60
 TRACES = {"ref": "v(xcore.ref)", "fb": "v(xcore.fdiv)", "vctrl": "v(xcore.vctrl)", "boost": "v(boost)",
           "pump_en": "v(pump_en)", "lock": "v(lock)"}
-
-
-def start_levels(band):
-    """What the loop wrapper drives from its first event: BOOST at the band, pump held off, tvc in reset."""
-    levels = {name: 0 for name in ("preset", "pump_en", "boost", "tvc_start", "tvc_compare")}
-    levels.update({"tvc_reset": 1, "bias_en": 1, "vco_en": 1})
-    levels.update({f"band_{bit}": (band >> bit) & 1 for bit in range(4)})
-    levels.update({f"p_{bit}": ((RATIO - 16) >> bit) & 1 for bit in range(4)})
-    return levels
 
 
 def deck_lines(band, vstart, reference, stop, release, c1_node, vvp):
@@ -50,8 +42,8 @@ def deck_lines(band, vstart, reference, stop, release, c1_node, vvp):
         f' sim_args=["./{vvp}" "+band={band}" "+release_ns={release * 1e9:.4f}"])',
         f"vref ref_source 0 {reference}",
         f".ic v(xcore.vctrl)={vstart:.4f} v(xcore.xfilter.{c1_node})={vstart:.4f} v(xcore.ring)=0",
-        f".ic {logic_levels(start_levels(band))}",
-        ".options method=trap bypass=1",
+        f".ic {logic_levels(start_levels(band, preset=False, ratio=RATIO))}",
+        ".options method=trap bypass=1 klu",
         ".control",
         f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
         f"wrdata traces.txt {' '.join(TRACES.values())}",
@@ -89,7 +81,8 @@ def main():
     vstart = vlock + OFFSET
     seconds = {}
     for name, length in (("lock_point", SLICE), ("slice", 2 * SLICE)):
-        text, _ = run.simulate(name, run.loop_lines(band, vstart, "0", SETTLE + length, NEVER), XSPICE_INIT)
+        free = reference_pwl(SETTLE / 2, SETTLE + length, clear_at=SETTLE / 4)
+        text, _ = run.simulate(name, run.loop_lines(band, vstart, free, SETTLE + length, NEVER), XSPICE_INIT)
         seconds[name] = transient_seconds(text)
         time, traces = read_wrdata(run.folder / "traces.txt", list(TRACES))
         edges = crossings(time, traces["fb"], run.vdd / 2, "rise")
@@ -101,26 +94,31 @@ def main():
             vlock = vstart + (TARGET - frequency) / kvco
             vstart = vlock + OFFSET
     cpu_per_us = (seconds["slice"] - seconds["lock_point"]) / (SLICE * 1e6)
-    first = edges[later[0]] - PHASE
+
+    # the phase is taken at the buffered reference, which lags its source by the edge and the clkbuf
+    sources = SETTLE / 2 + PERIOD * np.arange(int((SETTLE / 2 + 2 * SLICE) / PERIOD))
+    delay = edge_delay(sources, crossings(time, traces["ref"], run.vdd / 2, "rise"))
+    first = edges[later[0]] - PHASE - delay
     clear = edges[later[0] - 1] + 2e-9
     for name, value in (("devices", devices), ("band", band), ("vpre_v", vpre), ("vlock_v", vlock),
                         ("vstart_v", vstart), ("start_mhz", frequency / 1e6), ("kvco_mhz_per_v", kvco / 1e6),
-                        ("window_ns", window * 1e9), ("cpu_s_per_us", cpu_per_us)):
+                        ("window_ns", window * 1e9), ("reference_delay_ns", delay * 1e9),
+                        ("cpu_s_per_us", cpu_per_us)):
         print(f"{name} = {value:.6g}")
     stop = first + RUN
     if cpu_per_us * stop * 1e6 > CPU_LIMIT:
         print(f"loop run stopped: {cpu_per_us * stop * 1e6 / 60:.0f} minutes projected", file=sys.stderr)
         return 1
 
-    # the pump starts on the falling edge of the first reference cycle, after the clearing pulse
+    # the pump starts on the falling edge of the clearing pulse, so edge 1 gives the first pulse
     reference = reference_pwl(first, stop, clear_at=clear)
-    text, cpu = run.simulate("loop", run.loop_lines(band, vstart, reference, stop, first + 5e-9), XSPICE_INIT)
+    text, cpu = run.simulate("loop", run.loop_lines(band, vstart, reference, stop, clear + 0.5e-9), XSPICE_INIT)
     time, traces = read_wrdata(run.folder / "traces.txt", list(TRACES))
     figures = lock_figures(time, traces["ref"], traces["fb"], run.vdd / 2, window, stop - HELD, stop)
-    boosted = crossings(time, traces["boost"], run.vdd / 2, "rise").size
+    figures.update(start_figures(time, traces["ref"], traces["fb"], traces["boost"], traces["pump_en"], run.vdd / 2,
+                                 first - 1e-9))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"boost_cycles = {boosted}")
     print(f"loop_cpu_s_per_us = {transient_seconds(text) / (stop * 1e6):.6g}")
     print(f"loop_cpu_s = {cpu:.6g}")
     title = f"bench loop, corner {run.corner}, schematic: band {band}, N = {RATIO}"

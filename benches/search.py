@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kedss.corebench import TARGET, XSPICE_INIT, CoreBench, body, logic_levels  # noqa: E402
+from kedss.corebench import TARGET, XSPICE_INIT, CoreBench, body, logic_levels, start_levels  # noqa: E402
 from kedss.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 FRAME = 8 * 25e-9
@@ -16,15 +16,6 @@ FRAMES = 6
 STEPS_PER_CYCLE = 50
 TRACES = {"pump_en": "v(pump_en)", "band_3": "v(band_3)", "band_2": "v(band_2)", "band_1": "v(band_1)",
           "band_0": "v(band_0)", "vctrl": "v(xcore.vctrl)", "faster": "v(xcore.faster)", "done": "v(xcore.done)"}
-
-
-def start_levels(band):
-    """What the search wrapper drives from its first event: SEARCH at the band, preset on, pump off."""
-    levels = {name: 0 for name in ("pump_en", "boost", "tvc_start", "tvc_compare")}
-    levels.update({"preset": 1, "tvc_reset": 1, "bias_en": 1, "vco_en": 1})
-    levels.update({f"band_{bit}": (band >> bit) & 1 for bit in range(4)})
-    levels.update({f"p_{bit}": (8 >> bit) & 1 for bit in range(4)})
-    return levels
 
 
 def chosen_band(time, traces, threshold):
@@ -53,7 +44,7 @@ def main():
         f".include {ROOT / 'benches/cosim/kedss_logic_cosim.spice'}",
         f'.model kedss_logic_vvp d_cosim(simulation="ivlng" delay=10p sim_args=["./{vvp.name}" "+band={start}"])',
         "vref ref_source 0 pulse(0 {vdd} 5n 0.3n 0.3n 12.2n 25n)",
-        f".ic v(xcore.ring)=0 {logic_levels(start_levels(start))}",
+        f".ic v(xcore.ring)=0 {logic_levels(start_levels(start, preset=True))}",
         ".options method=trap bypass=1",
         ".control",
         f"stop when v(pump_en) > {run.vdd / 2}",

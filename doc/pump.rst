@@ -4,8 +4,8 @@ Charge pump
 The pump is a current-steering pump with a replica-biased sink. Each of the
 two halves (normal and boost) has a pfet source of 24 µA and an nfet sink of
 24 µA that never turn off while the pump is enabled. Their currents are
-steered between ``out`` and an idle node ``vx`` by minimum-length switches at
-their drains. The boost half is enabled by ``boost`` AND ``en``, so the boosted
+steered between ``out`` and an idle node of their own side (``idle_up``,
+``idle_dn``) by minimum-length switches at their drains. The boost half is enabled by ``boost`` AND ``en``, so the boosted
 current is 48 µA.
 
 Ports
@@ -52,10 +52,19 @@ The pfet output switch has its gate at 0 when closed, so its source ``du``
 settles where the switch carries the source current, about 1.1 V, whatever
 ``out`` is below that. It behaves as a cascode rather than a resistor, which
 is why a pfet switch at the drain works with ``out`` as low as 0.2 V. The
-nfet switches do the same from the other side. With the idle current
-steered into ``vx`` (held near half the supply by two 96 kΩ resistors), the
-sources stay in saturation between pulses and their drain nodes move by
-little, so no charge is dumped into ``out`` when a pulse starts.
+nfet switches do the same from the other side. Between pulses the sources'
+current goes into ``idle_up``, which an nfet diode (2.4/1) holds near 0.87 V,
+and the sinks draw theirs from ``idle_dn``, which an nfet follower from vdd
+(8/1) holds near 0.90 V (tt). The sources stay in saturation and the sink
+drains rest near 0.82 V, close to ``out``, so little charge moves into
+``out`` when a switch closes. Each side has its own idle node because the up
+current leaves its node during an up pulse while the sinks keep drawing
+theirs. With one shared node the node fell to 0.37 V in a 2 ns pulse, and the
+sink drains then took that charge out of ``out`` in the reset pulse.
+
+With the pfd driven by a fixed lag (pfd, pump and filter, tt) the charge into
+the filter is 22.6 fC per ns of lag, 98 % of the DC current of 23.1 µA, with
+an offset of −1.9 fC (about 80 ps of static phase offset).
 
 Enable and boost
 ----------------
@@ -75,9 +84,9 @@ of its own, so every path from the pfd to a switch is one gate long:
 switch        gate drive             sizing
 ============  =====================  ===================================
 up to out     NAND(up, en)           nfets 2/0.15 for a fast fall
-up to vx      NOR(upb, en_b)         series pfets 4/0.15
+up to idle    NOR(upb, en_b)         series pfets 4/0.15
 dn to out     NOR(dnb, en_b)         series pfets 2.5/0.15, rise matched
-dn to vx      NAND(dn, en)           minimum
+dn to idle    NAND(dn, en)           minimum
 ============  =====================  ===================================
 
 Compliance
@@ -114,9 +123,10 @@ Results
 ~~~~~~~
 
 All figures are from the schematic, bench ``pump`` at each corner, before the
-switch drives were gated with ``en``. With the gated drives the tt run gives
-a mismatch of 1.18 %, 1.7 pA of leakage, a ripple of 704 µV and a spur of
-−51.0 dBc (Kvco 320 MHz/V in band 9); slow and fast were not run again.
+switch drives were gated with ``en`` and the idle node was split. With both
+changes the tt run gives the same currents and a mismatch of 1.18 %, 1.7 pA
+of leakage, a ripple of 778 µV and a spur of −50.1 dBc (Kvco 320 MHz/V in
+band 9); slow and fast were not run again before CI.
 
 =======================  ========  ========  ========
 figure                   tt        slow      fast
@@ -143,5 +153,5 @@ either switch closed.
 Budget
 ------
 
-The cell has 48 MOSFETs, above the 40 first set for it, because the gated
-switch drives add 16. The core stays under its limit of 600.
+The cell has 50 MOSFETs, above the 40 first set for it, because the gated
+switch drives add 16 and the idle loads two. The core stays under its limit of 600.

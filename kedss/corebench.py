@@ -25,6 +25,15 @@ def logic_levels(levels):
     return " ".join(f"v(xcore.{BUFFERED[name]})={{vdd*{int(bool(level))}}}" for name, level in sorted(levels.items()))
 
 
+def start_levels(band, preset, ratio=24):
+    """What a wrapper drives from its first event: the band, N, bias and oscillator on, pump off, tvc in reset."""
+    levels = {name: 0 for name in ("pump_en", "boost", "tvc_start", "tvc_compare")}
+    levels.update({"preset": int(preset), "tvc_reset": 1, "bias_en": 1, "vco_en": 1})
+    levels.update({f"band_{bit}": (band >> bit) & 1 for bit in range(4)})
+    levels.update({f"p_{bit}": ((ratio - 16) >> bit) & 1 for bit in range(4)})
+    return levels
+
+
 def window_edge(is_outside, sign, low=0.5e-9, high=8e-9, steps=7):
     """Bisect the lag magnitude at which the pfd reports outside, for one sign of the lag."""
     if is_outside(sign * low) or not is_outside(sign * high):
@@ -182,9 +191,11 @@ class CoreBench:
             "vpre vpre 0 0.9",
             f".ic v(out)=0.9 v(xfilter.{self.c1_node()})=0.9",
             "xoutside outside 0 0 vdd vdd outside_logic sky130_fd_sc_hd__buf_1",
-            ".options method=trap",
+            # the stop lies half a step off the 20 ps grid from the last reference edge (99.8 ns): on the
+            # grid, the last step came out as 2.5e-23 s, which ngspice rejects as too small
+            ".options method=trap klu",
             ".control",
-            "tran 20p 100.3n 0 20p",
+            "tran 20p 100.01n 0 20p",
             "meas tran outside0 find v(outside_logic) at=99.5n",
             ".endc",
         ]

@@ -24,3 +24,26 @@ def lock_figures(time, reference, feedback, threshold, window, start, stop):
         "phase_error_max_ns": worst * 1e9,
         "window_margin_ns": (window - worst) * 1e9,
     }
+
+
+def start_figures(time, reference, feedback, boost, enable, threshold, start):
+    """The phase error at the first reference edge from start, and the reference edges from start at which
+    the pump was enabled and boosted (each such edge gives one doubled pulse)."""
+    for name, trace in (("feedback", feedback), ("boost", boost), ("enable", enable)):
+        if len(trace) != len(time):
+            raise MeasureError(f"the {name} trace has {len(trace)} points against {len(time)} times")
+    edges = crossings(time, reference, threshold, "rise")
+    edges = edges[edges >= start]
+    if edges.size < 2:
+        raise MeasureError(f"{edges.size} reference edges after {start * 1e9:g} ns")
+    first = phase_errors(edges[:2], crossings(time, feedback, threshold, "rise"))
+    on = (np.interp(edges, time, boost) > threshold) & (np.interp(edges, time, enable) > threshold)
+    return {"start_phase_ns": float(first[0]) * 1e9, "boosted_pulses": int(np.count_nonzero(on))}
+
+
+def edge_delay(source, buffered):
+    """The median delay from each source edge to the nearest buffered edge, which must follow it."""
+    delays = phase_errors(source, buffered)
+    if delays.size < len(source) // 2 + 1 or np.any(delays < 0):
+        raise MeasureError(f"{delays.size} of {len(source)} source edges have a buffered edge after them")
+    return float(np.median(delays))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kedss.loop import lock_figures
+from kedss.loop import edge_delay, lock_figures, start_figures
 from kedss.measure import MeasureError
 
 STEP = 5e-12
@@ -48,3 +48,42 @@ def test_unlocked_or_missing_input_fails():
     _, half = clock(20e6, 2e-6)
     with pytest.raises(MeasureError):
         lock_figures(time, reference, half, 0.9, 2.8e-9, 1.5e-6, 2.0e-6)
+
+
+def levels(time, high_from, high_to):
+    return np.where((time >= high_from) & (time < high_to), 1.8, 0.0)
+
+
+def test_start_phase_and_boosted_pulses():
+    time, reference = clock(40e6, 0.3e-6, delay=-6.25e-9)
+    _, late = clock(40e6, 0.3e-6, delay=-6.25e-9 + 3e-9)
+    _, early = clock(40e6, 0.3e-6, delay=-6.25e-9 - 1e-9)
+    enable = levels(time, 20e-9, 1.0)
+    boost = levels(time, 40e-9, 90e-9)
+    figures = start_figures(time, reference, late, boost, enable, 0.9, 20e-9)
+    assert figures["start_phase_ns"] == pytest.approx(3.0, abs=0.02)
+    assert figures["boosted_pulses"] == 2
+    assert start_figures(time, reference, early, boost, enable, 0.9, 20e-9)["start_phase_ns"] == pytest.approx(-1.0, abs=0.02)
+    disabled = levels(time, 60e-9, 1.0)
+    assert start_figures(time, reference, late, boost, disabled, 0.9, 20e-9)["boosted_pulses"] == 1
+
+
+def test_start_figures_bad_input_fails():
+    time, reference = clock(40e6, 0.3e-6)
+    high = np.full_like(time, 1.8)
+    with pytest.raises(MeasureError):
+        start_figures(time, reference, reference[:-5], high, high, 0.9, 20e-9)
+    with pytest.raises(MeasureError):
+        start_figures(time, reference, reference, high, high, 0.9, 0.29e-6)
+    with pytest.raises(MeasureError):
+        start_figures(time, reference, np.zeros_like(time), high, high, 0.9, 20e-9)
+
+
+def test_edge_delay_known_and_bad():
+    source = np.arange(10) * 25e-9 + 25e-9
+    assert edge_delay(source, source + 0.36e-9) == pytest.approx(0.36e-9, abs=1e-12)
+    assert edge_delay(source, np.sort(np.concatenate([source + 0.36e-9, source + 3e-9]))) == pytest.approx(0.36e-9, abs=1e-12)
+    with pytest.raises(MeasureError):
+        edge_delay(source, source - 0.36e-9 + 25e-9 * 20)
+    with pytest.raises(MeasureError):
+        edge_delay(source[:1], source)

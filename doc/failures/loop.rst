@@ -30,3 +30,18 @@ CPU time over budget
 --------------------
 
 The first timed slice of the core ran at 1,378 CPU seconds a simulated microsecond (53 minutes projected for the run). XSPICE lowers trtol to 1 in any circuit with a bridge, which added about 40% more time points and rejected steps, and every device was evaluated at every iteration. ``set xtrtol=7`` restores the default tolerance (the step stays bounded at 50 a VCO cycle), and ``.options bypass=1`` skips devices whose voltages have not moved. A 40 ns test went from 36.7 s to 23.9 s of transient time, and the operating point from 17 s to 7 s. Run: loop bench slice, tt, schematic.
+
+Pump released one edge late
+---------------------------
+
+The first clean-clone loop run at tt ended 136 ppm off after 2 µs, with no doubled pulse at all. The wrapper released the pump at the first falling reference edge after edge 1, so edge 1 gave no pulse, and the logic had already dropped boost on the clearing pulse. The divided clock also arrived 2.62 ns late at edge 1, not 3 ns, because the disabled pump had been pulling ``vctrl`` down until the clearing pulse reset the held ``dn`` (see the pump's failure notes). The pump is now released on the clearing pulse's falling edge, its switches are gated by its enable, and the bench prints the phase at edge 1 and the number of doubled pulses. Run: loop bench, tt, schematic, clean clone of 46c33f3.
+
+Timing slices without a reference
+---------------------------------
+
+The slices that time the run had no reference clock, so the reference buffer, the pfd, the tvc's input stages and the logic were idle in them. The projection read 554 CPU seconds a simulated microsecond and the main run took 795. The slices now run with the reference at its own phase. Run: loop bench, tt, schematic, clean clone of 46c33f3.
+
+Window search ending on a tiny time step
+----------------------------------------
+
+After the pump's idle node was split, the window search at tt stopped with "timestep too small" at 100.3 ns, the last point of its run, for a lead of 4.25 ns, and at slow the same lead failed at 100 ns. Both stops lay a whole number of 20 ps steps after the last reference edge (99.8 ns), and the last step came out as 2.5e-23 s, which ngspice rejects. The runs now stop at 100.01 ns, half a step off that grid, and use the KLU solver like the loop. The outside level is still read at 99.5 ns. Runs: loop bench, tt and slow, schematic.

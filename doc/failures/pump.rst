@@ -52,3 +52,17 @@ both sinks (72 µA at 0.5 ns), and each sink then kept pulling charge from
 ``en``, so ``out`` is isolated whatever the pfd holds. Run: loop bench start,
 tt, schematic, traced with sense sources on ``vctrl``.
 
+Shared idle node collapsing in a pulse
+--------------------------------------
+
+With the pump enabled, the transistor loop at tt took about twice as long as a
+sampled model of the same loop to pull in a 2.8 ns phase error. Driven by a
+fixed lag, the pfd and pump put 11.6 fC per ns of lag into the filter in
+place of 23.1. Both sides steered their idle current into one node held by
+two 96 kΩ resistors. During an up pulse the sinks kept drawing from it, so it
+fell from 0.90 V to 0.37 V in 2 ns, the sink drains followed, and the dn
+switch then took that charge out of ``out`` in the reset pulse. Each side now
+has its own idle node and load, and the gain is 22.6 fC per ns. Runs: loop
+bench, tt, schematic; pfd, pump and filter with a fixed lag of 1, 2 and 3 ns,
+tt.
+

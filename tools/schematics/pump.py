@@ -5,8 +5,7 @@ from sheet import Sheet, write
 
 LENGTH = 0.15
 
-# res_high_po_0p35 length and mim side in um
-IDLE_RESISTOR = 96
+# mim side in um
 DECOUPLING_SIDE = 30
 
 
@@ -34,21 +33,21 @@ def pump():
     sheet.mos("p", "sp", "en_b", "vdd", "vdd", 12, 0.5, "enable, l 0.5 for leakage", fingers=12)
     sheet.mos("p", "du", "ibias", "sp", "vdd", 48, 2, "24 ua, long for rout", fingers=12)
     sheet.mos("p", "out", "upb_on", "du", "vdd", 4, LENGTH, "steers to out", fingers=2)
-    sheet.mos("p", "vx", "up_on", "du", "vdd", 4, LENGTH, "steers to vx when idle", fingers=2)
+    sheet.mos("p", "idle_up", "up_on", "du", "vdd", 4, LENGTH, "steers to idle_up when idle", fingers=2)
     sheet.mos("p", "sp2", "boostn", "vdd", "vdd", 12, 0.5, "boost enable", fingers=12)
     sheet.mos("p", "du2", "ibias", "sp2", "vdd", 48, 2, "second 24 ua", fingers=12)
     sheet.mos("p", "out", "upb_on", "du2", "vdd", 4, LENGTH, "steers to out", fingers=2)
-    sheet.mos("p", "vx", "up_on", "du2", "vdd", 4, LENGTH, "steers to vx when idle", fingers=2)
+    sheet.mos("p", "idle_up", "up_on", "du2", "vdd", 4, LENGTH, "steers to idle_up when idle", fingers=2)
 
     sheet.group("dn sinks, normal and boost halves")
     sheet.mos("n", "dd", "vbn", "sn", "vss", 12, 4, "24 ua, long for rout", fingers=12)
     sheet.mos("n", "sn", "en", "vss", "vss", 6, LENGTH, "enable", fingers=12)
     sheet.mos("n", "out", "dn_on", "dd", "vss", 2, LENGTH, "steers from out")
-    sheet.mos("n", "vx", "dnb_on", "dd", "vss", 2, LENGTH, "steers from vx when idle")
+    sheet.mos("n", "idle_dn", "dnb_on", "dd", "vss", 2, LENGTH, "steers from idle_dn when idle")
     sheet.mos("n", "dd2", "vbn", "sn2", "vss", 12, 4, "second 24 ua", fingers=12)
     sheet.mos("n", "sn2", "boosta", "vss", "vss", 6, LENGTH, "boost enable", fingers=12)
     sheet.mos("n", "out", "dn_on", "dd2", "vss", 2, LENGTH, "steers from out")
-    sheet.mos("n", "vx", "dnb_on", "dd2", "vss", 2, LENGTH, "steers from vx when idle")
+    sheet.mos("n", "idle_dn", "dnb_on", "dd2", "vss", 2, LENGTH, "steers from idle_dn when idle")
 
     sheet.group("replica of one up and one dn path at 10 ua, sets vbn")
     sheet.mos("p", "r1", "vss", "vdd", "vdd", 5, 0.5, "replica of enable switch", fingers=5)
@@ -58,9 +57,11 @@ def pump():
     sheet.mos("n", "r3", "vbn", "r4", "vss", 5, 4, "sets vbn, match at vbn", fingers=5)
     sheet.mos("n", "r4", "vdd", "vss", "vss", 2.5, LENGTH, "replica of enable switch", fingers=5)
 
-    sheet.group("idle node")
-    sheet.res("vdd", "vx", "vss", IDLE_RESISTOR, "holds vx near vdd/2")
-    sheet.res("vx", "vss", "vss", IDLE_RESISTOR, "holds vx near vdd/2")
+    # one idle node a side: a shared node collapsed during each up pulse, because the sinks kept
+    # drawing from it, and the dn drains then took their charge out of vctrl
+    sheet.group("idle loads, one a side")
+    sheet.mos("n", "idle_up", "idle_up", "vss", "vss", 2.4, 1, "diode: near 0.85 v at 24 ua")
+    sheet.mos("n", "vdd", "vdd", "idle_dn", "vss", 8, 1, "follower from vdd: near 0.9 v at 24 ua", fingers=2)
 
     sheet.group("enable and boost control")
     sheet.mos("p", "en_b", "en", "vdd", "vdd", 1, LENGTH, "min inverter")
