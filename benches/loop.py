@@ -28,6 +28,9 @@ NEVER = 1.0
 OFFSET = -0.020
 PHASE = 3e-9
 CPU_LIMIT = 30 * 60
+# the budget is held as a count of Newton iterations, so the same run stops on every machine: 3.86 ms an
+# iteration is the cost of the 572-MOSFET core on the tt main run (1628 s for 421,352 iterations)
+ITERATION_COST = 3.86e-3
 TRACES = {"ref": "v(xcore.ref)", "fb": "v(xcore.fdiv)", "vctrl": "v(xcore.vctrl)", "boost": "v(boost)",
           "pump_en": "v(pump_en)", "lock": "v(lock)"}
 
@@ -52,11 +55,11 @@ def deck_lines(band, vstart, reference, stop, release, c1_node, vvp):
     ]
 
 
-def transient_seconds(text):
-    """The CPU seconds ngspice spent in the transient itself, operating point left out."""
-    match = re.search(r"(?m)^Transient analysis time = (\S+)", text)
+def transient_figure(text, name):
+    """A figure of ngspice's resource report for the transient alone, operating point left out."""
+    match = re.search(rf"(?m)^Transient {name} = (\S+)", text)
     if not match:
-        raise MeasureError("ngspice reported no transient analysis time")
+        raise MeasureError(f"ngspice reported no transient {name}")
     return float(match[1])
 
 
@@ -79,11 +82,12 @@ def main():
     # core's own loads, the second gives the divided clock's phase, and the difference of their CPU
     # times, which leaves out the operating point and the start, times the run
     vstart = vlock + OFFSET
-    seconds = {}
+    seconds, iterations = {}, {}
     for name, length in (("lock_point", SLICE), ("slice", 2 * SLICE)):
         free = reference_pwl(SETTLE / 2, SETTLE + length, clear_at=SETTLE / 4)
         text, _ = run.simulate(name, run.loop_lines(band, vstart, free, SETTLE + length, NEVER), XSPICE_INIT)
-        seconds[name] = transient_seconds(text)
+        seconds[name] = transient_figure(text, "analysis time")
+        iterations[name] = transient_figure(text, "iterations")
         time, traces = read_wrdata(run.folder / "traces.txt", list(TRACES))
         edges = crossings(time, traces["fb"], run.vdd / 2, "rise")
         later = np.nonzero(edges > SETTLE)[0]
@@ -94,6 +98,7 @@ def main():
             vlock = vstart + (TARGET - frequency) / kvco
             vstart = vlock + OFFSET
     cpu_per_us = (seconds["slice"] - seconds["lock_point"]) / (SLICE * 1e6)
+    iterations_per_us = (iterations["slice"] - iterations["lock_point"]) / (SLICE * 1e6)
 
     # the phase is taken at the buffered reference, which lags its source by the edge and the clkbuf
     sources = SETTLE / 2 + PERIOD * np.arange(int((SETTLE / 2 + 2 * SLICE) / PERIOD))
@@ -103,11 +108,13 @@ def main():
     for name, value in (("devices", devices), ("band", band), ("vpre_v", vpre), ("vlock_v", vlock),
                         ("vstart_v", vstart), ("start_mhz", frequency / 1e6), ("kvco_mhz_per_v", kvco / 1e6),
                         ("window_ns", window * 1e9), ("reference_delay_ns", delay * 1e9),
-                        ("cpu_s_per_us", cpu_per_us)):
+                        ("cpu_s_per_us", cpu_per_us), ("iterations_per_us", iterations_per_us)):
         print(f"{name} = {value:.6g}")
     stop = first + RUN
-    if cpu_per_us * stop * 1e6 > CPU_LIMIT:
-        print(f"loop run stopped: {cpu_per_us * stop * 1e6 / 60:.0f} minutes projected", file=sys.stderr)
+    projected = iterations_per_us * stop * 1e6 * ITERATION_COST
+    print(f"projected_cpu_min = {projected / 60:.6g}", flush=True)
+    if projected > CPU_LIMIT:
+        print(f"loop run stopped: {projected / 60:.1f} CPU minutes projected", file=sys.stderr)
         return 1
 
     # the pump starts on the falling edge of the clearing pulse, so edge 1 gives the first pulse
@@ -119,7 +126,7 @@ def main():
                                  first - 1e-9))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"loop_cpu_s_per_us = {transient_seconds(text) / (stop * 1e6):.6g}")
+    print(f"loop_cpu_s_per_us = {transient_figure(text, 'analysis time') / (stop * 1e6):.6g}")
     print(f"loop_cpu_s = {cpu:.6g}")
     title = f"bench loop, corner {run.corner}, schematic: band {band}, N = {RATIO}"
     lock_transient(run.folder / "lock.png", time, traces, window, title, run.vdd / 2)

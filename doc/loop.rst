@@ -59,7 +59,7 @@ The start needs care in three places:
 - The pfd's two flip-flops pair whatever edges come first. A divided edge that falls before the first reference edge leaves the pfd one edge out of step, and the loop then sees a 22 ns error instead of 3 ns. The reference source therefore gives one short pulse after the last divided edge before the run's first reference edge. That pulse either clears a pending dn or sets up, and in both cases the first divided edge after the first reference edge leaves the pfd reset.
 - The wrapper holds the pump off until the falling edge of the clearing pulse, so the first pump pulse is the one at reference edge 1, with the divided clock 3 ns late at the pfd's inputs (the start takes off the delay of the reference's edge and clkbuf, measured in the timing runs). The logic sets boost at each falling edge from the pfd's outside, and at the first falling edges it reads the state the pfd's flip-flops left at the operating point, so the pulse at edge 1 is doubled.
 
-Two runs of 0.1 µs and 0.2 µs with the pump off and the reference running at its own phase give the divided clock's phase and time the simulation by the difference of their CPU times. The pump's switches are gated by its enable, so a disabled pump leaves ``vctrl`` alone and these runs follow the main run exactly up to the clearing pulse. The main run lasts 2 µs from the first reference edge, with trap integration and at most 1/(50 × 960 MHz) a step. The bench prints the frequency error of the divided clock against the reference over the last 0.5 µs (``frequency_error_ppm``), the window less the largest phase error over the same interval (``window_margin_ns``), the phase error at edge 1 (``start_phase_ns``), the number of doubled pulses (``boosted_pulses``, reference edges met with boost and the pump enabled), the MOSFET count of the core, and the CPU seconds per simulated microsecond. It writes the lock transient to ``lock.png`` in its run folder.
+Two runs of 0.1 µs and 0.2 µs with the pump off and the reference running at its own phase give the divided clock's phase, and the difference of their Newton iteration counts gives the iterations a simulated microsecond. The main run is projected at 3.86 ms an iteration, the cost of the core on the tt main run, and the bench stops if that exceeds 30 CPU minutes. A count makes the decision the same on every machine; the difference of two timed runs read 659 and 956 CPU seconds a microsecond on two runs of the same commit at tt. The pump's switches are gated by its enable, so a disabled pump leaves ``vctrl`` alone and these runs follow the main run exactly up to the clearing pulse. The main run lasts 2 µs from the first reference edge, with trap integration and at most 1/(50 × 960 MHz) a step. The bench prints the frequency error of the divided clock against the reference over the last 0.5 µs (``frequency_error_ppm``), the window less the largest phase error over the same interval (``window_margin_ns``), the phase error at edge 1 (``start_phase_ns``), the number of doubled pulses (``boosted_pulses``, reference edges met with boost and the pump enabled), the MOSFET count of the core, and the CPU seconds per simulated microsecond. It writes the lock transient to ``lock.png`` in its run folder.
 
 Three settings keep the run inside its CPU budget. XSPICE lowers trtol to 1 in any circuit with a bridge, which roughly doubled the number of time points of the whole core; ``set xtrtol=7`` restores the default, and the step stays bounded at 50 a VCO cycle. Device bypass (``.options bypass=1``) skips the evaluation of devices whose terminal voltages have not moved, which cut the load time by a fifth in a 40 ns test. The KLU sparse solver (``.options klu``) took a 60 ns start of the core from 45.6 s to 35.5 s of transient time.
 
@@ -79,7 +79,7 @@ CPU s per µs, timing run   659               1093                    581
 CPU s per µs, main run     791               stopped                 829
 =========================  ================  ======================  ==================
 
-Runs: loop bench at each corner, schematic, on the commit that gated the pump's switches and split its idle node, each run beside up to four other simulations on the machine. At slow the timing runs projected 37 CPU minutes for the main run, over the 30-minute budget, so the bench stopped there, and the slow rows stay pending. The main run at tt took 27 CPU minutes against the 23 projected, because the timing runs have no pump pulses and the pfd, pump and filter then move at every edge.
+Runs: loop bench at each corner, schematic, on the commit that gated the pump's switches and split its idle node, each run beside up to four other simulations on the machine. At slow the timed projection of these runs read 37 CPU minutes, so the bench stopped there; counted in iterations the same slow runs project 26 minutes (196,000 iterations a microsecond), and tt and fast 27.6 and 29.0. The main runs took 421,352 iterations at tt and 451,553 at fast, within 2% of the counts projected.
 
 At tt the phase error fell below 0.1 ns within 0.9 µs and the last 0.5 µs held at −0.08 ns. At fast the window is 2.11 ns, so the 3 ns start is outside it and the pump was doubled for five edges. The window figure is the smaller of the two sides, each taken as the lag between the sources in front of the kit buffers. At the pfd's own inputs the pfd bench gives 3.03 ns for a lead and 3.17 ns for a lag at tt, so the 3 ns lag at edge 1 lies just inside the late side, and the doubled pulse at edge 1 comes from the boost that the logic set at the start, not from that edge. Edges 2 to 5 lay between 3.08 and 3.16 ns and were not boosted.
 

@@ -45,3 +45,9 @@ Window search ending on a tiny time step
 ----------------------------------------
 
 After the pump's idle node was split, the window search at tt stopped with "timestep too small" at 100.3 ns, the last point of its run, for a lead of 4.25 ns, and at slow the same lead failed at 100 ns. Both stops lay a whole number of 20 ps steps after the last reference edge (99.8 ns), and the last step came out as 2.5e-23 s, which ngspice rejects. The runs now stop at 100.01 ns, half a step off that grid, and use the KLU solver like the loop. The outside level is still read at 99.5 ns. Runs: loop bench, tt and slow, schematic.
+
+Timed projection stopping the typical run
+-----------------------------------------
+
+In a clean-clone CI run the tt loop stopped on its projection of 33 CPU minutes, where the same commit had projected 23 and run in 27. The projection was the difference of the CPU times of two short runs, and a 10% scatter in each made the difference scatter by 30 to 45%. The iteration counts of the same runs were equal in both and projected the main run within 2%. The bench now projects from the iteration count at a fixed cost an iteration. Runs: loop bench, tt, schematic, and CI in a clean clone of 23461f6.
+
