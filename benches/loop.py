@@ -31,6 +31,7 @@ CPU_LIMIT = 30 * 60
 # the budget is held as a count of Newton iterations, so the same run stops on every machine: 3.86 ms an
 # iteration is the cost of the 572-MOSFET core on the tt main run (1628 s for 421,352 iterations)
 ITERATION_COST = 3.86e-3
+WALL_MINUTES = 75
 TRACES = {"ref": "v(xcore.ref)", "fb": "v(xcore.fdiv)", "vctrl": "v(xcore.vctrl)", "boost": "v(boost)",
           "pump_en": "v(pump_en)", "lock": "v(lock)"}
 
@@ -119,7 +120,9 @@ def main():
 
     # the pump starts on the falling edge of the clearing pulse, so edge 1 gives the first pulse
     reference = reference_pwl(first, stop, clear_at=clear)
-    text, cpu = run.simulate("loop", run.loop_lines(band, vstart, reference, stop, clear + 0.5e-9), XSPICE_INIT)
+    # the budget above is in CPU time; the wall time of a loaded machine can run well past it
+    text, cpu = run.simulate("loop", run.loop_lines(band, vstart, reference, stop, clear + 0.5e-9), XSPICE_INIT,
+                             minutes=WALL_MINUTES)
     time, traces = read_wrdata(run.folder / "traces.txt", list(TRACES))
     figures = lock_figures(time, traces["ref"], traces["fb"], run.vdd / 2, window, stop - HELD, stop)
     figures.update(start_figures(time, traces["ref"], traces["fb"], traces["boost"], traces["pump_en"], run.vdd / 2,

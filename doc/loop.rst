@@ -66,22 +66,23 @@ Three settings keep the run inside its CPU budget. XSPICE lowers trtol to 1 in a
 Results
 -------
 
-=========================  ================  ======================  ==================
-figure                     tt                slow                    fast
-=========================  ================  ======================  ==================
-``frequency_error_ppm``    30.0 (limit 40)   stopped: 37 min         17.9
-``window_margin_ns``       2.85              stopped                 2.06
-``start_phase_ns``         3.00              stopped                 3.00
-``boosted_pulses``         1                 stopped                 5
-band, Kvco (MHz/V)         10, 329           15, 275                 4, 340
-window (ns)                2.93              3.69                    2.11
-CPU s per µs, timing run   659               1093                    581
-CPU s per µs, main run     791               stopped                 829
-=========================  ================  ======================  ==================
+=========================  ================  ================  ==================
+figure                     tt                slow              fast
+=========================  ================  ================  ==================
+``frequency_error_ppm``    30.0 (limit 40)   1.6               17.9
+``window_margin_ns``       2.85              3.49              2.06
+``start_phase_ns``         3.00              3.00              3.00
+``boosted_pulses``         1                 1                 5
+band, Kvco (MHz/V)         10, 329           15, 275           4, 340
+window (ns)                2.93              3.69              2.11
+iterations a µs            208,360           196,110           218,860
+projected CPU minutes      27.6              26.0              29.0
+main run, CPU s            1672              1642              1689
+=========================  ================  ================  ==================
 
-Runs: loop bench at each corner, schematic, on the commit that gated the pump's switches and split its idle node, each run beside up to four other simulations on the machine. At slow the timed projection of these runs read 37 CPU minutes, so the bench stopped there; counted in iterations the same slow runs project 26 minutes (196,000 iterations a microsecond), and tt and fast 27.6 and 29.0. The main runs took 421,352 iterations at tt and 451,553 at fast, within 2% of the counts projected.
+Runs: loop bench at each corner, schematic, in CI on a clean clone of 9aa8b80 (six sign-off jobs at a time), except the last four fast figures, which are from the loop bench at fast on 23461f6: in that CI run the fast main run passed the 30 minutes of wall time that the bench then allowed an ngspice run, and gave no figure. The tt figures of both commits agree to the last digit printed, since the runs are deterministic. The main runs took 421,352 iterations at tt and 451,553 at fast on 23461f6, within 2% of the counts projected.
 
-At tt the phase error fell below 0.1 ns within 0.9 µs and the last 0.5 µs held at −0.08 ns. At fast the window is 2.11 ns, so the 3 ns start is outside it and the pump was doubled for five edges. The window figure is the smaller of the two sides, each taken as the lag between the sources in front of the kit buffers. At the pfd's own inputs the pfd bench gives 3.03 ns for a lead and 3.17 ns for a lag at tt, so the 3 ns lag at edge 1 lies just inside the late side, and the doubled pulse at edge 1 comes from the boost that the logic set at the start, not from that edge. Edges 2 to 5 lay between 3.08 and 3.16 ns and were not boosted.
+At tt the phase error fell below 0.1 ns within 0.9 µs and the last 0.5 µs held at −0.08 ns. At fast the window is 2.11 ns, so the 3 ns start is outside it and the pump was doubled for five edges. The window figure is the smaller of the two sides, each taken as the lag between the sources in front of the kit buffers. At the pfd's own inputs the pfd bench gives 3.03 ns for a lead and 3.17 ns for a lag at tt, so the 3 ns lag at edge 1 lies just inside the late side, and the doubled pulse at edge 1 comes from the boost that the logic set at the start, not from that edge. Edges 2 to 5 lay between 3.08 and 3.16 ns and were not boosted. At slow (window 3.69 ns) the start is inside the window on both sides.
 
 The plot ``doc/plots/lock_tt.png`` is the lock transient of the tt run.
 

@@ -74,8 +74,8 @@ class CoreBench:
             ".end",
         ]) + "\n"
 
-    def simulate(self, name, lines, init=(), allowed=()):
-        text, cpu = ngspice.run(self.deck(name, lines), self.folder, name, init=init, allowed=allowed)
+    def simulate(self, name, lines, init=(), allowed=(), minutes=30):
+        text, cpu = ngspice.run(self.deck(name, lines), self.folder, name, minutes=minutes, init=init, allowed=allowed)
         self.cpu += cpu
         return text, cpu
 

@@ -51,3 +51,8 @@ Timed projection stopping the typical run
 
 In a clean-clone CI run the tt loop stopped on its projection of 33 CPU minutes, where the same commit had projected 23 and run in 27. The projection was the difference of the CPU times of two short runs, and a 10% scatter in each made the difference scatter by 30 to 45%. The iteration counts of the same runs were equal in both and projected the main run within 2%. The bench now projects from the iteration count at a fixed cost an iteration. Runs: loop bench, tt, schematic, and CI in a clean clone of 23461f6.
 
+Main run stopped by a wall-clock time-out
+-----------------------------------------
+
+In the clean-clone CI run of 9aa8b80 the fast main run, projected at 29 CPU minutes, was stopped by the 30 minutes of wall time that the bench's ngspice runner allowed, with six sign-off jobs sharing the machine. The CPU budget is the count-based projection above, so the main run now has 75 minutes of wall time and the bench 100. Run: CI in a clean clone of 9aa8b80, loop bench at fast.
+

@@ -17,38 +17,40 @@ The analog blocks are xschem schematics in `xschem/`, one leaf cell each (writte
 
 ## Results
 
-Every figure below is from the transistor schematics with estimated wire loads (view: schematic). Runs: "CI" is `signoff run signoff/kedss.toml` in a clean clone of commit 8c4c8bd, which was stopped after its block benches and before its loop runs finished; "loop tt" is `signoff sim signoff/kedss.toml loop --corner tt` on the final commit; "block" is the block's own bench run with `signoff sim` at each corner while it was designed.
+Every figure below is from the transistor schematics with estimated wire loads (view: schematic). Runs: "CI" is `.ci/run` in a clean clone of commit 9aa8b80 with an empty HOME, run here with six sign-off jobs at a time (`JOBS=6`; the default is 2); "loop fast" is `signoff sim signoff/kedss.toml loop --corner fast` on commit 23461f6, because in that CI run the fast main run passed the 30 minutes of wall time the bench then allowed (now 75, with the CPU budget held by an iteration count); "block" is the block's own bench run with `signoff sim` at each corner while it was designed. The CI run ended SIGNOFF OPEN in 64 minutes.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| range_low, band 0 lowest (vco.fmin_mhz) | at most 720 MHz | 518 | 383 | 708 | CI |
-| range_high, band 15 highest (vco.fmax_mhz) | at least 960 MHz | 1418 | 1096 | 1765 | CI |
-| band_overlap (vco.overlap_pct) | at least 20% | 72.8 | 65.4 | 77.1 | CI |
+| range_low, band 0 lowest (vco.fmin_mhz) | at most 720 MHz | 511 | 387 | 681 | CI |
+| range_high, band 15 highest (vco.fmax_mhz) | at least 960 MHz | 1419 | 1098 | 1766 | CI |
+| band_overlap (vco.overlap_pct) | at least 20% | 72.2 | 67.7 | 72.5 | CI |
 | tvc_sign, wrong decisions in 20 mismatch samples (tvc.errors) | 0 | 0 | 0 | 0 | CI |
 | the same, smallest decision margin | none | 5.27 mV | 3.90 mV | 6.65 mV | CI |
-| search_band, room around 960 MHz in the chosen band (search.band_margin_pct) | at least 1% | 8.8 | 5.3 | 11.1 | CI |
-| reference_spur (pump.spur_dbc) | at most −35 dBc | −49.6 | −45.2 | −54.7 | CI (fast: block) |
-| lock_frequency_typical (loop.frequency_error_ppm) | at most 40 ppm | 136 (missed) | pending | pending | loop tt |
-| lock_phase_typical (loop.window_margin_ns) | at least 0 ns | 2.80 | pending | pending | loop tt |
-| held_band_drift, the project's row (drift.margin_mv) | at least 0 mV | −100 | not run | not run | CI |
+| search_band, room around 960 MHz in the chosen band (search.band_margin_pct) | at least 1% | 9.2 | 5.5 | 10.2 | CI |
+| reference_spur (pump.spur_dbc) | at most −35 dBc | −50.1 | −46.4 | −65.0 | CI |
+| lock_frequency_typical and lock_frequency (loop.frequency_error_ppm) | at most 40 ppm | 30.0 | 1.6 | 17.9 (loop fast) | CI |
+| lock_phase_typical and lock_phase (loop.window_margin_ns) | at least 0 ns | 2.85 | 3.49 | 2.06 (loop fast) | CI |
+| phase error at edge 1, doubled pulses (loop.start_phase_ns, loop.boosted_pulses) | | 3.00 ns, 1 | 3.00 ns, 1 | 3.00 ns, 5 (loop fast) | CI |
+| held_band_drift, the project's row (drift.margin_mv) | at least 0 mV | −100 (missed) | −100 (missed) | −100 (missed) | CI |
 | lock_time, phase margins, jitter, spread depth, model agreement | | pending | | | model not built |
 | power, logic bench, reset test, slack, routing | | pending | | | not built |
 
 | block figure | plan | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| band step | 5.3 to 5.9% | 5.28 to 5.51% | 5.62 to 6.55% | 4.48 to 4.94% | CI |
-| Kvco in the band holding 960 MHz | about 300 MHz/V | 325 | 279 | 348 | CI |
-| oscillator power at 960 MHz | 3.5 mW | 2.15 | 1.63 | 2.82 | CI |
-| pfd window | 2.8 ns, 2.0 to 4.5 ns | 3.03 ns | 3.77 ns | 2.19 ns | block |
-| pfd reset pulse | | 0.31 ns | 0.43 ns | 0.23 ns | block |
-| pump current, normal / boosted | 24 / 48 µA | 23.1 / 46.2 | 18.9 / 37.7 | 27.9 / 55.9 | block |
-| pump up/dn mismatch, 0.5 to 1.2 V | 5% | 1.19% | 1.25% | 1.62% | block |
+| band step | 5.3 to 5.9% | 5.38 to 5.62% | 5.24 to 6.06% | 4.58 to 5.88% | CI |
+| Kvco in the band holding 960 MHz | about 300 MHz/V | 329 (band 10) | 275 (band 15) | 340 (band 4) | CI (loop bench) |
+| oscillator power at 960 MHz | 3.5 mW | 2.07 | 1.63 | 2.79 | block |
+| loop CPU, iterations a simulated µs and projected CPU minutes | 30 min a corner | 208,360, 27.6 | 196,110, 26.0 | 218,860, 29.0 | CI |
+| pfd window, lead / lag at the pfd's inputs | 2.8 ns, 2.0 to 4.5 ns | 3.03 / 3.17 ns | 3.77 ns (smaller side) | 2.19 ns (smaller side) | block (slow and fast before the pump's drives were gated) |
+| pfd reset pulse | | 0.30 ns | 0.43 ns | 0.23 ns | block |
+| pump current, normal / boosted | 24 / 48 µA | 23.1 / 46.2 | 18.9 / 37.7 | 27.9 / 55.9 | CI (normal), block (boosted) |
+| pump up/dn mismatch, 0.5 to 1.2 V | 5% | 1.18% | 1.25% | 1.62% | CI |
 | filter preset error after 200 ns | 5 mV | 4.9 mV | 50.3 mV | 0.8 mV | block |
 | divider miscounts at 1.3 GHz, p = 0 to 15 and changing | 0 | 0 | 0 | 0 | block |
 | bias settling | 0.3 µs | 0.080 µs | 0.093 µs | 0.063 µs | block |
-| core MOSFETs, kit cells included | under 600 | 554 | | | loop tt |
+| core MOSFETs, kit cells included | under 600 | 572 | | | CI |
 
-No block is drawn yet, so no figure is from an extracted layout. Every row that is not met, and every part of the specification not built yet, is listed in `signoff/pending`, which CI prints.
+The lock transient at tt is in `doc/plots/lock_tt.png` and the oscillator's tuning curves in `doc/plots/vco_tuning.png`. No block is drawn yet, so no figure is from an extracted layout. Every row that is not met, and every part of the specification not built yet, is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -71,6 +73,6 @@ The project needs ngspice 45 with its XSPICE code models and the Icarus d_cosim 
 |---|---|
 | `doc/design_review.rst` | failing cases found in the plan, with the fix and the test or run that covers each |
 | `doc/loop.rst` | loop design, bring-up from behavioural blocks to transistors, and the loop and search runs |
-| `doc/divider.rst`, `doc/pfd.rst`, `doc/pump.rst`, `doc/filter.rst`, `doc/tvc.rst`, `doc/bias.rst` | each block's design and bench figures (the oscillator's note is not written yet) |
+| `doc/vco.rst`, `doc/divider.rst`, `doc/pfd.rst`, `doc/pump.rst`, `doc/filter.rst`, `doc/tvc.rst`, `doc/bias.rst` | each block's design and bench figures |
 | `doc/logic.rst` | sequencer, registers, lock detector and modulator |
 | `doc/failures/` | design failures met on the way, each with its cause and fix |
