@@ -122,11 +122,9 @@ The bench exits non-zero if any simulation fails.
 Results
 ~~~~~~~
 
-All figures are from the schematic, bench ``pump`` at each corner, before the
-switch drives were gated with ``en`` and the idle node was split. With both
-changes the tt run gives the same currents and a mismatch of 1.18 %, 1.7 pA
-of leakage, a ripple of 778 µV and a spur of −50.1 dBc (Kvco 320 MHz/V in
-band 9); slow and fast were not run again before CI.
+All figures are from the schematic, bench ``pump`` at each corner in the
+clean-clone CI run of 9aa8b80, with the switch drives gated by ``en`` and an
+idle node a side.
 
 =======================  ========  ========  ========
 figure                   tt        slow      fast
@@ -135,20 +133,19 @@ figure                   tt        slow      fast
 ``i_dn_ua``              23.2      19.0      27.9
 ``i_up_boost_ua``        46.2      37.7      55.9
 ``i_dn_boost_ua``        46.4      38.0      55.9
-``mismatch_pct``         1.19      1.25      1.62
+``mismatch_pct``         1.18      1.25      1.62
 ``compliance_low_v``     0.22      0.25      0.20
 ``compliance_high_v``    1.62      1.52      1.70
-``leak_off_na``          0.012     0.50      0.013
-``ripple_uv``            828       1595      430
-``kvco_band``            10        14        4
-``kvco_mhz_per_v``       332       276       341
-``spur_dbc``             −49.3     −45.2     −54.7
+``leak_off_na``          0.0017    0.040     0.0020
+``ripple_uv``            778       1388      132
+``kvco_band``            9         14        4
+``kvco_mhz_per_v``       320       277       343
+``spur_dbc``             −50.1     −46.4     −65.0
 =======================  ========  ========  ========
 
 The currents are read at 0.95 V. The compliance limits are the edges of the
-sweep's 10 % band (1.70 V is the end of the sweep). The leakage at the slow
-corner is junction leakage of the large devices on ``out`` and flows with
-either switch closed.
+sweep's 10 % band (1.70 V is the end of the sweep). The leakage is taken with ``en`` low, idle and with ``up`` or ``dn`` held. With the switches
+held open while the pump is off, the slow leakage fell from 0.50 nA to 0.040 nA.
 
 Budget
 ------
