@@ -5,7 +5,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
 # one run a core of the 2-core CI machine (nproc can report more than its share): each loop run takes over
-# 20 CPU minutes, and a shared core would double its wall time against the bench's 60-minute limit
+# 20 CPU minutes, and a shared core would double its wall time
 JOBS ?= 2
 
 .PHONY: all setup netlists test signoff check lock clean

@@ -80,12 +80,12 @@ def main():
     window = run.window()
 
     # the pump held off while the oscillator starts: the first slice corrects the lock voltage for the
-    # core's own loads, the second gives the divided clock's phase, and the difference of their CPU
-    # times, which leaves out the operating point and the start, times the run
+    # core's own loads, the second gives the divided clock's phase, and the difference of their
+    # iteration counts, which leaves out the operating point and the start, sizes the run
     vstart = vlock + OFFSET
     seconds, iterations = {}, {}
     for name, length in (("lock_point", SLICE), ("slice", 2 * SLICE)):
-        free = reference_pwl(SETTLE / 2, SETTLE + length, clear_at=SETTLE / 4)
+        free = reference_pwl(SETTLE / 2, SETTLE + length, period=PERIOD, clear_at=SETTLE / 4)
         text, _ = run.simulate(name, run.loop_lines(band, vstart, free, SETTLE + length, NEVER), XSPICE_INIT)
         seconds[name] = transient_figure(text, "analysis time")
         iterations[name] = transient_figure(text, "iterations")
@@ -102,7 +102,7 @@ def main():
     iterations_per_us = (iterations["slice"] - iterations["lock_point"]) / (SLICE * 1e6)
 
     # the phase is taken at the buffered reference, which lags its source by the edge and the clkbuf
-    sources = SETTLE / 2 + PERIOD * np.arange(int((SETTLE / 2 + 2 * SLICE) / PERIOD))
+    sources = np.arange(SETTLE / 2, SETTLE + 2 * SLICE, PERIOD)
     delay = edge_delay(sources, crossings(time, traces["ref"], run.vdd / 2, "rise"))
     first = edges[later[0]] - PHASE - delay
     clear = edges[later[0] - 1] + 2e-9
@@ -119,7 +119,7 @@ def main():
         return 1
 
     # the pump starts on the falling edge of the clearing pulse, so edge 1 gives the first pulse
-    reference = reference_pwl(first, stop, clear_at=clear)
+    reference = reference_pwl(first, stop, period=PERIOD, clear_at=clear)
     # the budget above is in CPU time; the wall time of a loaded machine can run well past it
     text, cpu = run.simulate("loop", run.loop_lines(band, vstart, reference, stop, clear + 0.5e-9), XSPICE_INIT,
                              minutes=WALL_MINUTES)
