@@ -4,11 +4,10 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-# one run a core of the 2-core CI machine (nproc can report more than its share): each loop run takes over
-# 20 CPU minutes, and a shared core would double its wall time
+# one run a core of the 2-core CI machine (nproc can report more than its share)
 JOBS ?= 2
 
-.PHONY: all setup netlists test signoff check lock clean
+.PHONY: all setup netlists test signoff check lock lock-corners settling clean
 all: setup netlists cosim
 
 setup: build/setup.stamp
@@ -28,10 +27,19 @@ signoff: all
 
 check: test signoff
 
-# the typical lock run, with its plot
+# the whole loop on transistors at tt, with its plot: about 45 CPU minutes, so CI runs the two stand-in runs
 lock: all
-	signoff sim signoff/kedss.toml loop --corner tt
-	cp build/signoff/kedss.sim.loop/spec/loop/tt/lock.png doc/plots/lock_tt.png
+	KEDSS_LOOP_RUN=transistor signoff sim signoff/kedss.toml loop --corner tt --out build/signoff/lock
+	cp build/signoff/lock/spec/loop/tt/lock.png doc/plots/lock_tt.png
+
+lock-corners: all
+	KEDSS_LOOP_RUN=transistor signoff sim signoff/kedss.toml loop --corner slow,fast -j $(JOBS) \
+		--out build/signoff/lock-corners
+
+# the stand-in runs that CI makes, at tt, with the settling run's plot
+settling: all
+	signoff sim signoff/kedss.toml loop --corner tt --out build/signoff/settling
+	cp build/signoff/settling/spec/loop/tt/lock.png doc/plots/settling_tt.png
 
 netlists: $(NETLISTS)
 

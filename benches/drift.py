@@ -15,28 +15,84 @@ LOW, HIGH = 0.5, 1.2
 COLD = (-40, 1.89)
 HOT = (125, 1.71)
 VPRE = 0.967
+GRID = [0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3]
+FIRST_BAND = 8
+# the nominal ratio of neighbouring bands sets only the first guess
+BAND_RATIO = 1.056
+
+
+def checked(frequencies, count):
+    try:
+        values = np.asarray(frequencies, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"frequencies expected, got {frequencies!r}") from None
+    if values.shape != (count,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError(f"{count} frequencies expected, got {frequencies!r}")
+    return values
+
+
+def lowest_band_above(measure, target=TARGET):
+    """The lowest band above the target, and every band measured on the way.
+
+    measure gives the frequencies of a list of bands. One band and the nominal ratio give a guess, and the
+    guess is confirmed by the band below it. This relies on the frequency rising with the band code, which
+    is checked on the bands measured."""
+    measured = {}
+
+    def fetch(bands):
+        missing = [band for band in bands if band not in measured]
+        if missing:
+            measured.update(zip(missing, checked(measure(missing), len(missing))))
+        ordered = [measured[band] for band in sorted(measured)]
+        if not np.all(np.diff(ordered) > 0):
+            raise MeasureError(f"the frequency does not rise with the band: {dict(sorted(measured.items()))}")
+
+    fetch([FIRST_BAND])
+    guess = FIRST_BAND + np.ceil(np.log(target / measured[FIRST_BAND]) / np.log(BAND_RATIO))
+    band = int(np.clip(guess, 0, 15))
+
+    # each move is toward the answer and never back, so the walk ends within 16 steps
+    while True:
+        fetch([band, band - 1] if band > 0 else [band])
+        if measured[band] <= target:
+            if band == 15:
+                raise MeasureError(f"band 15 reaches only {measured[15] / 1e6:.1f} MHz")
+            band += 1
+        elif band > 0 and measured[band - 1] > target:
+            band -= 1
+        else:
+            return band, measured
 
 
 def chosen_band(run, temperature, supply):
     """The lowest band above the target at vpre, as the search picks it."""
-    frequencies = run.frequencies([(band, VPRE) for band in range(16)], temperature, supply)
-    above = [band for band, frequency in enumerate(frequencies) if frequency > TARGET]
-    if not above:
-        raise MeasureError(f"no band reaches the target at {temperature} C and {supply} V")
-    return above[0]
+    def at_vpre(bands):
+        return run.frequencies([(band, VPRE) for band in bands], temperature, supply)
+
+    try:
+        band, _ = lowest_band_above(at_vpre)
+    except MeasureError as error:
+        raise MeasureError(f"{error} at {temperature} C and {supply} V") from None
+    return band
 
 
 def control_voltage(run, band, temperature, supply):
-    """vctrl at the target in the band, or a value outside the control range where the band cannot reach it."""
-    grid = [0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3]
-    curve = run.frequencies([(band, volts) for volts in grid], temperature, supply)
-    if not all(np.diff(curve) > 0):
-        raise MeasureError(f"band {band} does not rise with vctrl at {temperature} C: {curve}")
-    if TARGET < curve[0]:
-        return grid[0]
-    if TARGET > curve[-1]:
-        return grid[-1]
-    return float(np.interp(TARGET, curve, grid))
+    """vctrl at the target in the band, or the end of the grid where the band cannot reach it."""
+    def curve(volts):
+        return checked(run.frequencies([(band, value) for value in volts], temperature, supply), len(volts))
+
+    # the two ends settle a target out of reach, so the inner points are run only for one inside
+    ends = curve([GRID[0], GRID[-1]])
+    if not ends[0] < ends[1]:
+        raise MeasureError(f"band {band} does not rise with vctrl at {temperature} C: {ends}")
+    if TARGET <= ends[0]:
+        return GRID[0]
+    if TARGET >= ends[1]:
+        return GRID[-1]
+    frequencies = np.concatenate([ends[:1], curve(GRID[1:-1]), ends[1:]])
+    if not np.all(np.diff(frequencies) > 0):
+        raise MeasureError(f"band {band} does not rise with vctrl at {temperature} C: {frequencies}")
+    return float(np.interp(TARGET, frequencies, GRID))
 
 
 def margin_mv(volts):
@@ -44,16 +100,23 @@ def margin_mv(volts):
     return min(volts - LOW, HIGH - volts) * 1e3
 
 
+def worst_margin_mv(voltages):
+    if not voltages:
+        raise MeasureError("no control voltage to judge")
+    return min(margin_mv(volts) for volts in voltages)
+
+
 def main():
     run = CoreBench()
-    results = {}
+    voltages = []
     for name, start, end in (("cold_to_hot", COLD, HOT), ("hot_to_cold", HOT, COLD)):
         band = chosen_band(run, *start)
         volts = control_voltage(run, band, *end)
-        results[name] = (band, volts)
+        voltages.append(volts)
         print(f"{name}_band = {band}")
         print(f"{name}_vctrl_v = {volts:.4g}")
-    print(f"margin_mv = {min(margin_mv(volts) for _, volts in results.values()):.4g}")
+    print(f"margin_mv = {worst_margin_mv(voltages):.4g}")
+    print(f"drift_cpu_s = {run.cpu:.4g}")
     return 0
 
 

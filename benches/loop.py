@@ -1,6 +1,11 @@
 #!/usr/bin/env python3
-"""The core netlist closing the loop at N = 24.0, from the chosen band with vctrl and C1 20 mV below lock
-and the divided clock 3 ns late."""
+"""The loop at N = 24.0 from the chosen band, with vctrl and C1 20 mV below lock and the divided clock 3 ns late.
+
+The whole run on transistors, with its preparation, takes over the 30 minutes a corner that the specification
+allows, so by default the bench makes its two stand-in runs: the settling run with the oscillator and divider
+behavioural, fitted at the corner, and ten reference cycles on transistors from lock. KEDSS_LOOP_RUN=transistor
+makes the whole run instead."""
+import os
 import re
 import sys
 from pathlib import Path
@@ -11,7 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kedss.corebench import TARGET, XSPICE_INIT, CoreBench, body, logic_levels, start_levels  # noqa: E402
-from kedss.loop import edge_delay, lock_figures, start_figures  # noqa: E402
+from kedss.loop import (correction, cycle_counts, edge_delay, lock_figures, settling_core,  # noqa: E402
+                        start_figures)
 from kedss.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 from kedss.netlist import mosfets  # noqa: E402
 from kedss.plots import lock_transient  # noqa: E402
@@ -20,6 +26,9 @@ from kedss.stimulus import reference_pwl  # noqa: E402
 RATIO = 24
 STEPS_PER_CYCLE = 50
 RUN = 2e-6
+# at slow the loop on band 14 was still settling at 2 us (62 to 115 ppm over the last 0.5 us), and the
+# settling run is cheap enough to run on
+SETTLING_RUN = 3e-6
 HELD = 0.5e-6
 SLICE = 0.1e-6
 PERIOD = 25e-9
@@ -27,6 +36,13 @@ SETTLE = 0.05e-6
 NEVER = 1.0
 OFFSET = -0.020
 PHASE = 3e-9
+IN_LOCK_CYCLES = 10
+IN_LOCK_PHASE = 1.5e-9
+# the behavioural oscillator leaves no fast node, so the step is set by the edges and this bound
+SETTLING_STEP = 0.1e-9
+# the oscillator curve for the settling run, about the lock voltage: fine where the loop settles, wide enough for
+# the boosted pulses
+CURVE = [-0.25, -0.1, -0.04, 0.0, 0.04, 0.1, 0.25]
 CPU_LIMIT = 30 * 60
 # the budget is held as a count of Newton iterations, so the same run stops on every machine: 3.86 ms an
 # iteration is the cost of the 572-MOSFET core on the tt main run (1628 s for 421,352 iterations)
@@ -34,23 +50,26 @@ ITERATION_COST = 3.86e-3
 WALL_MINUTES = 75
 TRACES = {"ref": "v(xcore.ref)", "fb": "v(xcore.fdiv)", "vctrl": "v(xcore.vctrl)", "boost": "v(boost)",
           "pump_en": "v(pump_en)", "lock": "v(lock)"}
+IN_LOCK_TRACES = {**TRACES, "out": "v(clk_out)"}
 
 
-def deck_lines(band, vstart, reference, stop, release, c1_node, vvp):
+def deck_lines(band, vstart, reference, stop, release, c1_node, vvp, step=None, held="v(xcore.ring)=0",
+               traces=TRACES):
     """The loop deck above the core: the logic through its bridges, the reference and the start state."""
-    step = 1 / (STEPS_PER_CYCLE * TARGET)
+    fixed = 1 / (STEPS_PER_CYCLE * TARGET)
+    start = f".ic v(xcore.vctrl)={vstart:.4f} v(xcore.xfilter.{c1_node})={vstart:.4f}"
     return [
         body(ROOT / "benches/loop.sp"),
         f".include {ROOT / 'benches/cosim/kedss_logic_cosim.spice'}",
         '.model kedss_logic_vvp d_cosim(simulation="ivlng" delay=10p'
         f' sim_args=["./{vvp}" "+band={band}" "+release_ns={release * 1e9:.4f}"])',
         f"vref ref_source 0 {reference}",
-        f".ic v(xcore.vctrl)={vstart:.4f} v(xcore.xfilter.{c1_node})={vstart:.4f} v(xcore.ring)=0",
+        f"{start} {held}",
         f".ic {logic_levels(start_levels(band, preset=False, ratio=RATIO))}",
         ".options method=trap bypass=1 klu",
         ".control",
-        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-        f"wrdata traces.txt {' '.join(TRACES.values())}",
+        f"tran {fixed:.4g} {stop:.4g} 0 {step or fixed:.4g}",
+        f"wrdata traces.txt {' '.join(traces.values())}",
         "rusage all",
         ".endc",
     ]
@@ -65,20 +84,106 @@ def transient_figure(text, name):
 
 
 class Run(CoreBench):
-    def loop_lines(self, band, vstart, reference, stop, release):
+    def loop_lines(self, band, vstart, reference, stop, release, **options):
         vvp = self.folder / "kedss_cosim_loop.vvp"
         vvp.unlink(missing_ok=True)
         vvp.symlink_to(ROOT / "build/cosim/kedss_cosim_loop.vvp")
-        return deck_lines(band, vstart, reference, stop, release, self.c1_node(), vvp.name)
+        return deck_lines(band, vstart, reference, stop, release, self.c1_node(), vvp.name, **options)
+
+    def divided_phase(self, name, band, vstart, core=None, **options):
+        """With the pump held off and a free reference, the first divided edge after the start and the buffered
+        reference's delay behind its source."""
+        # one whole divided period after the start, wherever its edges fall
+        length = SETTLE + 1.5 * PERIOD
+        free = reference_pwl(SETTLE / 2, length, period=PERIOD, clear_at=SETTLE / 4)
+        lines = self.loop_lines(band, vstart, free, length, NEVER, **options)
+        text, _ = self.simulate(name, lines, XSPICE_INIT, core=core)
+        traces = options.get("traces", TRACES)
+        time, values = read_wrdata(self.folder / "traces.txt", list(traces))
+        edges = crossings(time, values["fb"], self.vdd / 2, "rise")
+        later = np.nonzero(edges > SETTLE)[0]
+        if later.size < 1 or later[0] == 0:
+            raise MeasureError(f"{name}: the divided clock is not running after the start")
+        sources = np.arange(SETTLE / 2, length, PERIOD)
+        delay = edge_delay(sources, crossings(time, values["ref"], self.vdd / 2, "rise"))
+        return edges[later[0]], edges[later[0] - 1], delay, time, values, text
 
 
-def main():
-    run = Run()
-    devices = mosfets(run.found, "kedss_core")
-    vpre = run.vpre()
-    band, vlock, kvco, _ = run.band_and_lock(vpre)
-    window = run.window()
+def settling(run, band, vlock, vlock_core, core_mhz, window):
+    """The settling run: every block on transistors but the oscillator and divider. Their curve is the band's,
+    measured on the oscillator bench about the core's lock voltage and scaled by the frequency that the core's
+    own oscillator gave at vlock."""
+    control = [vlock_core + step for step in CURVE]
+    bench = run.frequencies([(band, volts) for volts in control])
+    frequency = [value * core_mhz * 1e6 / float(np.interp(vlock, control, bench)) for value in bench]
+    core = run.folder / "settling_core.spice"
+    core.write_text(settling_core((ROOT / "core/kedss_core.spice").read_text(), control, frequency, RATIO,
+                                  TARGET))
+    vstart = vlock_core + OFFSET
+    options = {"step": SETTLING_STEP, "held": "v(xcore.xoscillator.excess)=0"}
+    edge, before, delay, _, _, _ = run.divided_phase("settling_phase", band, vstart, core=core, **options)
+    first = edge - PHASE - delay
+    clear = before + 2e-9
+    stop = first + SETTLING_RUN
+    reference = reference_pwl(first, stop, period=PERIOD, clear_at=clear)
+    text, cpu = run.simulate("settling", run.loop_lines(band, vstart, reference, stop, clear + 0.5e-9, **options),
+                             XSPICE_INIT, core=core)
+    time, traces = read_wrdata(run.folder / "traces.txt", list(TRACES))
+    figures = lock_figures(time, traces["ref"], traces["fb"], run.vdd / 2, window, stop - HELD, stop)
+    figures.update(start_figures(time, traces["ref"], traces["fb"], traces["boost"], traces["pump_en"], run.vdd / 2,
+                                 first - 1e-9))
+    slope = np.gradient(frequency, control)
+    figures.update({"settling_kvco_mhz_per_v": float(np.interp(vlock_core, control, slope)) / 1e6,
+                    "settling_cpu_s": cpu})
+    title = (f"bench loop, corner {run.corner}, settling run (behavioural oscillator and divider): "
+             f"band {band}, N = {RATIO}")
+    lock_transient(run.folder / "lock.png", time, traces, window, title, run.vdd / 2)
+    np.savez_compressed(run.folder / "settling.npz", time=time, **traces)
+    return figures
 
+
+def in_lock(run, band, vlock, kvco):
+    """Ten reference cycles on transistors from lock with the divided clock late by a phase step."""
+    options = {"traces": IN_LOCK_TRACES}
+    edge, before, delay, time, values, _ = run.divided_phase("in_lock_phase", band, vlock, **options)
+    out = crossings(time, values["out"], run.vdd / 2, "rise")
+    out = out[out > SETTLE]
+    start = (out.size - 1) / (out[-1] - out[0])
+
+    # the core's own loads move the lock voltage from the bench's, so it is corrected by the measured
+    # frequency, and the divided edges, counted in oscillator cycles from the start, move by the same ratio
+    vlock_core = vlock + (TARGET - start) / kvco
+    edge, before = edge * start / TARGET, before * start / TARGET
+    first = edge - IN_LOCK_PHASE - delay
+    clear = before + 2e-9
+    stop = first + IN_LOCK_CYCLES * PERIOD + PERIOD / 2
+    reference = reference_pwl(first, stop, period=PERIOD, clear_at=clear)
+    text, cpu = run.simulate("in_lock", run.loop_lines(band, vlock_core, reference, stop, clear + 0.5e-9,
+                                                       **options), XSPICE_INIT)
+    time, traces = read_wrdata(run.folder / "traces.txt", list(IN_LOCK_TRACES))
+    threshold = run.vdd / 2
+    fb = crossings(time, traces["fb"], threshold, "rise")
+    fb = fb[fb > first - PERIOD / 2]
+    ref = crossings(time, traces["ref"], threshold, "rise")
+    ref = ref[ref > first - 1e-9]
+    after = time > first - 2e-9
+    counts = cycle_counts(time[after], traces["out"][after], traces["fb"][after], threshold)
+    phase_first, phase_last, moved = correction(ref, fb, IN_LOCK_CYCLES)
+    vctrl_start, vctrl_end = np.interp(ref[[0, IN_LOCK_CYCLES]] - 1e-9, time, traces["vctrl"])
+    iterations_per_us = transient_figure(text, "iterations") / (stop * 1e6)
+    figures = {"in_lock_start_mhz": start / 1e6, "in_lock_vctrl_v": vlock_core,
+               "count_min": int(counts.min()), "count_max": int(counts.max()),
+               "in_lock_phase_first_ns": phase_first * 1e9, "in_lock_phase_last_ns": phase_last * 1e9,
+               "correction_ns": moved * 1e9, "vctrl_step_mv": (vctrl_end - vctrl_start) * 1e3,
+               "iterations_per_us": iterations_per_us,
+               "transistor_run_cpu_min": iterations_per_us * (RUN + SETTLE) * 1e6 * ITERATION_COST / 60,
+               "in_lock_cpu_s": cpu}
+    np.savez_compressed(run.folder / "in_lock.npz", time=time, **traces)
+    return figures
+
+
+def transistor_run(run, band, vlock, kvco, window):
+    """The whole run on transistors, sized by the iteration counts of two slices before it starts."""
     # the pump held off while the oscillator starts: the first slice corrects the lock voltage for the
     # core's own loads, the second gives the divided clock's phase, and the difference of their
     # iteration counts, which leaves out the operating point and the start, sizes the run
@@ -106,10 +211,9 @@ def main():
     delay = edge_delay(sources, crossings(time, traces["ref"], run.vdd / 2, "rise"))
     first = edges[later[0]] - PHASE - delay
     clear = edges[later[0] - 1] + 2e-9
-    for name, value in (("devices", devices), ("band", band), ("vpre_v", vpre), ("vlock_v", vlock),
-                        ("vstart_v", vstart), ("start_mhz", frequency / 1e6), ("kvco_mhz_per_v", kvco / 1e6),
-                        ("window_ns", window * 1e9), ("reference_delay_ns", delay * 1e9),
-                        ("cpu_s_per_us", cpu_per_us), ("iterations_per_us", iterations_per_us)):
+    for name, value in (("vlock_v", vlock), ("vstart_v", vstart), ("start_mhz", frequency / 1e6),
+                        ("reference_delay_ns", delay * 1e9), ("cpu_s_per_us", cpu_per_us),
+                        ("iterations_per_us", iterations_per_us)):
         print(f"{name} = {value:.6g}")
     stop = first + RUN
     projected = iterations_per_us * stop * 1e6 * ITERATION_COST
@@ -134,6 +238,29 @@ def main():
     title = f"bench loop, corner {run.corner}, schematic: band {band}, N = {RATIO}"
     lock_transient(run.folder / "lock.png", time, traces, window, title, run.vdd / 2)
     np.savez_compressed(run.folder / "traces.npz", time=time, **traces)
+    return 0
+
+
+def main():
+    run = Run()
+    devices = mosfets(run.found, "kedss_core")
+    vpre = run.vpre()
+    band, vlock, kvco, _ = run.band_and_lock(vpre)
+    window = run.window()
+    for name, value in (("devices", devices), ("band", band), ("vpre_v", vpre), ("kvco_mhz_per_v", kvco / 1e6),
+                        ("window_ns", window * 1e9)):
+        print(f"{name} = {value:.6g}", flush=True)
+    if os.environ.get("KEDSS_LOOP_RUN") == "transistor":
+        return transistor_run(run, band, vlock, kvco, window)
+
+    figures = in_lock(run, band, vlock, kvco)
+    figures.update(settling(run, band, vlock, figures["in_lock_vctrl_v"], figures["in_lock_start_mhz"], window))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if not figures["count_min"] == figures["count_max"] == RATIO:
+        raise MeasureError(f"the divider counted {figures['count_min']} to {figures['count_max']} cycles, not {RATIO}")
+    if not figures["correction_ns"] > 0:
+        raise MeasureError(f"the phase error moved away from zero by {-figures['correction_ns']:.3f} ns")
     return 0
 
 

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import itertools
 import os
 import re
 import sys
@@ -9,12 +10,21 @@ sys.path.insert(0, str(ROOT))
 
 from kedss import ngspice, pump  # noqa: E402
 from kedss.kit import standard_cells  # noqa: E402
-from kedss.measure import crossings, mean_frequency, read_wrdata  # noqa: E402
+from kedss.measure import read_wrdata  # noqa: E402
 
 REFERENCE = 40e6
 TARGET = 960e6
 VCTRL = 0.95
 FIRST_BAND = 8
+BAND_STEP = 1.055
+# the ripple window starts on the fifth reference edge: at slow the operating point leaves the pfd's up set,
+# and the charge pumped before the first edge bends the drift for three periods
+RIPPLE_START = 105e-9
+RIPPLE_PERIODS = 4
+# uic skips the ring's operating point, which needs gmin stepping and costs as much as 40 ns of transient;
+# from zero the bias nodes settle in about ten cycles, so the count starts at rise 12
+FIRST_RISE = 12
+CYCLES = 8
 
 
 def deck(header, netlist, kit, title, lines):
@@ -43,13 +53,14 @@ def dc_deck(vdd):
               "vsense out sweep 0", "vout sweep 0 0.85",
               ".control",
               f"alter ven_in dc={high}", f"alter vupb_in dc={high}", f"alter vdnb_in dc={high}"]
-    for mode, boost in (("normal", 0), ("boost", high)):
+    # compliance is taken in boost only, so the normal sweeps cover the control range alone
+    for mode, boost, sweep in (("normal", 0, "0.5 1.2 0.01"), ("boost", high, "0.2 1.7 0.01")):
         lines += [f"alter vboost_in dc={boost}",
                   f"alter vup_in dc={high}", "alter vupb_in dc=0",
-                  "dc vout 0.2 1.7 0.01", f"wrdata up_{mode}.txt i(vsense)",
+                  f"dc vout {sweep}", f"wrdata up_{mode}.txt i(vsense)",
                   "alter vup_in dc=0", f"alter vupb_in dc={high}",
                   f"alter vdn_in dc={high}", "alter vdnb_in dc=0",
-                  "dc vout 0.2 1.7 0.01", f"wrdata dn_{mode}.txt i(vsense)",
+                  f"dc vout {sweep}", f"wrdata dn_{mode}.txt i(vsense)",
                   "alter vdn_in dc=0", f"alter vdnb_in dc={high}"]
     # pump disabled, idle and with each switch closed
     lines += ["alter vboost_in dc=0", "alter ven_in dc=0",
@@ -78,25 +89,31 @@ def ripple_deck():
             "cest_ref ref 0 20f", "cest_fb fb 0 15f", "cest_up up 0 4f", "cest_upb upb 0 4f",
             "cest_dn dn 0 4f", "cest_dnb dnb 0 4f", "cest_vctrl vctrl 0 15f",
             f".ic v(vctrl)={VCTRL} v(xfilter.{c1_node()})={VCTRL}",
-            ".control", "tran 100p 505n 0 20p", "wrdata ripple.txt v(vctrl)", ".endc"]
+            ".control", f"tran 100p {(RIPPLE_START + RIPPLE_PERIODS / REFERENCE) * 1e9:g}n 0 20p",
+            "wrdata ripple.txt v(vctrl)", ".endc"]
 
 
-def vco_deck(band, volts, name):
+def vco_deck(points, vdd, stop):
+    """One transient a point (band, vctrl), each timing CYCLES cycles of clk_out from rise FIRST_RISE."""
     # the divider set to 24 is the real load of clk_div
-    bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
     ratio = [(8 >> bit) & 1 for bit in (3, 2, 1, 0)]
-    lines = ["vsupply vdd 0 {vdd}", f"vctrl vctrl 0 {volts:.4f}", *logic("vco_en", "{vdd}")]
-    for index, bit in zip((3, 2, 1, 0), bits):
-        lines += logic(f"band{index}", "{vdd}" if bit else 0)
+    lines = ["vsupply vdd 0 {vdd}", f"vctrl vctrl 0 {VCTRL}", *logic("vco_en", "{vdd}")]
+    for index in (3, 2, 1, 0):
+        lines += logic(f"band{index}", 0)
     for index, bit in zip((3, 2, 1, 0), ratio):
         lines += logic(f"p{index}", "{vdd}" if bit else 0)
     lines += ["xvco vctrl band3 band2 band1 band0 vco_en ring vdd 0 vco",
               "xoutbuf ring clk_div clk_out vdd 0 outbuf",
               "xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 mf=1 m=1",
               "xdivider clk_div p3 p2 p1 p0 fdiv vdd 0 divider", "cest_fdiv fdiv 0 15f",
-              "cest_ring ring 0 4f", "cest_clk_div clk_div 0 8f",
-              ".control", "tran 20p 80n 0 20p", f"wrdata {name}.txt v(clk_out)", ".endc"]
-    return lines
+              "cest_ring ring 0 4f", "cest_clk_div clk_div 0 8f", ".control"]
+    for index, (band, volts) in enumerate(points):
+        lines += [f"alter vctrl dc={volts:.4f}"]
+        lines += [f"alter vband{bit}_in dc={vdd * ((band >> bit) & 1):.4f}" for bit in (3, 2, 1, 0)]
+        lines += [f"tran 20p {stop * 1e9:.2f}n 0 20p uic",
+                  f"meas tran first{index} when v(clk_out)={vdd / 2:.4f} rise={FIRST_RISE}",
+                  f"meas tran last{index} when v(clk_out)={vdd / 2:.4f} rise={FIRST_RISE + CYCLES}"]
+    return lines + [".endc"]
 
 
 _NETLIST = {}
@@ -126,7 +143,7 @@ def main():
 
     bodies = {"pump_dc": dc_deck(vdd), "pump_ripple": ripple_deck()}
     if kvco_ready:
-        bodies["kvco"] = vco_deck(FIRST_BAND, VCTRL, "kvco")
+        bodies["kvco"] = vco_deck([(FIRST_BAND, VCTRL)], vdd, 40e-9)
     defined = set(re.findall(r"(?im)^\.subckt (sky130_fd_sc_hd__\w+)", _NETLIST["text"]))
     kit = standard_cells(["\n".join(lines) for lines in bodies.values()])
     kit = "\n".join(block for block in re.split(r"(?m)(?=^\.subckt )", kit)
@@ -134,7 +151,8 @@ def main():
     (folder / "bench_cells.spice").write_text(kit + "\n")
 
     def simulate(name, lines):
-        ngspice.run(deck(header, netlist, folder / "bench_cells.spice", name, lines), folder, name)
+        text, _ = ngspice.run(deck(header, netlist, folder / "bench_cells.spice", name, lines), folder, name)
+        return text
 
     simulate("pump_dc", bodies["pump_dc"])
     simulate("pump_ripple", bodies["pump_ripple"])
@@ -161,11 +179,11 @@ def main():
     figures["leak_off_na"] = max(leaks) * 1e9
 
     time, traces = read_wrdata(folder / "ripple.txt", ["vctrl"])
-    amplitude = pump.tone_amplitude(time, traces["vctrl"], REFERENCE, start=205e-9, periods=12)
+    amplitude = pump.steady_tone(time, traces["vctrl"], REFERENCE, RIPPLE_START, RIPPLE_PERIODS)
     figures["ripple_uv"] = amplitude * 1e6
 
     if kvco_ready:
-        figures.update(kvco_figures(simulate, folder, vdd, amplitude))
+        figures.update(kvco_figures(simulate, vdd, amplitude))
     else:
         print("kvco not measured: the vco, outbuf and divider cells are not in this run's netlist", file=sys.stderr)
 
@@ -173,24 +191,36 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
-def kvco_figures(simulate, folder, vdd, amplitude):
-    """Oscillator gain at VCTRL in the band that holds the target there, found by stepping from FIRST_BAND."""
-    def frequency(band, volts, name):
-        simulate(name, vco_deck(band, volts, name))
-        time, clock = read_wrdata(folder / f"{name}.txt", ["clk_out"])
-        return mean_frequency(crossings(time, clock["clk_out"], vdd / 2, "rise"), start=30e-9)
+def kvco_figures(simulate, vdd, amplitude):
+    """Oscillator gain at VCTRL in the band nearest the target there, the band found from FIRST_BAND."""
+    runs = itertools.count()
+
+    def frequencies(points, lowest):
+        # long enough for rise FIRST_RISE + CYCLES at lowest, with the slow first cycles of a start from zero
+        stop = 4e-9 + (FIRST_RISE + CYCLES) / lowest
+        name = f"vco_points{next(runs)}"
+        found = ngspice.measures(simulate(name, vco_deck(points, vdd, stop)))
+        measured = []
+        for index in range(len(points)):
+            if f"first{index}" not in found or f"last{index}" not in found:
+                raise pump.MeasureError(f"{name}: no edge times for point {index}")
+            measured.append(pump.cycle_frequency(found[f"first{index}"], found[f"last{index}"], CYCLES))
+        return measured
+
+    def expected(band):
+        known = min(seen, key=lambda code: abs(code - band))
+        return seen[known] * BAND_STEP ** (band - known)
 
     seen = {}
-    band = FIRST_BAND
-    while band not in seen:
-        seen[band] = frequency(band, VCTRL, f"band{band}")
-        if seen[band] < TARGET and band < 15:
-            band += 1
-        elif seen[band] > TARGET and band > 0 and band - 1 not in seen:
-            band -= 1
-    band = min(seen, key=lambda code: abs(seen[code] - TARGET))
-    low = frequency(band, VCTRL - 0.05, "kvco_low")
-    high = frequency(band, VCTRL + 0.05, "kvco_high")
+    wanted = [FIRST_BAND]
+    # band 8 runs at 680 MHz at slow
+    lowest = 550e6
+    while wanted:
+        seen.update(zip(wanted, frequencies([(band, VCTRL) for band in wanted], lowest)))
+        wanted = pump.bands_to_measure(seen, TARGET, BAND_STEP)
+        lowest = 0.85 * min(map(expected, wanted), default=TARGET)
+    band = pump.nearest_band(seen, TARGET)
+    low, high = frequencies([(band, VCTRL - 0.05), (band, VCTRL + 0.05)], 0.9 * seen[band])
     kvco = (high - low) / 0.1
     return {"kvco_band": band, "f_vco_mhz": seen[band] / 1e6, "kvco_mhz_per_v": kvco / 1e6,
             "spur_dbc": pump.spur_dbc(kvco, amplitude, REFERENCE)}

@@ -65,8 +65,8 @@ The plan was reviewed before design by reviewers who had no part in it and were 
    * - R11
      - Kit flops and buffers took the core to about 700 MOSFETs, so a 3.4 µs loop run took 36 to 43 minutes a corner.
      - the verification plan could not run
-     - The loop run starts at the chosen band for 2 µs, the search gets its own run, the core stays under 600 MOSFETs, and a 0.1 µs slice is timed first.
-     - loop bench (devices, cpu_s_per_us) at every corner.
+     - The loop run starts at the chosen band for 2 µs, the search gets its own run, and the core stays under 600 MOSFETs. The whole transistor run still costs about 27 CPU minutes a corner (41 with its preparation), so CI makes the two stand-in runs of the specification, a settling run with the oscillator and divider behavioural and ten reference cycles on transistors, and the whole run is a make target.
+     - loop bench at every corner (devices, iterations_per_us, transistor_run_cpu_min); ``make lock`` and ``make lock-corners`` for the whole run.
    * - D1
      - A band chosen at one temperature leaves little room for drift. With the smallest span, step, converter error and ratio offset use 9.7% of the 10.7% below the preset, so a part that locks cold and then warms to 125 °C with the supply 5% low can need a control voltage outside 0.5 to 1.2 V, and lose lock.
      - loses lock in operation

@@ -48,23 +48,67 @@ The closed loop has a pair of poles near 3 Mrad/s with a damping factor close to
 
 The loop run therefore starts with vctrl and C1 both 20 mV below the lock voltage, which is the state the preset leaves when vpre lies below lock, and with the divided clock 3 ns late, so the first pump pulse lies outside the window and is doubled.
 
-Loop run
---------
+Loop bench
+----------
 
-``benches/loop.py`` is the command bench ``loop``. At each corner it first measures what the start needs, on the corner's transistors: vpre from the bias cell loaded by the pump and the tvc, the oscillator (with its buffer and the divider as load) at vpre band by band to find the band the search stops on (the lowest band above 960 MHz at vpre), three points of that band's tuning curve to find the lock voltage and Kvco, and the pfd window from the pfd bench's deck. The core netlist then runs with the logic cosimulated in the loop wrapper (``benches/cosim/kedss_cosim_loop.sv``), which starts in BOOST at the chosen band with N = 24.0.
+``benches/loop.py`` is the command bench ``loop``. At each corner it first measures what the start needs, on the corner's transistors: vpre from the bias cell loaded by the pump and the tvc, the oscillator (with its buffer and the divider as load) at vpre band by band to find the band the search stops on (the lowest band above 960 MHz at vpre), three points of that band's tuning curve for the lock voltage and Kvco, and the pfd window. The window is bisected between 1 and 6 ns in seven steps for each sign of the phase error, each step a 100 ns run of the pfd loaded by the pump and filter and read at mid-cycle after the fourth reference edge, and the smaller side is kept.
 
-The start needs care in three places:
+The whole loop on transistors costs about 41 CPU minutes a corner with its preparation, of which the 2 µs run takes 27. That is over the 30 minutes a corner that the specification allows, and three corners of it took CI past its time limit. By default the bench therefore makes the specification's two stand-in runs, which take about 16 CPU minutes a corner with the same preparation:
+
+- **Settling run.** The core netlist with the oscillator, its buffer and the divider replaced by a phase integrator. A behavioural current charges 1 nF with the oscillator's frequency offset from 960 MHz, so the node holds the excess phase in oscillator cycles, and a behavioural source gives the divided clock, with edges of about 0.1 ns, where the total phase passes a multiple of 24. Every other block, the kit buffers, the wire-load estimates and the cosimulated logic are the same as in the transistor run. The oscillator's curve is the chosen band's frequency on the oscillator's own bench at the corner (the oscillator with its buffer and the divider as load), at seven control voltages within 0.25 V of the core's lock voltage, interpolated linearly between them. It is scaled by the frequency that the core's oscillator gave in the run with the pump off of the ten-cycle run, because the core's wire loads slow the ring by about 1%. The divider's delay is left out, because it only shifts the divided clock's phase, which the start takes out. The run starts as the transistor run does, 20 mV below the core's lock voltage and 3 ns late, and lasts 3 µs with steps of at most 0.1 ns, because at slow the loop had not settled after 2 µs (see the failure notes). It gives ``frequency_error_ppm`` and ``window_margin_ns`` over its last 0.5 µs, ``start_phase_ns`` and ``boosted_pulses``. Its lock transient goes to ``lock.png``.
+- **Ten cycles on transistors.** The whole core starts at the lock voltage with C1 at the same voltage and the divided clock 1.5 ns late at edge 1, and runs ten reference cycles. A run with the pump off first gives the divided clock's phase and the oscillator's frequency, and the lock voltage is corrected by that frequency for the core's own loads. The bench prints the oscillator cycles counted in each divided period (``count_min``, ``count_max``), the phase error at edges 1 and 11, how far it moved toward zero (``correction_ns``) and the change of vctrl (``vctrl_step_mv``). It fails unless every count is 24 and the phase error fell. It also prints the Newton iterations a simulated microsecond and the CPU minutes that the whole transistor run would take at 3.86 ms an iteration (``transistor_run_cpu_min``).
+
+With ``KEDSS_LOOP_RUN=transistor`` in its environment the bench makes the whole transistor run in their place. ``make lock`` runs it at tt and ``make lock-corners`` at slow and fast.
+
+Start of a run
+--------------
+
+The core netlist runs with the logic cosimulated in the loop wrapper (``benches/cosim/kedss_cosim_loop.sv``), which starts in BOOST at the chosen band with N = 24.0. The start needs care in three places, in every run of the bench:
 
 - At the operating point every bridge output is 0 V, so the core's side of each logic buffer gets an initial condition at the level the logic drives from its first event (bias and oscillator enabled, band, p = 8). Without it the bias starts from off, which took the first 0.3 µs of the run.
 - The pfd's two flip-flops pair whatever edges come first. A divided edge that falls before the first reference edge leaves the pfd one edge out of step, and the loop then sees a 22 ns error instead of 3 ns. The reference source therefore gives one short pulse after the last divided edge before the run's first reference edge. That pulse either clears a pending dn or sets up, and in both cases the first divided edge after the first reference edge leaves the pfd reset.
-- The wrapper holds the pump off until the falling edge of the clearing pulse, so the first pump pulse is the one at reference edge 1, with the divided clock 3 ns late at the pfd's inputs (the start takes off the delay of the reference's edge and clkbuf, measured in the timing runs). The logic sets boost at each falling edge from the pfd's outside, and at the first falling edges it reads the state the pfd's flip-flops left at the operating point, so the pulse at edge 1 is doubled.
+- The wrapper holds the pump off until the falling edge of the clearing pulse, so the first pump pulse is the one at reference edge 1, with the divided clock late by the set phase at the pfd's inputs (the start takes off the delay of the reference's edge and clkbuf, measured in the run with the pump off). The logic sets boost at each falling edge from the pfd's outside, and at the first falling edges it reads the state the pfd's flip-flops left at the operating point, so the pulse at edge 1 is doubled.
 
-Two runs of 0.1 µs and 0.2 µs with the pump off and the reference running at its own phase give the divided clock's phase, and the difference of their Newton iteration counts gives the iterations a simulated microsecond. The main run is projected at 3.86 ms an iteration, the cost of the core on the tt main run, and the bench stops if that exceeds 30 CPU minutes. A count makes the decision the same on every machine; the difference of two timed runs read 659 and 956 CPU seconds a microsecond on two runs of the same commit at tt. The pump's switches are gated by its enable, so a disabled pump leaves ``vctrl`` alone and these runs follow the main run exactly up to the clearing pulse. The main run lasts 2 µs from the first reference edge, with trap integration and at most 1/(50 × 960 MHz) a step. The bench prints the frequency error of the divided clock against the reference over the last 0.5 µs (``frequency_error_ppm``), the window less the largest phase error over the same interval (``window_margin_ns``), the phase error at edge 1 (``start_phase_ns``), the number of doubled pulses (``boosted_pulses``, reference edges met with boost and the pump enabled), the MOSFET count of the core, and the CPU seconds per simulated microsecond. It writes the lock transient to ``lock.png`` in its run folder.
+The run with the pump off has the reference running at its own phase. The pump's switches are gated by its enable, so a disabled pump leaves ``vctrl`` alone and that run follows the next one exactly up to the clearing pulse.
 
-Three settings keep the run inside its CPU budget. XSPICE lowers trtol to 1 in any circuit with a bridge, which roughly doubled the number of time points of the whole core; ``set xtrtol=7`` restores the default, and the step stays bounded at 50 a VCO cycle. Device bypass (``.options bypass=1``) skips the evaluation of devices whose terminal voltages have not moved, which cut the load time by a fifth in a 40 ns test. The KLU sparse solver (``.options klu``) took a 60 ns start of the core from 45.6 s to 35.5 s of transient time.
+Whole run on transistors
+------------------------
+
+Two runs of 0.1 µs and 0.2 µs with the pump off give the divided clock's phase and the lock voltage with the core's loads, and the difference of their Newton iteration counts gives the iterations a simulated microsecond. The main run is projected at 3.86 ms an iteration, the cost of the core on the tt main run, and the bench stops if that exceeds 30 CPU minutes. A count makes the decision the same on every machine; the difference of two timed runs read 659 and 956 CPU seconds a microsecond on two runs of the same commit at tt. The main run lasts 2 µs from the first reference edge, with trap integration and at most 1/(50 × 960 MHz) a step, and prints the same figures as the settling run, with the MOSFET count of the core and the CPU seconds per simulated microsecond.
+
+Three settings keep the transistor runs affordable. XSPICE lowers trtol to 1 in any circuit with a bridge, which roughly doubled the number of time points of the whole core; ``set xtrtol=7`` restores the default, and the step stays bounded at 50 a VCO cycle. Device bypass (``.options bypass=1``) skips the evaluation of devices whose terminal voltages have not moved, which cut the load time by a fifth in a 40 ns test. The KLU sparse solver (``.options klu``) took a 60 ns start of the core from 45.6 s to 35.5 s of transient time.
 
 Results
 -------
+
+The stand-in runs, which CI makes:
+
+=============================  ================  ================  ================
+figure                         tt                slow              fast
+=============================  ================  ================  ================
+band, Kvco (MHz/V)             10, 335           14, 275           4, 344
+window (ns)                    2.93              3.68              2.15
+settling run
+``frequency_error_ppm``        0.67 (limit 40)   0.28              1.27
+``window_margin_ns``           2.93              3.45              2.14
+``start_phase_ns``             2.96              3.00              2.94
+``boosted_pulses``             1                 1                 3
+settling run, CPU s            297               299               341
+ten cycles on transistors
+``count_min``, ``count_max``   24, 24            24, 24            24, 24
+phase at edges 1 and 11 (ns)   1.51, 0.29        1.48, 0.75        1.49, 0.21
+``vctrl_step_mv``              9.3               8.5               7.4
+core oscillator (MHz)          949.6             947.9             951.4
+lock voltage on the core (V)   0.854             0.958             0.995
+iterations a µs                205,517           196,164           219,709
+whole run, projected CPU min   27.1              25.9              29.0
+ten cycles, CPU s              253               249               264
+bench, CPU minutes             15.8              15.7              17.5
+=============================  ================  ================  ================
+
+Runs: ``signoff sim signoff/kedss.toml loop --corner C`` at each corner, schematic, on the sources committed with this table; the CPU figures are from a machine shared with other runs. The core oscillator's frequency is taken at the lock voltage from the oscillator bench, with the pump off. The plot ``doc/plots/settling_tt.png`` is the settling run at tt.
+
+The whole transistor run, which ``make lock`` and ``make lock-corners`` make:
 
 =========================  ================  ================  ==================
 figure                     tt                slow              fast
@@ -80,11 +124,11 @@ projected CPU minutes      27.6              26.0              29.0
 main run, CPU s            1672              1642              1689
 =========================  ================  ================  ==================
 
-Runs: loop bench at each corner, schematic, in CI on a clean clone of 9aa8b80 (six sign-off jobs at a time), except the last four fast figures, which are from the loop bench at fast on 23461f6: in that CI run the fast main run passed the 30 minutes of wall time that the bench then allowed an ngspice run, and gave no figure. The tt figures of both commits agree to the last digit printed, since the runs are deterministic. The main runs took 421,352 iterations at tt and 451,553 at fast on 23461f6, within 2% of the counts projected.
+Runs: loop bench at each corner, schematic, in CI on a clean clone of 9aa8b80 (six sign-off jobs at a time), except the last four fast figures, which are from the loop bench at fast on 23461f6: in that CI run the fast main run passed the 30 minutes of wall time that the bench then allowed an ngspice run, and gave no figure. A rerun at fast on a clean clone of 3874fb9 gave the same figures. At that time the window was bisected between 0.5 and 8 ns with 20 ps steps, and the oscillator points ran 16 cycles, so band, Kvco and window differ from the stand-in table in the last digits. The main runs took 421,352 iterations at tt and 451,553 at fast on 23461f6, within 2% of the counts projected.
 
 At tt the phase error fell below 0.1 ns within 0.9 µs and the last 0.5 µs held at −0.08 ns. At fast the window is 2.11 ns, so the 3 ns start is outside it and the pump was doubled for five edges. The window figure is the smaller of the two sides, each taken as the lag between the sources in front of the kit buffers. At the pfd's own inputs the pfd bench gives 3.03 ns for a lead and 3.17 ns for a lag at tt, so the 3 ns lag at edge 1 lies just inside the late side, and the doubled pulse at edge 1 comes from the boost that the logic set at the start, not from that edge. Edges 2 to 5 lay between 3.08 and 3.16 ns and were not boosted. At slow (window 3.69 ns) the start is inside the window on both sides.
 
-The plot ``doc/plots/lock_tt.png`` is the lock transient of the tt run.
+The plot ``doc/plots/lock_tt.png`` is the lock transient of the whole transistor run at tt.
 
 Bring-up
 --------

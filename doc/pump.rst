@@ -106,25 +106,37 @@ Bench
 ``benches/pump_spur.py`` (bench ``pump``) is a command bench with three
 parts, all at the same corner:
 
-- DC sweeps of ``out`` from 0.2 to 1.7 V with ``up`` or ``dn`` held closed,
-  normal and boosted, the pump fed by the real bias cell and its logic inputs
-  by kit buffers. With ``en`` low the same sweeps give the leakage.
+- DC sweeps of ``out`` in 10 mV steps with ``up`` or ``dn`` held closed, the
+  pump fed by the real bias cell and its logic inputs by kit buffers. The
+  normal sweeps cover the control range (0.5 to 1.2 V) and the boosted ones
+  0.2 to 1.7 V, since compliance is taken in boost only. With ``en`` low,
+  sweeps from 0.5 to 1.2 V give the leakage.
 - The pfd, pump, filter and bias in lock: ``ref`` and ``fb`` from one 40 MHz
-  source through two kit ``clkbuf_4``, ``vctrl`` starting at 0.95 V, 500 ns.
-  The 40 MHz amplitude of ``vctrl`` is taken over twelve cycles after the
-  first eight, with the drift removed.
-- The oscillator with its output buffer and the divider: from band 8 the
-  band holding 960 MHz at 0.95 V is found, and Kvco is measured there between
-  0.90 and 1.00 V. The spur is 20·log10(Kvco·A / 2·fref).
+  source through two kit ``clkbuf_4``, ``vctrl`` starting at 0.95 V, 205 ns
+  at time steps of at most 20 ps. The 40 MHz amplitude of ``vctrl`` is taken
+  over the four periods from the fifth reference edge. The drift is the
+  straight line through the means of the first and the last period, and
+  each half of the window must give the amplitude of the whole within 2 %,
+  or the bench fails.
+- The oscillator with its output buffer and the divider, one transient a
+  point, started from zero (``uic``) and timed over eight cycles of
+  ``clk_out`` from its twelfth rising edge. Band 8 is measured at 0.95 V,
+  the two bands either side of 960 MHz are guessed from it with a step of
+  5.5 % a band and measured in one run, and the guess is repeated until two
+  adjacent bands lie either side of 960 MHz. Kvco is measured in the nearer
+  of the two between 0.90 and 1.00 V. The spur is
+  20·log10(Kvco·A / 2·fref).
 
-The bench exits non-zero if any simulation fails.
+With a 10 ps step the ripple at tt moves by 0.06 dB. The frequency count
+lies within 0.015 % of the settled frequency at every corner, and Kvco within
+0.2 %. The bench takes about 1.5 to 2 CPU minutes a corner, and exits non-zero
+if any simulation fails.
 
 Results
 ~~~~~~~
 
-All figures are from the schematic, bench ``pump`` at each corner in the
-clean-clone CI run of 9aa8b80, with the switch drives gated by ``en`` and an
-idle node a side.
+All figures are from the schematic, bench ``pump`` run at each corner on the
+bench described above.
 
 =======================  ========  ========  ========
 figure                   tt        slow      fast
@@ -137,15 +149,22 @@ figure                   tt        slow      fast
 ``compliance_low_v``     0.22      0.25      0.20
 ``compliance_high_v``    1.62      1.52      1.70
 ``leak_off_na``          0.0017    0.040     0.0020
-``ripple_uv``            778       1388      132
+``ripple_uv``            790       1399      133
 ``kvco_band``            9         14        4
-``kvco_mhz_per_v``       320       277       343
-``spur_dbc``             −50.1     −46.4     −65.0
+``kvco_mhz_per_v``       319       277       343
+``spur_dbc``             −50.0     −46.3     −64.8
 =======================  ========  ========  ========
 
 The currents are read at 0.95 V. The compliance limits are the edges of the
-sweep's 10 % band (1.70 V is the end of the sweep). The leakage is taken with ``en`` low, idle and with ``up`` or ``dn`` held. With the switches
-held open while the pump is off, the slow leakage fell from 0.50 nA to 0.040 nA.
+sweep's 10 % band (1.70 V is the end of the sweep). The leakage is taken with
+``en`` low, idle and with ``up`` or ``dn`` held. With the switches held open
+while the pump is off, the slow leakage fell from 0.50 nA to 0.040 nA.
+
+The clean-clone CI run of 9aa8b80 took the ripple over twelve periods from
+the ninth edge with a line fitted to every sample, which follows part of the
+sawtooth ripple. Against it the DC figures and the band are the same, Kvco is
+within 0.1 %, and the ripple and the spur are higher by 1.5 % and 0.12 dB at
+tt, 0.8 % and 0.06 dB at slow, and 1.3 % and 0.11 dB at fast.
 
 Budget
 ------

@@ -48,8 +48,9 @@ third stage of the divided counter is ``done``.
 
 A window does not switch its sink on and off. The sinks run all the time, and
 each window only steers its sink from vdd into its capacitor and back. The
-sink drains then move by a few tens of millivolts, so the shared mirror gate
-sees no kick at the window edges, the two windows stay independent of each
+sink drains then move by a few millivolts over a window, with dips of about
+0.1 V for under 0.3 ns at its edges (slow), so the shared mirror gate moves by
+under 1 mV, the two windows stay independent of each
 other, and a frame can start at any time after the bias has settled. The
 converter draws 0.15 mW at tt whether a search runs or not, inside its 0.3 mW
 budget (frame test at tt, schematic).
@@ -81,7 +82,7 @@ MIM pair                    31.6 um square, 0.47% um each    0.16 mV
 comparator input pair       32/1.5 um, 48 um2                0.69 mV
 =========================== ================================ ==============
 
-The capacitor side (sinks, MIM and window timing) measured 0.92 mV rms over 20
+The capacitor side (sinks, MIM and window timing) measured 0.91 mV rms over 20
 samples at tt, taken as half the difference between the two cases' margins.
 The comparator alone was ramped through its threshold on 20 seeds and gave
 1.02 mV rms at tt (0.66 and 0.57 mV rms on 10 seeds at slow and fast), so its
@@ -91,7 +92,7 @@ at tt against the 2 mV budget and a 7.5 mV step.
 The two windows were balanced in load: the release flop also drives the
 divided counter, and ``done`` also drives a kit buffer outside the cell, so
 the matching nodes of the other counter carry equal dummy gates. The residual
-systematic offset is 0.2 mV at tt.
+systematic offset is 0.09 mV at tt.
 
 The converter presents about 7.5 fF on div and 15 fF on ref at tt.
 
@@ -111,19 +112,30 @@ schematic.
 figure                                tt         slow       fast
 ===================================== ========== ========== ==========
 errors, nominal                       0          0          0
-margin_mv, nominal                    7.36       5.40       9.87
-step for 1%, mean of both cases, mV   7.56       5.52       10.14
+margin_mv, nominal                    7.46       5.41       9.97
+step for 1%, mean of both cases, mV   7.55       5.52       10.16
 swing at edge 6, V                    0.76       0.56       1.03
 errors, 20 samples                    0          0          0
-smallest margin_mv, 20 samples        5.27       3.90       6.65
-capacitor-side offset, rms, mV        0.92       0.63       1.49
+smallest margin_mv, 20 samples        5.13       3.77       6.90
+capacitor-side offset, rms, mV        0.91       0.65       1.38
 ===================================== ========== ========== ==========
 
 Runs: tvc bench at tt, slow and fast, with ``--samples 0`` for the nominal
 rows and ``--samples 20`` for the mismatch rows.
 
+The frame starts at the first reference edge, from the operating point with
+reset high, and the run ends at mid-cycle 6. A 100 ns lead-in gave the same
+capacitor voltages within 1 uV, so the operating point is already the settled
+state. The step follows the truncation error, with reltol 5e-5 from 24 to
+87 ns, where both windows open and close, and the default elsewhere. These
+figures agree within 0.07 mV with runs at reltol 1e-5 and a 50 ps maximum step
+(nominal at tt, slow and fast, and seven mismatch samples). The earlier
+testbench held every step under 50 ps at the default reltol and was off by up
+to 0.45 mV, which is why its margins differ from these by as much. A run now
+takes 6.8k transient iterations (at tt), against 36.9k before.
+
 The swing follows the bias current and the MIM corner. The capacitor-side
-offset is 0.12% of the swing at tt and slow and 0.15% at fast.
+offset is 0.12% of the swing at tt and slow and 0.13% at fast.
 
 Hazards
 -------

@@ -14,6 +14,12 @@ TARGET = 960e6
 # XSPICE lowers trtol to 1 for every run with a bridge, which halves the time step of the whole core; the
 # step is bounded by 50 a VCO cycle anyway
 XSPICE_INIT = ["set xtrtol=7"]
+# from uic the bias nodes start at zero and the ring runs 0.5 to 1.5% slow for about ten cycles, so the count
+# starts at rise 12. Eight cycles give the frequency to 0.02% at 20 ps steps, and the stop leaves room for
+# 20 rises at 450 MHz
+MEASURED_FIRST = 12
+MEASURED_CYCLES = 8
+MEASURED_STOP = 50e-9
 BUFFERED = {"preset": "fpreset", "pump_en": "pen", "boost": "pboost", "tvc_start": "tstart", "tvc_reset": "treset",
             "tvc_compare": "tcompare", "bias_en": "ben", "vco_en": "ven",
             **{f"band_{bit}": f"vband[{bit}]" for bit in range(4)}, **{f"p_{bit}": f"dp[{bit}]" for bit in range(4)}}
@@ -63,19 +69,20 @@ class CoreBench:
         (self.folder / "kit_cells.spice").write_text(standard_cells([cells, core]))
         self.found = subcircuits([cells, core, (self.folder / "kit_cells.spice").read_text()])
 
-    def deck(self, title, lines):
+    def deck(self, title, lines, core=None):
         return "\n".join([
             f"* {title}",
             f".include {self.header}",
             f".include {self.netlist}",
             f".include {self.folder / 'kit_cells.spice'}",
-            f".include {ROOT / 'core/kedss_core.spice'}",
+            f".include {core or ROOT / 'core/kedss_core.spice'}",
             *lines,
             ".end",
         ]) + "\n"
 
-    def simulate(self, name, lines, init=(), allowed=(), minutes=30):
-        text, cpu = ngspice.run(self.deck(name, lines), self.folder, name, minutes=minutes, init=init, allowed=allowed)
+    def simulate(self, name, lines, init=(), allowed=(), minutes=30, core=None):
+        text, cpu = ngspice.run(self.deck(name, lines, core), self.folder, name, minutes=minutes, init=init,
+                                allowed=allowed)
         self.cpu += cpu
         return text, cpu
 
@@ -127,14 +134,14 @@ class CoreBench:
             lines += [f"alter vctrl = {volts}"]
             lines += [f"alter vb{bit} = {supply * ((band >> bit) & 1)}" for bit in range(4)]
             lines += [
-                "tran 20p 70n 0 20p uic",
-                f"meas tran first{index} when v(clk_out)={supply / 2} rise=4",
-                f"meas tran last{index} when v(clk_out)={supply / 2} rise=20",
+                f"tran 20p {MEASURED_STOP * 1e9:g}n 0 20p uic",
+                f"meas tran first{index} when v(clk_out)={supply / 2} rise={MEASURED_FIRST}",
+                f"meas tran last{index} when v(clk_out)={supply / 2} rise={MEASURED_FIRST + MEASURED_CYCLES}",
             ]
         lines += [".endc"]
         names = [f"{kind}{index}" for index in range(len(points)) for kind in ("first", "last")]
         found = self.measures("vco_points", lines, names)
-        return [16 / (found[f"last{index}"] - found[f"first{index}"]) for index in range(len(points))]
+        return [MEASURED_CYCLES / (found[f"last{index}"] - found[f"first{index}"]) for index in range(len(points))]
 
     def band_and_lock(self, vpre):
         """The lowest band above the target at vpre (the one the search stops on), and vctrl at the target in it."""
@@ -191,11 +198,12 @@ class CoreBench:
             "vpre vpre 0 0.9",
             f".ic v(out)=0.9 v(xfilter.{self.c1_node()})=0.9",
             "xoutside outside 0 0 vdd vdd outside_logic sky130_fd_sc_hd__buf_1",
-            # the stop lies half a step off the 20 ps grid from the last reference edge (99.8 ns): on the
-            # grid, the last step came out as 2.5e-23 s, which ngspice rejects as too small
+            # at tt a 2.9 ns lead reads outside after edge 2 but inside from edge 3 on, so the fourth edge is
+            # read. The stop lies off the step grid: on the grid, the last step came out as 2.5e-23 s, which
+            # ngspice rejects as too small. Steps of 60 ps gave the decisions of 20 ps
             ".options method=trap klu",
             ".control",
-            "tran 20p 100.01n 0 20p",
+            "tran 20p 100.01n 0 60p",
             "meas tran outside0 find v(outside_logic) at=99.5n",
             ".endc",
         ]
@@ -204,7 +212,7 @@ class CoreBench:
 
     def window(self):
         """The smaller magnitude of the phase error at which outside sets, fb late and fb early."""
-        return min(window_edge(self.outside, sign) for sign in (1, -1))
+        return min(window_edge(self.outside, sign, low=1e-9, high=6e-9, steps=7) for sign in (1, -1))
 
     def c1_node(self):
         ports, lines = self.found["filter"]

@@ -47,3 +47,57 @@ def edge_delay(source, buffered):
     if delays.size < len(source) // 2 + 1 or np.any(delays < 0):
         raise MeasureError(f"{delays.size} of {len(source)} source edges have a buffered edge after them")
     return float(np.median(delays))
+
+
+def cycle_counts(time, fast, divided, threshold):
+    """Rising edges of the fast clock in each period of the divided clock, rising edge to rising edge."""
+    fast_edges = crossings(time, fast, threshold, "rise")
+    divided_edges = crossings(time, divided, threshold, "rise")
+    if divided_edges.size < 2:
+        raise MeasureError(f"{divided_edges.size} divided edges, two needed for a count")
+    if fast_edges.size == 0 or fast_edges[0] > divided_edges[0] or fast_edges[-1] < divided_edges[-1]:
+        raise MeasureError("the fast clock does not span the divided periods")
+    counts = np.diff(np.searchsorted(fast_edges, divided_edges))
+    return counts.astype(int)
+
+
+def correction(reference_edges, feedback_edges, cycles):
+    """The phase error at the first reference edge and at the one `cycles` later, and how far it moved toward
+    zero (negative when it grew)."""
+    errors = phase_errors(reference_edges[:cycles + 1], feedback_edges)
+    if errors.size != cycles + 1:
+        raise MeasureError(f"{errors.size} of {cycles + 1} reference edges have a divided edge near them")
+    first, last = float(errors[0]), float(errors[-1])
+    if first == 0:
+        raise MeasureError("the start has no phase error to correct")
+    return first, last, np.sign(first) * (first - last)
+
+
+def settling_core(text, control, frequency, ratio, center):
+    """The core netlist with the oscillator, its buffer and the divider replaced by a phase integrator with the
+    given frequency curve and a fixed ratio, for the settling run alone.
+
+    The integrator holds the phase in oscillator cycles away from a clock at center, so its node stays small, and
+    trap integration keeps it to the step's truncation error. The divided clock rises where that phase passes a
+    multiple of the ratio, with edges of about 0.1 ns."""
+    replaced = ("xvco ", "xoutbuf ", "xdivider ", "cest_ring ", "cest_clk_div ")
+    lines = [line for line in text.splitlines() if not line.lower().startswith(replaced)]
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(ends) != 1 or len(lines) != len(text.splitlines()) - len(replaced):
+        raise MeasureError("the core netlist does not have the one oscillator, buffer and divider expected")
+    if len(control) < 2 or np.any(np.diff(control) <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the oscillator curve must rise with vctrl")
+    lines.insert(ends[0], "xoscillator vctrl fdiv clk_out vss kedss_oscillator_divider")
+    table = ", ".join(f"{volts:.6g}, {hertz - center:.9g}" for volts, hertz in zip(control, frequency))
+    lines += [
+        "",
+        ".subckt kedss_oscillator_divider vctrl fdiv clk_out vss",
+        "* phase in cycles away from the centre clock: 1 nF charged by the frequency offset in nA per Hz",
+        f"bexcess vss excess i = 1e-9 * pwl(v(vctrl, vss), {table})",
+        "cexcess excess vss 1n",
+        f"bdivided fdiv vss v = {{vdd}} * 0.5 * (1 + tanh(80 * sin(6.283185307 * ({center:.9g} * time"
+        f" + v(excess, vss)) / {ratio})))",
+        "rclk_out clk_out vss 1meg",
+        ".ends",
+    ]
+    return "\n".join(lines) + "\n"

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kedss.loop import edge_delay, lock_figures, start_figures
+from kedss.loop import correction, cycle_counts, edge_delay, lock_figures, settling_core, start_figures
 from kedss.measure import MeasureError
 
 STEP = 5e-12
@@ -87,3 +87,83 @@ def test_edge_delay_known_and_bad():
         edge_delay(source, source - 0.36e-9 + 25e-9 * 20)
     with pytest.raises(MeasureError):
         edge_delay(source[:1], source)
+
+
+def test_cycle_counts_known_and_odd_period():
+    time, fast = clock(960e6, 0.2e-6)
+    _, divided = clock(40e6, 0.2e-6, delay=3e-9)
+    counts = cycle_counts(time, fast, divided, 0.9)
+    assert counts.size >= 6 and set(counts) == {24}
+    _, slow_divided = clock(40e6 * 24 / 23, 0.2e-6, delay=3e-9)
+    assert set(cycle_counts(time, fast, slow_divided, 0.9)) <= {23, 24}
+    assert 23 in cycle_counts(time, fast, slow_divided, 0.9)
+
+
+def test_cycle_counts_bad_input_fails():
+    time, fast = clock(960e6, 0.2e-6)
+    with pytest.raises(MeasureError):
+        cycle_counts(time, fast, np.zeros_like(time), 0.9)
+    _, divided = clock(40e6, 0.2e-6, delay=3e-9)
+    with pytest.raises(MeasureError):
+        cycle_counts(time, np.where(time < 0.1e-6, fast, 0.0), divided, 0.9)
+    with pytest.raises(MeasureError):
+        cycle_counts(time[:-5], fast, divided, 0.9)
+
+
+def edges_with_phase(errors):
+    reference = 10e-9 + 25e-9 * np.arange(len(errors))
+    return reference, reference + np.asarray(errors)
+
+
+def test_correction_sign_both_orders():
+    shrinking = np.linspace(1.5e-9, 0.5e-9, 11)
+    reference, feedback = edges_with_phase(shrinking)
+    first, last, moved = correction(reference, feedback, 10)
+    assert (first, last) == pytest.approx((1.5e-9, 0.5e-9))
+    assert moved == pytest.approx(1.0e-9)
+    reference, feedback = edges_with_phase(shrinking[::-1])
+    assert correction(reference, feedback, 10)[2] == pytest.approx(-1.0e-9)
+    reference, feedback = edges_with_phase(-shrinking)
+    assert correction(reference, feedback, 10)[2] == pytest.approx(1.0e-9)
+    reference, feedback = edges_with_phase(-shrinking[::-1])
+    assert correction(reference, feedback, 10)[2] == pytest.approx(-1.0e-9)
+
+
+def test_correction_bad_input_fails():
+    reference, feedback = edges_with_phase(np.full(11, 1e-9))
+    with pytest.raises(MeasureError):
+        correction(reference, feedback[:5], 10)
+    reference, feedback = edges_with_phase(np.zeros(11))
+    with pytest.raises(MeasureError):
+        correction(reference, feedback, 10)
+
+
+CORE = """.subckt kedss_core ref vctrl fdiv clk_out vdd vss
+xvco vctrl b3 b2 b1 b0 ven ring vdd vss vco
+xoutbuf ring clk_div clk_out vdd vss outbuf
+xdivider clk_div p3 p2 p1 p0 fdiv vdd vss divider
+xpfd ref fdiv up upb dn dnb outside late vdd vss pfd
+cest_ring ring vss 4f
+cest_clk_div clk_div vss 8f
+cest_fdiv fdiv vss 15f
+.ends
+"""
+
+
+def test_settling_core_replaces_the_oscillator_and_divider():
+    text = settling_core(CORE, [0.8, 0.9, 1.0], [930e6, 960e6, 990e6], 24, 960e6)
+    body = text.split(".subckt kedss_oscillator_divider")[0]
+    assert "xvco" not in body and "xdivider" not in body and "cest_ring" not in body
+    assert "xpfd ref fdiv" in body and "cest_fdiv" in body
+    assert "xoscillator vctrl fdiv clk_out vss kedss_oscillator_divider" in body
+    assert "pwl(v(vctrl, vss), 0.8, -30000000, 0.9, 0, 1, 30000000)" in text
+    assert "(960000000 * time + v(excess, vss)) / 24" in text
+
+
+def test_settling_core_bad_input_fails():
+    with pytest.raises(MeasureError):
+        settling_core(CORE.replace("xdivider", "* xdivider"), [0.8, 0.9], [930e6, 960e6], 24, 960e6)
+    with pytest.raises(MeasureError):
+        settling_core(CORE, [0.8, 0.9], [960e6, 930e6], 24, 960e6)
+    with pytest.raises(MeasureError):
+        settling_core(CORE, [0.9, 0.8], [930e6, 960e6], 24, 960e6)

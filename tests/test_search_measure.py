@@ -39,3 +39,48 @@ def test_no_fire_fails():
     time, levels = traces(5, 5, 3e-6)
     with pytest.raises(MeasureError):
         search.chosen_band(time, levels, 0.9)
+
+
+def frame(cap_ref, cap_div, compare_from=130e-9, compare_to=155e-9):
+    time = np.linspace(0, 200e-9, 20001)
+    ref = np.where((time % 25e-9) < 12.5e-9, 1.8, 0.0)
+    ref[time < 5e-9] = 0.0
+    compare = np.where((time > compare_from) & (time < compare_to), 1.8, 0.0)
+    # both capacitors jump by the comparator's kick just after the edge that clocks it
+    kick = np.where(time > 150.5e-9, 0.09, 0.0)
+    return time, {"ref": ref, "compare": compare, "cap_ref": cap_ref - kick, "cap_div": cap_div - kick}
+
+
+def test_decision_margin_is_read_at_the_compare_edge():
+    time, levels = frame(1.148, 1.120)
+    edges, margins = search.decision_margins(time, levels, 0.9)
+    assert edges == pytest.approx([150e-9], abs=0.02e-9)
+    assert margins == pytest.approx([-0.028], abs=1e-6)
+
+
+def test_decision_margin_sign_in_both_orders():
+    _, faster = search.decision_margins(*frame(1.120, 1.148), 0.9)
+    _, slower = search.decision_margins(*frame(1.148, 1.120), 0.9)
+    assert faster[0] == pytest.approx(0.028, abs=1e-6)
+    assert slower[0] == pytest.approx(-0.028, abs=1e-6)
+
+
+def test_no_compare_pulse_fails():
+    time, levels = frame(1.1, 1.2, compare_from=1, compare_to=2)
+    with pytest.raises(MeasureError):
+        search.decision_margins(time, levels, 0.9)
+
+
+def test_garbled_reference_fails():
+    time, levels = frame(1.1, 1.2)
+    levels["ref"][100] = np.nan
+    with pytest.raises(MeasureError):
+        search.decision_margins(time, levels, 0.9)
+    with pytest.raises(MeasureError):
+        search.decision_margins(time[:-1], frame(1.1, 1.2)[1], 0.9)
+
+
+def test_iterations_from_the_resource_report():
+    assert search.transient_iterations("Transient iterations = 79569\nTransient timepoints = 17050\n") == 79569
+    with pytest.raises(MeasureError):
+        search.transient_iterations("Total iterations = 12\n")

@@ -56,3 +56,23 @@ Main run stopped by a wall-clock time-out
 
 In the clean-clone CI run of 9aa8b80 the fast main run, projected at 29 CPU minutes, was stopped by the 30 minutes of wall time that the bench's ngspice runner allowed, with six sign-off jobs sharing the machine. The CPU budget is the count-based projection above, so the main run now has 75 minutes of wall time and the bench 100. Run: CI in a clean clone of 9aa8b80, loop bench at fast.
 
+
+CI past its time limit
+----------------------
+
+The first CI run on the project's own 2-core machine was stopped at its two-hour limit while the sign-off was still running. In the clean-clone run of 9aa8b80 here the sign-off had used 297 CPU minutes, of which the loop bench took 124 (41 a corner, 27 of them in the 2 µs main run), so two cores needed about two and a half hours. The whole transistor run takes more than the 30 minutes a corner that the specification allows it, so the loop bench now makes the specification's two stand-in runs in CI: a settling run with the oscillator and divider behavioural, fitted at the corner, and ten reference cycles on transistors from lock. The whole transistor run is ``make lock`` and ``make lock-corners``. The pfd window runs also went from 20 ps to 60 ps steps, which gave the same decisions at tt for leads and lags about the edges. Runs: CI on the project's machine (stopped), CI in a clean clone of 9aa8b80 here.
+
+Oscillator frequency read before the bias settled
+-------------------------------------------------
+
+The oscillator points that give the band, the lock voltage and Kvco start from zero (uic), and the bias nodes of the ring take about ten cycles to settle, so a count from the fourth rise read 0.77% low over 16 cycles (band 9 at 0.95 V, tt) and Kvco 2 to 3% low. The lock voltage taken from them was therefore about 12 mV high at tt, which the slice of the core with the pump off corrected. The count now starts at rise 12, within 0.002% of the settled frequency. Runs: pump bench oscillator points, tt, schematic.
+
+XSPICE oscillator in the settling run
+-------------------------------------
+
+The first settling runs used the XSPICE controlled oscillator (``d_osc``) and frequency divider (``d_fdiv``). At lock their divided clock wandered by about 30 ps, with steps of that size at times when nothing else changed, which is 48 ppm over the last 0.5 µs at tt, and the figure moved with the step bound (88 ppm at 0.1 ns, 0.5 ppm at 50 ps). The oscillator is now a phase integrator on a capacitor, which trap integration keeps to its truncation error. It held the phase at lock within 0.3 ps over the last 0.5 µs at 0.1 ns steps. Runs: settling run at tt with each oscillator, schematic.
+
+Slow corner still settling after 2 µs
+-------------------------------------
+
+With the oscillator points read after the bias had settled, the band at slow moved from 15 to 14, with the lock voltage at 0.958 V, and the settling run there ended 115 ppm off over the last 0.5 µs of 2 µs. The phase error was still falling from 280 ps to 226 ps in that interval. Runs with other step settings gave 62 to 96 ppm, so the tail is the loop's and not the integration's: with 19 µA of pump current and 277 MHz/V at slow the loop gain is about two thirds of that at tt. The lock time that the specification sets is 8 µs, and the settling run is meant to run until the loop has settled, so it now lasts 3 µs. The whole transistor run keeps 2 µs to stay inside its CPU budget. Runs: loop bench at slow, schematic.

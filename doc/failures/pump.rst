@@ -66,3 +66,35 @@ has its own idle node and load, and the gain is 22.6 fC per ns. Runs: loop
 bench, tt, schematic; pfd, pump and filter with a fixed lag of 1, 2 and 3 ns,
 tt.
 
+
+Ripple run at a longer time step
+--------------------------------
+
+To shorten the lock run, its largest time step was raised from 20 ps to 50
+and 100 ps. The 40 MHz amplitude of ``vctrl`` at tt moved by −2.1 dB and
++0.9 dB, because the charge of each short pump pulse depends on how the
+step meets its edges. At 10 ps it moves by 0.06 dB, so the run keeps 20 ps
+and is shortened in time instead. Runs: the bench's lock deck at tt with the
+step at 10, 20, 50 and 100 ps.
+
+Ripple window from the second reference edge
+--------------------------------------------
+
+A window of four periods from the second edge read 1157 µV at slow in place
+of 1399 µV (−1.6 dB). At slow the operating point leaves the pfd's ``up``
+set, so ``vctrl`` rises by about 100 mV before the first edge, and the drift
+bends for three periods while the charge spreads into C1. The window now
+starts on the fifth edge, and the bench fails if either half of it disagrees
+with the whole by more than 2 %. Run: the lock deck at slow, 505 ns.
+
+Oscillator count from the fourth rise
+-------------------------------------
+
+The oscillator runs were started from zero to avoid the operating point of
+the ring, which needs gmin stepping, and timed over eight cycles from the
+fourth rising edge. The frequencies came out 0.5 to 1.5 % low and Kvco 1.7 to
+3.1 % low at the three corners, because the bias nodes start from zero and
+the ring takes about ten cycles to reach its frequency. Counting from the
+twelfth edge reads within 0.015 % of the settled frequency and Kvco within
+0.2 %. Runs: the oscillator deck at tt, slow and fast, 60 ns from zero,
+period by period.
