@@ -106,27 +106,27 @@ ten cycles, CPU s              253               249               264
 bench, CPU minutes             15.8              15.7              17.5
 =============================  ================  ================  ================
 
-Runs: ``signoff sim signoff/kedss.toml loop --corner C`` at each corner, schematic, on the sources committed with this table; the CPU figures are from a machine shared with other runs. The core oscillator's frequency is taken at the lock voltage from the oscillator bench, with the pump off. The plot ``doc/plots/settling_tt.png`` is the settling run at tt.
+Runs: ``signoff sim signoff/kedss.toml loop --corner C`` at each corner, schematic, on d1ce18a, whose CI run in a clean clone printed the same figures; the CPU figures are from a machine shared with other runs. The core oscillator's frequency is taken at the lock voltage from the oscillator bench, with the pump off. The plot ``doc/plots/settling_tt.png`` is the settling run at tt.
 
 The whole transistor run, which ``make lock`` and ``make lock-corners`` make:
 
 =========================  ================  ================  ==================
 figure                     tt                slow              fast
 =========================  ================  ================  ==================
-``frequency_error_ppm``    30.0 (limit 40)   1.6               17.9
-``window_margin_ns``       2.85              3.49              2.06
+``frequency_error_ppm``    17.6 (limit 40)   1.6               17.9
+``window_margin_ns``       2.87              3.49              2.06
 ``start_phase_ns``         3.00              3.00              3.00
-``boosted_pulses``         1                 1                 5
-band, Kvco (MHz/V)         10, 329           15, 275           4, 340
+``boosted_pulses``         2                 1                 5
+band, Kvco (MHz/V)         10, 335           15, 275           4, 340
 window (ns)                2.93              3.69              2.11
-iterations a µs            208,360           196,110           218,860
-projected CPU minutes      27.6              26.0              29.0
-main run, CPU s            1672              1642              1689
+iterations a µs            204,550           196,110           218,860
+projected CPU minutes      27.1              26.0              29.0
+main run, CPU s            1409              1642              1689
 =========================  ================  ================  ==================
 
-Runs: loop bench at each corner, schematic, in CI on a clean clone of 9aa8b80 (six sign-off jobs at a time), except the last four fast figures, which are from the loop bench at fast on 23461f6: in that CI run the fast main run passed the 30 minutes of wall time that the bench then allowed an ngspice run, and gave no figure. A rerun at fast on a clean clone of 3874fb9 gave the same figures. At that time the window was bisected between 0.5 and 8 ns with 20 ps steps, and the oscillator points ran 16 cycles, so band, Kvco and window differ from the stand-in table in the last digits. The main runs took 421,352 iterations at tt and 451,553 at fast on 23461f6, within 2% of the counts projected.
+Runs: the loop bench with ``KEDSS_LOOP_RUN=transistor`` at tt on d1ce18a; at slow the loop bench in CI on a clean clone of 9aa8b80 (six sign-off jobs at a time); at fast the loop bench on 23461f6, because in that CI run the fast main run passed the 30 minutes of wall time that the bench then allowed an ngspice run, and a rerun at fast on a clean clone of 3874fb9 gave the same figures. The slow and fast runs predate the oscillator points that are read after the bias has settled, so they ran on the band and lock voltage of the older count (band 15 at slow), and their window was bisected between 0.5 and 8 ns with 20 ps steps. The main runs took 421,352 iterations at tt and 451,553 at fast on 23461f6, within 2% of the counts projected.
 
-At tt the phase error fell below 0.1 ns within 0.9 µs and the last 0.5 µs held at −0.08 ns. At fast the window is 2.11 ns, so the 3 ns start is outside it and the pump was doubled for five edges. The window figure is the smaller of the two sides, each taken as the lag between the sources in front of the kit buffers. At the pfd's own inputs the pfd bench gives 3.03 ns for a lead and 3.17 ns for a lag at tt, so the 3 ns lag at edge 1 lies just inside the late side, and the doubled pulse at edge 1 comes from the boost that the logic set at the start, not from that edge. Edges 2 to 5 lay between 3.08 and 3.16 ns and were not boosted. At slow (window 3.69 ns) the start is inside the window on both sides.
+At tt the phase error fell below 0.1 ns within 0.73 µs and the last 0.5 µs held between −0.068 and −0.059 ns. The window figure is the smaller of the two sides, each taken as the lag between the sources in front of the kit buffers, and at tt it is the lead side. The late side is wider (3.17 ns at the pfd's own inputs in the pfd bench), so the 3 ns lag at edge 1 lies inside it, and the doubled pulse at edge 1 comes from the boost that the logic set at the start. Edges 2 and 3 lay at 3.14 and 3.18 ns, the second of them outside the late side, so the pulse at edge 4 was doubled. At fast the window is 2.11 ns, so the 3 ns start is outside it and the pump was doubled for five edges. At slow (window 3.69 ns) the start is inside the window on both sides.
 
 The plot ``doc/plots/lock_tt.png`` is the lock transient of the whole transistor run at tt.
 

@@ -116,7 +116,7 @@ margin_mv, nominal                    7.46       5.41       9.97
 step for 1%, mean of both cases, mV   7.55       5.52       10.16
 swing at edge 6, V                    0.76       0.56       1.03
 errors, 20 samples                    0          0          0
-smallest margin_mv, 20 samples        5.13       3.77       6.90
+smallest margin_mv, 20 samples        5.12       3.77       6.90
 capacitor-side offset, rms, mV        0.91       0.65       1.38
 ===================================== ========== ========== ==========
 

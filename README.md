@@ -17,7 +17,7 @@ The analog blocks are xschem schematics in `xschem/`, one leaf cell each (writte
 
 ## Results
 
-Every figure below is from the transistor schematics with estimated wire loads (view: schematic). Runs: "bench" is the bench run alone with `signoff sim signoff/kedss.toml BENCH --corner C` at each corner, on the sources committed with this table; "CI 9aa8b80" is `.ci/run` in a clean clone of commit 9aa8b80 with an empty HOME, for the oscillator bench, which has not changed since; "whole run" is the loop on transistors in every block for 2 µs (now `make lock` and `make lock-corners`), from that CI run at tt and slow and from the loop bench at fast on commit 23461f6.
+Every figure below is from the transistor schematics with estimated wire loads (view: schematic). Runs: "bench" is the bench run alone with `signoff sim signoff/kedss.toml BENCH --corner C` at each corner, on commit d1ce18a; "CI 9aa8b80" is `.ci/run` in a clean clone of commit 9aa8b80 with an empty HOME, for the oscillator bench, which has not changed since; "whole run" is the loop on transistors in every block for 2 µs (`make lock` and `make lock-corners`): at tt the loop bench with `KEDSS_LOOP_RUN=transistor` on commit d1ce18a, at slow the CI run of 9aa8b80, and at fast the loop bench on commit 23461f6. `.ci/run` in a clean clone of d1ce18a with an empty HOME, held to two cores (`taskset -c 0,1`, `JOBS=2`), printed the same figures as the "bench" runs, took 49 minutes and ended SIGNOFF OPEN.
 
 The whole loop on transistors takes about 41 CPU minutes a corner with its preparation, over the 30 minutes a corner that the specification allows it, so CI judges the lock rows on the specification's two stand-in runs: a settling run with the oscillator and divider behavioural, fitted to their transistor runs at the corner, and ten reference cycles on transistors alone from lock (`doc/loop.rst`).
 
@@ -27,18 +27,18 @@ The whole loop on transistors takes about 41 CPU minutes a corner with its prepa
 | range_high, band 15 highest (vco.fmax_mhz) | at least 960 MHz | 1419 | 1098 | 1766 | CI 9aa8b80 |
 | band_overlap (vco.overlap_pct) | at least 20% | 72.2 | 67.7 | 72.5 | CI 9aa8b80 |
 | tvc_sign, wrong decisions in 20 mismatch samples (tvc.errors) | 0 | 0 | 0 | 0 | bench |
-| the same, smallest decision margin | none | 5.13 mV | 3.77 mV | 6.90 mV | bench |
+| the same, smallest decision margin | none | 5.12 mV | 3.77 mV | 6.90 mV | bench |
 | search_band, room around 960 MHz in the chosen band (search.band_margin_pct) | at least 1% | 8.59 | 4.72 | 9.46 | bench |
 | reference_spur (pump.spur_dbc) | at most −35 dBc | −50.0 | −46.3 | −64.8 | bench |
 | lock_frequency_typical and lock_frequency (loop.frequency_error_ppm), settling run | at most 40 ppm | 0.7 | 0.3 | 1.3 | bench |
 | lock_phase_typical and lock_phase (loop.window_margin_ns), settling run | at least 0 ns | 2.93 | 3.45 | 2.14 | bench |
 | ten cycles on transistors from lock: cycles a divided period, phase at edges 1 and 11 | 24, falling | 24, 1.51 → 0.29 ns | 24, 1.48 → 0.75 ns | 24, 1.49 → 0.21 ns | bench |
-| whole run: frequency error, window margin, doubled pulses | at most 40 ppm, at least 0 ns | 30.0 ppm, 2.85 ns, 1 | 1.6 ppm, 3.49 ns, 1 (band 15) | 17.9 ppm, 2.06 ns, 5 | whole run |
+| whole run: frequency error, window margin, doubled pulses | at most 40 ppm, at least 0 ns | 17.6 ppm, 2.87 ns, 2 | 1.6 ppm, 3.49 ns, 1 (band 15) | 17.9 ppm, 2.06 ns, 5 | whole run |
 | held_band_drift, the project's row (drift.margin_mv) | at least 0 mV | −100 (missed) | −100 (missed) | −100 (missed) | bench |
 | lock_time, phase margins, jitter, spread depth, model agreement | | pending | | | model not built |
 | power, logic bench, reset test, slack, routing | | pending | | | not built |
 
-The whole runs predate the oscillator points that are read after the bias has settled, which moved the band at slow from 15 to 14.
+The whole runs at slow and fast predate the oscillator points that are read after the bias has settled, which moved the band at slow from 15 to 14.
 
 | block figure | plan | tt | slow | fast | run |
 |---|---|---|---|---|---|
