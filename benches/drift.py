@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kedss.corebench import TARGET, CoreBench  # noqa: E402
+from kedss.corebench import TARGET, CoreBench, checked, lowest_band_above  # noqa: E402
 from kedss.measure import MeasureError  # noqa: E402
 
 LOW, HIGH = 0.5, 1.2
@@ -16,52 +16,6 @@ COLD = (-40, 1.89)
 HOT = (125, 1.71)
 VPRE = 0.967
 GRID = [0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3]
-FIRST_BAND = 8
-# the nominal ratio of neighbouring bands sets only the first guess
-BAND_RATIO = 1.056
-
-
-def checked(frequencies, count):
-    try:
-        values = np.asarray(frequencies, dtype=float)
-    except (TypeError, ValueError):
-        raise MeasureError(f"frequencies expected, got {frequencies!r}") from None
-    if values.shape != (count,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise MeasureError(f"{count} frequencies expected, got {frequencies!r}")
-    return values
-
-
-def lowest_band_above(measure, target=TARGET):
-    """The lowest band above the target, and every band measured on the way.
-
-    measure gives the frequencies of a list of bands. One band and the nominal ratio give a guess, and the
-    guess is confirmed by the band below it. This relies on the frequency rising with the band code, which
-    is checked on the bands measured."""
-    measured = {}
-
-    def fetch(bands):
-        missing = [band for band in bands if band not in measured]
-        if missing:
-            measured.update(zip(missing, checked(measure(missing), len(missing))))
-        ordered = [measured[band] for band in sorted(measured)]
-        if not np.all(np.diff(ordered) > 0):
-            raise MeasureError(f"the frequency does not rise with the band: {dict(sorted(measured.items()))}")
-
-    fetch([FIRST_BAND])
-    guess = FIRST_BAND + np.ceil(np.log(target / measured[FIRST_BAND]) / np.log(BAND_RATIO))
-    band = int(np.clip(guess, 0, 15))
-
-    # each move is toward the answer and never back, so the walk ends within 16 steps
-    while True:
-        fetch([band, band - 1] if band > 0 else [band])
-        if measured[band] <= target:
-            if band == 15:
-                raise MeasureError(f"band 15 reaches only {measured[15] / 1e6:.1f} MHz")
-            band += 1
-        elif band > 0 and measured[band - 1] > target:
-            band -= 1
-        else:
-            return band, measured
 
 
 def chosen_band(run, temperature, supply):

@@ -97,7 +97,7 @@ class Run(CoreBench):
         length = SETTLE + 1.5 * PERIOD
         free = reference_pwl(SETTLE / 2, length, period=PERIOD, clear_at=SETTLE / 4)
         lines = self.loop_lines(band, vstart, free, length, NEVER, **options)
-        text, _ = self.simulate(name, lines, XSPICE_INIT, core=core)
+        self.simulate(name, lines, XSPICE_INIT, core=core)
         traces = options.get("traces", TRACES)
         time, values = read_wrdata(self.folder / "traces.txt", list(traces))
         edges = crossings(time, values["fb"], self.vdd / 2, "rise")
@@ -106,7 +106,7 @@ class Run(CoreBench):
             raise MeasureError(f"{name}: the divided clock is not running after the start")
         sources = np.arange(SETTLE / 2, length, PERIOD)
         delay = edge_delay(sources, crossings(time, values["ref"], self.vdd / 2, "rise"))
-        return edges[later[0]], edges[later[0] - 1], delay, time, values, text
+        return edges[later[0]], edges[later[0] - 1], delay, time, values
 
 
 def settling(run, band, vlock, vlock_core, core_mhz, window):
@@ -121,7 +121,7 @@ def settling(run, band, vlock, vlock_core, core_mhz, window):
                                   TARGET))
     vstart = vlock_core + OFFSET
     options = {"step": SETTLING_STEP, "held": "v(xcore.xoscillator.excess)=0"}
-    edge, before, delay, _, _, _ = run.divided_phase("settling_phase", band, vstart, core=core, **options)
+    edge, before, delay, _, _ = run.divided_phase("settling_phase", band, vstart, core=core, **options)
     first = edge - PHASE - delay
     clear = before + 2e-9
     stop = first + SETTLING_RUN
@@ -145,7 +145,7 @@ def settling(run, band, vlock, vlock_core, core_mhz, window):
 def in_lock(run, band, vlock, kvco):
     """Ten reference cycles on transistors from lock with the divided clock late by a phase step."""
     options = {"traces": IN_LOCK_TRACES}
-    edge, before, delay, time, values, _ = run.divided_phase("in_lock_phase", band, vlock, **options)
+    edge, before, delay, time, values = run.divided_phase("in_lock_phase", band, vlock, **options)
     out = crossings(time, values["out"], run.vdd / 2, "rise")
     out = out[out > SETTLE]
     start = (out.size - 1) / (out[-1] - out[0])

@@ -8,10 +8,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-from drift import lowest_band_above  # noqa: E402
-from kedss.corebench import TARGET, XSPICE_INIT, CoreBench, body, logic_levels, start_levels  # noqa: E402
+from kedss.corebench import (TARGET, XSPICE_INIT, CoreBench, body, logic_levels, lowest_band_above,  # noqa: E402
+                             start_levels)
 from kedss.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 FRAME = 8 * 25e-9

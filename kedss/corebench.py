@@ -20,9 +20,57 @@ XSPICE_INIT = ["set xtrtol=7"]
 MEASURED_FIRST = 12
 MEASURED_CYCLES = 8
 MEASURED_STOP = 50e-9
+
+FIRST_BAND = 8
+# the nominal ratio of neighbouring bands sets only the first guess
+BAND_RATIO = 1.056
+
 BUFFERED = {"preset": "fpreset", "pump_en": "pen", "boost": "pboost", "tvc_start": "tstart", "tvc_reset": "treset",
             "tvc_compare": "tcompare", "bias_en": "ben", "vco_en": "ven",
             **{f"band_{bit}": f"vband[{bit}]" for bit in range(4)}, **{f"p_{bit}": f"dp[{bit}]" for bit in range(4)}}
+
+
+def checked(frequencies, count):
+    try:
+        values = np.asarray(frequencies, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"frequencies expected, got {frequencies!r}") from None
+    if values.shape != (count,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError(f"{count} frequencies expected, got {frequencies!r}")
+    return values
+
+
+def lowest_band_above(measure, target=TARGET):
+    """The lowest band above the target, and every band measured on the way.
+
+    measure gives the frequencies of a list of bands. One band and the nominal ratio give a guess, and the
+    guess is confirmed by the band below it. This relies on the frequency rising with the band code, which
+    is checked on the bands measured."""
+    measured = {}
+
+    def fetch(bands):
+        missing = [band for band in bands if band not in measured]
+        if missing:
+            measured.update(zip(missing, checked(measure(missing), len(missing))))
+        ordered = [measured[band] for band in sorted(measured)]
+        if not np.all(np.diff(ordered) > 0):
+            raise MeasureError(f"the frequency does not rise with the band: {dict(sorted(measured.items()))}")
+
+    fetch([FIRST_BAND])
+    guess = FIRST_BAND + np.ceil(np.log(target / measured[FIRST_BAND]) / np.log(BAND_RATIO))
+    band = int(np.clip(guess, 0, 15))
+
+    # each move is toward the answer and never back, so the walk ends within 16 steps
+    while True:
+        fetch([band, band - 1] if band > 0 else [band])
+        if measured[band] <= target:
+            if band == 15:
+                raise MeasureError(f"band 15 reaches only {measured[15] / 1e6:.1f} MHz")
+            band += 1
+        elif band > 0 and measured[band - 1] > target:
+            band -= 1
+        else:
+            return band, measured
 
 
 def logic_levels(levels):
@@ -145,26 +193,10 @@ class CoreBench:
 
     def band_and_lock(self, vpre):
         """The lowest band above the target at vpre (the one the search stops on), and vctrl at the target in it."""
-        measured = {}
-
-        def at_preset(bands):
-            missing = [band for band in bands if band not in measured]
-            for band, frequency in zip(missing, self.frequencies([(band, vpre) for band in missing])):
-                measured[band] = frequency
-
-        at_preset([8])
-        guess = 8 + int(np.ceil(np.log(TARGET / measured[8]) / np.log(1.056)))
-        band = int(np.clip(guess, 0, 15))
-        for _ in range(16):
-            at_preset([band] + [band - 1] * (band > 0))
-            if measured[band] <= TARGET:
-                if band == 15:
-                    raise MeasureError(f"band 15 reaches only {measured[15] / 1e6:.1f} MHz at vpre {vpre:.3f} V")
-                band += 1
-            elif band > 0 and measured[band - 1] > TARGET:
-                band -= 1
-            else:
-                break
+        try:
+            band, measured = lowest_band_above(lambda bands: self.frequencies([(band, vpre) for band in bands]))
+        except MeasureError as error:
+            raise MeasureError(f"{error} at vpre {vpre:.3f} V") from None
         grid = [vpre - 0.3, vpre - 0.15, vpre]
         curve = self.frequencies([(band, volts) for volts in grid])
         if not all(np.diff(curve) > 0):
