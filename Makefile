@@ -79,14 +79,3 @@ cosim-check: build/cosim/kedss_cosim_cold.vvp
 		grep -E '_mid =|_ns =|_slot =|frame|timing_errors|Total (elapsed|analysis) time'
 	@! grep -q '^Error' build/cosim/kedss_logic_check.log
 	@grep -q '^timing_errors = 0$$' build/cosim/kedss_logic_check.log
-
-# schematics
-.PHONY: schematics
-schematics:
-	python3 tools/schematics/divider.py xschem
-	python3 tools/schematics/tvc.py xschem
-	python3 tools/schematics/bias.py xschem
-	python3 tools/schematics/pfd.py xschem
-	python3 tools/schematics/pump.py xschem
-	python3 tools/schematics/filter.py xschem
-	python3 tools/schematics/vco.py xschem

@@ -13,7 +13,7 @@ ref_in ─ clkbuf_4 ─┬─────────────► pfd ─ up/
                           bias ─► pump, tvc, vpre
 ```
 
-The analog blocks are xschem schematics in `xschem/`, one leaf cell each (written by the generators in `tools/schematics/`, which `make schematics` reruns), joined with a kit reference buffer and kit buffers at every logic signal in the hand-written core netlist `core/kedss_core.spice`. The logic is synthesisable SystemVerilog in `rtl/`, cosimulated in ngspice through d_cosim on Icarus Verilog.
+The analog blocks are xschem schematics in `xschem/`, one leaf cell each, with the reason for each size beside its device, joined with a kit reference buffer and kit buffers at every logic signal in the hand-written core netlist `core/kedss_core.spice`. The logic is synthesisable SystemVerilog in `rtl/`, cosimulated in ngspice through d_cosim on Icarus Verilog.
 
 ## Results
 
