@@ -15,14 +15,14 @@ xpreset preset_in 0 0 vdd vdd preset sky130_fd_sc_hd__buf_1
 xbias_low bias_en ibias_pump_low ibias_tvc_low vpre_low vdd 0 bias
 xtvc_low ibias_tvc_low ibias_tvc_low vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=20 nf=5
 xpump_low pump_off vdd pump_off vdd pump_off pump_off ibias_pump_low vctrl_low vdd 0 pump
-xfilter_low vctrl_low vpre_low preset 0 filter
+xfilter_low vctrl_low vpre_low preset vdd 0 filter
 cest_vpre_low vpre_low 0 20f
 cest_vctrl_low vctrl_low 0 15f
 
 xbias_high bias_en ibias_pump_high ibias_tvc_high vpre_high vdd 0 bias
 xtvc_high ibias_tvc_high ibias_tvc_high vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=20 nf=5
 xpump_high pump_off vdd pump_off vdd pump_off pump_off ibias_pump_high vctrl_high vdd 0 pump
-xfilter_high vctrl_high vpre_high preset 0 filter
+xfilter_high vctrl_high vpre_high preset vdd 0 filter
 cest_vpre_high vpre_high 0 20f
 cest_vctrl_high vctrl_high 0 15f
 

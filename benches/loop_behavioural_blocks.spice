@@ -38,7 +38,7 @@ ribias vdd ibias 60k
 bpump vss out i = {icp} * (1 + v(boost, vss) / v(vdd, vss)) * v(en, vss) / v(vdd, vss) * (v(up, vss) - v(dn, vss)) / v(vdd, vss)
 .ends
 
-.subckt beh_filter vctrl vpre preset vss r=20k c1=31p c2=0.84p
+.subckt beh_filter vctrl vpre preset vdd vss r=20k c1=31p c2=0.84p
 r1 vctrl c1node {r}
 c1 c1node vss {c1}
 c2 vctrl vss {c2}

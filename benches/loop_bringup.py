@@ -69,7 +69,7 @@ def deck(transistor, reference_delay, stop, vstart, band, ratio, enable=True, vl
         f"xdiv clk_div p3 p2 p1 p0 fb vdd 0 {cell('divider')}",
         f"xpfd ref fb up upb dn dnb outside late vdd 0 {cell('pfd')}",
         f"xpump up upb dn dnb boost en ibias vctrl vdd 0 {cell('pump')}",
-        f"xfilter vctrl vpre preset 0 {cell('filter')}",
+        f"xfilter vctrl vpre preset vdd 0 {cell('filter')}",
         "* boost taken from outside on the falling reference edge",
         "asample [outside ref] [outside_d ref_d] beh_adc",
         "arefb ref_d refb_d beh_inverter",

@@ -30,7 +30,7 @@ xpresetbuf preset_in 0 0 vdd vdd preset sky130_fd_sc_hd__buf_1
 xbias vdd ibias_pump ibias_tvc vpre vdd 0 bias
 xtvcload ibias_tvc ibias_tvc vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=20 nf=5
 xpump up upb dn dnb boost en ibias_pump vctrl vdd 0 pump
-xfilter vctrl vpre preset 0 filter
+xfilter vctrl vpre preset vdd 0 filter
 xoutside outside 0 0 vdd vdd outside_logic sky130_fd_sc_hd__buf_1
 xlate late 0 0 vdd vdd late_logic sky130_fd_sc_hd__buf_1
 .ic v(vctrl)=0.95 v(xfilter.mid)=0.95

@@ -85,7 +85,7 @@ def ripple_deck():
             "xoutside outside 0 0 vdd vdd outside_logic sky130_fd_sc_hd__buf_1",
             "xlate late 0 0 vdd vdd late_logic sky130_fd_sc_hd__buf_1",
             "xpump up upb dn dnb boost en ibias_pump vctrl vdd 0 pump",
-            "xfilter vctrl vpre preset 0 filter",
+            "xfilter vctrl vpre preset vdd 0 filter",
             "cest_ref ref 0 20f", "cest_fb fb 0 15f", "cest_up up 0 4f", "cest_upb upb 0 4f",
             "cest_dn dn 0 4f", "cest_dnb dnb 0 4f", "cest_vctrl vctrl 0 15f",
             f".ic v(vctrl)={VCTRL} v(xfilter.{c1_node()})={VCTRL}",

@@ -39,7 +39,7 @@ xoutbuf ring clk_div clk_out vdd vss outbuf
 xdivider clk_div dp[3] dp[2] dp[1] dp[0] fdiv vdd vss divider
 xpfd ref fdiv up upb dn dnb outside late vdd vss pfd
 xpump up upb dn dnb pboost pen ibias_pump vctrl vdd vss pump
-xfilter vctrl vpre fpreset vss filter
+xfilter vctrl vpre fpreset vdd vss filter
 
 * band selection and bias
 xtvc ref fdiv tstart treset tcompare faster done ibias_tvc vdd vss tvc

@@ -226,7 +226,7 @@ class CoreBench:
             "xpfd ref fb up upb dn dnb outside late vdd 0 pfd",
             "xpump up upb dn dnb 0 vdd ibias out vdd 0 pump",
             "iibias ibias 0 10u",
-            "xfilter out vpre 0 0 filter",
+            "xfilter out vpre 0 vdd 0 filter",
             "vpre vpre 0 0.9",
             f".ic v(out)=0.9 v(xfilter.{self.c1_node()})=0.9",
             "xoutside outside 0 0 vdd vdd outside_logic sky130_fd_sc_hd__buf_1",

@@ -38,4 +38,5 @@ T {charges c2 only} 200 240 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 1140 0 0 0 {name=p1 lab=vctrl}
 C {devices/iopin.sym} 1140 30 0 0 {name=p2 lab=vpre}
 C {devices/ipin.sym} 1140 60 0 0 {name=p3 lab=preset}
-C {devices/iopin.sym} 1140 90 0 0 {name=p4 lab=vss}
+C {devices/iopin.sym} 1140 90 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} 1140 120 0 0 {name=p5 lab=vss}
