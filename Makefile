@@ -54,7 +54,7 @@ clean:
 # logic
 LOGIC_RTL := $(addprefix rtl/,kedss_pkg.sv kedss_regs.sv kedss_sequencer.sv \
 	kedss_lock_detector.sv kedss_mash.sv kedss_logic.sv)
-LOGIC_WRAPPERS := search loop cold
+LOGIC_WRAPPERS := search loop cold fractional
 LOGIC_VVP := $(LOGIC_WRAPPERS:%=build/cosim/kedss_cosim_%.vvp)
 LOGIC_IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 
