@@ -746,3 +746,85 @@ def retarget(parameters, constants, old_word, new_word, old_band, trip_offset=0.
     case = (f"retarget from {ratio(old_word):.6f}{' in spread' if spread else ''} to {ratio(new_word):.6f}, "
             f"tvc {trip_offset * 100:+.0f}%")
     return run_until_locked(loop, new_word, case, start, horizon, confirm)
+
+
+# sampled open-loop gain
+
+def open_loop(parameters, kvco, divide, boosted=False):
+    """The loop gain per reference period, from the phase error at one edge to the divided edge's move at the
+    next: the pump's charge Icp·e at the edge into R, C1 and C2, the oscillator over the period, and the
+    error's own memory 1/(z − 1). kvco in Hz/V."""
+    import control
+    from scipy.linalg import expm
+
+    p = parameters
+    up, down = p.currents(boosted)
+    pump = (up + down) / 2
+    a = np.array([[-1 / (p.resistance * p.c2), 1 / (p.resistance * p.c2)],
+                  [1 / (p.resistance * p.c1), -1 / (p.resistance * p.c1)]])
+    augmented = np.zeros((4, 4))
+    augmented[:2, :2] = a * PERIOD
+    augmented[:2, 2:] = np.eye(2) * PERIOD
+    exponential = expm(augmented)
+    transition, integral = exponential[:2, :2], exponential[:2, 2:]
+    kick = np.array([[pump / p.c2], [0.0]])
+    output = (PERIOD * kvco / divide) * integral[:1, :]
+    correction = control.ss(transition, transition @ kick, output, output @ kick, PERIOD)
+    return correction * control.tf([1], [1, -1], PERIOD)
+
+
+def phase_margin(parameters, kvco, divide, boosted=False):
+    """Phase margin in degrees and the unity-gain frequency in Hz of the sampled loop."""
+    import control
+    _, margin, _, crossover = control.margin(open_loop(parameters, kvco, divide, boosted))
+    if not np.isfinite(margin):
+        raise ModelError(f"the loop gain never crosses unity (Kvco {kvco / 1e6:.0f} MHz/V, N {divide:.3f})")
+    return float(margin), float(crossover) / (2 * math.pi)
+
+
+def responses(parameters, kvco, divide, frequency, boosted=False):
+    """The sampled loop at each frequency (Hz): the open-loop gain, the closed loop seen by the reference and
+    the divided clock (to the output's timing, so N times this is the transfer of phase), and the high-pass
+    seen by the oscillator's own phase."""
+    system = open_loop(parameters, kvco, divide, boosted)
+    gain = np.asarray(system(np.exp(2j * math.pi * np.asarray(frequency) * PERIOD)), dtype=complex).ravel()
+    return {"open": gain, "reference": gain / (1 + gain), "oscillator": 1 / (1 + gain)}
+
+
+def mash_jitter(parameters, kvco, divide, low=10e3, high=20e6, points=2000):
+    """Integrated rms timing jitter (s) that the MASH 1-1's quantization leaves at the output, through the loop.
+
+    The second-order modulator moves the divided edge by T_vco (1 − z⁻¹)·ε, ε white with variance 1/12 at
+    the reference rate, and the loop passes that edge to the output with its closed-loop response."""
+    frequency = np.geomspace(low, high, points)
+    oscillator_period = PERIOD / divide
+    one_sided = 2 * oscillator_period ** 2 * (2 * np.sin(math.pi * frequency * PERIOD)) ** 2 / 12 * PERIOD
+    closed = np.abs(responses(parameters, kvco, divide, frequency)["reference"]) ** 2
+    return math.sqrt(np.trapezoid(one_sided * closed, frequency))
+
+
+# the model's rows at one corner
+
+def targets(step=1 / 64, low=18.0, high=24.0):
+    count = int(round((high - low) / step))
+    return [word(low + index * step) for index in range(count + 1)]
+
+
+def sweep(parameters, constants, words=None, offsets=(0.01, -0.01)):
+    """Cold starts to every target with the tvc's decision point moved by each offset, then the retargets
+    18.0 to 24.0 and back, and one from spread, each with the same offsets."""
+    outcomes = []
+    chosen = {}
+    for target_word in words or targets():
+        for offset in offsets:
+            outcome = cold_start(parameters, constants, target_word, offset)
+            outcomes.append(outcome)
+            if outcome.locked:
+                chosen.setdefault(target_word, outcome.band)
+    low, high = word(18.0), word(24.0)
+    for old, new in ((low, high), (high, low)):
+        if old not in chosen:
+            raise ModelError(f"no cold start to {ratio(old):.1f} locked, so no retarget starts from it")
+        for offset in offsets:
+            outcomes.append(retarget(parameters, constants, old, new, chosen[old], offset))
+    return outcomes
