@@ -52,9 +52,9 @@ clean:
 	rm -rf build
 
 # logic
-LOGIC_RTL := $(addprefix rtl/,kedss_pkg.sv kedss_regs.sv kedss_sequencer.sv \
-	kedss_lock_detector.sv kedss_mash.sv kedss_logic.sv)
-LOGIC_WRAPPERS := search loop cold fractional
+LOGIC_RTL := $(addprefix rtl/,kedss_pkg.sv kedss_reset_sync.sv kedss_regs.sv kedss_sequencer.sv \
+	kedss_lock_detector.sv kedss_mash.sv kedss_triangle.sv kedss_logic.sv)
+LOGIC_WRAPPERS := $(patsubst benches/cosim/kedss_cosim_%.sv,%,$(wildcard benches/cosim/kedss_cosim_*.sv))
 LOGIC_VVP := $(LOGIC_WRAPPERS:%=build/cosim/kedss_cosim_%.vvp)
 LOGIC_IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 
@@ -68,7 +68,7 @@ build/cosim/kedss_cosim_%.vvp: benches/cosim/kedss_cosim_%.sv $(LOGIC_RTL)
 	$(LOGIC_IVERILOG) -s kedss_cosim_$* -o $@ $(LOGIC_RTL) $<
 
 logic-test:
-	python3 -m pytest -q tests/test_logic.py
+	python3 -m pytest -q tests/test_logic.py tests/test_modulator.py
 
 # stand-alone, loads the kit itself; about a minute
 cosim-check: build/cosim/kedss_cosim_cold.vvp

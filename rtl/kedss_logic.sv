@@ -29,41 +29,66 @@ module kedss_logic
   output logic        loss_of_lock
 );
 
+  logic        ref_rst_n, div_rst_n;
+
   state_t      state;
-  logic        lock_hit, loss_hit, retarget, lost, search_error;
-  logic        launch, hold, xfer_idle;
-  logic        xfer_req, xfer_hold, xfer_ack;
+  logic        lock_hit, loss_hit, retarget, respread, lost, search_error;
+  logic        launch, hold, xfer_idle, xfer_timeout;
+  logic        xfer_req, xfer_hold, xfer_spread, xfer_abort, xfer_ack;
   logic [24:0] xfer_target;
-  logic        closed;
+  logic [3:0]  xfer_depth;
+  logic        spreading;
 
-  assign closed = state == BOOST || state == LOCK || state == SPREAD;
+  logic [24:0] target;
+  logic        mash_hold, spread, abort;
+  logic [3:0]  depth;
+  logic [19:0] deviation;
+  logic        spread_active;
 
+  // reset synchronisers
+  kedss_reset_sync #(.FALLING (1'b1)) u_ref_reset (.clk (ref_clk), .rst_n, .rst_sync_n (ref_rst_n));
+  kedss_reset_sync #(.FALLING (1'b0)) u_div_reset (.clk (div_clk), .rst_n, .rst_sync_n (div_rst_n));
+
+  // reference clock, falling edge
   kedss_regs u_regs (
-    .ref_clk, .rst_n,
+    .ref_clk, .rst_n (ref_rst_n),
     .addr, .wdata, .write, .rdata,
-    .state, .band, .lock, .search_error, .lost, .loss_of_lock, .retarget,
-    .launch, .hold, .xfer_idle, .xfer_req, .xfer_target, .xfer_hold, .xfer_ack
+    .state, .band, .lock, .search_error, .lost, .loss_of_lock, .retarget, .respread,
+    .launch, .hold, .xfer_idle, .xfer_timeout, .xfer_req, .xfer_target, .xfer_hold,
+    .xfer_spread, .xfer_depth, .xfer_abort, .xfer_ack,
+    .spread_active, .spreading
   );
 
   kedss_sequencer u_sequencer (
-    .ref_clk, .rst_n,
-    .faster, .done, .outside, .lock_hit, .loss_hit, .retarget, .xfer_idle,
+    .ref_clk, .rst_n (ref_rst_n),
+    .faster, .done, .outside, .late, .lock_hit, .loss_hit, .retarget, .respread, .spreading,
+    .xfer_idle, .xfer_timeout,
     .state, .band, .preset, .pump_en, .boost, .bias_en, .vco_en,
     .tvc_start, .tvc_reset, .tvc_compare, .lock, .hold, .launch, .lost, .search_error
   );
 
   kedss_lock_detector u_lock_detector (
-    .ref_clk, .rst_n,
-    .enable (closed),
+    .ref_clk, .rst_n (ref_rst_n),
+    .enable (pump_en),
     .outside, .lock_hit, .loss_hit
   );
 
-  // no triangle yet, so the deviation stays at zero
+  // divided clock, rising edge
   kedss_mash u_mash (
-    .div_clk, .rst_n,
-    .xfer_req, .xfer_target, .xfer_hold, .xfer_ack,
-    .deviation (20'd0),
-    .p
+    .div_clk, .rst_n (div_rst_n),
+    .xfer_req, .xfer_target, .xfer_hold, .xfer_spread, .xfer_depth, .xfer_abort, .xfer_ack,
+    .target, .hold (mash_hold), .spread, .depth, .abort,
+    .deviation, .p
+  );
+
+  kedss_triangle u_triangle (
+    .div_clk, .rst_n (div_rst_n),
+    .target,
+    .enable (spread),
+    .depth,
+    .abort  (abort || mash_hold),
+    .deviation,
+    .active (spread_active)
   );
 
 endmodule

@@ -7,15 +7,22 @@ module kedss_mash
   input  logic        xfer_req,
   input  logic [24:0] xfer_target,
   input  logic        xfer_hold,
+  input  logic        xfer_spread,
+  input  logic [3:0]  xfer_depth,
+  input  logic        xfer_abort,
   output logic        xfer_ack,
+
+  output logic [24:0] target,
+  output logic        hold,
+  output logic        spread,
+  output logic [3:0]  depth,
+  output logic        abort,
 
   input  logic [19:0] deviation,
   output logic [3:0]  p
 );
 
   logic        req_meta, req_sync, req_seen, ack_delay;
-  logic [24:0] target;
-  logic        hold;
 
   logic [19:0] acc1, acc2;
   logic        carry2_delay;
@@ -45,6 +52,9 @@ module kedss_mash
       xfer_ack     <= 1'b0;
       target       <= TARGET_RESET;
       hold         <= 1'b1;
+      spread       <= 1'b0;
+      depth        <= DEPTH_RESET;
+      abort        <= 1'b1;
       acc1         <= '0;
       acc2         <= '0;
       carry2_delay <= 1'b0;
@@ -57,6 +67,9 @@ module kedss_mash
         req_seen <= req_sync;
         target   <= xfer_target;
         hold     <= xfer_hold;
+        spread   <= xfer_spread;
+        depth    <= xfer_depth;
+        abort    <= xfer_abort;
       end
 
       // p takes the new word one edge after the load, and the acknowledge follows one

@@ -21,9 +21,20 @@ package kedss_pkg;
   localparam logic [3:0]  DEPTH_MAX    = 4'd8;
   localparam logic [3:0]  DEPTH_RESET  = 4'd4;
 
-  localparam int BIAS_CYCLES   = 16;
-  localparam int PRESET_CYCLES = 8;
-  localparam int LOCK_CYCLES   = 16;
-  localparam int LOSS_CYCLES   = 4;
+  // sequence counts, in reference cycles
+  localparam int BIAS_CYCLES      = 16;
+  localparam int PRESET_CYCLES    = 8;
+  localparam int LOCK_CYCLES      = 64;
+  localparam int LOSS_CYCLES      = 4;
+  localparam int RECOVERY_CYCLES  = 256;
+  localparam int RECOVERY_STEPS   = 2;
+  localparam int HANDSHAKE_CYCLES = 64;
+
+  // spread, in divided cycles for each half of the triangle
+  localparam int SPREAD_CYCLES = 640;
+
+  // The triangle's step is (target >> 10) * depth * SPREAD_SCALE in units of 2^-40 of the ratio.
+  // 2097 stands for 2^30 / 512000, low by 0.0073 %, so no divider is needed.
+  localparam int SPREAD_SCALE = 2097;
 
 endpackage

@@ -1,6 +1,8 @@
 module kedss_regs
   import kedss_pkg::*;
-(
+#(
+  parameter int TIMEOUT_CYCLES = HANDSHAKE_CYCLES
+) (
   input  logic        ref_clk,
   input  logic        rst_n,
 
@@ -16,15 +18,29 @@ module kedss_regs
   input  logic        lost,
   output logic        loss_of_lock,
   output logic        retarget,
+  output logic        respread,
 
   input  logic        launch,
   input  logic        hold,
   output logic        xfer_idle,
+  output logic        xfer_timeout,
   output logic        xfer_req,
   output logic [24:0] xfer_target,
   output logic        xfer_hold,
-  input  logic        xfer_ack
+  output logic        xfer_spread,
+  output logic [3:0]  xfer_depth,
+  output logic        xfer_abort,
+  input  logic        xfer_ack,
+
+  input  logic        spread_active,
+  output logic        spreading
 );
+
+  localparam int TIMER_WIDTH = $clog2(TIMEOUT_CYCLES + 1);
+
+  if (TIMEOUT_CYCLES < 2 || TIMEOUT_CYCLES >= 2 ** TIMER_WIDTH) begin : g_count_check
+    $error("kedss_regs: the handshake timeout does not fit its counter");
+  end
 
   logic [24:0] target;
   logic        spread_en;
@@ -32,7 +48,9 @@ module kedss_regs
   logic        refused;
 
   logic        ack_meta, ack_sync, pending;
-  logic        busy;
+  logic        active_meta;
+  logic        busy, send, waiting;
+  logic [TIMER_WIDTH-1:0] timer;
 
   // write decode
   logic target_write, spread_write, status_write;
@@ -41,7 +59,7 @@ module kedss_regs
   assign target_write = write && addr == ADDR_TARGET;
   assign spread_write = write && addr == ADDR_SPREAD;
   assign status_write = write && addr == ADDR_STATUS;
-  assign target_legal = wdata[24:0] >= TARGET_MIN && wdata[24:0] <= TARGET_MAX;
+  assign target_legal = wdata[31:25] == '0 && wdata[24:0] >= TARGET_MIN && wdata[24:0] <= TARGET_MAX;
   assign spread_legal = wdata[7:4] <= DEPTH_MAX;
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
@@ -52,8 +70,10 @@ module kedss_regs
       refused      <= 1'b0;
       loss_of_lock <= 1'b0;
       retarget     <= 1'b0;
+      respread     <= 1'b0;
     end else begin
       retarget <= target_write && target_legal;
+      respread <= spread_write && spread_legal;
       if (target_write && target_legal)
         target <= wdata[24:0];
       if (spread_write && spread_legal) begin
@@ -74,32 +94,50 @@ module kedss_regs
   end
 
   // shadow register and toggle request toward the divided clock
-  assign busy      = xfer_req ^ ack_sync;
-  assign xfer_idle = !busy && !pending && !launch;
+  assign busy         = xfer_req ^ ack_sync;
+  assign send         = (launch || pending) && !busy;
+  assign waiting      = busy || pending;
+  assign xfer_idle    = !busy && !pending && !launch;
+  assign xfer_timeout = waiting && !launch && timer == TIMER_WIDTH'(TIMEOUT_CYCLES - 1);
 
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       ack_meta    <= 1'b0;
       ack_sync    <= 1'b0;
+      active_meta <= 1'b0;
+      spreading   <= 1'b0;
       pending     <= 1'b0;
+      timer       <= '0;
       xfer_req    <= 1'b0;
       xfer_target <= TARGET_RESET;
       xfer_hold   <= 1'b1;
+      xfer_spread <= 1'b0;
+      xfer_depth  <= DEPTH_RESET;
+      xfer_abort  <= 1'b1;
     end else begin
-      ack_meta <= xfer_ack;
-      ack_sync <= ack_meta;
+      ack_meta    <= xfer_ack;
+      ack_sync    <= ack_meta;
+      active_meta <= spread_active;
+      spreading   <= active_meta;
 
       // a request during a transfer waits, and then sends the latest values
-      if (launch || pending) begin
-        if (busy) begin
-          pending <= 1'b1;
-        end else begin
-          pending     <= 1'b0;
-          xfer_target <= target;
-          xfer_hold   <= hold;
-          xfer_req    <= !xfer_req;
-        end
+      if (launch && busy)
+        pending <= 1'b1;
+      if (send) begin
+        pending     <= 1'b0;
+        xfer_target <= target;
+        xfer_hold   <= hold;
+        xfer_spread <= spread_en && lock;
+        xfer_depth  <= depth;
+        xfer_abort  <= !lock;
+        xfer_req    <= !xfer_req;
       end
+
+      // each request has its own time limit
+      if (!waiting || launch || send)
+        timer <= '0;
+      else if (timer != TIMER_WIDTH'(TIMEOUT_CYCLES))
+        timer <= timer + 1'b1;
     end
   end
 

@@ -42,7 +42,8 @@ module kedss_cosim_cold
     .loss_of_lock (logic_out[0])
   );
 
-  // reset in zero time at t = 0, then TARGET 24.0 sampled on mid-cycle 1
+  // Reset in zero time at t = 0, then TARGET 24.0 sampled on mid-cycle 1. The reference
+  // domain leaves reset on its second falling edge, and mid-cycle 0 is the edge after.
   initial begin
     addr  = ADDR_STATUS;
     wdata = 32'd0;
@@ -52,6 +53,7 @@ module kedss_cosim_cold
     #0 rst_n = 1'b0;
     #0 rst_n = 1'b1;
 
+    wait (u_logic.ref_rst_n === 1'b1);
     @(negedge level[5]);
     @(posedge level[5]);
     addr  = ADDR_TARGET;

@@ -44,9 +44,10 @@ module kedss_cosim_fractional
     .loss_of_lock (logic_out[0])
   );
 
-  // Reset and start state in zero time at t = 0, as in the loop wrapper. The modulator
-  // starts held at round(N.frac) with cleared accumulators, so the divided clock runs at
-  // the integer ratio until the release and the phase found with the pump off holds.
+  // Reset and start state in zero time at t = 0, as in the loop wrapper, with the reset
+  // synchronisers set released. The modulator starts held at round(N.frac) with cleared
+  // accumulators, so the divided clock runs at the integer ratio until the release and the
+  // phase found with the pump off holds.
   initial begin
     if (!$value$plusargs("band=%d", start_band))
       start_band = 4'd0;
@@ -57,7 +58,10 @@ module kedss_cosim_fractional
 
     rst_n = 1'b1;
     #0 rst_n = 1'b0;
+    wait (u_logic.ref_rst_n === 1'b0 && u_logic.div_rst_n === 1'b0);
     #0;
+    u_logic.u_ref_reset.stage      <= 2'b11;
+    u_logic.u_div_reset.stage      <= 2'b11;
     u_logic.u_regs.target          <= word;
     u_logic.u_regs.xfer_target     <= word;
     u_logic.u_regs.xfer_hold       <= 1'b0;

@@ -43,8 +43,9 @@ module kedss_cosim_search
 
   // Reset and start state in zero time at t = 0. A Verilog delay here can end up
   // behind a time step that ngspice rejects, which the cosimulation cannot undo.
-  // The second #0 lets every flop schedule its reset first, so these later
-  // nonblocking writes win.
+  // The wait and the #0 after it let every flop schedule its reset first, once the
+  // synchronised resets have fallen, so these later nonblocking writes win. The
+  // synchronisers are set released, or they would reset the start state again.
   initial begin
     if (!$value$plusargs("band=%d", start_band))
       start_band = 4'd0;
@@ -55,7 +56,10 @@ module kedss_cosim_search
 
     rst_n = 1'b1;
     #0 rst_n = 1'b0;
+    wait (u_logic.ref_rst_n === 1'b0 && u_logic.div_rst_n === 1'b0);
     #0;
+    u_logic.u_ref_reset.stage      <= 2'b11;
+    u_logic.u_div_reset.stage      <= 2'b11;
     u_logic.u_regs.target          <= {5'd24, 20'd0};
     u_logic.u_regs.xfer_target     <= {5'd24, 20'd0};
     u_logic.u_regs.xfer_hold       <= 1'b1;
@@ -63,7 +67,7 @@ module kedss_cosim_search
     u_logic.u_mash.hold            <= 1'b1;
     u_logic.u_sequencer.state      <= SEARCH;
     u_logic.u_sequencer.band       <= start_band;
-    u_logic.u_sequencer.count      <= 5'(PRESET_CYCLES - wait_cycles);
+    u_logic.u_sequencer.count      <= PRESET_CYCLES - wait_cycles;
     u_logic.u_sequencer.framing    <= 1'b0;
     u_logic.u_sequencer.bias_en    <= 1'b1;
     u_logic.u_sequencer.vco_en     <= 1'b1;

@@ -91,7 +91,8 @@ meas tran reset_rise when v(tvc_reset_buf)=half rise=1 td=2n
 meas tran start_rise2 when v(tvc_start_buf)=half rise=2
 meas tran band_step when v(band_0_buf)=half rise=1
 
-* mid-cycle k is the reference falling edge at 17.5 ns + k 25 ns at the source
+* mid-cycle k is the reference falling edge at 17.5 ns + k 25 ns at the source; the reset
+* synchroniser releases the reference domain on falling edges 0 and 1, so bias rises on 2
 let errors = 0
 foreach event bias_rise start_rise compare_rise compare_fall start_fall reset_rise reset_fall start_rise2 band_step
   let mid = floor(({$event} - 17.5e-9) / 25e-9 + 0.5)
@@ -113,7 +114,7 @@ let reset_rise_slot = floor((reset_rise - start_rise) / 25e-9 + 0.5)
 let reset_fall_slot = floor((reset_fall - start_rise) / 25e-9 + 0.5)
 let band_step_slot = floor((band_step - start_rise) / 25e-9 + 0.5)
 let frame_cycles = floor((start_rise2 - start_rise) / 25e-9 + 0.5)
-let errors = errors + (bias_mid ne 0) + (first_frame lt 16) + (compare_rise_slot ne 5)
+let errors = errors + (bias_mid ne 2) + (first_frame lt 16) + (compare_rise_slot ne 5)
 let errors = errors + (compare_fall_slot ne 6) + (start_fall_slot ne 7) + (reset_rise_slot ne 7)
 let errors = errors + (reset_fall_slot ne 0) + (band_step_slot ne 6) + (frame_cycles ne 8)
 echo bias_to_first_frame = $&first_frame

@@ -17,13 +17,14 @@ module tb_cosim_wrappers;
   initial if (!$value$plusargs("band=%d", band_arg)) band_arg = 0;
 
   logic [5:0]  analog_in;
-  logic [17:0] search_out, loop_out, cold_out;
+  logic [17:0] search_out, loop_out, cold_out, fractional_out;
 
   assign analog_in = {ref_clk, div_clk, outside, 1'b0, 1'b0, 1'b0};
 
   kedss_cosim_search u_search (.analog_in, .logic_out (search_out));
   kedss_cosim_loop   u_loop   (.analog_in, .logic_out (loop_out));
   kedss_cosim_cold   u_cold   (.analog_in, .logic_out (cold_out));
+  kedss_cosim_fractional u_fractional (.analog_in, .logic_out (fractional_out));
 
   // output vector fields
   function automatic logic [3:0] band_of(logic [17:0] v); return v[17:14]; endfunction
@@ -44,16 +45,20 @@ module tb_cosim_wrappers;
 
   always @(negedge ref_clk) mid = mid + 1;
 
-  // mid-cycles of the cold wrapper's write and of its SEARCH entry
+  // mid-cycles of the cold wrapper's write and of its SEARCH entry, counted from the first
+  // falling edge after its reference domain leaves reset
+  int cold_mid = -1;
   int cold_write_mid = -1;
   int cold_search_mid = -1;
 
   always @(negedge ref_clk) begin
+    if (u_cold.u_logic.ref_rst_n === 1'b1)
+      cold_mid = cold_mid + 1;
     #0.1;
     if (u_cold.write && u_cold.addr == ADDR_TARGET)
-      cold_write_mid = mid;
+      cold_write_mid = cold_mid;
     if (cold_search_mid < 0 && u_cold.u_logic.u_sequencer.state == SEARCH)
-      cold_search_mid = mid;
+      cold_search_mid = cold_mid;
   end
 
   task automatic begin_case(string name);
@@ -91,6 +96,11 @@ module tb_cosim_wrappers;
                 "loop at the start band with the pump on");
     expect_true(p_of(search_out) == 8 && p_of(loop_out) == 8 && p_of(cold_out) == 8, "p = 8");
     expect_true(!enables_of(cold_out) && preset_of(cold_out), "cold start in reset levels");
+    expect_true(!$isunknown(fractional_out) && enables_of(fractional_out) && band_of(fractional_out) == band_arg &&
+                !preset_of(fractional_out) && pump_of(fractional_out) && p_of(fractional_out) == 8,
+                "fractional wrapper at the start band with the pump on");
+    expect_true(u_fractional.u_logic.ref_rst_n === 1'b1 && u_fractional.u_logic.div_rst_n === 1'b1,
+                "fractional wrapper out of reset");
     end_case();
 
     @(negedge ref_clk);
@@ -118,8 +128,10 @@ module tb_cosim_wrappers;
       expect_true(!preset_of(loop_out) && pump_of(loop_out) && reset_of(loop_out), "loop closed, tvc idle");
       if (loop_out[1]) n++;
     end
-    expect_true(n > 0, "lock flag after 16 inside cycles");
+    expect_true(n > 0, $sformatf("lock flag after %0d inside cycles", LOCK_CYCLES));
     expect_true(u_loop.u_logic.u_sequencer.state == LOCK, "LOCK");
+    expect_true(u_fractional.u_logic.u_sequencer.state == LOCK && !u_fractional.u_logic.u_mash.hold &&
+                p_of(fractional_out) == 8, "fractional wrapper locks with the modulator released");
     end_case();
 
     begin_case("cold wrapper writes TARGET on mid-cycle 1 and runs BIAS");

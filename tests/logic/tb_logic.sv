@@ -2,189 +2,16 @@
 module tb_logic;
   import kedss_pkg::*;
 
-  localparam real TREF = 25.0;
-
-  logic        ref_clk = 1'b0;
-  logic        div_clk = 1'b0;
-  logic        rst_n;
-  logic [1:0]  addr = ADDR_STATUS;
-  logic [31:0] wdata = '0;
-  logic        write = 1'b0;
-  logic [31:0] rdata;
-  logic        outside = 1'b0;
-  logic        late = 1'b0;
-  logic        faster, done;
-  logic [3:0]  band, p;
-  logic        preset, pump_en, boost, tvc_start, tvc_reset, tvc_compare;
-  logic        bias_en, vco_en, lock, loss_of_lock;
-
-  logic [15:0] faster_bands = '0;
-  logic [15:0] done_bands = '1;
-
-  always #(TREF / 2) ref_clk = !ref_clk;
-  real tdiv = 26.3;
-  always #(tdiv / 2) div_clk = !div_clk;
-
-  kedss_logic dut (.*);
-
-  tvc_standin u_tvc (
-    .ref_clk, .start (tvc_start), .reset (tvc_reset), .compare (tvc_compare),
-    .band, .faster_bands, .done_bands, .faster, .done
-  );
-
-  // pfd stand-in, outside valid 5 ns after each reference edge
-  bit     outside_script[$];
-  bit     outside_default = 1'b0;
-  int     outside_percent = 0;
-  integer seed = 1;
-
-  always @(posedge ref_clk) begin
-    bit value;
-    if (outside_script.size() > 0)
-      value = outside_script.pop_front();
-    else if (outside_percent > 0)
-      value = $unsigned($random(seed)) % 100 < outside_percent;
-    else
-      value = outside_default;
-    outside <= #5 value;
-  end
-
-  // mid-cycle count since reset release, and the value of outside sampled on it
-  int  mid = -1;
-  bit  outside_at_mid;
-  real last_fall;
-
-  always @(negedge ref_clk) begin
-    mid            = mid + 1;
-    outside_at_mid = outside;
-    last_fall      = $realtime;
-  end
-
-  // every output moves on a reference falling edge only
-  int misaligned = 0;
-  always @(band, preset, pump_en, boost, tvc_start, tvc_reset, tvc_compare, bias_en, vco_en,
-           lock, loss_of_lock)
-    if (rst_n === 1'b1 && $realtime != last_fall)
-      misaligned++;
-
-  // unknown outputs anywhere after the first reset
-  int  unknown = 0;
-  bit  reset_seen = 1'b0;
-  wire [31:0] outputs = {band, p, preset, pump_en, boost, tvc_start, tvc_reset, tvc_compare,
-                         bias_en, vco_en, lock, loss_of_lock};
-  always @(negedge ref_clk or posedge div_clk or posedge ref_clk)
-    if (reset_seen && ($isunknown(outputs) || $isunknown(rdata)))
-      unknown++;
-
-  // p history on the divided clock
-  real p_changed;
-  always @(p) p_changed = $realtime;
-
-  // case bookkeeping
-  string case_name;
-  int    errors;
-  int    passed = 0;
-  int    failed = 0;
-
-  task automatic begin_case(string name);
-    case_name = name;
-    errors    = 0;
-  endtask
-
-  task automatic end_case();
-    if (errors == 0) begin
-      $display("PASS %s", case_name);
-      passed++;
-    end else begin
-      $display("FAIL %s (%0d errors)", case_name, errors);
-      failed++;
-    end
-  endtask
-
-  task automatic expect_true(bit condition, string what);
-    if (!condition) begin
-      errors++;
-      $display("  %s: %s at mid-cycle %0d, t = %0.1f ns", case_name, what, mid, $realtime);
-    end
-  endtask
-
-  // status fields
-  function automatic state_t status_state();
-    return state_t'(dut.u_regs.rdata[10:8]);
-  endfunction
-
-  function automatic logic [31:0] read(logic [1:0] address);
-    case (address)
-      ADDR_TARGET: return {7'd0, dut.u_regs.target};
-      ADDR_SPREAD: return {24'd0, dut.u_regs.depth, 3'd0, dut.u_regs.spread_en};
-      default:     return rdata;
-    endcase
-  endfunction
-
-  task automatic tick(int cycles = 1);
-    repeat (cycles) @(negedge ref_clk);
-    #1;
-  endtask
-
-  // the write is sampled on the next mid-cycle, and the task returns 2 ns after it
-  task automatic bus_write(logic [1:0] address, logic [31:0] data);
-    @(posedge ref_clk);
-    addr  = address;
-    wdata = data;
-    write = 1'b1;
-    @(negedge ref_clk);
-    #1;
-    addr  = ADDR_STATUS;
-    wdata = '0;
-    write = 1'b0;
-    #1;
-  endtask
-
-  function automatic logic [31:0] ratio(int nint, int nfrac);
-    return {7'd0, 5'(nint), 20'(nfrac)};
-  endfunction
-
-  task automatic apply_reset();
-    outside_script.delete();
-    outside_default = 1'b0;
-    outside_percent = 0;
-    faster_bands    = '0;
-    done_bands      = '1;
-    rst_n = 1'b0;
-    repeat (3) @(posedge ref_clk);
-    #2 rst_n = 1'b1;
-    mid = -1;
-    reset_seen = 1'b1;
-  endtask
-
-  task automatic wait_state(state_t target_state, int limit, string what);
-    int n = 0;
-    while (status_state() != target_state && n < limit) begin
-      tick();
-      n++;
-    end
-    expect_true(status_state() == target_state, what);
-  endtask
-
-  // from reset, through the search that fires at band, into BOOST
-  task automatic run_to_boost(int fire_band);
-    apply_reset();
-    faster_bands = 16'hffff << fire_band;
-    wait_state(BOOST, 16 + 40 + 8 * (fire_band + 1), "reach BOOST");
-  endtask
-
-  task automatic run_to_lock(int fire_band);
-    run_to_boost(fire_band);
-    outside_default = 1'b0;
-    wait_state(LOCK, 40, "reach LOCK");
-  endtask
+  `include "logic_harness.svh"
 
   int first_start;
   int m0;
   int boost_checked;
   int cycles_in_lock;
   int seen_values;
+  int release_edges;
   real mean_p;
+  logic [31:0] value;
 
   initial begin
     $timeformat(-9, 1, " ns", 10);
@@ -200,8 +27,14 @@ module tb_logic;
                 "reset levels of enables, flags, band and p");
     repeat (4) @(posedge ref_clk);
     #2 rst_n = 1'b1;
-    mid = -1;
     reset_seen = 1'b1;
+    release_edges = 0;
+    while (!bias_en && release_edges < 10) begin
+      @(negedge ref_clk);
+      #1 release_edges++;
+    end
+    expect_true(release_edges == 3 && mid == 0, $sformatf("bias enabled on falling edge %0d after release",
+                                                          release_edges));
     tick(60);
     expect_true(unknown == 0, "no unknown output after reset release");
     end_case();
@@ -221,7 +54,8 @@ module tb_logic;
     expect_true(mid == 1, "first write on mid-cycle 1");
     tick(8);
     bus_write(ADDR_TARGET, ratio(21, 0));
-    expect_true(read(ADDR_TARGET) == ratio(21, 0), "TARGET reads the last write");
+    bus_read(ADDR_TARGET, value);
+    expect_true(value == ratio(21, 0), "TARGET reads the last write");
     while (status_state() == BIAS && mid < 40) begin
       expect_true(band == 0 && !tvc_start, "no search during BIAS");
       tick();
@@ -304,8 +138,10 @@ module tb_logic;
     boost_checked = 0;
     cycles_in_lock = 0;
     for (int n = 0; n < 900; n++) begin
-      if (n == 500)
-        outside_percent = 12;
+      if (n == 200)
+        outside_percent = 0;
+      if (n == 320)
+        outside_percent = 3;
       tick();
       expect_true(boost == (status_state() == BOOST && outside_at_mid), "boost follows outside in BOOST only");
       if (status_state() == BOOST)
@@ -313,11 +149,12 @@ module tb_logic;
       if (status_state() == LOCK && outside_at_mid)
         cycles_in_lock++;
     end
-    expect_true(boost_checked > 300, $sformatf("%0d BOOST cycles checked", boost_checked));
-    expect_true(cycles_in_lock > 10, $sformatf("%0d outside cycles in LOCK", cycles_in_lock));
+    expect_true(boost_checked > 100, $sformatf("%0d BOOST cycles checked", boost_checked));
+    expect_true(cycles_in_lock > 5, $sformatf("%0d outside cycles in LOCK", cycles_in_lock));
     end_case();
 
-    begin_case("16 inside cycles give LOCK");
+    // the count was 16 once, and a 5-bit compare against 5'(64) reads 0, so lock never rose
+    begin_case($sformatf("%0d inside cycles in a row give LOCK", LOCK_CYCLES));
     run_to_boost(2);
     outside_default = 1'b1;
     tick(3);
@@ -325,16 +162,17 @@ module tb_logic;
     // samples from mid-cycle m0 + 1 on
     repeat (10) outside_script.push_back(1'b0);
     outside_script.push_back(1'b1);
-    repeat (15) outside_script.push_back(1'b0);
+    repeat (LOCK_CYCLES - 1) outside_script.push_back(1'b0);
     outside_script.push_back(1'b1);
-    repeat (16) outside_script.push_back(1'b0);
+    repeat (LOCK_CYCLES) outside_script.push_back(1'b0);
     outside_default = 1'b0;
-    while (!lock && mid < m0 + 80) begin
-      expect_true(status_state() == BOOST, "BOOST before the run of 16");
+    while (!lock && mid < m0 + 3 * LOCK_CYCLES) begin
+      expect_true(status_state() == BOOST, "BOOST before the whole run");
       tick();
     end
-    expect_true(mid == m0 + 10 + 1 + 15 + 1 + 16, "LOCK on the 16th inside cycle");
-    expect_true(lock && rdata[0] && status_state() == LOCK && !pump_en == 0 && !preset,
+    expect_true(mid == m0 + 10 + 1 + (LOCK_CYCLES - 1) + 1 + LOCK_CYCLES,
+                $sformatf("LOCK on the %0dth inside cycle", LOCK_CYCLES));
+    expect_true(lock && rdata[0] && status_state() == LOCK && pump_en && !preset,
                 "lock flag, STATUS lock, pump on");
     end_case();
 
@@ -358,7 +196,7 @@ module tb_logic;
     expect_true(loss_of_lock, "loss of lock stays");
     bus_write(ADDR_STATUS, 32'h2);
     expect_true(!loss_of_lock && !rdata[1], "writing 1 clears loss of lock");
-    wait_state(LOCK, 40, "relock");
+    wait_state(LOCK, LOCK_CYCLES + 10, "relock");
     end_case();
 
     begin_case("integer MASH gives constant p = 8 for 24.0");
@@ -385,7 +223,7 @@ module tb_logic;
         expect_true(p == 4, "search holds round(20.3), p = 4");
       tick();
     end
-    wait_state(LOCK, 60, "lock at 20.3");
+    wait_state(LOCK, LOCK_CYCLES + 10, "lock at 20.3");
     tick(10);
     mean_p = 0;
     seen_values = 0;
@@ -402,11 +240,32 @@ module tb_logic;
     bus_write(ADDR_TARGET, ratio(24, 0));
     wait_state(SEARCH, 3, "retarget to 24.0");
     while (!tvc_start && mid < 2000) tick();
-    wait_state(LOCK, 200, "lock at 24.0");
+    wait_state(LOCK, 300, "lock at 24.0");
     repeat (500) begin
       @(posedge div_clk);
       #1 expect_true(p == 8, "p = 8 after the fractional target");
     end
+    end_case();
+
+    begin_case("registers read back through rdata");
+    run_to_lock(3);
+    bus_read(ADDR_TARGET, value);
+    expect_true(value == ratio(24, 0), $sformatf("TARGET reads %h after reset", value));
+    bus_read(ADDR_SPREAD, value);
+    expect_true(value == {24'd0, DEPTH_RESET, 4'd0}, $sformatf("SPREAD reads %h after reset", value));
+    bus_write(ADDR_SPREAD, 32'h60);
+    bus_read(ADDR_SPREAD, value);
+    expect_true(value == 32'h60, $sformatf("SPREAD reads %h after writing depth 6", value));
+    bus_read(ADDR_STATUS, value);
+    expect_true(value == {21'd0, LOCK, 4'd3, 4'b0001}, $sformatf("STATUS reads %h in LOCK at band 3", value));
+    bus_read(2'd3, value);
+    expect_true(value == 0, "address 3 reads 0");
+    bus_write(ADDR_TARGET, ratio(19, 20'h12345));
+    bus_read(ADDR_TARGET, value);
+    expect_true(value == ratio(19, 20'h12345), $sformatf("TARGET reads %h after writing 19.07", value));
+    tick();
+    bus_read(ADDR_STATUS, value);
+    expect_true(value[10:8] == SEARCH && value[7:4] == 0 && value[0] == 0, "STATUS reads SEARCH at band 0");
     end_case();
 
     begin_case("refused writes are dropped and flagged");
@@ -416,14 +275,23 @@ module tb_logic;
     bus_write(ADDR_TARGET, ratio(24, 1));
     bus_write(ADDR_TARGET, ratio(25, 0));
     bus_write(ADDR_TARGET, 32'd0);
+    for (int bit_index = 25; bit_index < 32; bit_index++)
+      bus_write(ADDR_TARGET, ratio(20, 0) | (32'd1 << bit_index));
     bus_write(ADDR_SPREAD, 32'h91);
     bus_write(ADDR_SPREAD, 32'hf1);
     tick(3);
-    expect_true(read(ADDR_TARGET) == ratio(24, 0), "TARGET unchanged");
-    expect_true(read(ADDR_SPREAD) == 32'h40, "SPREAD unchanged");
+    bus_read(ADDR_TARGET, value);
+    expect_true(value == ratio(24, 0), $sformatf("TARGET unchanged, reads %h", value));
+    bus_read(ADDR_SPREAD, value);
+    expect_true(value == 32'h40, $sformatf("SPREAD unchanged, reads %h", value));
     expect_true(status_state() == LOCK && rdata[3], "no retarget, refused bit set");
-    bus_write(ADDR_SPREAD, 32'h81);
-    expect_true(read(ADDR_SPREAD) == 32'h81, "depth 8 accepted");
+    bus_write(ADDR_STATUS, 32'h8);
+    expect_true(!rdata[3], "writing 1 clears the refused bit");
+    bus_write(ADDR_TARGET, 32'h8000_0000 | ratio(20, 0));
+    expect_true(rdata[3] && status_state() == LOCK, "bit 31 alone refused");
+    bus_write(ADDR_SPREAD, 32'h80);
+    bus_read(ADDR_SPREAD, value);
+    expect_true(value == 32'h80, "depth 8 accepted");
     bus_write(ADDR_TARGET, ratio(18, 0));
     tick();
     expect_true(status_state() == SEARCH, "18.0 accepted");
@@ -440,7 +308,7 @@ module tb_logic;
     m0 = mid;
     while (!tvc_start && mid < m0 + 40) tick();
     expect_true(tvc_start, "frame starts");
-    expect_true(mid - m0 >= PRESET_CYCLES, "preset runs 8 cycles at least");
+    expect_true(mid - m0 >= 8, "preset runs 8 cycles at least");
     expect_true(p == 2 && dut.u_mash.target == 25'(ratio(18, 0)), "modulator holds 18 at the first frame");
     expect_true($realtime - 1 - p_changed >= tdiv, "p settled a divided period before the frame");
     end_case();
@@ -475,7 +343,22 @@ module tb_logic;
     expect_true(dut.u_mash.target == 25'(ratio(19, 0)) && p == 3, "modulator holds 19 at the first frame");
     end_case();
 
-    begin_case("cold start with TARGET written in cycle 1");
+    begin_case("writes 1 to 8 cycles apart with an 18.7 MHz divided clock");
+    tdiv = 53.5;
+    for (int gap = 1; gap <= 8; gap++) begin
+      run_to_lock(2);
+      bus_write(ADDR_TARGET, ratio(18, 0));
+      tick(gap - 1);
+      bus_write(ADDR_TARGET, ratio(23, 20'h1));
+      m0 = mid;
+      while (!tvc_start && mid < m0 + 80) tick();
+      expect_true(tvc_start && dut.u_mash.target == 25'(ratio(23, 20'h1)) && p == 7,
+                  $sformatf("gap %0d: first frame at 23.000001, p = %0d", gap, p));
+    end
+    tdiv = 26.3;
+    end_case();
+
+    begin_case("cold start with TARGET written in cycles 1 and 31");
     apply_reset();
     faster_bands = 16'hffff << 4;
     tick();
@@ -483,8 +366,14 @@ module tb_logic;
     expect_true(mid == 1, "write on mid-cycle 1");
     while (status_state() == BIAS && mid < 40) tick();
     expect_true(mid == 16, "BIAS runs its 16 cycles");
+    while (mid < 30) tick();
+    bus_write(ADDR_TARGET, ratio(22, 0));
+    expect_true(mid == 31, "second write on mid-cycle 31");
+    tick();
+    expect_true(status_state() == SEARCH && band == 0 && preset, "search restarts at band 0");
+    m0 = mid;
     while (!tvc_start && mid < 80) tick();
-    expect_true(p == 7, "first frame at the written ratio");
+    expect_true(mid - m0 >= 7 && p == 6, "first frame after the preset at the written ratio");
     wait_state(BOOST, 60, "search from band 0");
     expect_true(band == 4, "fires at band 4");
     end_case();
@@ -494,13 +383,12 @@ module tb_logic;
     expect_true(misaligned == 0, $sformatf("%0d output changes off a falling edge", misaligned));
     end_case();
 
-    $display("%0d passed, %0d failed", passed, failed);
-    $finish;
+    finish_bench();
   end
 
   // watchdog
   initial begin
-    #2ms;
+    #5ms;
     $display("FAIL watchdog");
     $display("%0d passed, %0d failed", passed, failed + 1);
     $finish;

@@ -3,13 +3,20 @@ module tb_mash;
   import kedss_pkg::*;
 
   localparam real TDIV = 25.0;
+  localparam longint ONE = 64'd1 << 20;
 
   logic        div_clk = 1'b0;
   logic        rst_n;
   logic        xfer_req = 1'b0;
   logic [24:0] xfer_target = TARGET_RESET;
   logic        xfer_hold = 1'b1;
+  logic        xfer_spread = 1'b0;
+  logic [3:0]  xfer_depth = DEPTH_RESET;
+  logic        xfer_abort = 1'b1;
   logic        xfer_ack;
+  logic [24:0] target;
+  logic        hold, spread, abort;
+  logic [3:0]  depth;
   logic [19:0] deviation = '0;
   logic [3:0]  p;
 
@@ -40,7 +47,8 @@ module tb_mash;
   task automatic expect_true(bit condition, string what);
     if (!condition) begin
       errors++;
-      $display("  %s: %s at t = %0.1f ns", case_name, what, $realtime);
+      if (errors <= 10)
+        $display("  %s: %s at t = %0.1f ns", case_name, what, $realtime);
     end
   endtask
 
@@ -59,12 +67,12 @@ module tb_mash;
   int edge_count = 0;
   always @(posedge div_clk) edge_count++;
 
-  task automatic transfer(logic [24:0] target, logic hold);
+  task automatic transfer(logic [24:0] word, logic hold_bit);
     logic ack_before;
     @(negedge div_clk);
     ack_before  = xfer_ack;
-    xfer_target = target;
-    xfer_hold   = hold;
+    xfer_target = word;
+    xfer_hold   = hold_bit;
     xfer_req    = !xfer_req;
     load_edge   = -1;
     while (xfer_ack == ack_before) begin
@@ -73,6 +81,17 @@ module tb_mash;
         load_edge = edge_count;
     end
     ack_edge = edge_count;
+  endtask
+
+  // Hold first, so the accumulators are cleared, then load the word without hold and return
+  // just after the load edge. The next edge is the first step from cleared accumulators.
+  task automatic start_from_clear(logic [24:0] word);
+    transfer(word, 1'b1);
+    @(negedge div_clk);
+    xfer_target = word;
+    xfer_hold   = 1'b0;
+    xfer_req    = !xfer_req;
+    do step(); while (dut.req_seen != xfer_req);
   endtask
 
   task automatic apply_reset();
@@ -106,6 +125,45 @@ module tb_mash;
     end
     mean_p /= cycles;
   endtask
+
+  // p against a known sequence, edge by edge
+  task automatic expect_sequence(int expected[], string what);
+    foreach (expected[n]) begin
+      step();
+      expect_true(p == expected[n], $sformatf("%s: p %0d at edge %0d, expected %0d", what, p, n + 1,
+                                              expected[n]));
+    end
+  endtask
+
+  // From cleared accumulators the double sum of (ratio - word) is exactly -acc2, so it stays in
+  // (-1, 0] of the ratio. A first-order modulator or a wrong second stage drifts out of it.
+  longint first_sum, double_sum, worst_sum;
+  int     lowest, highest;
+  task automatic run_double_sum(int cycles, logic [24:0] word, int seed);
+    logic [24:0] used;
+    first_sum  = 0;
+    double_sum = 0;
+    worst_sum  = 0;
+    lowest     = 99;
+    highest    = -99;
+    repeat (cycles) begin
+      used = word - {5'd0, deviation};
+      step();
+      first_sum  += longint'(p + 16) * ONE - longint'(used);
+      double_sum += first_sum;
+      if (double_sum < worst_sum) worst_sum = double_sum;
+      expect_true(double_sum > -ONE && double_sum <= 0,
+                  $sformatf("double sum %0d outside (-2^20, 0]", double_sum));
+      if (int'(p) + 16 - int'(used[24:20]) < lowest) lowest = int'(p) + 16 - int'(used[24:20]);
+      if (int'(p) + 16 - int'(used[24:20]) > highest) highest = int'(p) + 16 - int'(used[24:20]);
+      if (seed != 0)
+        deviation = 20'($urandom(seed) % 200000);
+    end
+  endtask
+
+  int seed;
+  int known[];
+  logic [24:0] more_words[3] = '{{5'd18, 20'h00419}, {5'd23, 20'hffbe7}, {5'd21, 20'h55555}};
 
   initial begin
     begin_case("no unknown output after reset, p = 8");
@@ -147,6 +205,55 @@ module tb_mash;
     expect_true(low_p == 2 && high_p == 2, "18.0 gives p = 2");
     end_case();
 
+    // Known answers worked by hand from cleared accumulators. For 1/4 the carries of the second
+    // stage fall on edges 3 and 6 and those of the first on 4 and 8, so the ratio rises on 3 and 6.
+    begin_case("known p sequences from cleared accumulators");
+    apply_reset();
+    start_from_clear(ratio(20, 20'h40000));
+    known = '{4, 4, 5, 4, 4, 5, 4, 4, 4, 4, 5, 4, 4, 5, 4, 4};
+    expect_sequence(known, "20.25");
+    start_from_clear(ratio(20, 20'h80000));
+    known = '{4, 5, 5, 4, 4, 5, 5, 4, 4, 5, 5, 4};
+    expect_sequence(known, "20.5");
+    start_from_clear(ratio(20, 20'hc0000));
+    known = '{4, 6, 4, 5, 5, 4, 6, 4, 4, 6, 4, 5, 5, 4, 6, 4};
+    expect_sequence(known, "20.75");
+    end_case();
+
+    // With NFRAC = 1 the second accumulator holds n(n+1)/2 and first carries on edge 1448, so p
+    // rises there by one, falls the edge after by one below NINT, and is NINT everywhere else.
+    begin_case("known p sequence for the smallest fraction reaches NINT - 1");
+    apply_reset();
+    start_from_clear(ratio(18, 1));
+    for (int n = 1; n <= 1460; n++) begin
+      step();
+      expect_true(p == (n == 1448 ? 3 : n == 1449 ? 1 : 2), $sformatf("p %0d at edge %0d", p, n));
+    end
+    end_case();
+
+    begin_case("double sum of (p - word) bounded, both extremes reached");
+    apply_reset();
+    start_from_clear(ratio(20, 20'h4cccd));
+    run_double_sum(4096, ratio(20, 20'h4cccd), 0);
+    expect_true(lowest == -1 && highest == 2, $sformatf("20.3 ranges %0d to %0d", lowest, highest));
+    $display("  20.3: lowest double sum %0.4f", real'(worst_sum) / real'(ONE));
+    foreach (more_words[k]) begin
+      start_from_clear(more_words[k]);
+      run_double_sum(4096, more_words[k], 0);
+      expect_true(lowest >= -1 && highest <= 2,
+                  $sformatf("%h ranges %0d to %0d", more_words[k], lowest, highest));
+    end
+    end_case();
+
+    begin_case("double sum bounded with a moving deviation");
+    apply_reset();
+    seed = 7;
+    start_from_clear(ratio(22, 20'h2aaab));
+    run_double_sum(4096, ratio(22, 20'h2aaab), seed);
+    deviation = '0;
+    expect_true(lowest == -1 && highest == 2, $sformatf("ranges %0d to %0d", lowest, highest));
+    end_case();
+
     begin_case("fractional mean and range");
     apply_reset();
     transfer(ratio(20, 20'h40000), 1'b0);
@@ -159,11 +266,18 @@ module tb_mash;
     expect_true(high_p <= 10, "23.9 stays within ratio 26");
     end_case();
 
-    begin_case("handshake loads, then p, then the acknowledge");
+    begin_case("handshake loads every field together, then p, then the acknowledge");
     apply_reset();
+    xfer_spread = 1'b1;
+    xfer_depth  = 4'd7;
+    xfer_abort  = 1'b0;
     transfer(ratio(19, 0), 1'b1);
     expect_true(ack_edge - load_edge == 2, $sformatf("acknowledge %0d edges after the load", ack_edge - load_edge));
     expect_true(p == 3, "p in force at the acknowledge");
+    expect_true(target == ratio(19, 0) && hold && spread && depth == 7 && !abort, "shadow fields loaded");
+    xfer_spread = 1'b0;
+    xfer_depth  = DEPTH_RESET;
+    xfer_abort  = 1'b1;
     end_case();
 
     begin_case("fractional target then 24.0 without hold leaves p constant");
@@ -186,6 +300,7 @@ module tb_mash;
     expect_true(dut.acc1 != 0 || dut.acc2 != 0 || dut.carry2_delay, "residue left by spread");
     deviation = '0;
     step();
+    expect_true(dut.acc1 == 0 && dut.acc2 == 0 && !dut.carry2_delay, "cleared at zero deviation");
     run_stats(1000);
     expect_true(low_p == 8 && high_p == 8 && changes == 0, "p = 8 after spread");
     end_case();
