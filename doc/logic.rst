@@ -1,15 +1,17 @@
 Logic
 =====
 
-The logic is synthesisable SystemVerilog in ``rtl/``. Everything on the
-reference clock runs on its falling edge (mid-cycle), half a period away from
-every analog edge, and the modulator runs on the rising edge of the divided
-clock. Reset is asynchronous and active low, and every output has a defined
-level while reset is asserted.
+The logic is synthesisable SystemVerilog in ``rtl/``. It has two clock
+domains. Everything on the reference clock (registers, sequencer, lock
+detector) runs on its falling edge, half a period away from every analog
+edge, and the modulator and its triangle run on the rising edge of the
+divided clock. The domains meet in one toggle handshake, which carries a
+shadow register, and in two level signals (the acknowledge and the triangle's
+active flag), each taken through two flops.
 
-This is the first cut. It covers BIAS, SEARCH, BOOST, LOCK and ERROR, the
-register block with its shadow register and handshake, the lock detector and
-the MASH 1-1 with hold. What is missing is listed under `Not built yet`_.
+Reset is asynchronous and active low. Each domain has its own synchroniser,
+so reset is asserted at once and released on that domain's own clock. Every
+output has a defined level while reset is asserted.
 
 Modules
 -------
@@ -18,13 +20,18 @@ Modules
 module                   clock     function
 =======================  ========  =============================================
 ``kedss_pkg``            none      state codes, register map, limits, counts
+``kedss_reset_sync``     either    two-flop reset synchroniser, edge chosen by
+                                   ``FALLING``
 ``kedss_regs``           ref fall  registers, refused-write rule, sticky bits,
-                                   shadow register and request toggle
-``kedss_sequencer``      ref fall  state machine, TVC frame, band code, preset,
-                                   pump enable, boost, enables
+                                   shadow register, request toggle, handshake
+                                   time-out, synchronisers of the acknowledge
+                                   and the triangle's active flag
+``kedss_sequencer``      ref fall  state machine, band recovery, TVC frame,
+                                   band code, preset, pump enable, boost
 ``kedss_lock_detector``  ref fall  runs of inside and outside cycles
 ``kedss_mash``           div rise  receive side of the handshake, MASH 1-1 with
                                    hold, p[3:0]
+``kedss_triangle``       div rise  spread profile, graceful stop and abort
 ``kedss_logic``          both      top level
 =======================  ========  =============================================
 
@@ -42,7 +49,7 @@ port                dir    width   use
 ``write``           in     1       write strobe, sampled on the falling edge
 ``rdata``           out    32      read data, combinational from ``addr``
 ``outside``         in     1       pfd outside
-``late``            in     1       pfd late (unused until band recovery)
+``late``            in     1       pfd late
 ``faster``          in     1       tvc faster
 ``done``            in     1       tvc done
 ``band``            out    4       oscillator band code
@@ -59,8 +66,8 @@ port                dir    width   use
 ``loss_of_lock``    out    1       sticky loss-of-lock flag, as STATUS bit 1
 ==================  =====  ======  ==================================================
 
-Reset levels are: ``preset`` and ``tvc_reset`` high, every other output low
-except ``p``, which is 8 (the reset target 24.0).
+Reset levels are ``preset`` and ``tvc_reset`` high, ``p`` at 8 (the reset
+target 24.0) and every other output low.
 
 Registers
 ---------
@@ -72,20 +79,50 @@ address  register  fields                                          reset
 1        SPREAD    enable [0], depth [7:4] in 1/8 %                 disabled, 4
 2        STATUS    lock [0], loss of lock [1], search error [2],    0, state BIAS
                    refused write [3], band [7:4], state [10:8]
+3        none      reads 0
 =======  ========  ==============================================  ==============
 
-A TARGET write outside 18.0 to 24.0 inclusive, or a SPREAD write with a depth
-above 8, is dropped and sets the refused bit. Loss of lock and refused write
-are sticky and are cleared by writing 1 to their STATUS bit. A new event wins
-over a clear in the same cycle. Search error is set on entry to ERROR and
-cleared by the next accepted TARGET write. The state codes are BIAS 0,
-SEARCH 1, BOOST 2, LOCK 3, SPREAD 4 and ERROR 5.
+A TARGET write is refused if any of bits [31:25] is set or if the word lies
+outside 18.0 to 24.0 inclusive. A SPREAD write with a depth above 8 is
+refused. A refused write is dropped and sets the refused bit. Loss of lock
+and refused write are sticky and are cleared by writing 1 to their STATUS
+bit, and a new event wins over a clear in the same cycle. Search error is set
+on every entry to ERROR and cleared by the next accepted TARGET write. The
+state codes are BIAS 0, SEARCH 1, BOOST 2, LOCK 3, SPREAD 4 and ERROR 5.
+Unused bits read 0.
+
+Counts
+------
+
+Every count is a constant of ``kedss_pkg``, and every counter is sized from
+the constant it counts to with ``$clog2``. Each module that holds a counter
+stops elaboration with ``$error`` if a constant is below its least value or
+does not fit its counter. The lock detector, the sequencer, the register
+block and the triangle take their counts as parameters that default to the
+package values, so a testbench can instantiate them with raised counts.
+
+====================  ======  ================================================
+constant              value   counts
+====================  ======  ================================================
+``BIAS_CYCLES``       16      reference cycles of BIAS
+``PRESET_CYCLES``     8       least reference cycles of each preset
+``LOCK_CYCLES``       64      inside samples in a row for LOCK, until the
+                              model sets its final value
+``LOSS_CYCLES``       4       outside samples in a row for loss of lock
+``RECOVERY_CYCLES``   256     reference cycles of BOOST before a band step
+``RECOVERY_STEPS``    2       band steps before ERROR
+``HANDSHAKE_CYCLES``  64      reference cycles that a request may stay
+                              unacknowledged
+``SPREAD_CYCLES``     640     divided cycles of each half of the triangle
+``SPREAD_SCALE``      2097    2^30 / 512000, the triangle's step factor
+====================  ======  ================================================
 
 Sequence
 --------
 
-Mid-cycle 0 is the first falling edge after reset is released. ``bias_en``
-and ``vco_en`` rise there and stay high. BIAS lasts exactly 16 cycles and the
+Mid-cycle 0 is the first falling edge at which the reference domain is out of
+reset, which is the third falling edge after ``rst_n`` rises. ``bias_en`` and
+``vco_en`` rise there and stay high. BIAS lasts exactly 16 cycles and the
 state is SEARCH from mid-cycle 16. A TARGET write during BIAS only updates the
 register.
 
@@ -93,8 +130,8 @@ On entry to SEARCH the sequencer asks for a transfer of the target with hold
 set. The first TVC frame starts on the first mid-cycle at which the preset has
 run for 8 cycles and the transfer is complete, with no request queued. From
 BIAS the preset has already run for 16 cycles, so only the transfer is waited
-for (8 cycles in the cosimulation check). Each frame then lasts 8 cycles.
-With slot s the mid-cycle s of the frame, the outputs are:
+for. Each frame then lasts 8 cycles. With slot s the mid-cycle s of the frame,
+the outputs are:
 
 =================  =====================================
 output             high in slots
@@ -108,71 +145,212 @@ output             high in slots
 BOOST from that mid-cycle, with ``preset`` low, ``pump_en`` high and the TVC
 held in reset. If not, the band steps up by one on slot 6 and the next frame
 measures it. When band 15 does not fire, the state is ERROR on slot 6 of its
-frame and the search error bit is set. ERROR keeps the last band, the preset
-high and the pump off until an accepted TARGET write.
+frame.
 
-In BOOST, ``boost`` is set on each mid-cycle at which ``outside`` is 1, so it
-covers the pump pulse of the next reference edge. It is low in every other
-state. The lock detector counts consecutive inside and outside samples while
-the state is BOOST, LOCK or SPREAD. The 16th inside sample in a row moves
-BOOST to LOCK on that mid-cycle. The 4th outside sample in a row moves LOCK to
-BOOST on that mid-cycle and sets the loss-of-lock bit on the same edge.
+In BOOST, ``boost`` is set on each mid-cycle at which ``outside`` is 1 and the
+pump is on, so it covers the pump pulse of the next reference edge. It is low
+in every other state. The lock detector counts consecutive inside and outside
+samples while ``pump_en`` is high. The ``LOCK_CYCLES``-th inside sample in a
+row moves BOOST to LOCK on that mid-cycle. The 4th outside sample in a row
+moves LOCK or SPREAD to BOOST on that mid-cycle and sets the loss-of-lock bit
+on the same edge.
 
-The in-window count of 16 is a first value. The loop settles with a time
-constant of about 0.33 µs, so 16 cycles (0.4 µs) inside the window can still
-leave the output well over 40 ppm off. The count must be long enough that the
-model shows the output within 40 ppm before the flag rises at every corner, and
-the model's lock time is taken at the later of the flag and the settling. Until
-the model sets it, this stands open in signoff/pending.
+LOCK moves to SPREAD once the triangle runs (below). ERROR keeps the last
+band, the preset high, the pump off and the modulator held until an accepted
+TARGET write, which, like every accepted TARGET write after BIAS, restarts
+SEARCH at band 0 one cycle later, with the 8-cycle preset and a new transfer.
 
-An accepted TARGET write in any state after BIAS restarts SEARCH at band 0
-one cycle later, with the 8-cycle preset and a new transfer.
+The count of 64 inside samples is a first value. It must be long enough that
+the model shows the output within 40 ppm before the flag rises at every
+corner, and the model's lock time is taken at the later of the flag and the
+settling.
+
+Band recovery
+-------------
+
+BOOST has a time limit. ``count`` holds the cycles since BOOST began, and if
+LOCK has not been reached on the 256th, the band steps by one code on that
+mid-cycle. The step is up if the last sample that was outside the window had
+``late`` set (the divided clock lagging, so the oscillator is too slow), and
+down if not. The pfd sets ``late`` only with ``outside``, so samples inside
+the window do not change the direction. The state reads BOOST throughout.
+
+After a step the preset runs again for 8 cycles, with ``preset`` high,
+``pump_en`` and ``boost`` low and the lock detector cleared, and then BOOST
+restarts with a new count of 256. The modulator keeps running, because no
+transfer is made. A lock on the 256th cycle wins over the step.
+
+The state is ERROR instead of a step if two steps have already been made
+since the last search or lock, or if the band is 0 or 15, whatever the sign.
+A loss of lock starts BOOST with a new count and up to two steps again,
+because reaching LOCK clears the step count.
+
+================================  =========================================
+event, mid-cycle from BOOST entry   outputs
+================================  =========================================
+256                               band ± 1, preset high, pump off
+264                               preset low, pump on, BOOST count restarts
+520                               second step
+784                               ERROR at the band of the second step
+================================  =========================================
 
 Transfer to the divided clock
 -----------------------------
 
-The shadow register holds the target and the hold bit, and crosses in one
-toggle handshake. The sequencer pulses a request on each entry to SEARCH
-(hold set) and to BOOST (hold clear). If no transfer is open, the shadow
-register is loaded from the live registers and the request toggles. If one is
-open, the request is queued and sent with the newest values when the
-acknowledge returns, so the last write wins.
+The shadow register holds the target, the hold bit, the spread enable and
+depth, and an abort bit, and crosses in one toggle handshake. Its fields are
+taken from the live registers and the state when the request is sent:
 
-The divided side synchronises the request through two flops and loads the
-shadow data on the following edge. The data has been stable since the
-request toggled. ``p`` takes the new word on the edge after the load, and the
-acknowledge toggles one divided period after that, so the new ratio has run
-for a whole divided period when the acknowledge leaves. The reference side
-synchronises the acknowledge through two flops. From the request to the first
-frame takes about 5 divided periods and 3 reference periods.
+==========  ============================================================
+field       value when sent
+==========  ============================================================
+target      TARGET
+hold        state is BIAS, SEARCH or ERROR
+spread      SPREAD enable, and state is LOCK or SPREAD
+depth       SPREAD depth
+abort       state is neither LOCK nor SPREAD
+==========  ============================================================
+
+The sequencer asks for a transfer on each entry to SEARCH, BOOST, LOCK and
+ERROR, and on each accepted SPREAD write in LOCK or SPREAD. If no transfer is
+open, the shadow register is loaded and the request toggles on the next
+mid-cycle. If one is open, the request is queued and sent with the newest
+values when the acknowledge returns, so the last write wins.
+
+The divided side takes the request through two flops and loads every field
+on the following edge. The data has been stable since the request toggled.
+``p`` takes the new word on the edge after the load, and the acknowledge
+toggles one divided period after that, so the new ratio has run for a whole
+divided period when the acknowledge leaves. The reference side takes the
+acknowledge through two flops. From the request to the first frame takes
+about 5 divided periods and 3 reference periods.
+
+Each request has a time limit of 64 reference cycles, counted from its send or
+from a launch that queued behind it. If no acknowledge arrives in that time,
+there is no divided clock, and the state is ERROR on the 64th cycle with the
+search error bit set. The request stays open, and goes through when the
+divided clock returns. A new target then searches as usual.
+
+Spread
+------
+
+The triangle runs on the divided clock from the loaded shadow register. Its
+deviation (``deviation``, 2^-20 of the ratio) is taken off the target word
+that the modulator uses. The spread is down only.
+
+===========================  ==========================================
+item                         value
+===========================  ==========================================
+profile                      1, 2 .. 640 steps, then 640, 639 .. 1
+period                       1280 divided cycles, 31.25 kHz at 40 MHz
+step, 2^-40 of the ratio     (target >> 10) x depth x 2097
+depth realised at code 4     0.499931 to 0.499964 % of the output
+                             frequency for every target word 18.0 to
+                             24.0
+===========================  ==========================================
+
+The exact step for a depth of d/8 % is N d / 512000 of the ratio. The step
+used is low by a factor of 2097 x 512000 / 2^30 = 0.999928, and cutting the
+word to 10 fraction bits lowers it by at most 1023 / (18 x 2^20) more. Both
+errors are in the same direction. Taken over every target word from 18.0 to
+24.0, with the peak deviation truncated to 2^-20, the depth is low by 0.0072
+to 0.0137 % of itself at code 4 and by at most 0.0168 % at codes 1 to 8. The
+tests in ``tests/test_modulator.py`` hold a sweep of it, and the sum over
+every word was run once outside them (commit 0f38657). No divider is used:
+the step is one 15 by 4 bit product and a constant factor, latched at the
+turn.
+
+The running profile never reads zero. The modulator clears its accumulators
+whenever NFRAC and the deviation are both zero, and a zero at each turn would
+clear them once a period with an integer target, which moves the divided
+clock's phase by up to one oscillator period. Zero deviation is reached only
+when the triangle stops.
+
+Between periods, at the turn one step from zero, the triangle takes the
+enable and a new depth. A triangle at rest starts there too, with its first
+sample one step. Spread has two ways to stop:
+
+- Graceful. With the enable clear the triangle runs on, down or up, until the
+  end of its period, where the deviation falls from one step to zero and the
+  active flag clears. No sample moves by more than one step.
+- Abort. With hold or abort set, the deviation is zero and the triangle at
+  rest on the next divided edge. A hold (retarget, ERROR), a loss of lock and
+  reset abort it. Reset clears it at once.
+
+The sequencer moves LOCK to SPREAD when the synchronised active flag reads 1,
+and SPREAD to LOCK when it reads 0 with no transfer open, so SPREAD is left
+only at zero deviation. An enable written in any state other than LOCK or
+SPREAD is stored and sent on the next entry to LOCK. In SEARCH, BOOST and
+ERROR the triangle is at rest once the abort has crossed (under 12 reference
+cycles).
+
+The instantaneous ratio stays within 16 to 25 for every legal setting: 18.0
+with depth 8 reaches 17.82, and the MASH adds −1 to +2.
 
 Modulator
 ---------
 
 ``kedss_mash`` is a MASH 1-1 with 20-bit accumulators on the word N.frac minus
-the spread deviation. The output is ``NINT + c1 + c2 - c2(n-1)``, within
-NINT - 1 to NINT + 2, and ``p`` is that ratio minus 16. During hold ``p`` is
-round(N.frac) - 16, rounding a half up. During hold, and whenever NFRAC and
+the deviation. The output is ``NINT + c1 + c2 - c2(n-1)``, within NINT − 1 to
+NINT + 2, and ``p`` is that ratio minus 16. During hold ``p`` is
+round(N.frac) − 16, rounding a half up. During hold, and whenever NFRAC and
 the deviation are both zero, both accumulators and the carry delay are
 cleared, because a residue left by a fractional target or by spread would
-otherwise keep an integer ratio dithering. The deviation input is tied to
-zero in ``kedss_logic`` until the triangle exists.
+otherwise keep an integer ratio dithering.
 
-Not built yet
--------------
+From cleared accumulators, the double sum of the ratio less the word is
+exactly minus the second accumulator, so it stays within (−1, 0] of the
+ratio. The testbenches check that bound, and it fails for a first-order
+modulator, a swapped second-stage sign and a second stage fed the first
+accumulator's old value.
 
-- Band recovery: the 256-cycle BOOST timeout, the step toward ``late``, the
-  second preset, ERROR after two steps or at band 0 or 15. BOOST has no exit
-  other than LOCK or a new target. ``late`` is unused.
-- SPREAD and ``kedss_triangle``: the state is never entered, the SPREAD
-  register is stored and read back only, spread enable and depth are not in
-  the shadow register and the deviation is zero.
-- Reset synchronisers: the release of ``rst_n`` is not synchronised to either
-  clock.
-- A timeout on the transfer: with no divided clock the first frame never
-  starts.
-- The kit flow (OpenROAD) and timing. A generic Yosys synthesis of
-  ``kedss_logic`` maps without latches to 171 flip-flops.
+Modulator twin
+--------------
+
+``kedss/modulator.py`` holds bit-exact Python twins of ``kedss_mash`` (after
+its handshake) and ``kedss_triangle``, for the loop model. Each class steps one
+rising divided edge with the inputs as they stood before it.
+
+=========================================================  ============================================
+name                                                       use
+=========================================================  ============================================
+``word(ratio)``                                            25-bit target word nearest a ratio
+``MashState(acc1, acc2, carry2_delay, p)``                 modulator registers, cleared by default
+``Mash(state).edge(target, hold=False, deviation=0)``      one edge, returns ``p``; integer mode is
+                                                           taken from the target and the deviation
+``TriangleState(count, step, level, active)``              triangle registers, at rest by default
+``Triangle(state).edge(target, enable, depth, abort)``     one edge, returns the deviation after it
+``Triangle.deviation``                                     deviation that the modulator reads before
+                                                           the next edge
+``ratios(target, cycles, depth=None)``                     N = 16 + p for ``cycles`` edges from
+                                                           cleared accumulators, with spread at
+                                                           ``depth`` if given
+``spread_step(target, depth)``                             triangle step, 2^-40 of the ratio
+``peak_deviation(target, depth)``                          largest deviation, 2^-20 of the ratio
+=========================================================  ============================================
+
+In ``kedss_logic`` the modulator reads the triangle's registered deviation, so
+on each edge ``Mash.edge`` takes ``Triangle.deviation`` first and
+``Triangle.edge`` is stepped after it, as ``ratios`` does. The first value
+that ``ratios`` returns is ``p`` after the first edge that follows the load of
+the target. Out-of-range inputs raise ``ValueError``.
+
+``tests/test_modulator.py`` builds ``kedss_mash`` and ``kedss_triangle`` with
+the trace testbench ``tb_modulator_trace`` and compares ``p`` with the twin
+over 4096 divided cycles from cleared accumulators, for 20.0, 18.001, 23.999,
+21.37 with depth 4 and 24.0 with depth 8. Every sequence is equal. The same
+comparison with the twin given the word plus one differs, which shows that
+the comparison bites.
+
+Reset
+-----
+
+``kedss_reset_sync`` clears two flops at once when ``rst_n`` falls and fills
+them with ones on the next two active edges. The reference domain's copy runs
+on the falling edge and the divided domain's on the rising edge. Each
+domain's flops take the synchroniser's output as their asynchronous reset.
+With no divided clock, the divided domain stays in reset after ``rst_n``
+rises, ``p`` stays at 8, and the first request times out.
 
 Cosimulation
 ------------
@@ -200,48 +378,59 @@ its plusargs:
    + sim_args=["$ROOT/build/cosim/kedss_cosim_search.vvp" "+band=3"])
 
 The wrappers in ``benches/cosim/`` are built by ``make cosim`` into
-``build/cosim/`` and are not part of the product. Each has one input vector
-``analog_in[5:0]`` (ref, div, outside, late, faster, done) and one output
-vector ``logic_out[17:0]`` (band[3:0], p[3:0], preset, pump_en, boost,
-tvc_start, tvc_reset, tvc_compare, bias_en, vco_en, lock, loss_of_lock). The
-first node of a vector is its most significant bit.
+``build/cosim/`` (every ``kedss_cosim_*.sv`` found there) and are not part of
+the product. Each has one input vector ``analog_in[5:0]`` (ref, div, outside,
+late, faster, done) and one output vector ``logic_out[17:0]`` (band[3:0],
+p[3:0], preset, pump_en, boost, tvc_start, tvc_reset, tvc_compare, bias_en,
+vco_en, lock, loss_of_lock). The first node of a vector is its most
+significant bit.
 
-=====================  =============================================  =============
-wrapper                start state                                    plusargs
-=====================  =============================================  =============
-kedss_cosim_search     TARGET 24.0, BIAS done, SEARCH at the given    ``+band=N``,
-                       band, p = 8, preset, first frame on the first  ``+wait=N``
-                       falling edge (or after ``wait`` cycles, up to
-                       8)
-kedss_cosim_loop       TARGET 24.0, BOOST at the given band, preset   ``+band=N``
-                       low, pump on, modulator running, p = 8
-kedss_cosim_cold       reset, TARGET 24.0 written on mid-cycle 1      none
-=====================  =============================================  =============
+=======================  =============================================  ===================
+wrapper                  start state                                    plusargs
+=======================  =============================================  ===================
+kedss_cosim_search       TARGET 24.0, BIAS done, SEARCH at the given    ``+band=N``,
+                         band, p = 8, preset, first frame on the first  ``+wait=N``
+                         falling edge (or after ``wait`` cycles, up to
+                         8)
+kedss_cosim_loop         TARGET 24.0, BOOST at the given band, preset   ``+band=N``,
+                         low, pump on, modulator running, p = 8         ``+release_ns=T``
+kedss_cosim_fractional   as the loop wrapper at a given target word,    ``+band=N``,
+                         modulator held until the pump's release        ``+target=W``,
+                                                                        ``+release_ns=T``
+kedss_cosim_cold         reset, TARGET 24.0 written on mid-cycle 1      none
+=======================  =============================================  ===================
 
-The band defaults to 0 and is read at run time, so one build serves every
-band. The start state is set at t = 0 in zero simulated time: the wrapper
-pulses its own reset and then overwrites the state registers hierarchically
-with nonblocking writes. A Verilog delay in a wrapper is avoided because the
-cosimulation cannot go back when ngspice rejects a time step past it. An
-input that is unknown reads as 0. In the operating point before the
-transient, every dac output is at 0 V and takes its start level within the
-first 0.1 ns.
+The start state is set at t = 0 in zero simulated time. A wrapper pulls
+``rst_n`` low, waits until both synchronised resets (``u_logic.ref_rst_n`` and
+``u_logic.div_rst_n``) have fallen, steps one delta with ``#0`` so that every
+flop has scheduled its reset, and then overwrites the state registers
+hierarchically with nonblocking writes, which land after the resets. It must
+also set ``u_logic.u_ref_reset.stage`` and ``u_logic.u_div_reset.stage`` to
+``2'b11``, or the synchronisers would hold the domains in reset for two more
+edges and the first edge would clear the start state. A Verilog delay in a
+wrapper is avoided because the cosimulation cannot go back when ngspice
+rejects a time step past it. An input that is unknown reads as 0. In the
+operating point before the transient, every dac output is at 0 V and takes its
+start level within the first 0.1 ns. A short run of the search, loop and
+fractional wrappers with ``+band=6`` through the bridges and kit buffers of
+the check deck gave band 6 at 5 ns in all three, the preset high and the
+first frame started in the search wrapper, and the preset low and the pump on
+in the other two (tt, commit 0f38657, outside CI).
 
 The stand-alone check (``make cosim-check``, about a minute) runs
 ``benches/cosim/kedss_logic_check.sp`` with the cold wrapper and the kit's tt
 models at 1.8 V and 27 °C. A 40 MHz reference from 100 Ω with 0.3 ns edges
 drives a clkbuf_4 and a buf_2, a 38.5 MHz stand-in drives the divided clock
 input, the pfd and tvc inputs are held low through kit buffers, and every
-output toward the analog blocks drives a buf_2 with 10 fF. The check prints
-each event's mid-cycle and its delay from the reference falling edge at the
-source, and counts timing errors.
+output toward the analog blocks drives a buf_2 with 10 fF. The check counts
+mid-cycles from the first falling edge of the source, so the reset
+synchroniser's two edges put bias enable on mid-cycle 2.
 
 =============================  =======  ============================================
 figure                         value    meaning
 =============================  =======  ============================================
-bias_rise_mid                  0        bias enable on mid-cycle 0
-start_rise_mid                 24       first frame, 16 cycles of BIAS and 8 of
-                                        transfer
+bias_rise_mid                  2        bias enable on the third falling edge
+bias_to_first_frame            24       16 cycles of BIAS and 8 of transfer
 compare_rise_slot              5
 compare_fall_slot              6
 start_fall_slot                7
@@ -251,45 +440,133 @@ frame_cycles                   8
 delay from the falling edge    0.56 to  source edge to the kit buffer output
                                0.58 ns
 timing_errors                  0
-ngspice transient time         36.6 s   1 µs simulated, 142 MOSFETs in kit cells
-process CPU time               45.4 s   user time, including 10 s of model loading
+ngspice analysis time          30.4 s   1 µs simulated, 142 MOSFETs in kit cells
+process CPU time               41.2 s   user and system time of ``make
+                                        cosim-check``
 =============================  =======  ============================================
 
-Run: cosim-check, tt, schematic kit cells, stand-alone.
+Run: cosim-check, tt, schematic kit cells, stand-alone, commit 0f38657.
 
 Testbenches
 -----------
 
-``tests/test_logic.py`` builds each testbench with ``iverilog -g2012`` and
-fails on a compile error, a missing tool, any FAIL line or a missing summary
-line. ``make logic-test`` runs it. The TVC stand-in (``tvc_standin.sv``) is
-released on the reference edge after ``tvc_start``, sets ``done`` four edges
-later for the bands in a mask and latches ``faster`` on the edge where
-``tvc_compare`` is high for the bands in another mask. The pfd stand-in in
-``tb_logic`` sets ``outside`` 5 ns after each reference edge from a script, a
-constant or a seeded random draw.
+The testbenches in ``tests/logic/`` are self-checking. Each prints ``PASS`` or
+``FAIL`` for every case and ends with ``N passed, M failed``. A case that
+fails stays in the list and is counted. The kedss_logic testbenches share
+``logic_harness.svh``, which holds the clocks, the stand-ins and the bus
+tasks. Register read-back goes through ``rdata``. The TVC stand-in
+(``tvc_standin.sv``) is released on the reference edge after ``tvc_start``,
+sets ``done`` four edges later for the bands in a mask and latches ``faster``
+on the edge where ``tvc_compare`` is high for the bands in another mask. The
+pfd stand-in sets ``outside`` 5 ns after each reference edge from a script, a
+constant or a seeded random draw, and sets ``late`` with ``outside`` only. The
+divided clock can be stopped.
 
-==================  =====  ======================================================
+==================  =====  ==========================================================
 testbench           cases  content
-==================  =====  ======================================================
-tb_logic            18     reset levels and no unknown output, BIAS length with
-                           and without writes, frame timing, band stepping,
-                           faster without done, ERROR at band 15 and exit on a
-                           new target, boost against outside in every state,
-                           LOCK after 16 inside, loss of lock after 4 outside,
-                           integer p, fractional then integer p, refused writes,
-                           retarget handshake, 8-cycle preset with a quick
-                           transfer, queued writes, cold start
-tb_mash             8      reset, hold rounding, integer p, fractional mean and
-                           range, handshake order, fractional then integer
-                           without hold, spread residue, residue and hold
+==================  =====  ==========================================================
+tb_logic            20     reset levels, release on the third falling edge, BIAS
+                           length with writes in cycles 1, 10 and 31, frame timing,
+                           band stepping, faster without done, ERROR at band 15,
+                           boost against outside, LOCK on exactly the 64th inside
+                           sample after a run of 63, loss after 4 outside, integer
+                           and fractional p, read-back of every register through
+                           ``rdata``, refused writes (each of bits 31 to 25, range,
+                           depth), retarget handshake, 8-cycle preset, queued
+                           writes, writes 1 to 8 cycles apart with an 18.7 MHz
+                           divided clock
+tb_recovery         11     two steps toward late then ERROR with exact timing, steps
+                           toward early, ERROR on time-out at band 15 and at band 0,
+                           direction from the last outside sample, two more steps
+                           after a loss of lock, lock on the 256th cycle, handshake
+                           time-out after a retarget, from reset and from a SPREAD
+                           write, a 5 MHz divided clock within the limit
+tb_spread           11     640 down and 640 up, never zero, mean ratio, depth at code
+                           4 for four targets, depth 8 at 18.0, enable before lock,
+                           graceful stop ending SPREAD at zero deviation with no
+                           step larger than one, a new depth at the turn, abort by
+                           retarget and by loss of lock at the bottom (zero within
+                           2 divided edges of the load), no spread while searching,
+                           ratio within 16 to 26
+tb_reset            7      reset from power-up, in the middle of a retarget and of a
+                           spread, a 1 ns pulse, release with the divided clock
+                           stopped, twenty resets at random times; prints
+                           ``unknown_outputs``
+tb_mash             12     reset, hold rounding, integer p, known p sequences from
+                           cleared accumulators (20.25, 20.5, 20.75 and 18 + 2^-20,
+                           worked by hand), double sum within (−1, 0] at 20.3 and
+                           three more words and with a moving deviation, both
+                           extremes reached, mean and range, handshake fields,
+                           residue of a fractional target, of spread and of hold
+tb_triangle         8      reset, exact level k x step over a period, changes at
+                           the turn only, graceful stop from the rising side, an
+                           enable while stopping, abort at seven points, depth 0, a
+                           half period of 1500 with a 12-bit counter
+tb_lock_detector    6      lock after exactly 64, 100, 256 and 1000 inside samples,
+                           loss counts, nothing while disabled
 tb_cosim_wrappers   4      start state of each wrapper from t = 0 (run with
                            ``+band=6``)
-==================  =====  ======================================================
+==================  =====  ==========================================================
 
-All 30 cases pass. Mutations of the RTL (fire on faster alone, LOCK after 15,
-loss after 5, BIAS of 15, a preset of 4 or 9 cycles, compare in slot 4,
-boost outside BOOST, no queueing, early acknowledge, no refused-write check,
-the loss bit a cycle late, truncating instead of rounding, no clearing in
-integer mode or in hold, a write in BIAS acting, ERROR at band 14) each fail
-at least one case.
+The reset test samples every output and ``rdata`` each nanosecond and on each
+change, from 0.1 ns after the first assertion of reset, and counts the samples
+with any bit X or Z. The 0.1 ns let the power-up X clear through the delta
+cycles of the asynchronous reset.
+
+Logic bench
+-----------
+
+``benches/logic.py`` is the command bench ``logic``. It builds every
+testbench above with ``iverilog -g2012 -Wall`` and runs it with ``vvp``, each
+in its own folder under ``$SIGNOFF_DIR``, and prints the figures below. It
+exits non-zero if a testbench does not build, exits non-zero, runs over 600 s
+or prints a summary that disagrees with its own ``PASS`` and ``FAIL`` lines.
+The suites are held in ``SUITES``, a map from a name to an object with a
+``run(folder)`` method that returns the cases, the failures and any figures.
+The cocotb cases that close the loop around ``kedss/model.py`` will join that
+map.
+
+=====================  ======  ==========================================
+figure                 value   meaning
+=====================  ======  ==========================================
+``failures``           0       failed cases
+``cases``              79      cases run
+``unknown_outputs``    0       samples with an unknown output, reset test
+``cpu_s``              4.8     CPU seconds of iverilog and vvp
+=====================  ======  ==========================================
+
+Run: ``signoff sim signoff/kedss.toml logic --corner tt``, RTL (no corner),
+commit 0f38657. The whole run took 6.2 s of CPU.
+
+``tests/test_logic.py`` runs every suite through the same code, builds every
+wrapper, checks that the Makefile's ``LOGIC_RTL`` lists the bench's sources,
+synthesises the logic with Yosys, checks that an out-of-range count stops
+elaboration, and tests the bench's readers on garbled output.
+
+The logic fault is ``tests/faults/mash_stale_accumulator.patch``. It feeds the
+MASH's second stage with the first accumulator's old value. Applied to a copy,
+it makes the logic bench print ``failures = 4`` (the known sequences, the
+smallest fraction and both double-sum cases), run at commit 0f38657.
+
+Each of these mutations of the RTL fails at least one case, run one at a time
+on copies at commit 0f38657: lock counter of 5 bits (stops elaboration), bits
+31 to 25 accepted, no reset synchroniser, a one-stage synchroniser, no band
+recovery, the step toward early, three steps, a step after 255 cycles, a
+recovery preset of 7, steps kept after lock, ``late`` taken from inside
+samples, no ERROR at band 15, a time-out of 65, no time-out, a half period of
+639, abort ignored, a depth taken at once, SPREAD left before zero, no
+transfer on entry to LOCK, ``p`` without reset (163 unknown samples), no
+clearing at zero deviation, BIAS of 15, a wrong step factor and a turn that
+reads zero. Two mutations change nothing that can be observed and pass: the
+spread bit sent without the LOCK condition (abort is set outside LOCK and
+SPREAD anyway), and the hold taken from the pump enable (no transfer is sent
+during a recovery preset).
+
+Synthesis
+---------
+
+Yosys 0.69 (``read_slang`` of the eight files, ``synth -top kedss_logic``)
+reads and maps the logic without warnings or latches to 292 flip-flops and
+2325 generic cells (commit 0f38657). Icarus 13 compiles it with ``-g2012
+-Wall`` without warnings. The kit flow (OpenROAD) and its timing are not run
+here.

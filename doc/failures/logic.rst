@@ -39,3 +39,65 @@ lands inside an XSPICE vector after expansion. The cosimulation subcircuit
 uses ``band_3`` and ``p_3`` style names in the same port order, and the
 nets joined to it must be named the same way. Shown by a scratch probe deck
 at tt.
+
+Modulator cleared at each turn of the triangle
+----------------------------------------------
+
+A triangle that runs 0, 1 .. 640 .. 1, 0 reads zero deviation once a period.
+With an integer target the modulator then clears its accumulators, as it must
+whenever NFRAC and the deviation are both zero, and the phase error that they
+held stays in the divided clock as a step. With the zero sample put back at
+each turn, the modulator twin at 24.0 and depth 4 gave a divided-clock phase
+from −1.60 to +0.98 oscillator periods against the exact word over 8 periods,
+where the profile without it stays within ±1 (twin of commit 0f38657, open
+loop, run outside the tests). The running profile is now 1 .. 640 .. 1, the
+enable and a new depth are taken at the turn one step from zero, and zero is
+reached only when the triangle stops. Shown by tb_triangle and tb_spread,
+case "triangle of 640 divided cycles down and 640 up at depth 4".
+
+Mid-cycle 0 moved by the reset synchronisers
+--------------------------------------------
+
+With a synchroniser in each domain, the reference domain leaves reset on the
+second falling edge after ``rst_n`` rises, so its first active edge is the
+third. The wrapper check counted from the first edge and read the cold
+wrapper's write on mid-cycle 3 and SEARCH on 18. The cold wrapper now waits
+for the synchronised reset before it counts, and the checks count from the
+domain's first active edge. The wrappers that set a start state also set both
+synchronisers released, since a reset still asserted would clear that state
+on the first edge. Shown by tb_cosim_wrappers, case "cold wrapper writes
+TARGET on mid-cycle 1 and runs BIAS", and by the cosim check (bias enable on
+mid-cycle 2 of the source).
+
+Retarget time-out case stopped the divided clock too early
+----------------------------------------------------------
+
+The first time-out case stopped the divided clock on the cycle that LOCK was
+reached. The transfer launched on entry to LOCK was still open, so the
+retarget's request was queued behind it and never toggled, and the case read
+no request. The state still went to ERROR 64 cycles after the launch, as
+designed. The case now waits for that transfer to finish before it stops the
+clock. Shown by tb_recovery, case "no divided clock after a retarget".
+
+Trace testbench one edge late
+-----------------------------
+
+The first comparison of the Python twin with the RTL was off by one edge. The
+trace testbench tested ``req_seen`` on the clock edge itself, before the
+nonblocking load had landed, so it left one edge after the load and dropped
+the first value. It now tests 1 ns after each edge. Shown by
+tests/test_modulator.py, test_twin_matches_rtl.
+
+Icarus 13 limits
+----------------
+
+Three constructs failed in Icarus 13.0 and were written another way:
+
+- ``$error`` with format arguments in a generate block stops with "sorry:
+  Elaboration tasks currently only support a single string argument". The
+  elaboration checks print a plain string.
+- An assignment pattern passed straight to a task's dynamic-array argument
+  compiles, and ``vvp`` then ends with a segmentation fault. The known
+  sequences in tb_mash are assigned to a variable first.
+- Unpacked array parameters give "sorry: unpacked array parameters are not
+  supported yet". tb_lock_detector takes its counts from functions.
