@@ -21,6 +21,14 @@ MEASURED_FIRST = 12
 MEASURED_CYCLES = 8
 MEASURED_STOP = 50e-9
 
+# one run steps the oscillator from point to point: each step waits STAIR_SETTLE cycles of its guessed
+# frequency after vctrl moves (the ring's bias follows it slowly) or STAIR_BAND_SETTLE after the band alone
+# moves, counts STAIR_CYCLES, and is STAIR_MARGIN longer than that so a guess may run high
+STAIR_SETTLE = 12
+STAIR_BAND_SETTLE = 3
+STAIR_CYCLES = 6
+STAIR_MARGIN = 1.3
+
 FIRST_BAND = 8
 # the nominal ratio of neighbouring bands sets only the first guess
 BAND_RATIO = 1.056
@@ -191,6 +199,62 @@ class CoreBench:
         found = self.measures("vco_points", lines, names)
         return [MEASURED_CYCLES / (found[f"last{index}"] - found[f"first{index}"]) for index in range(len(points))]
 
+    def staircase(self, points, guesses, name="vco_staircase"):
+        """Oscillator frequency at each (band, vctrl), all in one run that steps from point to point.
+
+        guesses are the expected frequencies, which size each step: the first waits for the bias to come up
+        from zero, a step of vctrl STAIR_SETTLE cycles and a step of the band alone STAIR_BAND_SETTLE, then
+        STAIR_CYCLES are counted. A step that ends before its count does fails the run."""
+        if len(points) != len(guesses) or not points:
+            raise MeasureError("one guess is needed for each point")
+        starts, reads, time = [], [], 0.0
+        for index, guess in enumerate(guesses):
+            if index == 0:
+                settle = MEASURED_FIRST / guess
+            elif points[index][1] != points[index - 1][1]:
+                settle = STAIR_SETTLE / guess
+            else:
+                settle = STAIR_BAND_SETTLE / guess
+            starts.append(time)
+            reads.append(time + settle)
+            time += (settle + (STAIR_CYCLES + 1) / guess) * STAIR_MARGIN
+
+        def pwl(levels):
+            corners = [f"0 {levels[0]:.4g}"]
+            for start, before, after in zip(starts[1:], levels, levels[1:]):
+                corners += [f"{start * 1e9:.4f}n {before:.4g}", f"{start * 1e9 + 0.1:.4f}n {after:.4g}"]
+            return "pwl(" + " ".join(corners) + ")"
+
+        step = 1 / (50 * max(guesses))
+        lines = [
+            "vdd vdd 0 {vdd}",
+            f"vctrl vctrl 0 {pwl([volts for _, volts in points])}",
+            *[f"vb{bit} b{bit} 0 {pwl([self.vdd * ((band >> bit) & 1) for band, _ in points])}" for bit in range(4)],
+            *[f"xbb{bit} b{bit} 0 0 vdd vdd band{bit} sky130_fd_sc_hd__buf_1" for bit in range(4)],
+            "xvco vctrl band3 band2 band1 band0 vdd ring vdd 0 vco",
+            "xoutbuf ring clk_div clk_out vdd 0 outbuf",
+            "cload clk_out 0 200f",
+            "xdivider clk_div vdd 0 0 0 fdiv vdd 0 divider",
+            "xfb fdiv 0 0 vdd vdd fdiv_logic sky130_fd_sc_hd__buf_1",
+            ".options method=trap bypass=1 klu",
+            ".ic v(ring)=0",
+            ".control",
+            f"tran {step:.4g} {time:.6g} 0 {step:.4g} uic",
+        ]
+        for index, read in enumerate(reads):
+            lines += [
+                f"meas tran first{index} when v(clk_out)={self.vdd / 2} rise=1 td={read:.6g}",
+                f"meas tran last{index} when v(clk_out)={self.vdd / 2} rise={1 + STAIR_CYCLES} td={read:.6g}",
+            ]
+        lines += [".endc"]
+        names = [f"{kind}{index}" for index in range(len(points)) for kind in ("first", "last")]
+        found = self.measures(name, lines, names)
+        ends = starts[1:] + [time]
+        late = [index for index, end in enumerate(ends) if found[f"last{index}"] > end]
+        if late:
+            raise MeasureError(f"{name}: the count ran past its step at points {late}: the guesses are too high")
+        return [STAIR_CYCLES / (found[f"last{index}"] - found[f"first{index}"]) for index in range(len(points))]
+
     def band_and_lock(self, vpre):
         """The lowest band above the target at vpre (the one the search stops on), and vctrl at the target in it."""
         try:
@@ -244,7 +308,11 @@ class CoreBench:
 
     def window(self):
         """The smaller magnitude of the phase error at which outside sets, fb late and fb early."""
-        return min(window_edge(self.outside, sign, low=1e-9, high=6e-9, steps=7) for sign in (1, -1))
+        return min(self.windows())
+
+    def windows(self):
+        """The magnitude of the phase error at which outside sets, with fb late and with fb early."""
+        return tuple(window_edge(self.outside, sign, low=1e-9, high=6e-9, steps=7) for sign in (1, -1))
 
     def c1_node(self):
         ports, lines = self.found["filter"]

@@ -68,3 +68,37 @@ def phase_errors(reference, feedback):
     if not errors:
         raise MeasureError("no feedback edge lies near a reference edge")
     return np.array(errors)
+
+
+def filter_elements(frequency, admittance):
+    """R, C1 and C2 of a series R and C1 with C2 across them, fitted to the admittance seen at vctrl.
+
+    Low frequencies see C1 + C2, high ones C2 in parallel with R, and the fit takes every point."""
+    from scipy.optimize import least_squares
+
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency.shape != admittance.shape or frequency.size < 6 or not np.all(np.isfinite(admittance)):
+        raise MeasureError("the admittance needs six finite points or more, one a frequency")
+    omega = 2 * np.pi * frequency
+    low, high = np.argmin(frequency), np.argmax(frequency)
+    total = admittance[low].imag / omega[low]
+    c2 = admittance[high].imag / omega[high]
+    conductance = admittance[high].real
+    if not (total > c2 > 0 and conductance > 0):
+        raise MeasureError("the admittance does not look like R and C1 with C2 across them")
+
+    def model(values):
+        resistance, c1, c2 = np.exp(values)
+        s = 1j * omega
+        return s * c2 + 1 / (resistance + 1 / (s * c1))
+
+    def residual(values):
+        ratio = model(values) / admittance
+        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+
+    fit = least_squares(residual, np.log([1 / conductance, total - c2, c2]), xtol=1e-12, ftol=1e-12)
+    worst = np.max(np.abs(residual(fit.x)))
+    if not fit.success or worst > 0.02:
+        raise MeasureError(f"R, C1 and C2 fit the admittance only to {worst * 100:.1f}%")
+    return tuple(float(value) for value in np.exp(fit.x))

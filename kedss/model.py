@@ -1,7 +1,13 @@
+import bisect
 import math
+import re
 from dataclasses import dataclass, field, replace
 
 import numpy as np
+
+from pathlib import Path
+
+from kedss import modulator
 
 REFERENCE_HZ = 40e6
 PERIOD = 1 / REFERENCE_HZ
@@ -44,9 +50,8 @@ class Curve:
         if volts <= x[0]:
             # far below the measured points, as from a cold start, the ring is only kept running
             return max(y[0] + (volts - x[0]) * (y[1] - y[0]) / (x[1] - x[0]), 0.01 * y[0])
-        if volts >= x[-1]:
-            return y[-1] + (volts - x[-1]) * (y[-1] - y[-2]) / (x[-1] - x[-2])
-        return float(np.interp(volts, x, y))
+        index = min(bisect.bisect_right(x, volts), len(x) - 1)
+        return y[index - 1] + (volts - x[index - 1]) * (y[index] - y[index - 1]) / (x[index] - x[index - 1])
 
     def gain(self, volts):
         """Kvco in Hz/V: the slope of the segment that holds volts."""
@@ -371,218 +376,254 @@ class Plant:
         self.faster = (divided - PERIOD) / PERIOD < self.parameters.tvc_trip
 
 
-# the logic's rules, as the RTL keeps them
+# the logic, as the RTL keeps it
 
 def logic_constants(package):
     """The counts of the RTL package: every `localparam int NAME = value;`."""
-    import re
-    from pathlib import Path
     found = {name: int(value) for name, value in
              re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", Path(package).read_text())}
-    if not found:
-        raise ModelError(f"{package} has no integer constants")
+    missing = {"BIAS_CYCLES", "PRESET_CYCLES", "LOCK_CYCLES", "LOSS_CYCLES", "RECOVERY_CYCLES",
+               "RECOVERY_STEPS", "HANDSHAKE_CYCLES"} - set(found)
+    if missing:
+        raise ModelError(f"{package} lacks {sorted(missing)}")
     return found
 
 
-class Mash:
-    """The MASH 1-1 of the divided clock, bit for bit as kedss_mash: p is registered on each divided edge."""
-    MASK = (1 << FRACTION_BITS) - 1
+class Reference:
+    """kedss_regs, kedss_sequencer and kedss_lock_detector: every register, updated on each falling reference
+    edge from the values before it, as the RTL does."""
 
-    def __init__(self, target_word, hold=True):
-        self.target = target_word
-        self.hold = hold
-        self.deviation = 0
-        self.acc1 = self.acc2 = self.carry2 = 0
-        self.p = self.rounded() - 16
+    def __init__(self, constants, target_word, spread_enable=False, depth=4):
+        self.constants = constants
+        # registers
+        self.target, self.spread_enable, self.depth = target_word, spread_enable, depth
+        self.retarget = self.respread = False
+        self.ack_meta = self.ack_sync = self.active_meta = self.spreading = 0
+        self.pending, self.timer = False, 0
+        self.request = 0
+        self.sent = dict(target=modulator.TARGET_RESET, hold=True, spread=False, depth=4, abort=True)
+        self.state, self.band, self.count, self.steps = "BIAS", 0, 0, 0
+        self.framing, self.slot, self.recovering, self.late_seen = False, 0, False, False
+        self.preset, self.pump_en, self.boost = True, False, False
+        self.tvc_start, self.tvc_reset, self.tvc_compare = False, True, False
+        self.lock, self.hold, self.launch, self.search_error = False, True, False, False
+        self.inside = self.outside_run = 0
+        self.write = None
 
-    def rounded(self):
-        return (self.target >> FRACTION_BITS) + ((self.target >> (FRACTION_BITS - 1)) & 1)
+    def write_target(self, target_word):
+        """A TARGET write, taken at the next falling edge."""
+        self.write = target_word
 
-    def state(self):
-        return (self.acc1, self.acc2, self.carry2, self.p)
+    def falling_edge(self, outside, late, faster, done, ack, spread_active):
+        c = self.constants
+        busy = bool(self.request ^ self.ack_sync)
+        send = (self.launch or self.pending) and not busy
+        waiting = busy or self.pending
+        idle = not busy and not self.pending and not self.launch
+        timeout = waiting and not self.launch and self.timer == c["HANDSHAKE_CYCLES"] - 1
+        lock_hit = self.pump_en and not outside and self.inside == c["LOCK_CYCLES"] - 1
+        loss_hit = self.pump_en and outside and self.outside_run == c["LOSS_CYCLES"] - 1
 
-    def restore(self, state):
-        self.acc1, self.acc2, self.carry2, self.p = state
+        # sequencer
+        state, band, steps, framing = self.state, self.band, self.steps, self.framing
+        count = self.count + 1
+        slot = (self.slot + 1) % 8
+        recovering, launch, error = self.recovering, False, self.search_error
+        if self.state == "BIAS":
+            if self.count == c["BIAS_CYCLES"]:
+                state, framing, launch = "SEARCH", False, True
+        elif self.state == "SEARCH":
+            if not self.framing:
+                if self.count >= c["PRESET_CYCLES"] and idle:
+                    framing, slot = True, 0
+            elif self.slot == 5:
+                if faster and done:
+                    state, framing, count, steps, launch = "BOOST", False, 1, 0, True
+                elif self.band == 15:
+                    state, framing, error, launch = "ERROR", False, True, True
+                else:
+                    band = self.band + 1
+        elif self.state == "BOOST":
+            if self.recovering:
+                if self.count == c["PRESET_CYCLES"]:
+                    recovering, count = False, 1
+            elif lock_hit:
+                state, steps, launch = "LOCK", 0, True
+            elif self.count == c["RECOVERY_CYCLES"]:
+                if self.steps == c["RECOVERY_STEPS"] or self.band in (0, 15):
+                    state, error, launch = "ERROR", True, True
+                else:
+                    # toward the sign of the last phase error outside the window
+                    band = self.band + 1 if self.late_seen else self.band - 1
+                    steps, recovering, count = self.steps + 1, True, 1
+        elif self.state in ("LOCK", "SPREAD"):
+            if loss_hit:
+                state, count, launch = "BOOST", 1, True
+            else:
+                if self.state == "LOCK" and self.spreading:
+                    state = "SPREAD"
+                if self.state == "SPREAD" and not self.spreading and idle:
+                    state = "LOCK"
+                if self.respread:
+                    launch = True
+        if timeout and self.state != "ERROR" and state != "ERROR":
+            state, framing, recovering, error, launch = "ERROR", False, False, True, True
+        if self.retarget and self.state != "BIAS":
+            state, band, count, steps = "SEARCH", 0, 1, 0
+            framing, recovering, launch, error = False, False, True, False
+        if not framing:
+            slot = 0
+        closed = (state == "BOOST" and not recovering) or state in ("LOCK", "SPREAD")
+        frame_open = state == "SEARCH" and framing and slot != 7
 
-    def edge(self):
-        """One divided edge: the ratio for the period that starts here."""
-        word = self.target - self.deviation
-        integer_mode = (self.target & self.MASK) == 0 and self.deviation == 0
-        if self.hold or integer_mode:
-            self.acc1 = self.acc2 = self.carry2 = 0
-            self.p = (self.rounded() if self.hold else word >> FRACTION_BITS) - 16
+        # lock detector
+        if not self.pump_en:
+            inside, outside_run = 0, 0
+        elif outside:
+            inside, outside_run = 0, min(self.outside_run + 1, c["LOSS_CYCLES"])
         else:
-            sum1 = self.acc1 + (word & self.MASK)
-            sum2 = self.acc2 + (sum1 & self.MASK)
-            carry1, carry2 = sum1 >> FRACTION_BITS, sum2 >> FRACTION_BITS
-            self.p = (word >> FRACTION_BITS) + carry1 + carry2 - self.carry2 - 16
-            self.acc1, self.acc2, self.carry2 = sum1 & self.MASK, sum2 & self.MASK, carry2
-        return 16 + self.p
+            inside, outside_run = min(self.inside + 1, c["LOCK_CYCLES"]), 0
+
+        # registers: the transfer reads the values from before this edge
+        if self.launch and busy:
+            self.pending = True
+        if send:
+            self.pending = False
+            self.sent = dict(target=self.target, hold=self.hold, spread=self.spread_enable and self.lock,
+                             depth=self.depth, abort=not self.lock)
+            self.request ^= 1
+        if not waiting or self.launch or send:
+            self.timer = 0
+        elif self.timer != c["HANDSHAKE_CYCLES"]:
+            self.timer += 1
+        self.ack_meta, self.ack_sync = ack, self.ack_meta
+        self.active_meta, self.spreading = spread_active, self.active_meta
+        self.retarget = self.write is not None
+        if self.write is not None:
+            self.target, self.write = self.write, None
+        self.respread = False
+        if self.pump_en and outside:
+            self.late_seen = late
+        self.state, self.band, self.count, self.steps = state, band, count, steps
+        self.framing, self.slot, self.recovering = framing, slot, recovering
+        self.preset, self.pump_en = not closed, closed
+        self.boost = closed and state == "BOOST" and outside
+        self.tvc_start, self.tvc_reset = frame_open, not frame_open
+        self.tvc_compare = frame_open and slot == 5
+        self.lock = state in ("LOCK", "SPREAD")
+        self.hold = state in ("BIAS", "SEARCH", "ERROR")
+        self.launch, self.search_error = launch, error
+        self.inside, self.outside_run = inside, outside_run
+
+    def controls(self):
+        return dict(band=self.band, preset=self.preset, pump_en=self.pump_en, boost=self.boost,
+                    tvc_start=self.tvc_start, tvc_reset=self.tvc_reset, tvc_compare=self.tvc_compare)
+
+
+class Divided:
+    """kedss_mash's side of the handshake with the modulator twins, on each rising divided edge."""
+
+    def __init__(self, target_word=modulator.TARGET_RESET, hold=True):
+        self.meta = self.sync = self.seen = self.ack_delay = self.ack = 0
+        self.target, self.hold, self.spread, self.depth, self.abort = target_word, hold, False, 4, True
+        self.mash = modulator.Mash()
+        self.mash.state.p = modulator.rounded(target_word) - 16
+        self.triangle = modulator.Triangle()
+
+    def snapshot(self):
+        mash, triangle = self.mash.state, self.triangle.state
+        return ((mash.acc1, mash.acc2, mash.carry2_delay, mash.p),
+                (triangle.count, triangle.step, triangle.level, triangle.active),
+                (self.target, self.hold, self.spread, self.depth, self.abort))
+
+    def restore(self, snapshot):
+        mash, triangle, (self.target, self.hold, self.spread, self.depth, self.abort) = snapshot
+        self.mash = modulator.Mash(modulator.MashState(*mash))
+        self.triangle = modulator.Triangle(modulator.TriangleState(*triangle))
+
+    def rising_edge(self, request, sent, replay=False):
+        """One edge: the modulator steps on the values from before it. Returns the ratio after it.
+
+        With replay, the handshake is left out and `sent` (or None) is what this edge loads."""
+        deviation = self.triangle.deviation
+        p = self.mash.edge(self.target, self.hold, deviation)
+        self.triangle.edge(self.target, self.spread, self.depth, self.abort or self.hold)
+        if replay:
+            loaded = sent is not None
+        else:
+            loaded = self.sync != self.seen
+            self.ack, self.ack_delay = self.ack_delay, self.seen
+            self.meta, self.sync = request, self.meta
+            if loaded:
+                self.seen = 1 - self.seen
+        self.loaded = dict(sent) if loaded else None
+        if loaded:
+            self.target, self.hold, self.spread = sent["target"], sent["hold"], sent["spread"]
+            self.depth, self.abort = sent["depth"], sent["abort"]
+        return 16 + p
+
+    @property
+    def spread_active(self):
+        return int(self.triangle.state.active)
 
 
 @dataclass
 class Record:
     """What a run keeps for each reference edge: its time, the oscillator cycles counted up to it, and at the
-    mid-cycle after it the pfd's outside level and the logic's state."""
+    mid-cycle after it the pfd's outside level, the logic's state and the divided edges counted so far."""
     edges: list = field(default_factory=list)
     cycles: list = field(default_factory=list)
     outside: list = field(default_factory=list)
     state: list = field(default_factory=list)
     lock: list = field(default_factory=list)
     divided_count: list = field(default_factory=list)
-    mash: dict = field(default_factory=dict)
-    released: int = 0
-
-
-class Sequencer:
-    """The sequencer, lock detector and handshake of the RTL, mid-cycle by mid-cycle.
-
-    transfer is the reference cycles from a launch until the divided clock has the new target and its
-    acknowledge is back, and the hold reaches the modulator `hold_edges` divided edges after a launch."""
-
-    def __init__(self, constants, target_word, transfer=8, hold_edges=3):
-        self.constants = constants
-        self.target = target_word
-        self.transfer = transfer
-        self.hold_edges = hold_edges
-        self.state = "BIAS"
-        self.count = 0
-        self.band = 0
-        self.slot = None
-        self.inside = 0
-        self.outside_run = 0
-        self.boost_cycles = 0
-        self.steps = 0
-        self.preset_left = 0
-        self.transfer_left = 0
-        self.lock = False
-        self.error = False
-        self.boost = False
-        self.spread = False
-
-    def retarget(self, target_word):
-        self.target = target_word
-        self.state = "SEARCH"
-        self.band = 0
-        self.count = 0
-        self.slot = None
-        self.steps = 0
-        self.lock = False
-        self.error = False
-        self.transfer_left = self.transfer
-
-    def closed(self):
-        return self.state in ("BOOST", "LOCK", "SPREAD")
-
-    def mid_cycle(self, outside, late, faster, done):
-        """One falling reference edge: the next state and the controls that the logic registers there."""
-        c = self.constants
-        self.count += 1
-        launch = False
-        self.transfer_left = max(self.transfer_left - 1, 0)
-
-        # lock detector
-        if self.closed():
-            if outside:
-                self.inside, self.outside_run = 0, self.outside_run + 1
-            else:
-                self.inside, self.outside_run = self.inside + 1, 0
-        else:
-            self.inside = self.outside_run = 0
-
-        if self.state == "BIAS":
-            if self.count >= c["BIAS_CYCLES"]:
-                self.state, self.count, self.slot = "SEARCH", 0, None
-                self.transfer_left = self.transfer
-        elif self.state == "SEARCH":
-            if self.slot is None:
-                if self.count >= c["PRESET_CYCLES"] and self.transfer_left == 0:
-                    self.slot = 0
-            elif self.slot == 5:
-                if faster and done:
-                    self.state, self.slot, launch = "BOOST", None, True
-                    self.boost_cycles = 0
-                elif self.band == 15:
-                    self.state, self.slot, self.error = "ERROR", None, True
-                else:
-                    self.band += 1
-                    self.slot = 6
-            else:
-                self.slot = (self.slot + 1) % 8
-        elif self.state == "PRESET":
-            self.preset_left -= 1
-            if self.preset_left <= 0:
-                self.state, self.boost_cycles = "BOOST", 0
-        elif self.state == "BOOST":
-            self.boost_cycles += 1
-            if self.inside >= c["LOCK_CYCLES"]:
-                self.state, self.lock = "LOCK", True
-            elif self.boost_cycles >= c["RECOVERY_CYCLES"]:
-                self._recover(late)
-        elif self.state in ("LOCK", "SPREAD"):
-            if self.outside_run >= c["LOSS_CYCLES"]:
-                self.state, self.lock, self.boost_cycles, self.inside = "BOOST", False, 0, 0
-        self.boost = self.state == "BOOST" and outside
-        return launch
-
-    def _recover(self, late):
-        # toward the sign of the phase error: a late divided clock needs a faster band
-        if self.steps >= self.constants["RECOVERY_STEPS"] or self.band in (0, 15):
-            self.state, self.error = "ERROR", True
-            return
-        self.band += 1 if late else -1
-        self.steps += 1
-        self.state, self.preset_left = "PRESET", self.constants["PRESET_CYCLES"]
-
-    def controls(self):
-        framing = self.state == "SEARCH" and self.slot is not None
-        open_loop = self.state in ("BIAS", "SEARCH", "PRESET", "ERROR")
-        return dict(band=self.band, preset=open_loop, pump_en=not open_loop, boost=self.boost,
-                    tvc_start=framing and self.slot != 7, tvc_reset=not framing or self.slot == 7,
-                    tvc_compare=framing and self.slot == 5)
+    snapshots: dict = field(default_factory=dict)
+    loads: dict = field(default_factory=dict)
 
 
 class Loop:
-    """The plant, the sequencer and the modulator run together from one reference edge to the next."""
+    """The plant and both sides of the logic, from one reference edge to the next."""
 
-    def __init__(self, parameters, constants, target_word, plant, sequencer, mash, edge_index=0):
+    def __init__(self, parameters, constants, plant, reference, divided, edge_index=0, replay=None):
         self.parameters = parameters
         self.constants = constants
         self.plant = plant
-        self.sequencer = sequencer
-        self.mash = mash
+        self.reference = reference
+        self.divided = divided
         self.edge_index = edge_index
+        # another run's loads of the modulator, by divided edge, and the offset of its edge count
+        self.replay = replay
         self.record = Record(edges=[edge_index * PERIOD], cycles=[plant.total_cycles])
-        self.hold_release = None
-        self.plant.set_controls(**sequencer.controls())
+        self.plant.set_controls(**reference.controls())
 
     def _divided_edge(self):
-        count = len(self.plant.divided_edges)
-        if self.hold_release is not None and count >= self.hold_release:
-            self.mash.hold, self.hold_release = False, None
-            self.record.released = count
-        self.record.mash[count - 1] = self.mash.state()
-        self.plant.set_ratio(self.mash.edge())
+        index = len(self.plant.divided_edges) - 1
+        if self.replay is not None:
+            loads, offset = self.replay
+            self.plant.set_ratio(self.divided.rising_edge(None, loads.get(index + offset), replay=True))
+            return
+        if self.reference.pump_en:
+            self.record.snapshots[index] = self.divided.snapshot()
+        self.plant.set_ratio(self.divided.rising_edge(self.reference.request, self.reference.sent))
+        if self.divided.loaded is not None:
+            self.record.loads[index] = self.divided.loaded
 
     def _run_to(self, time):
         while self.plant.advance(time) is not None:
             self._divided_edge()
 
     def period(self):
-        """From just after reference edge k to just after edge k + 1, with the mid-cycle between."""
+        """From just after reference edge k to just after edge k + 1, with the falling edge between."""
         k = self.edge_index
-        plant, sequencer = self.plant, self.sequencer
+        plant, reference = self.plant, self.reference
         self._run_to((k + 0.5) * PERIOD)
         outside, late = plant.outside()
-        launch = sequencer.mid_cycle(outside, late, plant.faster, plant.done)
-        if launch and sequencer.state == "BOOST":
-            self.hold_release = len(plant.divided_edges) + sequencer.hold_edges
-        plant.set_controls(**sequencer.controls())
-        if sequencer.state in ("BIAS", "SEARCH"):
-            self.mash.hold = True
+        reference.falling_edge(outside, late, plant.faster, plant.done, self.divided.ack,
+                               self.divided.spread_active)
+        plant.set_controls(**reference.controls())
         self.record.outside.append(outside)
-        self.record.state.append(sequencer.state)
-        self.record.lock.append(sequencer.lock)
+        self.record.state.append(reference.state)
+        self.record.lock.append(reference.lock)
         self.record.divided_count.append(len(plant.divided_edges))
 
         self._run_to((k + 1) * PERIOD)
@@ -602,8 +643,10 @@ class Outcome:
     lock_time: float
     flag_time: float
     settle_time: float
+    bias_end: float
     search_end: float
     acquisition_end: float
+    divide: float
     band: int
     vctrl: float
     state: str
@@ -627,10 +670,37 @@ def lock_voltage(parameters, band, frequency):
     return parameters.curve(band).voltage(frequency)
 
 
-def reference_run(parameters, constants, target_word, band, start_edge, periods, mash_state):
-    """A run started in exact lock at reference edge start_edge, the modulator in mash_state there: the
-    per-period frequency that lock is judged against."""
-    loop = in_lock(parameters, constants, target_word, band, start_edge, mash_state)
+def in_lock(parameters, constants, target_word, band, edge_index=0, snapshot=None, spread_depth=None, replay=None):
+    """A loop in exact lock in a band, with a divided edge on reference edge edge_index, the modulator in the
+    snapshot's state before it (running from cleared accumulators if none), and with spread_depth, the
+    triangle running from its start in SPREAD."""
+    reference = Reference(constants, target_word, spread_enable=spread_depth is not None, depth=spread_depth or 4)
+    reference.state, reference.band, reference.lock = "LOCK", band, True
+    reference.preset, reference.pump_en, reference.hold = False, True, False
+    divided = Divided(target_word, hold=False)
+    divided.abort = False
+    if snapshot is not None:
+        divided.restore(snapshot)
+    if spread_depth is not None:
+        reference.state, reference.spreading, reference.active_meta = "SPREAD", 1, 1
+        divided.spread, divided.depth = True, spread_depth
+    reference.sent = dict(target=divided.target, hold=divided.hold, spread=divided.spread, depth=divided.depth,
+                          abort=divided.abort)
+    frequency = ratio(target_word - divided.triangle.deviation) * REFERENCE_HZ
+    plant = Plant(parameters, band, lock_voltage(parameters, band, frequency), time=edge_index * PERIOD)
+    if replay is None:
+        plant.set_ratio(divided.rising_edge(reference.request, reference.sent))
+    else:
+        loads, offset = replay
+        plant.set_ratio(divided.rising_edge(None, loads.get(offset - 1), replay=True))
+    return Loop(parameters, constants, plant, reference, divided, edge_index=edge_index, replay=replay)
+
+
+def reference_run(parameters, constants, target_word, band, start_edge, periods, snapshot, loads, first):
+    """A run started in exact lock at reference edge start_edge, the modulator as the snapshot had it before
+    divided edge `first` and loaded as `loads` has it from there: the per-period frequency that lock is judged
+    against."""
+    loop = in_lock(parameters, constants, target_word, band, start_edge, snapshot, replay=(loads, first + 1))
     for _ in range(periods):
         loop.period()
     return np.diff(loop.record.cycles) / PERIOD
@@ -641,11 +711,14 @@ def judge(loop, target_word, case, start_time, confirm):
     parameters, constants, record = loop.parameters, loop.constants, loop.record
     frequency = np.diff(record.cycles) / PERIOD
     states = record.state[:len(frequency)]
-    closed = [index for index, state in enumerate(states) if state in ("BOOST", "LOCK", "SPREAD")]
-    band = loop.sequencer.band
-    common = dict(case=case, band=band, vctrl=loop.plant.v2, state=loop.sequencer.state)
+    searching = [index for index, state in enumerate(states) if state in ("BIAS", "SEARCH")]
+    after = searching[-1] + 1 if searching else 0
+    closed = [index for index, state in enumerate(states) if state in ("BOOST", "LOCK", "SPREAD") and index >= after]
+    band = loop.reference.band
+    common = dict(case=case, band=band, vctrl=loop.plant.v2, state=loop.reference.state,
+                  divide=ratio(target_word))
     never = Outcome(locked=False, lock_time=math.inf, flag_time=math.inf, settle_time=math.inf,
-                    search_end=math.inf, acquisition_end=math.inf, flag_before_settling=False,
+                    bias_end=math.inf, search_end=math.inf, acquisition_end=math.inf, flag_before_settling=False,
                     lock_cycles_needed=0, **common)
     if not closed or not record.lock[-1]:
         return never
@@ -654,35 +727,36 @@ def judge(loop, target_word, case, start_time, confirm):
     while flag > 0 and record.lock[flag - 1]:
         flag -= 1
 
-    # the modulator's ratios line up with a reference run only after the last cycle slip
+    # the modulator's ratios line up with a reference run only after the last cycle slip, once it runs
     offsets = np.asarray(record.divided_count[:len(frequency)]) - np.arange(len(frequency))
     start = first_closed
     slips = np.nonzero(np.diff(offsets[first_closed:]))[0]
     if slips.size:
         start = first_closed + int(slips[-1]) + 1
-    while start < len(frequency) - 1 and record.divided_count[start] - 1 < record.released:
+
+    def running(index):
+        snapshot = record.snapshots.get(record.divided_count[index] - 1)
+        return snapshot is not None and not snapshot[2][1]
+
+    while start < len(frequency) - 1 and not running(start):
         start += 1
-    fractional = target_word & Mash.MASK
-    if fractional:
-        first_edge = round(record.edges[0] / PERIOD)
-        divided = record.divided_count[start] - 1
-        reference = np.full(len(frequency), np.nan)
-        reference[start:] = reference_run(parameters, constants, target_word, band, first_edge + start,
-                                          len(frequency) - start, record.mash[divided])
-    else:
-        reference = np.full(len(frequency), ratio(target_word) * REFERENCE_HZ)
-    settle = settled_from(frequency, np.where(np.isnan(reference), 1.0, reference), record.outside, start)
+    # an integer target's reference run is a constant, unless spread runs after the lock
+    first_edge = round(record.edges[0] / PERIOD)
+    first = record.divided_count[start] - 1
+    reference = np.ones(len(frequency))
+    reference[start:] = reference_run(parameters, constants, target_word, band, first_edge + start,
+                                      len(frequency) - start, record.snapshots[first], record.loads, first)
+    settle = settled_from(frequency, reference, record.outside, start)
     if settle is None or len(frequency) - max(settle, flag) < confirm:
         return never
     outside = np.nonzero(np.asarray(record.outside[:len(frequency)], dtype=bool))[0]
     last_outside = int(outside[-1]) + 1 if outside.size else first_closed
-    # inside samples in a row that the flag would need to rise no earlier than the settling
-    run_start = last_outside
-    needed = max(settle - run_start + 1, 0)
     at = lambda index: record.edges[index] - start_time
+    bias = next((index for index, state in enumerate(states) if state != "BIAS"), 0)
     return Outcome(locked=True, lock_time=max(at(flag), at(settle)), flag_time=at(flag), settle_time=at(settle),
-                   search_end=at(first_closed), acquisition_end=at(max(last_outside, first_closed)),
-                   flag_before_settling=flag < settle, lock_cycles_needed=needed, **common)
+                   bias_end=at(bias), search_end=at(first_closed), acquisition_end=at(max(last_outside, first_closed)),
+                   flag_before_settling=flag < settle,
+                   lock_cycles_needed=max(settle - last_outside + 1, 0), **common)
 
 
 def run_until_locked(loop, target_word, case, start_time, horizon, confirm):
@@ -707,45 +781,57 @@ CONFIRM = 40
 def cold_start(parameters, constants, target_word, trip_offset=0.0, horizon=HORIZON, confirm=CONFIRM):
     """Reset released at time 0 with C1 and C2 empty and the bias off."""
     shifted = replace(parameters, tvc_trip=parameters.tvc_trip + trip_offset)
-    mash = Mash(target_word)
-    plant = Plant(shifted, 0, 0.0, ratio=16 + mash.p, asleep_until=parameters.bias_time)
-    loop = Loop(shifted, constants, target_word, plant, Sequencer(constants, target_word), mash)
+    divided = Divided()
+    plant = Plant(shifted, 0, 0.0, ratio=16 + divided.mash.state.p, asleep_until=parameters.bias_time)
+    loop = Loop(shifted, constants, plant, Reference(constants, target_word), divided)
     case = f"cold start to {ratio(target_word):.6f}, tvc {trip_offset * 100:+.0f}%"
     return run_until_locked(loop, target_word, case, 0.0, horizon, confirm)
 
 
-def in_lock(parameters, constants, target_word, band, edge_index=0, mash_state=None):
-    """A loop in exact lock at a target in a band, with a divided edge on reference edge edge_index and the
-    modulator in mash_state before it (cleared accumulators if none)."""
-    vctrl = lock_voltage(parameters, band, ratio(target_word) * REFERENCE_HZ)
-    mash = Mash(target_word, hold=False)
-    if mash_state is not None:
-        mash.restore(mash_state)
-    plant = Plant(parameters, band, vctrl, time=edge_index * PERIOD)
-    plant.set_ratio(mash.edge())
-    sequencer = Sequencer(constants, target_word)
-    sequencer.state, sequencer.lock, sequencer.band = "LOCK", True, band
-    return Loop(parameters, constants, target_word, plant, sequencer, mash, edge_index=edge_index)
-
-
-def retarget(parameters, constants, old_word, new_word, old_band, trip_offset=0.0, settle_periods=200,
-             horizon=HORIZON, confirm=CONFIRM, spread=None):
-    """A TARGET write from lock at old_word (with the triangle at `spread` deviation, if given), timed from the
-    mid-cycle at which the write is taken."""
+def retarget(parameters, constants, old_word, new_word, old_band, trip_offset=0.0, settle_periods=100,
+             horizon=HORIZON, confirm=CONFIRM, spread_depth=None):
+    """A TARGET write from lock at old_word (in SPREAD with spread_depth, if given, the triangle taken to its
+    bottom first), timed from the falling edge that takes the write."""
     shifted = replace(parameters, tvc_trip=parameters.tvc_trip + trip_offset)
-    loop = in_lock(shifted, constants, old_word, old_band)
-    if spread is not None:
-        loop.mash.deviation = spread
-        loop.sequencer.state = "SPREAD"
-    for _ in range(settle_periods):
+    loop = in_lock(shifted, constants, old_word, old_band, spread_depth=spread_depth)
+    periods = settle_periods
+    if spread_depth is not None:
+        periods += modulator.SPREAD_CYCLES * old_word // new_word
+    for _ in range(periods):
         loop.period()
-    start = loop.edge_index * PERIOD + PERIOD / 2
-    loop.mash.target, loop.mash.deviation = new_word, 0
-    loop.sequencer.retarget(new_word)
+    start = (loop.edge_index + 0.5) * PERIOD
+    loop.reference.write_target(new_word)
     loop.record = Record(edges=[loop.edge_index * PERIOD], cycles=[loop.plant.total_cycles])
-    case = (f"retarget from {ratio(old_word):.6f}{' in spread' if spread else ''} to {ratio(new_word):.6f}, "
-            f"tvc {trip_offset * 100:+.0f}%")
+    case = (f"retarget from {ratio(old_word):.6f}{' in spread' if spread_depth else ''} to {ratio(new_word):.6f},"
+            f" tvc {trip_offset * 100:+.0f}%")
     return run_until_locked(loop, new_word, case, start, horizon, confirm)
+
+
+# the model's rows at one corner
+
+def targets(step=1 / 64, low=18.0, high=24.0):
+    count = int(round((high - low) / step))
+    return [word(low + index * step) for index in range(count + 1)]
+
+
+def sweep(parameters, constants, words=None, offsets=(0.01, -0.01), spread_depth=4):
+    """Cold starts to every target with the tvc's decision point moved by each offset, then the retargets
+    18.0 to 24.0 and back, and 24.0 in spread to 18.0, each with the same offsets."""
+    outcomes = []
+    chosen = {}
+    for target_word in words or targets():
+        for offset in offsets:
+            outcome = cold_start(parameters, constants, target_word, offset)
+            outcomes.append(outcome)
+            if outcome.locked:
+                chosen.setdefault(target_word, outcome.band)
+    low, high = word(18.0), word(24.0)
+    for old, new, depth in ((low, high, None), (high, low, None), (high, low, spread_depth)):
+        if old not in chosen:
+            raise ModelError(f"no cold start to {ratio(old):.1f} locked, so no retarget starts from it")
+        for offset in offsets:
+            outcomes.append(retarget(parameters, constants, old, new, chosen[old], offset, spread_depth=depth))
+    return outcomes
 
 
 # sampled open-loop gain
@@ -803,28 +889,81 @@ def mash_jitter(parameters, kvco, divide, low=10e3, high=20e6, points=2000):
     return math.sqrt(np.trapezoid(one_sided * closed, frequency))
 
 
-# the model's rows at one corner
+# spread
 
-def targets(step=1 / 64, low=18.0, high=24.0):
-    count = int(round((high - low) / step))
-    return [word(low + index * step) for index in range(count + 1)]
+def spread_depth(parameters, constants, target_word, band, depth=4, triangles=2):
+    """The output's down-spread in percent: a triangle fitted to the per-period frequency over whole
+    triangles of spread from lock, its depth taken from the fit's top."""
+    loop = in_lock(parameters, constants, target_word, band, spread_depth=depth)
+    for _ in range(2 * modulator.SPREAD_CYCLES * triangles):
+        loop.period()
+    frequency = np.diff(loop.record.cycles) / PERIOD
+    divided = np.asarray(loop.record.divided_count[:len(frequency)], dtype=float)
+
+    # the triangle's phase follows the divided edges: 0 at its top, 1 at its bottom
+    position = np.mod(divided - divided[0], 2 * modulator.SPREAD_CYCLES) / modulator.SPREAD_CYCLES
+    shape = np.where(position <= 1, position, 2 - position)
+    basis = np.column_stack([np.ones_like(shape), shape])
+    (top, swing), *_ = np.linalg.lstsq(basis, frequency, rcond=None)
+    return -swing / top * 100
 
 
-def sweep(parameters, constants, words=None, offsets=(0.01, -0.01)):
-    """Cold starts to every target with the tvc's decision point moved by each offset, then the retargets
-    18.0 to 24.0 and back, and one from spread, each with the same offsets."""
-    outcomes = []
-    chosen = {}
-    for target_word in words or targets():
-        for offset in offsets:
-            outcome = cold_start(parameters, constants, target_word, offset)
-            outcomes.append(outcome)
-            if outcome.locked:
-                chosen.setdefault(target_word, outcome.band)
-    low, high = word(18.0), word(24.0)
-    for old, new in ((low, high), (high, low)):
-        if old not in chosen:
-            raise ModelError(f"no cold start to {ratio(old):.1f} locked, so no retarget starts from it")
-        for offset in offsets:
-            outcomes.append(retarget(parameters, constants, old, new, chosen[old], offset))
-    return outcomes
+def margins(parameters, outcomes):
+    """The worst phase margin with the pump normal and doubled, over the bands that the locked cases used, each
+    band at its smallest and largest Kvco/N: (margin, unity-gain Hz, case) for each."""
+    spans = {}
+    for outcome in outcomes:
+        if outcome.locked:
+            gain = parameters.curve(outcome.band).gain(outcome.vctrl) / outcome.divide
+            low, high = spans.get(outcome.band, (gain, gain))
+            spans[outcome.band] = (min(low, gain), max(high, gain))
+    if not spans:
+        raise ModelError("no case locked, so no band's loop gain is known")
+    worst = {}
+    for boosted in (False, True):
+        found = []
+        for band, ends in sorted(spans.items()):
+            for gain in sorted(set(ends)):
+                margin, unity = phase_margin(parameters, gain, 1.0, boosted)
+                found.append((margin, unity, f"band {band}, Kvco/N {gain / 1e6:.2f} MHz/V"))
+        worst[boosted] = min(found)
+    return worst[False], worst[True]
+
+
+def summary(parameters, constants, outcomes, spread_words):
+    """The model's figures at a corner, each worst with the case that set it."""
+    figures, cases = {}, {}
+    worst = max(outcomes, key=lambda outcome: outcome.lock_time)
+    figures["lock_us"] = worst.lock_time * 1e6 if worst.locked else HORIZON * 1e6
+    cases["lock_us"] = worst.case + ("" if worst.locked else f": no lock within {HORIZON * 1e6:g} us")
+    if worst.locked:
+        figures.update(lock_bias_us=worst.bias_end * 1e6,
+                       lock_search_us=(worst.search_end - worst.bias_end) * 1e6,
+                       lock_acquisition_us=(worst.acquisition_end - worst.search_end) * 1e6,
+                       lock_settling_us=(worst.lock_time - worst.acquisition_end) * 1e6,
+                       lock_flag_us=worst.flag_time * 1e6)
+    figures["model_cases"] = len(outcomes)
+    figures["model_unlocked"] = sum(not outcome.locked for outcome in outcomes)
+    figures["flag_before_settling"] = sum(outcome.flag_before_settling for outcome in outcomes)
+    needed = max(outcomes, key=lambda outcome: outcome.lock_cycles_needed)
+    figures["lock_cycles_needed"] = needed.lock_cycles_needed
+    cases["lock_cycles_needed"] = needed.case
+
+    (normal, unity_normal, normal_case), (boost, unity_boost, boost_case) = margins(parameters, outcomes)
+    figures.update(pm_normal_deg=normal, unity_normal_mhz=unity_normal / 1e6,
+                   pm_boost_deg=boost, unity_boost_mhz=unity_boost / 1e6)
+    cases.update(pm_normal_deg=normal_case, pm_boost_deg=boost_case)
+
+    bands = {}
+    for outcome in outcomes:
+        if outcome.locked and outcome.case.startswith("cold start"):
+            bands.setdefault(word(outcome.divide), outcome.band)
+    depths = []
+    for target_word in spread_words:
+        if target_word not in bands:
+            raise ModelError(f"no cold start to {ratio(target_word):.6f} locked, so its spread is not known")
+        depths.append((spread_depth(parameters, constants, target_word, bands[target_word]), target_word))
+    depth, target_word = max(depths, key=lambda item: abs(item[0] - 0.5))
+    figures["spread_depth_pct"] = depth
+    cases["spread_depth_pct"] = f"spread code 4 in lock at {ratio(target_word):.6f}"
+    return figures, cases
