@@ -532,11 +532,11 @@ figure                 value   meaning
 ``failures``           0       failed cases
 ``cases``              79      cases run
 ``unknown_outputs``    0       samples with an unknown output, reset test
-``cpu_s``              4.8     CPU seconds of iverilog and vvp
+``cpu_s``              4.2     CPU seconds of iverilog and vvp
 =====================  ======  ==========================================
 
 Run: ``signoff sim signoff/kedss.toml logic --corner tt``, RTL (no corner),
-commit 0f38657. The whole run took 6.2 s of CPU.
+commit 2e613ac. The whole run took 5.8 s of CPU (user and system).
 
 ``tests/test_logic.py`` runs every suite through the same code, builds every
 wrapper, checks that the Makefile's ``LOGIC_RTL`` lists the bench's sources,
