@@ -407,6 +407,7 @@ class Reference:
         self.preset, self.pump_en, self.boost = True, False, False
         self.tvc_start, self.tvc_reset, self.tvc_compare = False, True, False
         self.lock, self.hold, self.launch, self.search_error = False, True, False, False
+        self.done_armed = False
         self.inside = self.outside_run = 0
         self.write = None
 
@@ -437,7 +438,8 @@ class Reference:
                 if self.count >= c["PRESET_CYCLES"] and idle:
                     framing, slot = True, 0
             elif self.slot == 5:
-                if faster and done:
+                # done as it stood before the comparator's edge: a window that closes after it was read open
+                if faster and self.done_armed:
                     state, framing, count, steps, launch = "BOOST", False, 1, 0, True
                 elif self.band == 15:
                     state, framing, error, launch = "ERROR", False, True, True
@@ -510,6 +512,7 @@ class Reference:
         self.boost = closed and state == "BOOST" and outside
         self.tvc_start, self.tvc_reset = frame_open, not frame_open
         self.tvc_compare = frame_open and slot == 5
+        self.done_armed = bool(done) if frame_open and slot == 5 else self.done_armed and frame_open
         self.lock = state in ("LOCK", "SPREAD")
         self.hold = state in ("BIAS", "SEARCH", "ERROR")
         self.launch, self.search_error = launch, error
@@ -688,19 +691,19 @@ def in_lock(parameters, constants, target_word, band, edge_index=0, snapshot=Non
                           abort=divided.abort)
     frequency = ratio(target_word - divided.triangle.deviation) * REFERENCE_HZ
     plant = Plant(parameters, band, lock_voltage(parameters, band, frequency), time=edge_index * PERIOD)
-    if replay is None:
-        plant.set_ratio(divided.rising_edge(reference.request, reference.sent))
-    else:
-        loads, offset = replay
-        plant.set_ratio(divided.rising_edge(None, loads.get(offset - 1), replay=True))
-    return Loop(parameters, constants, plant, reference, divided, edge_index=edge_index, replay=replay)
+    loop = Loop(parameters, constants, plant, reference, divided, edge_index=edge_index, replay=replay)
+
+    # the divided edge on the start edge, which the pfd has already paired with it
+    plant.divided_edges.append(plant.time)
+    loop._divided_edge()
+    return loop
 
 
 def reference_run(parameters, constants, target_word, band, start_edge, periods, snapshot, loads, first):
     """A run started in exact lock at reference edge start_edge, the modulator as the snapshot had it before
     divided edge `first` and loaded as `loads` has it from there: the per-period frequency that lock is judged
     against."""
-    loop = in_lock(parameters, constants, target_word, band, start_edge, snapshot, replay=(loads, first + 1))
+    loop = in_lock(parameters, constants, target_word, band, start_edge, snapshot, replay=(loads, first))
     for _ in range(periods):
         loop.period()
     return np.diff(loop.record.cycles) / PERIOD
