@@ -310,6 +310,37 @@ class CoreBench:
         """The smaller magnitude of the phase error at which outside sets, fb late and fb early."""
         return min(self.windows())
 
+    def reset_pulse(self):
+        """The time both of the pfd's pulses last with ref and fb nearly in step: both currents flow this long
+        each cycle."""
+        lines = [
+            "vdd vdd 0 {vdd}",
+            "vref_pulses ref_in_source 0 pulse(0 {vdd} 12n 0.3n 0.3n 12.2n 25n)",
+            "rref ref_in_source ref_in 100",
+            "xrefbuf ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4",
+            "vfb_pulses fb_source 0 pulse(0 {vdd} 12n 0.3n 0.3n 6n 25n)",
+            "rfb fb_source fb_in 100",
+            "xfbbuf fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__buf_1",
+            "xpfd ref fb up upb dn dnb outside late vdd 0 pfd",
+            "xpump up upb dn dnb 0 vdd ibias out vdd 0 pump",
+            "iibias ibias 0 10u",
+            "xfilter out vpre 0 vdd 0 filter",
+            "vpre vpre 0 0.9",
+            f".ic v(out)=0.9 v(xfilter.{self.c1_node()})=0.9",
+            ".options method=trap klu",
+            ".control",
+            "tran 10p 100.01n 0 20p",
+            f"meas tran up_width trig v(up) val={self.vdd / 2} rise=3 targ v(up) val={self.vdd / 2} fall=3",
+            f"meas tran dn_width trig v(dn) val={self.vdd / 2} rise=3 targ v(dn) val={self.vdd / 2} fall=3",
+            ".endc",
+        ]
+        found = self.measures("pfd_reset", lines, ["up_width", "dn_width"])
+        widths = found["up_width"], found["dn_width"]
+        if not all(0 < width < 5e-9 for width in widths):
+            raise MeasureError(f"the pfd's pulses in step are {widths[0] * 1e9:.3f} and {widths[1] * 1e9:.3f} ns")
+        # the buffers' delays differ, so one pulse also carries that difference and the shorter is the reset
+        return min(widths)
+
     def windows(self):
         """The magnitude of the phase error at which outside sets, with fb late and with fb early."""
         return tuple(window_edge(self.outside, sign, low=1e-9, high=6e-9, steps=7) for sign in (1, -1))

@@ -101,3 +101,15 @@ def settling_core(text, control, frequency, ratio, center):
         ".ends",
     ]
     return "\n".join(lines) + "\n"
+
+
+def model_error_pct(transistor, modelled):
+    """The largest difference between the model's and the transistors' phase error at the same reference
+    edges, as a share of the transistors' error at the first."""
+    transistor = np.asarray(transistor, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if transistor.ndim != 1 or transistor.shape != modelled.shape or transistor.size < 2:
+        raise MeasureError(f"{transistor.size} transistor and {modelled.size} model phase errors to compare")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(modelled))) or transistor[0] == 0:
+        raise MeasureError("the phase errors to compare need a finite step at the first edge")
+    return float(np.max(np.abs(modelled - transistor)) / abs(transistor[0]) * 100)

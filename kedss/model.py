@@ -970,3 +970,37 @@ def summary(parameters, constants, outcomes, spread_words):
     figures["spread_depth_pct"] = depth
     cases["spread_depth_pct"] = f"spread code 4 in lock at {ratio(target_word):.6f}"
     return figures, cases
+
+
+# the transistor runs' comparison
+
+def phase_step(parameters, band, vctrl, c1, first_error, edges, divide=24, boost_first=False):
+    """The model's phase error at each of `edges` reference edges, started with vctrl and the C1 node as given
+    and the divided clock first_error late at the first edge (at PERIOD), the pump doubled in each cycle after
+    one outside the window, as BOOST does, and at the first edge as boost_first says."""
+    curve = parameters.curve(band)
+
+    def run(late, count):
+        plant = Plant(parameters, band, vctrl, c1, ratio=divide)
+        plant.cycles = divide - cycles(curve, Segment(vctrl, c1, 0.0, False, parameters), PERIOD + late)
+        plant.set_controls(pump_en=True, preset=False, boost=boost_first)
+        for edge in range(1, count + 1):
+            while plant.advance(edge * PERIOD) is not None:
+                pass
+            plant.reference_edge()
+            while plant.advance((edge + 0.5) * PERIOD) is not None:
+                pass
+            plant.set_controls(boost=plant.outside()[0])
+        while plant.advance((count + 0.95) * PERIOD) is not None:
+            pass
+        return [error for _, error in plant.errors]
+
+    # an up pulse speeds the ring while it lasts, so the start is moved until the first edge's error is the one
+    # given
+    late = first_error
+    for _ in range(4):
+        late += first_error - run(late, 1)[0]
+    errors = run(late, edges)
+    if len(errors) < edges:
+        raise ModelError(f"{len(errors)} of {edges} reference edges found a divided edge in the model")
+    return np.array(errors[:edges])

@@ -167,3 +167,17 @@ def test_settling_core_bad_input_fails():
         settling_core(CORE, [0.8, 0.9], [960e6, 930e6], 24, 960e6)
     with pytest.raises(MeasureError):
         settling_core(CORE, [0.9, 0.8], [930e6, 960e6], 24, 960e6)
+
+
+def test_model_error_is_the_largest_difference_over_the_first_step():
+    from kedss.loop import model_error_pct
+
+    transistor = [1.5e-9, 1.0e-9, 0.5e-9, 0.2e-9]
+    assert model_error_pct(transistor, [1.5e-9, 1.1e-9, 0.5e-9, 0.2e-9]) == pytest.approx(100 / 15)
+    assert model_error_pct(transistor, [1.5e-9, 1.0e-9, 0.2e-9, 0.2e-9]) == pytest.approx(20)
+    assert model_error_pct([-1.5e-9, -1.0e-9], [-1.5e-9, -0.7e-9]) == pytest.approx(20)
+    for bad in ([1.5e-9], [0.0, 1e-9], [1.5e-9, float("nan")]):
+        with pytest.raises(MeasureError):
+            model_error_pct(bad, [1.5e-9] * len(bad))
+    with pytest.raises(MeasureError):
+        model_error_pct(transistor, transistor[:3])

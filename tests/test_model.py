@@ -296,3 +296,33 @@ def test_mash_jitter_falls_with_the_loop_bandwidth():
     narrow = model.mash_jitter(replace(p, up=6e-6, down=6e-6), 400e6, 24)
     assert 5e-12 < wide < 200e-12
     assert narrow < wide / 2
+
+
+# comparison with the transistor runs
+
+def test_the_phase_step_starts_at_the_given_error_and_decays():
+    p = parameters()
+    vctrl = p.curve(8).voltage(960e6)
+    errors = model.phase_step(p, 8, vctrl, vctrl, 1.5e-9, 11)
+    assert errors[0] == pytest.approx(1.5e-9, abs=1e-13)
+    assert np.all(np.diff(errors[:8]) < 0)
+    early = model.phase_step(p, 8, vctrl, vctrl, -1.5e-9, 11)
+    assert early[0] == pytest.approx(-1.5e-9, abs=1e-13)
+    assert np.all(np.diff(early[:8]) > 0)
+
+
+@pytest.mark.parametrize("change", ["pump", "kvco"])
+def test_a_doubled_pump_or_kvco_moves_the_step_response_past_twenty_percent(change):
+    from kedss.loop import model_error_pct
+
+    p = parameters()
+    vctrl = p.curve(8).voltage(960e6)
+    nominal = model.phase_step(p, 8, vctrl, vctrl, 1.5e-9, 11)
+    if change == "pump":
+        changed = replace(p, up=2 * p.up, down=2 * p.down, up_boost=2 * p.up_boost, down_boost=2 * p.down_boost)
+    else:
+        volts, hertz = p.bands[8].volts, p.bands[8].hertz
+        middle = p.curve(8)(vctrl)
+        changed = replace(p, bands={**p.bands, 8: (volts, tuple(middle + 2 * (h - middle) for h in hertz))})
+    assert model_error_pct(nominal, nominal) == 0
+    assert model_error_pct(nominal, model.phase_step(changed, 8, vctrl, vctrl, 1.5e-9, 11)) > 20
