@@ -16,9 +16,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kedss.corebench import TARGET, XSPICE_INIT, CoreBench, body, logic_levels, start_levels  # noqa: E402
-from kedss.loop import (correction, cycle_counts, edge_delay, lock_figures, settling_core,  # noqa: E402
-                        start_figures)
-from kedss.measure import MeasureError, crossings, read_wrdata  # noqa: E402
+from kedss import model  # noqa: E402
+from kedss.loop import (correction, cycle_counts, edge_delay, lock_figures, model_error_pct,  # noqa: E402
+                        settling_core, start_figures)
+from kedss.measure import MeasureError, crossings, phase_errors, read_wrdata  # noqa: E402
 from kedss.netlist import mosfets  # noqa: E402
 from kedss.plots import lock_transient  # noqa: E402
 from kedss.stimulus import reference_pwl  # noqa: E402
@@ -109,13 +110,19 @@ class Run(CoreBench):
         return edges[later[0]], edges[later[0] - 1], delay, time, values
 
 
-def settling(run, band, vlock, vlock_core, core_mhz, window):
-    """The settling run: every block on transistors but the oscillator and divider. Their curve is the band's,
-    measured on the oscillator bench about the core's lock voltage and scaled by the frequency that the core's
-    own oscillator gave at vlock."""
+def oscillator_curve(run, band, vlock, vlock_core, core_mhz):
+    """The band's curve about the core's lock voltage, measured on the oscillator bench in one stepped run and
+    scaled by the frequency that the core's own oscillator gave at vlock."""
     control = [vlock_core + step for step in CURVE]
-    bench = run.frequencies([(band, volts) for volts in control])
-    frequency = [value * core_mhz * 1e6 / float(np.interp(vlock, control, bench)) for value in bench]
+    guesses = [core_mhz * 1e6 * (1 + 0.4 * step) for step in CURVE]
+    bench = run.staircase([(band, volts) for volts in control], guesses, name="vco_curve")
+    scale = core_mhz * 1e6 / float(np.interp(vlock, control, bench))
+    return control, [value * scale for value in bench]
+
+
+def settling(run, band, curve, vlock_core, window):
+    """The settling run: every block on transistors but the oscillator and divider, which follow the curve."""
+    control, frequency = curve
     core = run.folder / "settling_core.spice"
     core.write_text(settling_core((ROOT / "core/kedss_core.spice").read_text(), control, frequency, RATIO,
                                   TARGET))
@@ -135,11 +142,46 @@ def settling(run, band, vlock, vlock_core, core_mhz, window):
     slope = np.gradient(frequency, control)
     figures.update({"settling_kvco_mhz_per_v": float(np.interp(vlock_core, control, slope)) / 1e6,
                     "settling_cpu_s": cpu})
+    step = edge_errors(time, traces, run.vdd / 2, first, int(SETTLING_RUN / PERIOD))
     title = (f"bench loop, corner {run.corner}, settling run (behavioural oscillator and divider): "
              f"band {band}, N = {RATIO}")
-    lock_transient(run.folder / "lock.png", time, traces, window, title, run.vdd / 2)
     np.savez_compressed(run.folder / "settling.npz", time=time, **traces)
-    return figures
+    return figures, step, (time, traces, title)
+
+
+def edge_errors(time, traces, threshold, first, count):
+    """The phase error at each of `count` reference edges from the one after first, the vctrl just before the
+    first of them, and whether the pump was doubled there."""
+    ref = crossings(time, traces["ref"], threshold, "rise")
+    ref = ref[ref > first - 1e-9]
+    errors = phase_errors(ref[:count], crossings(time, traces["fb"], threshold, "rise"))
+    if errors.size != min(count, ref.size) or errors.size < 2:
+        raise MeasureError(f"{errors.size} of {count} reference edges have a divided edge near them")
+    boost = bool(np.interp(ref[0], time, traces["boost"]) > threshold)
+    return {"edges": ref[:errors.size], "errors": errors, "boost": boost,
+            "vctrl": float(np.interp(ref[0] - 1e-9, time, traces["vctrl"]))}
+
+
+def loop_parameters(run, band, curve, vpre):
+    """What the model needs for the loop's step response, measured in this run: the band's curve, the pump at
+    the lock voltage, R, C1, C2, the window and the reset pulse. The search's and preset's parameters play no
+    part in a closed-loop step and are left at neutral values."""
+    from kedss import pump
+
+    control, frequency = curve
+    resistance, c1, c2 = run.filter_elements()
+    late, early = run.windows()
+    currents = pump.model_currents(run, float(np.interp(TARGET, frequency, control)))
+    return model.Parameters(bands={band: (tuple(control), tuple(frequency))}, resistance=resistance, c1=c1, c2=c2,
+                            window_late=late, window_early=early, reset_pulse=run.reset_pulse(), tvc_trip=0.0,
+                            vpre=vpre, bias_time=0.0, preset_tau=1e-9, corner=run.corner, **currents)
+
+
+def compared(parameters, band, step, c1):
+    """model_error_pct of a transistor run's phase errors against the model started from the same state."""
+    modelled = model.phase_step(parameters, band, step["vctrl"], c1, step["errors"][0], step["errors"].size,
+                                RATIO, step["boost"])
+    return model_error_pct(step["errors"], modelled), modelled
 
 
 def in_lock(run, band, vlock, kvco):
@@ -179,7 +221,7 @@ def in_lock(run, band, vlock, kvco):
                "transistor_run_cpu_min": iterations_per_us * (RUN + SETTLE) * 1e6 * ITERATION_COST / 60,
                "in_lock_cpu_s": cpu}
     np.savez_compressed(run.folder / "in_lock.npz", time=time, **traces)
-    return figures
+    return figures, edge_errors(time, traces, threshold, first, IN_LOCK_CYCLES + 1)
 
 
 def transistor_run(run, band, vlock, kvco, window):
@@ -253,8 +295,19 @@ def main():
     if os.environ.get("KEDSS_LOOP_RUN") == "transistor":
         return transistor_run(run, band, vlock, kvco, window)
 
-    figures = in_lock(run, band, vlock, kvco)
-    figures.update(settling(run, band, vlock, figures["in_lock_vctrl_v"], figures["in_lock_start_mhz"], window))
+    figures, ten = in_lock(run, band, vlock, kvco)
+    vlock_core, core_mhz = figures["in_lock_vctrl_v"], figures["in_lock_start_mhz"]
+    curve = oscillator_curve(run, band, vlock, vlock_core, core_mhz)
+    settled, step, plot = settling(run, band, curve, vlock_core, window)
+    figures.update(settled)
+
+    # the model from the start of each run, on parameters measured here; both runs start with C1 at vctrl
+    parameters = loop_parameters(run, band, curve, vpre)
+    figures["model_error_pct"], _ = compared(parameters, band, ten, vlock_core)
+    figures["settling_model_error_pct"], modelled = compared(parameters, band, step, vlock_core + OFFSET)
+    time, traces, title = plot
+    lock_transient(run.folder / "lock.png", time, traces, window, title, run.vdd / 2,
+                   model_edges=(step["edges"], modelled))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if not figures["count_min"] == figures["count_max"] == RATIO:

@@ -6,7 +6,7 @@ import numpy as np
 
 from kedss import ngspice
 from kedss.kit import standard_cells
-from kedss.measure import MeasureError
+from kedss.measure import MeasureError, filter_elements
 from kedss.netlist import subcircuits
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -344,6 +344,29 @@ class CoreBench:
     def windows(self):
         """The magnitude of the phase error at which outside sets, with fb late and with fb early."""
         return tuple(window_edge(self.outside, sign, low=1e-9, high=6e-9, steps=7) for sign in (1, -1))
+
+    def filter_elements(self):
+        """R, C1 and C2 of the filter cell at the corner, from its admittance at vctrl with the preset open."""
+        lines = [
+            "vdd vdd 0 {vdd}",
+            "vpreset preset 0 0",
+            "vpre vpre 0 0.9",
+            "vctrl vctrl 0 dc 0.9 ac 1",
+            "xfilter vctrl vpre preset vdd 0 filter",
+            ".control",
+            "ac dec 5 1k 10g",
+            "wrdata admittance.txt i(vctrl)",
+            ".endc",
+        ]
+        self.simulate("filter_ac", lines)
+        try:
+            table = np.loadtxt(self.folder / "admittance.txt", ndmin=2)
+        except (OSError, ValueError) as error:
+            raise MeasureError(f"the filter's admittance cannot be read: {error}") from None
+        if table.shape[1] < 3:
+            raise MeasureError("the filter's admittance has no imaginary column")
+        # the source's current flows into its + node, so the admittance seen from vctrl is its negative
+        return filter_elements(table[:, 0], -(table[:, 1] + 1j * table[:, 2]))
 
     def c1_node(self):
         ports, lines = self.found["filter"]

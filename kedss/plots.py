@@ -7,8 +7,9 @@ import numpy as np  # noqa: E402
 from kedss.measure import crossings  # noqa: E402
 
 
-def lock_transient(path, time, traces, window, title, threshold):
-    """vctrl, the phase error of every reference cycle against the window, and the boost level."""
+def lock_transient(path, time, traces, window, title, threshold, model_edges=None):
+    """vctrl, the phase error of every reference cycle against the window, and the boost level; model_edges
+    (edge times, phase errors) overlays the model's step response."""
     reference = crossings(time, traces["ref"], threshold, "rise")
     feedback = crossings(time, traces["fb"], threshold, "rise")
     errors = []
@@ -21,7 +22,12 @@ def lock_transient(path, time, traces, window, title, threshold):
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 6.5), dpi=90)
     axes[0].plot(time * 1e6, traces["vctrl"], lw=0.8)
     axes[0].set_ylabel("vctrl (V)")
-    axes[1].plot(errors[:, 0] * 1e6, errors[:, 1] * 1e9, ".", ms=4)
+    axes[1].plot(errors[:, 0] * 1e6, errors[:, 1] * 1e9, ".", ms=4, label="run")
+    if model_edges is not None:
+        edges, modelled = model_edges
+        axes[1].plot(np.asarray(edges) * 1e6, np.asarray(modelled) * 1e9, "-", lw=0.9, color="tab:green",
+                     label="model")
+        axes[1].legend(fontsize=8)
     for sign in (1, -1):
         axes[1].axhline(sign * window * 1e9, color="tab:red", lw=0.8, ls="--")
     axes[1].set_ylabel("fb − ref (ns)")
