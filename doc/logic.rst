@@ -141,8 +141,11 @@ output             high in slots
 ``tvc_compare``    5
 =================  =====================================
 
-``faster`` and ``done`` are sampled on slot 6. If both are 1 the state is
-BOOST from that mid-cycle, with ``preset`` low, ``pump_en`` high and the TVC
+``done`` is registered on slot 5, the edge that raises ``tvc_compare`` and so
+comes before the comparator's edge, and ``faster`` is sampled on slot 6. A
+window that closes after the comparator's edge was compared while open, which
+reads as faster, so its ``done`` must not count. If ``faster`` and the
+registered ``done`` are both 1 the state is BOOST from that mid-cycle, with ``preset`` low, ``pump_en`` high and the TVC
 held in reset. If not, the band steps up by one on slot 6 and the next frame
 measures it. When band 15 does not fire, the state is ERROR on slot 6 of its
 frame.
@@ -457,17 +460,19 @@ fails stays in the list and is counted. The kedss_logic testbenches share
 tasks. Register read-back goes through ``rdata``. The TVC stand-in
 (``tvc_standin.sv``) is released on the reference edge after ``tvc_start``,
 sets ``done`` four edges later for the bands in a mask and latches ``faster``
-on the edge where ``tvc_compare`` is high for the bands in another mask. The
-pfd stand-in sets ``outside`` 5 ns after each reference edge from a script, a
+on the edge where ``tvc_compare`` is high for the bands in another mask. For
+the bands in a third mask, ``done`` rises 5 ns after the comparator's edge
+instead. The pfd stand-in sets ``outside`` 5 ns after each reference edge from a script, a
 constant or a seeded random draw, and sets ``late`` with ``outside`` only. The
 divided clock can be stopped.
 
 ==================  =====  ==========================================================
 testbench           cases  content
 ==================  =====  ==========================================================
-tb_logic            20     reset levels, release on the third falling edge, BIAS
+tb_logic            21     reset levels, release on the third falling edge, BIAS
                            length with writes in cycles 1, 10 and 31, frame timing,
-                           band stepping, faster without done, ERROR at band 15,
+                           band stepping, faster without done, a done that rises
+                           after the comparator's edge, ERROR at band 15,
                            boost against outside, LOCK on exactly the 64th inside
                            sample after a run of 63, loss after 4 outside, integer
                            and fractional p, read-back of every register through

@@ -55,6 +55,7 @@ module kedss_sequencer
   logic [2:0]             slot;
   logic                   recovering;
   logic                   late_seen;
+  logic                   done_armed;
 
   state_t                 state_next;
   logic [3:0]             band_next;
@@ -96,7 +97,7 @@ module kedss_sequencer
             slot_next    = 3'd0;
           end
         end else if (slot == 3'd5) begin
-          if (faster && done) begin
+          if (faster && done_armed) begin
             state_next   = BOOST;
             framing_next = 1'b0;
             count_next   = COUNT_WIDTH'(1);
@@ -198,6 +199,7 @@ module kedss_sequencer
       slot         <= 3'd0;
       recovering   <= 1'b0;
       late_seen    <= 1'b0;
+      done_armed   <= 1'b0;
       preset       <= 1'b1;
       pump_en      <= 1'b0;
       boost        <= 1'b0;
@@ -230,6 +232,13 @@ module kedss_sequencer
       hold         <= state_next == BIAS || state_next == SEARCH || state_next == ERROR;
       launch       <= launch_next;
       search_error <= error_next;
+
+      // done is taken on the edge that raises compare, before the comparator is clocked, because a
+      // window that closes after the comparator's edge was read while open and reads as faster
+      if (frame_open_next && slot_next == 3'd5)
+        done_armed <= done;
+      else if (!frame_open_next)
+        done_armed <= 1'b0;
 
       // sign of the last phase error outside the window, for band recovery
       if (pump_en && outside)

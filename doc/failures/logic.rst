@@ -88,6 +88,22 @@ nonblocking load had landed, so it left one edge after the load and dropped
 the first value. It now tests 1 ns after each edge. Shown by
 tests/test_modulator.py, test_twin_matches_rtl.
 
+Slow band read as faster through a late done
+--------------------------------------------
+
+The sequencer took ``faster`` and ``done`` together on mid-cycle 6 of a frame,
+half a period after the comparator is clocked on edge 6. A band slow enough
+for its third divided edge to fall between edge 6 and mid-cycle 6 was
+compared with its divided window still open, which reads as faster, and then
+showed ``done`` by mid-cycle 6, so the search stopped on it. At the slow
+corner band 0 or 1 at N = 24 can do this, since a divided period of about
+53 ns ends the window up to 160 ns after the release, with edge 6 at 125 ns.
+The loop model's TVC showed it. ``done`` is now registered on the falling
+edge that raises ``tvc_compare`` (mid-cycle 5), before the comparator's edge,
+and the decision on mid-cycle 6 takes ``faster`` with that register. Shown by
+tb_logic, case "done rising after the comparator's edge does not fire", which
+fails on the old sequencer.
+
 Icarus 13 limits
 ----------------
 

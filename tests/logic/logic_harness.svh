@@ -18,6 +18,7 @@
 
   logic [15:0] faster_bands = '0;
   logic [15:0] done_bands = '1;
+  logic [15:0] late_done_bands = '0;
 
   always #(TREF / 2) ref_clk = !ref_clk;
 
@@ -34,7 +35,7 @@
 
   tvc_standin u_tvc (
     .ref_clk, .start (tvc_start), .reset (tvc_reset), .compare (tvc_compare),
-    .band, .faster_bands, .done_bands, .faster, .done
+    .band, .faster_bands, .done_bands, .late_done_bands, .faster, .done
   );
 
   // pfd stand-in, outside and late valid 5 ns after each reference edge; late is only ever
@@ -170,6 +171,7 @@
     late_default    = 1'b0;
     faster_bands    = '0;
     done_bands      = '1;
+    late_done_bands = '0;
     div_run         = 1'b1;
     rst_n = 1'b0;
     repeat (3) @(posedge ref_clk);

@@ -6,6 +6,8 @@ module tb_logic;
 
   int first_start;
   int m0;
+  int late_done_seen;
+  bit compare_seen;
   int boost_checked;
   int cycles_in_lock;
   int seen_values;
@@ -110,6 +112,27 @@ module tb_logic;
     done_bands   = 16'hffff << 7;
     wait_state(BOOST, 16 + 40 + 8 * 8, "reach BOOST");
     expect_true(band == 7, "fires at the first band with done");
+    end_case();
+
+    begin_case("done rising after the comparator's edge does not fire");
+    apply_reset();
+    faster_bands    = '1;
+    late_done_bands = 16'h0007;
+    late_done_seen  = 0;
+    compare_seen    = 1'b0;
+    while (!tvc_start && mid < 80) tick();
+    first_start = mid;
+    while (status_state() == SEARCH && mid < first_start + 200) begin
+      if (tvc_compare && late_done_bands[band])
+        expect_true(!done, "done low at the edge that raises compare");
+      if (compare_seen && done)
+        late_done_seen++;
+      compare_seen = tvc_compare && late_done_bands[band];
+      tick();
+    end
+    expect_true(late_done_seen == 3, "done high on mid-cycle 6 in each of the first three frames");
+    expect_true(status_state() == BOOST && band == 3, "fires at band 3, the first whose window closed in time");
+    expect_true(mid == first_start + 3 * 8 + 6, "BOOST on mid-cycle 6 of the fourth frame");
     end_case();
 
     begin_case("band 15 not firing goes to ERROR");

@@ -7,6 +7,7 @@ module tvc_standin (
   input  logic [3:0]  band,
   input  logic [15:0] faster_bands,
   input  logic [15:0] done_bands,
+  input  logic [15:0] late_done_bands,
   output logic        faster,
   output logic        done
 );
@@ -26,10 +27,13 @@ module tvc_standin (
         released <= 1'b1;
       if (released)
         edges <= edges + 1;
-      if (released && edges == 3)
+      if (released && edges == 3 && !late_done_bands[band])
         done <= #1 done_bands[band];
       if (compare)
         faster <= #1 faster_bands[band];
+      // a window that closes 5 ns after the comparator's edge, before the sequencer's mid-cycle
+      if (compare && late_done_bands[band])
+        done <= #5 done_bands[band];
     end
   end
 
