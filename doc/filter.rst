@@ -2,9 +2,9 @@ Loop filter
 ===========
 
 The filter is the usual second-order network on ``vctrl``: R in series with
-C1 to ground, and C2 from ``vctrl`` to ground. Two nfet switches preset it,
-one from ``vpre`` to the C1 node and one from ``vpre`` to ``vctrl``. With both
-ends of R held at ``vpre``, C1 and C2 follow ``vpre`` together.
+C1 to ground, and C2 from ``vctrl`` to ground. Two transmission gates preset
+it, one from ``vpre`` to the C1 node and one from ``vpre`` to ``vctrl``. With
+both ends of R held at ``vpre``, C1 and C2 follow ``vpre`` together.
 
 Ports
 -----
@@ -14,7 +14,8 @@ port        dir     use
 ==========  ======  ===========================================================
 ``vctrl``   inout   control voltage, shared with the pump and the oscillator
 ``vpre``    inout   preset voltage from the bias cell
-``preset``  in      closes both switches, from the logic through a kit buffer
+``preset``  in      high closes both switches, from the logic through a kit buffer
+``vdd``     inout   supply of the switches' inverter and n-well
 ``vss``     inout   ground
 ==========  ======  ===========================================================
 
@@ -29,10 +30,6 @@ C1       ``cap_mim_m3_1``, 17 × 30 × 30 µm     30.9 pF    34.7 pF    27.3 pF
 C2       ``cap_mim_m3_1``, 20.3 × 20.3 µm      0.83 pF    0.93 pF    0.73 pF
 =======  ====================================  =========  =========  =========
 
-The switches are M1 (W 100 µm in 10 fingers, from the C1 node to ``vpre``)
-and M2 (W 10 µm in 2 fingers, from ``vctrl`` to ``vpre``), both at the
-minimum length.
-
 At tt the zero 1 / (2π·R·C1) is at 0.26 MHz and the pole
 (C1 + C2) / (2π·R·C1·C2) at 9.7 MHz, with C1/C2 = 37. The kit's R and C move
 in the same direction at the corners, so both frequencies move by about
@@ -42,56 +39,97 @@ resistor, so Icp·R stays within 5 % of 0.46 V.
 Preset switches
 ---------------
 
-The filter has no supply, so the switches are nfets driven by ``preset`` at
-the supply level. With ``vpre`` near 0.9 V they have only about 0.8 V of gate
-drive, less the body effect. M1 carries the charge of C1 and is wide. M2 only
-has to charge C2 and is small. M1 was 400 µm at first, but at 100 µm its
-resistance (about 300 Ω at tt) damps the ringing of the bias cell's ``vpre``
-buffer on the 32 pF load, and the typical error fell from 5.9 to 4.9 mV.
-Both switches are off when ``preset`` is low, with a gate 0.5 V or more below
-either terminal. Their junctions are the only leakage from ``vctrl``.
+=======  ==========================  ==========================================
+device   size (L 0.15 µm)            use
+=======  ==========================  ==========================================
+M1       nfet, W 200 µm, 20 fingers  C1 node to ``vpre``
+M3       pfet, W 200 µm, 20 fingers  C1 node to ``vpre``
+M2       nfet, W 20 µm, 4 fingers    ``vctrl`` to ``vpre``
+M4       pfet, W 20 µm, 4 fingers    ``vctrl`` to ``vpre``
+M5, M6   pfet 4 µm, nfet 2 µm        inverter making ``preset_b``
+=======  ==========================  ==========================================
+
+With ``vpre`` near 0.9 to 1.0 V, neither device of a gate has much drive. The
+nfet's gate is 0.8 to 0.9 V above ``vpre``, less its body effect, and with
+both terminals at 1.2 V it is off. The pfet, whose n-well is at the supply,
+carries the top of the range. At ``vpre`` the C1 gate
+measures 57 Ω at tt, 74 Ω at slow and 17 Ω at fast, but 1.9 kΩ for ss at
+1.71 V and −40 C, where both devices sit near their thresholds. That case sets
+the width: at 40 µm the preset from 1.2 V was still 86 mV off after 200 ns
+there (see the failure notes). The ``vctrl`` gate is a tenth of the C1 gate,
+as C2 is far smaller than C1. The inverter turns the 220 µm of pfet gate over
+in about 1 ns.
+
+When ``preset`` is low every switch has a gate at least 0.5 V beyond both
+terminals over the control range, so the switches' junctions are the only
+leakage on ``vctrl``. Neither the leakage nor the charge that the switches
+release onto C1 and C2 when the preset opens has been measured.
+
+The filter contains 6 MOSFETs. Together with the bias cell it added 6 to the
+core, which holds 578 with the kit cells' transistors.
 
 Bench
 -----
 
 ``benches/filter.sp`` (bench ``filter``) uses the bias cell itself as the
 source of ``vpre``, one bias cell per filter, loaded as in the core (pump
-disabled on ``vctrl``, a pfet diode on the tvc current output). The bias is
-enabled at 0 and settles while the preset is open. At 500 ns ``preset``
-rises through a kit buffer, with ``vctrl`` and the C1 node starting at 0 V in
-one filter and at 1.2 V in the other. Both nodes are read 200 ns after the
-preset edge and compared with ``vpre`` as it was just before the edge.
+disabled on ``vctrl``, a pfet diode on the tvc current output). ``preset``
+and ``bias_en`` come through kit buffers. Two sequences are simulated in one
+run, each from the ends of the control range:
 
-=========================  =============================================
-figure                     meaning
-=========================  =============================================
-``preset_from_low_mv``     larger error of ``vctrl`` and C1 from 0 V
-``preset_from_high_mv``    the same from 1.2 V
-``preset_error_mv``        the larger of the two
-=========================  =============================================
+- A retarget: the bias runs from its operating point, and at 205 ns
+  ``preset`` rises with ``vctrl`` and the C1 node at 0.5 V or 1.2 V. Both are
+  read 200 ns after the preset edge, the 8 reference cycles that a retarget
+  gives.
+- After reset: ``preset`` is already high and ``bias_en`` rises at 5 ns, so
+  the bias starts with the filter on it, from 0 V (cold start), 0.5 V or
+  1.2 V. Both nodes are read 400 ns after the ``bias_en`` edge, the 16 cycles
+  of BIAS.
+
+Every error is taken against ``vpre`` of the retarget's bias cell 10 ns
+before its preset edge, which is the settled value that the next search
+frame relies on. ``preset_error_mv`` is the largest of all ten errors, so the
+row judges both sequences. The retarget has the shorter time with the bias
+already running, and the reset adds the bias start-up, so neither covers the
+other.
+
+============================  ==================================================
+figure                        meaning
+============================  ==================================================
+``vpre_v``                    ``vpre`` before the retarget
+``retarget_low_vctrl_mv``     ``vctrl`` less ``vpre`` 200 ns after the preset
+                              edge, from 0.5 V, and likewise ``_c1_mv`` for the
+                              C1 node and ``retarget_high_`` from 1.2 V
+``reset_zero_vctrl_mv``       the same 400 ns after ``bias_en`` rises, from 0 V,
+                              and likewise ``reset_low_`` and ``reset_high_``
+``retarget_time_ns``          longest time from the preset edge until both
+                              nodes stay within 5 mV of ``vpre``
+``reset_time_ns``             the same from the ``bias_en`` edge
+``preset_error_mv``           largest magnitude of the ten errors
+============================  ==================================================
 
 Results
 ~~~~~~~
 
-All figures are from the schematic, bench ``filter`` at each corner.
+All figures are from the schematic, bench ``filter`` on commit 658fe1f at each
+corner. Errors are in mV.
 
-=========================  ========  ========  ========
-figure                     tt        slow      fast
-=========================  ========  ========  ========
-``vpre_v``                 0.929     0.882     0.967
-``preset_from_low_mv``     0.10      0.79      0.17
-``preset_from_high_mv``    4.90      50.3      0.76
-``preset_error_mv``        4.90      50.3      0.76
-=========================  ========  ========  ========
+=============================  =========  =========  =========
+figure                         tt         slow       fast
+=============================  =========  =========  =========
+``vpre_v``                     0.964      0.920      1.003
+``retarget_low_vctrl_mv``      0.0002     0.027      0.000
+``retarget_low_c1_mv``         0.0001     0.026      0.000
+``retarget_high_vctrl_mv``     0.0003     0.009      −0.001
+``retarget_high_c1_mv``        0.0002     −0.0003    −0.001
+every ``reset_`` error (six)   0.000      −0.0002    0.000
+``retarget_time_ns``           60.2       68.8       48.1
+``reset_time_ns``              108.2      137.5      96.4
+``preset_error_mv``            0.0003     0.027      0.001
+=============================  =========  =========  =========
 
-From 1.2 V at the slow corner the preset misses the 5 mV requirement by a
-factor of ten. The charge of C1 has to return through the ``vpre`` buffer,
-which sources current easily but sinks little, and ``vpre`` itself rises to
-0.92 V and stays there for longer than 200 ns. A wider switch does not help
-(400 µm gave 39 mV). The fix belongs to the bias cell's buffer, and the case
-is listed in the failure notes.
-
-Budget
-------
-
-The cell has 2 MOSFETs against its limit of 6.
+The bench was also run once at the specification's crossings (``--at`` with
+the slow and fast corners, same commit). For ss at 1.71 V and −40 C the worst
+error is 0.056 mV, the retarget takes 121.0 ns and the reset 101.9 ns. For ff
+at 1.71 V and 125 C they are 0.043 mV, 71.2 ns and 101.2 ns. The passives
+have not been run at the corner opposite to the transistors.
