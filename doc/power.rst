@@ -1,0 +1,108 @@
+Power
+=====
+
+The specification limits the power to 22 mW at the typical corner, at 960 MHz in fractional mode, on transistors in a whole-loop run. The figure ``power_mw`` of the bench ``loop_fractional`` (``benches/loop_fractional.py``) is the sum of two parts, each printed on its own:
+
+- ``core_power_mw``, the supply power of the core netlist on transistors, every analog block and kit cell included, in a fractional lock run with the logic cosimulated.
+- ``logic_power_mw``, the power of ``kedss_logic`` from OpenSTA on its synthesised netlist at tt.
+
+The bench runs at tt alone (``signoff sim signoff/kedss.toml loop_fractional --corner tt``).
+
+Fractional run
+--------------
+
+The deck is the loop bench's: the core netlist ``core/kedss_core.spice``, the reference from a 100 Ω source with 0.3 ns edges into the kit clock buffer, 200 fF on ``clk_out``, and the logic cosimulated through ``benches/cosim/kedss_logic_cosim.spice`` in the wrapper ``benches/cosim/kedss_cosim_fractional.sv``. The wrapper starts the logic as the loop wrapper does, with the target word taken from the command line. The band, the lock voltage and Kvco come from the loop bench's own measurements on the oscillator at the corner.
+
+The target is N = 23.9375 (957.5 MHz). A fraction nearer 1, such as 0.99, leaves the MASH at 24 for runs of ten and more divided periods after its accumulators are cleared, so an eight-period window could see no fractional ratio at all. With 15/16 the ratio moves between 23 and 25 every few periods.
+
+The run starts in lock in the same way as the loop bench's ten cycles on transistors. A run of 87.5 ns with the pump off and the modulator held at round(N.frac) = 24 gives the phase of the divided clock and the frequency of the core's own oscillator, and the lock voltage is corrected for it with Kvco. In the main run the first reference edge falls on a divided edge, so the phase error starts at zero. The wrapper lets go of the pump and of the modulator's hold together, at the falling edge of the clearing pulse just before that edge. The MASH therefore starts from cleared accumulators at the first closed-loop edge, and the divided edges then move around the reference by its quantisation phase, within about one oscillator period.
+
+Power is taken over eight whole reference periods (0.2 µs), starting two periods after the first closed-loop edge. Each period's power is the supply voltage times the charge drawn from the one ``vdd`` source over that period, divided by the period. The current is integrated as linear between the simulator's time points. The bench fails unless the oscillator cycles counted in the divided periods of the window differ (the modulator is running), every reference edge of the window has a divided edge within 2.0 ns (the plan's smallest window), and the block currents below add up to the total within 0.1%.
+
+The bench writes a copy of the core netlist in which every instance takes ``vdd`` through a zero-volt source of its own group, one group for each leaf cell and one for each kit cell type. The circuit is unchanged, and the same copy is used for the run with the pump off and for the main run.
+
+Logic
+-----
+
+Yosys reads the RTL listed in the Makefile's ``LOGIC_RTL`` with ``read_slang``, synthesises ``kedss_logic`` flattened, and maps it to ``sky130_fd_sc_hd`` from the tt Liberty (``tt_025C_1v80``), with the lpflow and probe cells left out as in the kit's stock flow. The activity comes from a gate-level run of that netlist in Icarus (``benches/logic_activity.sv``) with the kit's functional Verilog models and unit delays. Both clocks run at 40 MHz, the target word is written through the register bus, the first search frame fires and ``outside`` stays low, so the sequencer reaches LOCK on its own. The dump covers the 1000 divided periods after the lock flag rises. OpenSTA (``benches/logic_power.tcl``) reads the dump with ``read_vcd``, with the reference and divided clocks both at 25 ns, and ``report_power`` gives the total. The bench fails if synthesis fails, a cell other than the kit's is left, the gate-level run does not reach LOCK, any pin is left without an activity, or the report's total is missing or does not add up. ``logic_toggles_per_cycle`` is the mean number of transitions per net bit and per clock cycle in the dump.
+
+The figure has no clock tree, no wires (the netlist is not placed) and spread off.
+
+Results
+-------
+
+Run: ``signoff sim signoff/kedss.toml loop_fractional --corner tt`` in a clean export of commit bec40e4, view: schematic. A run of the same bench on the working tree before that commit printed the same figures.
+
+=====================================  ===============  =============
+part                                   plan at 960 MHz  measured (mW)
+=====================================  ===============  =============
+vco                                    3.5              2.082
+outbuf (with 200 fF on ``clk_out``)    2                0.884
+divider                                2.5              0.121
+pfd                                    0.4 with pump    0.024
+pump                                                    0.108
+filter                                                  0
+tvc (idle, in reset)                   0.3              0.133
+bias                                   0.4              0.194
+kit interface buffers (22 buf_1)       0.3              0.033
+reference buffer (clkbuf_4)                             0.026
+core, ``core_power_mw``                                 3.604
+logic, ``logic_power_mw``              about 0.5        0.489
+total, ``power_mw``                    about 10         4.093 (limit 22)
+=====================================  ===============  =============
+
+The filter's ``vdd`` pin reaches no device yet, so it draws nothing. At 960 MHz the parts that scale with frequency would draw about 0.3% more than at 957.5 MHz.
+
+=================================  =========
+figure                             value
+=================================  =========
+band, Kvco                         10, 335 MHz/V
+lock voltage on the core           0.846 V
+oscillator over the window         958.24 MHz (+770 ppm)
+ratios counted in the window       23 to 25
+largest phase error in the window  0.73 ns
+logic cells, area                  2118, 19,047 µm²
+logic toggles per bit and cycle    0.0124
+=================================  =========
+
+Averaging window
+----------------
+
+The first half of the window gave 3.593 mW and the second half 3.616 mW (0.63% apart), and single periods ranged from 3.566 to 3.630 mW. The table below is read from the run's traces.
+
+======  ==========  ===========  ========  ========  ===========  ==============
+period  core (mW)   vco (mW)     divider   pump      tvc          ratio counted
+======  ==========  ===========  ========  ========  ===========  ==============
+1       3.566       2.082        0.125     0.076     0.125        24
+2       3.586       2.084        0.125     0.090     0.128        24
+3       3.602       2.085        0.125     0.102     0.131        24
+4       3.616       2.085        0.122     0.111     0.133        23
+5       3.599       2.078        0.112     0.116     0.135        25
+6       3.626       2.084        0.122     0.121     0.136        23
+7       3.607       2.077        0.112     0.122     0.138        25
+8       3.630       2.085        0.121     0.124     0.138        23
+======  ==========  ===========  ========  ========  ===========  ==============
+
+The modulator moves the divider's power by about 10% and the oscillator's by 0.4% from one period to the next, which the eight periods average well. The difference between the halves comes mostly from the pump and the tvc, which are still starting. The pump is off until the release, so its mirrors start from zero at that edge. The bias cell restarts as well. At the operating point the bridges give 0 V, so the kit buffer in front of the bias cell's enable pulls ``ben`` from its initial condition down to 0.05 V within 0.1 ns, before the logic's first output reaches it, and ``ben`` is back above 1.6 V by 0.5 ns (a 30 ns run of the same deck with ``ben`` traced). The bias current then reaches its level only about 85 ns after the start. From the per-period values the pump and the tvc would add about 0.03 mW once settled (an estimate), which leaves the total near 4.1 mW against the limit of 22 mW. A window that starts after they settle would cost about 0.8 CPU seconds for each extra nanosecond.
+
+CPU
+---
+
+The core costs about 205,700 Newton iterations per simulated microsecond in this run. Before the main run the bench projects its cost from the iterations of the run with the pump off at 3.86 ms an iteration (251 s), and stops if that exceeds 6 minutes.
+
+=========================================  =================  =====================
+step                                       CPU s, first run   CPU s, loaded machine
+=========================================  =================  =====================
+logic: Yosys, Icarus, OpenSTA              6.8                6.8
+band and lock voltage (oscillator points)  67.4               80.1
+run with the pump off (87.5 ns)            70.7               98.5
+main run (313 ns)                          269.1              295.1
+bench                                      417.3              484.9
+=========================================  =================  =====================
+
+Both runs took the same iterations. The first ran on the working tree before commit bec40e4, the second on bec40e4 while the machine carried other simulations (load average about 5 on 8 cores), which accounts for the difference.
+
+Not run
+-------
+
+Only the typical corner is run, as the specification sets for this row. Every figure is from the schematic with estimated wire loads, since no block is drawn yet. The logic's figure has no clock tree or wires, the spread is off in both parts, and the drive of the logic's outputs into the core's kit buffers is counted only as the Liberty's pin load.
