@@ -4,8 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from kedss.behaviour import offenders
+from kedss.kit import standard_cells
 from kedss.measure import MeasureError
-from kedss.netlist import logical_lines
+from kedss.netlist import logical_lines, subcircuits
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -185,3 +187,19 @@ def test_garbled_power_report_fails(old, new):
     assert old in text
     with pytest.raises(MeasureError):
         bench.report_total(text.replace(old, new))
+
+
+def test_power_deck_is_the_loop_on_transistors():
+    cells = ["vco", "outbuf", "divider", "pfd", "pump", "filter", "tvc", "bias"]
+    core, groups = bench.split_supplies((ROOT / "core/kedss_core.spice").read_text())
+    texts = [(ROOT / f"build/netlist/{cell}.spice").read_text() for cell in cells]
+    texts += [core, (ROOT / "benches/cosim/kedss_logic_cosim.spice").read_text()]
+    texts.append(standard_cells(texts))
+    reference = bench.reference_pwl(40e-9, 100e-9, clear_at=10e-9)
+    deck = bench.with_target(bench.deck_lines(10, 0.85, reference, 100e-9, 30e-9, "c1", "logic.vvp"), bench.WORD)
+    found = subcircuits(texts + ["\n".join(deck)])
+    # the supply sources are the only elements beyond the loop bench's, and each is zero volts
+    assert sorted(offenders(found, ["vdd", "ref_source", "ref_in", "clk_out"])) == sorted(
+        f"kedss_core: vsupply_{group} is an ideal V inside a block" for group in groups)
+    sources = [line for line in found["kedss_core"][1] if line.startswith("vsupply_")]
+    assert sorted(sources) == sorted(f"vsupply_{group} vdd vdd_{group} 0" for group in groups)
