@@ -1,4 +1,5 @@
-"""The logic bench: every self-checking testbench of the RTL, built and run in Icarus."""
+"""The logic bench: every self-checking testbench of the RTL in Icarus, and the cocotb cases that close the
+loop around the model's plant."""
 
 import os
 import re
@@ -16,6 +17,7 @@ RTL = [ROOT / "rtl" / name for name in (
     "kedss_mash.sv", "kedss_triangle.sv", "kedss_logic.sv")]
 TESTS = ROOT / "tests" / "logic"
 COSIM = ROOT / "benches" / "cosim"
+COCOTB = ROOT / "tests" / "logic_cocotb"
 RUN_SECONDS = 600
 
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
@@ -97,12 +99,29 @@ class IcarusBench:
         return outcome
 
 
+@dataclass
+class CocotbBench:
+    """The cocotb cases on Icarus that close the loop around the model's plant, run by their own runner in a
+    process of its own. The runner exits non-zero if cocotb, Icarus or the simulation fails."""
+    runner: Path = COCOTB / "run.py"
+
+    def run(self, folder):
+        command = [sys.executable, str(self.runner), str(folder)] + [str(s) for s in RTL]
+        try:
+            result = subprocess.run(command, capture_output=True, text=True, timeout=RUN_SECONDS, cwd=folder)
+        except subprocess.TimeoutExpired as error:
+            raise BenchError(f"the cocotb cases ran over {RUN_SECONDS} s") from error
+        (Path(folder) / "runner.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise BenchError(f"the cocotb cases exited with {result.returncode}:\n{result.stderr[-2000:]}")
+        return read_cases(result.stdout)
+
+
 def logic_with(*names):
     return [TESTS / "tvc_standin.sv"] + [TESTS / name for name in names]
 
 
-# Each suite runs in its own folder and gives an Outcome. Suites driven through cocotb against the loop
-# model join this list with the same run(folder) method.
+# each suite runs in its own folder and gives an Outcome
 SUITES = {
     "logic": IcarusBench("tb_logic", logic_with("tb_logic.sv")),
     "recovery": IcarusBench("tb_recovery", logic_with("tb_recovery.sv")),
@@ -114,6 +133,7 @@ SUITES = {
     "cosim_wrappers": IcarusBench("tb_cosim_wrappers", [COSIM / f"kedss_cosim_{name}.sv"
                                                         for name in ("search", "loop", "cold", "fractional")]
                                   + [TESTS / "tb_cosim_wrappers.sv"], plusargs=["+band=6"]),
+    "loop_model": CocotbBench(),
 }
 
 

@@ -1,15 +1,35 @@
 import importlib.util
+import json
+import math
+import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+from kedss import model, modulator
+
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load("logic_bench", ROOT / "benches" / "logic.py")
+measures = load("loop_measures", bench.COCOTB / "measures.py")
+corners = load("loop_corners", bench.COCOTB / "corners.py")
+runner = load("loop_runner", bench.COCOTB / "run.py")
+
+# These cases fail while LOCK_CYCLES keeps its first value: the flag rises before the output is within 40 ppm
+# (design review D3). The logic bench counts them in its failures until the model sets the count.
+OPEN_MISSES = {f"lock flag never before 40 ppm at {corner}" for corner in ("tt", "slow", "fast")}
 
 COSIM = ROOT / "benches" / "cosim"
 WRAPPERS = sorted(path.stem.removeprefix("kedss_cosim_") for path in COSIM.glob("kedss_cosim_*.sv"))
@@ -22,11 +42,19 @@ def tool(name):
     return path
 
 
-@pytest.mark.parametrize("name", sorted(bench.SUITES))
+@pytest.mark.parametrize("name", sorted(set(bench.SUITES) - {"loop_model"}))
 def test_suite_passes(name, tmp_path):
     outcome = bench.SUITES[name].run(tmp_path)
     assert outcome.failures == 0, "\n".join(outcome.failed)
     assert outcome.cases > 0
+
+
+def test_cocotb_cases_pass_but_the_open_misses(tmp_path):
+    outcome = bench.SUITES["loop_model"].run(tmp_path)
+    assert outcome.cases >= 15
+    failed = {line.split(" (")[0] for line in outcome.failed}
+    assert failed <= OPEN_MISSES, "\n".join(outcome.failed)
+    assert outcome.failures == len(failed)
 
 
 @pytest.mark.parametrize("name", WRAPPERS)
@@ -109,3 +137,152 @@ def test_failing_case_is_counted_and_broken_bench_fails(tmp_path):
         bench.IcarusBench("tb_broken", [broken]).run(tmp_path)
     with pytest.raises(bench.BenchError):
         bench.IcarusBench("tb_missing", [tmp_path / "missing.sv"]).run(tmp_path)
+
+
+# the cocotb runner
+
+RESULTS = """<testsuites><testsuite name="loop_cases">
+<testcase name="first_case" classname="loop_cases"/>
+<testcase name="second_case" classname="loop_cases"><failure message="band 3, expected 4"/></testcase>
+</testsuite></testsuites>"""
+
+
+def test_runner_reads_passes_and_failures_in_module_order(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    assert runner.read_results(path, ["second_case", "first_case"]) == [
+        "FAIL second case (band 3, expected 4)", "PASS first case"]
+
+
+def test_runner_refuses_missing_or_garbled_results(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    with pytest.raises(RuntimeError):
+        runner.read_results(path, ["first_case", "second_case", "third_case"])
+    path.write_text(RESULTS[:-20])
+    with pytest.raises(Exception):
+        runner.read_results(path, ["first_case"])
+    with pytest.raises(OSError):
+        runner.read_results(tmp_path / "none.xml", ["first_case"])
+
+
+def test_runner_finds_every_case_of_the_module():
+    names = runner.case_names((bench.COCOTB / "loop_cases.py").read_text())
+    assert len(names) == len(set(names)) >= 15
+    assert "rtl_and_model_twin_agree_on_cold_starts" in names
+    assert runner.case_names("@cocotb.test()\nasync def one(dut):\n\ndef two():\n") == ["one"]
+
+
+def test_cocotb_bench_fails_without_icarus(tmp_path):
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    environment = dict(os.environ, PATH=str(empty))
+    result = subprocess.run([sys.executable, str(bench.COCOTB / "run.py"), str(tmp_path / "run")]
+                            + [str(path) for path in bench.RTL], capture_output=True, text=True, env=environment)
+    assert result.returncode != 0
+    assert "passed" not in result.stdout
+
+
+# the measurements of the cocotb cases
+
+def test_lock_run_start_takes_the_last_run():
+    assert measures.lock_run_start([False, True, True, False, True, True, True]) == 4
+    assert measures.lock_run_start([True, True]) == 0
+    assert measures.lock_run_start([True, False]) is None
+    assert measures.lock_run_start([]) is None
+
+
+def test_frequency_errors_pick_the_worst_in_either_order():
+    hertz = 960e6
+    assert measures.ppm(960.0384e6, hertz) == pytest.approx(40.0)
+    assert measures.ppm(959.9616e6, hertz) == pytest.approx(40.0)
+    values = [hertz * (1 + 20e-6), hertz * (1 - 50e-6)]
+    assert measures.worst_ppm(values, hertz, 0) == pytest.approx(50.0)
+    assert measures.worst_ppm(values[::-1], hertz, 0) == pytest.approx(50.0)
+    assert measures.worst_ppm(values, hertz, 0, 1) == pytest.approx(20.0)
+    assert measures.worst_ppm(values, hertz, 5) == math.inf
+    with pytest.raises(ValueError):
+        measures.ppm(float("nan"), hertz)
+
+
+def test_settling_needs_every_later_period_within_40_ppm():
+    hertz = 960e6
+    values = [hertz * (1 + error * 1e-6) for error in (300, -60, 10, 45, -30, 20, 5)]
+    assert measures.settled_from(values, hertz) == 4
+    assert measures.settled_from(values[:4], hertz) is None
+    assert measures.settled_from([hertz] * 3, hertz) == 0
+
+
+def test_expected_band_is_the_lowest_read_as_faster():
+    bands = {band: ((0.5, 1.2), (f, 1.3 * f)) for band, f in enumerate((600e6, 700e6, 800e6, 900e6, 1000e6))}
+    values = dict(bands=bands, up=24e-6, down=24e-6, up_boost=48e-6, down_boost=48e-6, resistance=20e3,
+                  c1=31e-12, c2=0.84e-12, window_late=2.9e-9, window_early=2.9e-9, reset_pulse=0.3e-9,
+                  tvc_trip=0.0, vpre=0.85, bias_time=0.1e-6, preset_tau=40e-9)
+    parameters = model.Parameters(**values)
+    # at vpre the bands run at 1.15 times their 0.5 V frequency: 690, 805, 920, 1035 and 1150 MHz
+    assert measures.expected_band(parameters, 24.0) == 3
+    assert measures.expected_band(parameters, 20.0) == 1
+    # the search runs at round(N.frac): 20.4 at 20 and 20.6 at 21, so band 1 (805 MHz) and band 2
+    assert measures.expected_band(parameters, 20.4) == 1
+    assert measures.expected_band(parameters, 20.6) == 2
+    # a decision point 8% slow takes band 2 for 24.0 (920 MHz > 960 / 1.08)
+    assert measures.expected_band(model.Parameters(**dict(values, tvc_trip=0.08)), 24.0) == 2
+    low = {band: curve for band, curve in bands.items() if band < 3}
+    assert measures.expected_band(model.Parameters(**dict(values, bands=low)), 24.0) is None
+
+
+def test_double_sum_holds_for_the_mash_and_not_for_a_first_order_stream():
+    word = modulator.word(20.25)
+    assert measures.double_sum_bounded([20, 20, 21, 20, 20, 21, 20, 20] * 8, word)
+    assert measures.double_sum_bounded(modulator.ratios(modulator.word(21.37), 2000), modulator.word(21.37))
+    assert not measures.double_sum_bounded([20, 20, 20, 21] * 16, word)
+    assert not measures.double_sum_bounded([21, 20, 20, 20] * 16, word)
+    with pytest.raises(ValueError):
+        measures.double_sum_bounded([], word)
+
+
+def test_frame_ratios_take_the_edges_from_release_to_comparator():
+    period = model.PERIOD
+    times = [period * k for k in (10.5, 11.2, 12.4, 13.6, 16.0, 16.9, 17.2)]
+    ratios = [18, 24, 24, 24, 24, 24, 18]
+    assert measures.frame_ratios(times, ratios, 10) == [24, 24, 24, 24]
+    assert measures.first_frame([False, True, True, False, False, True], 0) == 1
+    assert measures.first_frame([False, True, True, False, False, True], 1) == 5
+    assert measures.first_frame([False, True], 1) is None
+
+
+def test_zero_within_counts_from_the_load_after_the_time():
+    times = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    loaded = [True, False, True, False, False, False]
+    assert measures.zero_within(times, loaded, [9, 9, 9, 9, 0, 0], 1.5) == (True, 2)
+    assert measures.zero_within(times, loaded, [9, 9, 9, 9, 9, 0], 1.5) == (False, 2)
+    assert measures.zero_within(times, loaded, [0, 0, 0, 0, 0, 0], 3.5) == (False, None)
+
+
+# the corner tables
+
+def test_corner_parameters_come_from_the_measured_file(tmp_path, monkeypatch):
+    stand_in = corners.stand_in("slow")
+    data = stand_in.to_dict()
+    data["c1"] = 12.5e-12
+    monkeypatch.setattr(corners, "CASES", tmp_path)
+    (tmp_path / "model_slow.json").write_text(json.dumps({"generator": "benches/loop.py", "parameters": data}))
+    measured = corners.parameters("slow")
+    assert measured.c1 == 12.5e-12
+    assert measured.curve(15)(measured.vpre) == pytest.approx(stand_in.curve(15)(stand_in.vpre))
+    assert corners.source("slow") == "measured" and corners.source("fast") == "stand-in"
+    assert corners.parameters("fast").c1 == corners.stand_in("fast").c1
+
+
+@pytest.mark.parametrize("text", ['{"parameters": {"c1": 1e-12}}', '{"bands": {}}', "not json"])
+def test_corner_parameters_refuse_a_garbled_file(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(corners, "CASES", tmp_path)
+    (tmp_path / "model_tt.json").write_text(text)
+    with pytest.raises((model.ModelError, ValueError, TypeError)):
+        corners.parameters("tt")
+
+
+def test_stand_in_tables_cover_the_extreme_targets():
+    slow, fast = corners.stand_in("slow"), corners.stand_in("fast")
+    assert slow.curve(15)(slow.vpre) >= 970e6
+    assert fast.curve(0)(0.5) <= 713e6

@@ -1,0 +1,80 @@
+import os
+import re
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+MODULE = "loop_cases"
+TOP = "kedss_logic"
+
+# the simulator's Python takes this path, and the runner reports to pytest instead when it sees pytest's name
+sys.path[:0] = [str(ROOT), str(HERE)]
+os.environ.pop("PYTEST_CURRENT_TEST", None)
+
+
+def case_names(source):
+    """The cocotb tests of a module, in order."""
+    return re.findall(r"^@cocotb\.test\(.*\)\s*\nasync def (\w+)", source, re.MULTILINE)
+
+
+def read_results(path, expected):
+    """PASS and FAIL lines from the runner's xUnit file, one for each expected case. A case missing from the
+    file means the simulation stopped, which raises."""
+    outcomes = {}
+    for case in ElementTree.parse(path).getroot().iter("testcase"):
+        problem = case.find("failure")
+        if problem is None:
+            problem = case.find("error")
+        message = None if problem is None else (problem.get("message") or problem.text or "failed").strip()
+        outcomes[case.get("name")] = message
+    missing = [name for name in expected if name not in outcomes]
+    if missing:
+        raise RuntimeError(f"no result for {', '.join(missing)}")
+    lines = []
+    for name in expected:
+        label = name.replace("_", " ")
+        message = outcomes[name]
+        lines.append(f"PASS {label}" if message is None else f"FAIL {label} ({' '.join(message.split())})")
+    return lines
+
+
+def main():
+    if len(sys.argv) < 3:
+        print("usage: run.py FOLDER SOURCE...", file=sys.stderr)
+        return 2
+    folder = Path(sys.argv[1]).resolve()
+    sources = [Path(source).resolve() for source in sys.argv[2:]]
+    folder.mkdir(parents=True, exist_ok=True)
+    expected = case_names((HERE / f"{MODULE}.py").read_text())
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        print(f"cocotb is not installed: {error}", file=sys.stderr)
+        return 1
+
+    runner = get_runner("icarus")
+    results = folder / "results.xml"
+    try:
+        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder / "build", build_args=["-Wall"],
+                     timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
+        runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=folder / "build", test_dir=folder,
+                    results_xml=str(results), seed=1, log_file=folder / "cocotb.log")
+    except (subprocess.CalledProcessError, SystemExit) as error:
+        print(f"cocotb run failed: {error}; see {folder}", file=sys.stderr)
+        return 1
+    try:
+        lines = read_results(results, expected)
+    except (OSError, ElementTree.ParseError, RuntimeError) as error:
+        print(f"cocotb results unreadable: {error}; see {folder / 'cocotb.log'}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    failed = sum(line.startswith("FAIL ") for line in lines)
+    print(f"{len(lines) - failed} passed, {failed} failed")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
