@@ -73,8 +73,10 @@ Bench
 
 ``benches/filter.sp`` (bench ``filter``) uses the bias cell itself as the
 source of ``vpre``, one bias cell per filter, loaded as in the core (pump
-disabled on ``vctrl``, a pfet diode on the tvc current output). ``preset``
-and ``bias_en`` come through kit buffers. Two sequences are simulated in one
+disabled on ``vctrl``, a pfet diode on the tvc current output). The
+oscillator's input, one gate of some tens of fF beside C2's 0.84 pF, is left
+out to keep the run short. ``preset`` and ``bias_en`` come through kit
+buffers. Two sequences are simulated in one
 run, each from the ends of the control range:
 
 - A retarget: the bias runs from its operating point, and at 205 ns
