@@ -1,3 +1,4 @@
+import os
 from dataclasses import replace
 
 import cocotb
@@ -8,7 +9,7 @@ from kedss import model, modulator
 from measures import (double_sum_bounded, expected_band, first_frame, frame_ratios, lock_run_start, settled_from,
                       worst_ppm, zero_within)
 
-CONSTANTS = model.logic_constants(corners.ROOT / "rtl" / "kedss_pkg.sv")
+CONSTANTS = model.logic_constants(os.environ.get("KEDSS_PACKAGE", corners.ROOT / "rtl" / "kedss_pkg.sv"))
 BIAS_CYCLES = CONSTANTS["BIAS_CYCLES"]
 PRESET_CYCLES = CONSTANTS["PRESET_CYCLES"]
 LOCK_CYCLES = CONSTANTS["LOCK_CYCLES"]

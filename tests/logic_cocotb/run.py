@@ -49,6 +49,12 @@ def main():
     sources = [Path(source).resolve() for source in sys.argv[2:]]
     folder.mkdir(parents=True, exist_ok=True)
     expected = case_names((HERE / f"{MODULE}.py").read_text())
+    # the cases take their counts from the package that is simulated
+    package = [source for source in sources if source.name == "kedss_pkg.sv"]
+    if len(package) != 1:
+        print("the sources must hold one kedss_pkg.sv", file=sys.stderr)
+        return 2
+    os.environ["KEDSS_PACKAGE"] = str(package[0])
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as error:
