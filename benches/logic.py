@@ -114,6 +114,9 @@ class CocotbBench:
         (Path(folder) / "runner.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise BenchError(f"the cocotb cases exited with {result.returncode}:\n{result.stderr[-2000:]}")
+        for line in result.stdout.splitlines():
+            if line.startswith("corner tables: "):
+                print(f"loop_model: {line}", file=sys.stderr)
         return read_cases(result.stdout)
 
 

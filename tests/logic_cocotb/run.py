@@ -1,3 +1,5 @@
+import argparse
+import importlib.util
 import os
 import re
 import subprocess
@@ -41,14 +43,29 @@ def read_results(path, expected):
     return lines
 
 
+def bench_sources():
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench.RTL
+
+
 def main():
-    if len(sys.argv) < 3:
-        print("usage: run.py FOLDER SOURCE...", file=sys.stderr)
-        return 2
-    folder = Path(sys.argv[1]).resolve()
-    sources = [Path(source).resolve() for source in sys.argv[2:]]
+    parser = argparse.ArgumentParser(description="the cocotb cases of kedss_logic against the loop model")
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("sources", nargs="*", type=Path, help="RTL in compile order (default: the logic bench's)")
+    parser.add_argument("--case", action="append", default=[], help="run only this case (repeatable)")
+    arguments = parser.parse_args()
+    folder = arguments.folder.resolve()
+    sources = [source.resolve() for source in arguments.sources or bench_sources()]
     folder.mkdir(parents=True, exist_ok=True)
     expected = case_names((HERE / f"{MODULE}.py").read_text())
+    unknown = set(arguments.case) - set(expected)
+    if unknown:
+        print(f"no case named {', '.join(sorted(unknown))}", file=sys.stderr)
+        return 2
+    if arguments.case:
+        expected = [name for name in expected if name in arguments.case]
     # the cases take their counts from the package that is simulated
     package = [source for source in sources if source.name == "kedss_pkg.sv"]
     if len(package) != 1:
@@ -67,7 +84,8 @@ def main():
         runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder / "build", build_args=["-Wall"],
                      timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
         runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=folder / "build", test_dir=folder,
-                    results_xml=str(results), seed=1, log_file=folder / "cocotb.log")
+                    testcase=arguments.case or None, results_xml=str(results), seed=1,
+                    log_file=folder / "cocotb.log")
     except (subprocess.CalledProcessError, SystemExit) as error:
         print(f"cocotb run failed: {error}; see {folder}", file=sys.stderr)
         return 1
@@ -76,6 +94,8 @@ def main():
     except (OSError, ElementTree.ParseError, RuntimeError) as error:
         print(f"cocotb results unreadable: {error}; see {folder / 'cocotb.log'}", file=sys.stderr)
         return 1
+    import corners
+    print("corner tables: " + ", ".join(f"{corner} {corners.source(corner)}" for corner in corners.CORNERS))
     print("\n".join(lines))
     failed = sum(line.startswith("FAIL ") for line in lines)
     print(f"{len(lines) - failed} passed, {failed} failed")
