@@ -15,6 +15,7 @@ module kedss_logic_activity;
   logic        preset, pump_en, boost, tvc_start, tvc_reset, tvc_compare, bias_en, vco_en;
   logic        lock, loss_of_lock;
   int          word, cycles, waited;
+  logic [15:0] seen = '0;
 
   kedss_logic dut (.*);
 
@@ -33,13 +34,17 @@ module kedss_logic_activity;
     if (!$value$plusargs("cycles=%d", cycles))
       $fatal(1, "no +cycles");
 
+    // a write is lost while the synchronised resets are still asserted, so it waits and is read back
     #40 rst_n = 1'b1;
-    @(posedge ref_clk);
+    repeat (4) @(posedge ref_clk);
     addr  = 2'd0;
     wdata = word;
     write = 1'b1;
     @(posedge ref_clk);
     write = 1'b0;
+    @(posedge ref_clk);
+    if (rdata[24:0] !== word[24:0])
+      $fatal(1, "TARGET reads %h after a write of %h", rdata[24:0], word[24:0]);
     addr  = 2'd2;
     wdata = 32'd0;
 
@@ -51,6 +56,14 @@ module kedss_logic_activity;
     if (!lock)
       $fatal(1, "no lock after %0d reference cycles", waited);
     $display("locked after %0d reference cycles", waited);
+
+    // the modulator must be running the word, not holding its integer part
+    repeat (64) begin
+      @(posedge div_clk);
+      seen[p] = 1'b1;
+    end
+    if ((word[19:0] != 0) && ($countones(seen) < 2))
+      $fatal(1, "p stayed at %0d in LOCK for a fractional word", p);
 
     $dumpfile("activity.vcd");
     $dumpvars(0, dut);

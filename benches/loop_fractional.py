@@ -35,6 +35,9 @@ SUPPLY = "vdd"
 CPU_LIMIT = 6 * 60
 WALL_MINUTES = 60
 ACTIVITY_CYCLES = 1000
+# 15/16 leaves the low 16 bits of both accumulators constant, so the logic's activity is taken at 23.99,
+# which keeps every bit busy
+ACTIVITY_WORD = (23 << 20) | 1038090
 LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 # special-purpose cells that the kit's stock flow keeps out of synthesis too
@@ -227,7 +230,7 @@ def tool(command, folder, name, minutes=10):
     return done.stdout
 
 
-def logic_power(folder, word=WORD, cycles=ACTIVITY_CYCLES):
+def logic_power(folder, word=ACTIVITY_WORD, cycles=ACTIVITY_CYCLES):
     """The logic synthesised at tt, run at gate level in LOCK at the target word for its activity, and
     OpenSTA's total power in watts with the toggle rate of its nets."""
     folder = Path(folder)
@@ -374,7 +377,8 @@ def main():
         "half_difference_pct": abs(first_half - second_half) / core_power * 100,
         "period_power_min_mw": core.min() * 1e3, "period_power_max_mw": core.max() * 1e3,
         **{f"{group}_mw": value * 1e3 for group, value in parts.items()},
-        "logic_toggles_per_cycle": toggle_rate, "logic_activity_cycles": ACTIVITY_CYCLES,
+        "logic_target_ratio": ACTIVITY_WORD / 2**20, "logic_toggles_per_cycle": toggle_rate,
+        "logic_activity_cycles": ACTIVITY_CYCLES,
         "core_power_mw": core_power * 1e3, "logic_power_mw": logic * 1e3, "power_mw": (core_power + logic) * 1e3,
         "iterations_per_us": transient_figure(text, "iterations") / (stop * 1e6),
         "preparation_cpu_s": preparation, "phase_cpu_s": phase_cpu, "core_cpu_s": core_cpu, "logic_cpu_s": logic_cpu,
