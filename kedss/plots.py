@@ -40,3 +40,26 @@ def lock_transient(path, time, traces, window, title, threshold, model_edges=Non
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def phase_noise(path, frequency, densities, ring, title, carrier=960e6):
+    """Phase noise at the output by source (timing densities in s²/Hz), the ring free-running and the total."""
+    frequency = np.asarray(frequency, dtype=float)
+    to_dbc = lambda density: 10 * np.log10((2 * np.pi * carrier) ** 2 * np.maximum(density, 1e-60) / 2)
+
+    figure, axis = plt.subplots(figsize=(6.5, 4.2), dpi=90)
+    axis.semilogx(frequency, to_dbc(sum(densities.values())), color="k", lw=3, alpha=0.35, label="total")
+    axis.semilogx(frequency, to_dbc(ring), color="0.5", ls="--", lw=1, label="ring, free-running")
+    for name, density in densities.items():
+        axis.semilogx(frequency, to_dbc(density), lw=1, label=f"{name}, through the loop")
+    top = float(np.max(to_dbc(sum(densities.values()))))
+    axis.set_ylim(top - 90, max(top + 10, float(np.max(to_dbc(ring[frequency >= 1e5]))) + 5))
+    axis.set_xlim(frequency[0], frequency[-1])
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L (dBc/Hz)")
+    axis.set_title(title, fontsize=9)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
