@@ -166,7 +166,8 @@ SEARCH at band 0 one cycle later, with the 8-cycle preset and a new transfer.
 The count of 64 inside samples is a first value. It must be long enough that
 the model shows the output within 40 ppm before the flag rises at every
 corner, and the model's lock time is taken at the later of the flag and the
-settling.
+settling. The lock-flag cases of the closed-loop bench (below) check this at
+each corner, and 64 is too short for them.
 
 Band recovery
 -------------
@@ -188,14 +189,14 @@ since the last search or lock, or if the band is 0 or 15, whatever the sign.
 A loss of lock starts BOOST with a new count and up to two steps again,
 because reaching LOCK clears the step count.
 
-================================  =========================================
-event, mid-cycle from BOOST entry   outputs
-================================  =========================================
-256                               band ± 1, preset high, pump off
-264                               preset low, pump on, BOOST count restarts
-520                               second step
-784                               ERROR at the band of the second step
-================================  =========================================
+=================================  =========================================
+event, mid-cycle from BOOST entry  outputs
+=================================  =========================================
+256                                band ± 1, preset high, pump off
+264                                preset low, pump on, BOOST count restarts
+520                                second step
+784                                ERROR at the band of the second step
+=================================  =========================================
 
 Transfer to the divided clock
 -----------------------------
@@ -518,40 +519,211 @@ change, from 0.1 ns after the first assertion of reset, and counts the samples
 with any bit X or Z. The 0.1 ns let the power-up X clear through the delta
 cycles of the asynchronous reset.
 
+Closed loop against the model
+-----------------------------
+
+The cocotb cases in ``tests/logic_cocotb/`` run ``kedss_logic`` in Icarus with
+the loop model's plant (``Plant`` in ``kedss/model.py``) in place of the
+oscillator, divider, pfd, pump, filter and TVC. cocotb 2 drives the top
+level's ports, and the build sets a timescale of 1 ns/1 ps because the RTL
+has none. The testbench owns both clocks and takes the events in the plant's
+time order, advancing the plant from each to the next:
+
+======================  ===================  ==========================================
+event                   time                 action
+======================  ===================  ==========================================
+divided edge            from the plant       ``div_clk`` rises, ``p`` is read after
+                                             the edge and sets the ratio of the period
+                                             that starts there, ``div_clk`` falls half
+                                             a period later
+pfd levels              5 ns after each      ``outside`` and ``late`` from the plant
+                        reference edge
+falling reference edge  12.5 ns after each   the registered outputs (``band``,
+                        rising edge          ``preset``, ``pump_en``, ``boost`` and the
+                                             three TVC controls) go to the plant, and
+                                             STATUS is read through ``rdata``
+rising reference edge   k x 25 ns            the plant's pfd and TVC take the edge
+======================  ===================  ==========================================
+
+``faster`` and ``done`` follow the plant wherever it changes them. Each event
+gets a simulator step of its own, so two events that round to the same
+picosecond keep the plant's order. Plant time 0 is the rising edge before
+mid-cycle 0, and reset is released 2 ns after a rising edge, as in the Icarus
+testbenches. A bus write is set up 5 ns after a reference edge and held
+across the falling edge that takes it. A read sets ``addr`` at the same point
+and takes ``rdata``. A cold start begins as the model's own does: band 0, C1
+and C2 empty, the ring stopped for the bias cell's settling time and the
+divider at 24.
+
+Each corner's parameters come from ``tests/cases/model_tt.json``,
+``model_slow.json`` and ``model_fast.json``, which the model bench writes at
+that corner. While one of them is missing, its corner takes a stand-in table
+from ``tests/logic_cocotb/corners.py``: sixteen bands in equal ratio steps,
+each tuning by about 40% of its frequency a volt, with the pump, filter,
+window and bias figures of the block benches. A stand-in table is not a
+measurement. The runner names the tables it used in the bench's log.
+
+A case keeps every failed expectation and fails at its end with all of them.
+Its counts (``BIAS_CYCLES``, ``LOCK_CYCLES`` and the others) are read from the
+package that is simulated, so no case assumes their values. The expected band
+is the lowest band whose frequency at vpre the TVC reads as faster than
+round(N.frac) x 40 MHz, with the corner's decision point. A case locks when
+the flag rises within 8 µs of the reset or the write, in the expected band
+with vctrl inside 0.5 to 1.2 V, and, for an integer target without spread,
+when every reference period from 8 µs to 9 µs is within 40 ppm of
+N x 40 MHz with the phase inside the window.
+
+===========================================================  ======  ==================================================
+case                                                         corner  checks
+===========================================================  ======  ==================================================
+cold start to 24 at slow                                     slow    BIAS of 16 cycles, locks
+cold start to 18 with spread at fast                         fast    spread enabled in BIAS, locks, SPREAD, the
+                                                                     triangle through its bottom with no loss of lock
+                                                                     and vctrl inside 0.5 to 1.2 V, the peak deviation
+                                                                     of the modulator twin
+retarget 18 to 24 and back at fast                           fast    each way, every ratio set from the first frame's
+                                                                     release to its comparator edge is the new one,
+                                                                     locks
+writes 1 to 8 cycles apart at slow                           slow    during the search, at band 0 under the preset (the
+                                                                     slowest divided clock), pairs of TARGET writes,
+                                                                     18.0 and then 24.0 1 to 8 cycles later: the first
+                                                                     frame after each pair measures 24, TARGET reads
+                                                                     24.0, and the last pair locks
+target written in cycles 1 and 31                            fast    20.0 in cycle 1 leaves BIAS at 16 cycles, 18.0 in
+                                                                     cycle 31 restarts the search at band 0 with 8
+                                                                     cycles of preset, the first frame after it
+                                                                     measures 18, locks
+band that cannot hold the target ends in error               tt      at 22.0 the band that fires runs 3 to 4.6% fast
+                                                                     and the band below it 4 to 10% slow over the whole
+                                                                     control range: a step down on BOOST cycle 256, up
+                                                                     on 520, ERROR on 784, STATUS with the search
+                                                                     error, loop open
+target that no band reaches ends in error                    slow    every band scaled so that band 15 at vpre runs 10%
+                                                                     below 24.0: no BOOST, ERROR on mid-cycle 6 of band
+                                                                     15's frame, STATUS band 15 with the search error
+triangle at its bottom aborted by retarget and loss of lock  tt      spread at 24.0: a retarget to 22.0 at the bottom
+                                                                     gives zero deviation within 2 divided cycles of
+                                                                     the load and none while searching. At the next
+                                                                     bottom a phase step of half a divided period in
+                                                                     the plant gives loss of lock, BOOST and zero
+                                                                     deviation within 2 divided cycles of the load
+spread on then off at 24                                     tt      spread on in LOCK and off a quarter of a period
+                                                                     later: the triangle ends its period, LOCK again,
+                                                                     then ratio 24 and zero deviation on every edge, no
+                                                                     loss, within 40 ppm
+refused writes and sticky bits through rdata                 tt      in LOCK, all through ``rdata``: read-back of every
+                                                                     address; TARGET with each of bits 31 to 25, below
+                                                                     18.0 and above 24.0, and SPREAD with depth 9, each
+                                                                     refused with the register and the state unchanged;
+                                                                     the refused bit kept by writing 0 or the loss bit
+                                                                     and cleared by its own; a loss of lock forced
+                                                                     through the plant, kept through the relock and
+                                                                     cleared
+mash known answers and double sum                            tt      20.25 from its release gives 20, 20, 21, 20, 20,
+                                                                     21, 20, 20 repeated; 21.37 after a retarget gives
+                                                                     the twin's sequence and reaches 20 and 23; the
+                                                                     double sum of (p − word) stays within (−1, 0] for
+                                                                     both
+lock flag never before 40 ppm at tt, slow and fast           each    cold starts to 24.0 and 18.0: every reference
+                                                                     period from the flag's rise on within 40 ppm of N
+                                                                     x 40 MHz
+rtl and model twin agree on cold starts                      all     cold starts to 24.0 and 18.0 at each corner in the
+                                                                     RTL and in ``model.cold_start``: the same band and
+                                                                     the same mid-cycles of BOOST entry and of the lock
+                                                                     flag
+===========================================================  ======  ==================================================
+
+The case where calibration cannot succeed needs a band that cannot reach its
+target inside the control range. The model's curves go on linearly beyond
+their measured points and its filter has no rails, so such a band would lock
+at a vctrl the circuit cannot reach. The case therefore holds the two bands'
+curves nearly flat outside 0.5 to 1.2 V (points at −100 V and 100 V), which
+stands for the rails.
+
 Logic bench
 -----------
 
 ``benches/logic.py`` is the command bench ``logic``. It builds every
 testbench above with ``iverilog -g2012 -Wall`` and runs it with ``vvp``, each
-in its own folder under ``$SIGNOFF_DIR``, and prints the figures below. It
-exits non-zero if a testbench does not build, exits non-zero, runs over 600 s
-or prints a summary that disagrees with its own ``PASS`` and ``FAIL`` lines.
-The suites are held in ``SUITES``, a map from a name to an object with a
-``run(folder)`` method that returns the cases, the failures and any figures.
-The cocotb cases that close the loop around ``kedss/model.py`` will join that
-map.
+in its own folder under ``$SIGNOFF_DIR``, then runs the closed-loop cases
+(suite ``loop_model``) through ``tests/logic_cocotb/run.py``, and prints the
+figures below. It exits non-zero if a testbench does not build, exits
+non-zero, runs over 600 s or prints a summary that disagrees with its own
+``PASS`` and ``FAIL`` lines, and if cocotb or Icarus cannot run or a cocotb
+case has no result. The suites are held in ``SUITES``, a map from a name to an
+object with a ``run(folder)`` method that returns the cases, the failures and
+any figures. Each failed case is listed by name on the bench's standard
+error.
 
-=====================  ======  ==========================================
+The cocotb cases also run alone, with the bench's sources in their order:
+
+.. code-block:: sh
+
+   python3 tests/logic_cocotb/run.py FOLDER
+   python3 tests/logic_cocotb/run.py FOLDER --case spread_on_then_off_at_24
+
+The runner builds with the cocotb runner for Icarus into ``FOLDER/build``,
+writes the simulation's log to ``FOLDER/cocotb.log`` (each case's bands,
+lock times and frequency errors are there), reads ``FOLDER/results.xml`` and
+prints a ``PASS`` or ``FAIL`` line for each case and the summary.
+
+=====================  ======  ==================================================
 figure                 value   meaning
-=====================  ======  ==========================================
-``failures``           0       failed cases
-``cases``              79      cases run
+=====================  ======  ==================================================
+``failures``           3       failed cases, the three lock-flag cases
+``cases``              95      cases run, 80 in Icarus and 15 in cocotb
 ``unknown_outputs``    0       samples with an unknown output, reset test
-``cpu_s``              4.2     CPU seconds of iverilog and vvp
-=====================  ======  ==========================================
+``cpu_s``              16.3    CPU seconds of iverilog, vvp and the cocotb runner
+=====================  ======  ==================================================
 
-Run: ``signoff sim signoff/kedss.toml logic --corner tt``, RTL (no corner),
-commit 2e613ac. The whole run took 5.8 s of CPU (user and system).
+Run: ``signoff sim signoff/kedss.toml logic --corner tt``, RTL (no corner)
+against the model's plant with the stand-in tables at every corner, commit
+9f7c9e4. The whole run took 17.8 s of CPU (user and system), of which the
+cocotb cases alone took 13.2 s.
+
+The closed-loop figures of that run are below. They come from the model with
+the stand-in tables, not from measured corners.
+
+=========================  ====  =========  ===============
+cold start                 band  flag (µs)  40 ppm from (µs)
+=========================  ====  =========  ===============
+24.0, slow                 15    5.80       7.78
+18.0, slow                 9     4.40       6.25
+24.0, tt                   8     4.33       5.30
+18.0, tt                   3     3.08       4.00
+24.0, fast                 3     3.28       3.58
+18.0, fast                 0     3.20       3.48
+=========================  ====  =========  ===============
+
+"40 ppm from" is the start of the reference period from which every period
+is within 40 ppm of N x 40 MHz. The flag rises 0.3 to 2.0 µs before it, so
+the lock-flag cases fail with ``LOCK_CYCLES`` at 64. In these runs the flag
+would come no earlier than that period with at least 143 inside samples at
+slow, 103 at tt and 76 at fast. With the count raised to 128 in a copy of the
+package, every other case still passed and the flag moved by exactly 64
+cycles. The model's twin agrees with the RTL on the band, the BOOST entry and
+the lock flag in all six cold starts. The retargets at fast raised the flag
+2.65 µs after the write in both directions (bands 3 and 0), and the divided
+clock during the queued writes at slow ran at 18.32 MHz.
 
 ``tests/test_logic.py`` runs every suite through the same code, builds every
 wrapper, checks that the Makefile's ``LOGIC_RTL`` lists the bench's sources,
 synthesises the logic with Yosys, checks that an out-of-range count stops
-elaboration, and tests the bench's readers on garbled output.
+elaboration, and tests the bench's readers on garbled output. For the cocotb
+suite it requires every case to pass except the three lock-flag cases, which
+stay listed as failures of the bench until the count is set. It also tests
+the cocotb runner's reader on missing and garbled results, the runner's exit
+without Icarus, the corner tables' loader and the measurements of the cases
+(frequency error in both orders, settling, the expected band, the double sum
+against a first-order stream, the frame's ratios and the abort's timing).
 
 The logic fault is ``tests/faults/mash_stale_accumulator.patch``. It feeds the
 MASH's second stage with the first accumulator's old value. Applied to a copy,
 it makes the logic bench print ``failures = 4`` (the known sequences, the
-smallest fraction and both double-sum cases), run at commit 0f38657.
+smallest fraction and both double-sum cases), run at commit 0f38657. With
+the cocotb cases in, it prints ``failures = 8``: those four, the cocotb case
+of the known answers and double sum, and the three lock-flag cases that fail
+without it (commit 9f7c9e4, a copy).
 
 Each of these mutations of the RTL fails at least one case, run one at a time
 on copies at commit 0f38657: lock counter of 5 bits (stops elaboration), bits
@@ -566,6 +738,16 @@ reads zero. Two mutations change nothing that can be observed and pass: the
 spread bit sent without the LOCK condition (abort is set outside LOCK and
 SPREAD anyway), and the hold taken from the pump enable (no transfer is sent
 during a recovery preset).
+
+Each of these mutations fails at least one cocotb case, run one at a time on
+copies at commit 3672a7d: ``done`` taken on mid-cycle 6 (the cold start to
+24.0 at slow stops on band 3 and locks at a vctrl of 3.09 V, the queued
+writes likewise, the target that no band reaches goes to BOOST, and the twin
+disagrees), the first frame started without waiting for the transfer (the
+cold start to 18.0 at fast stops on band 1, the queued writes measure 18),
+a write in BIAS restarting the search (BIAS cut short, the twin disagrees),
+the triangle's abort ignored, no band recovery, the recovery steps reversed,
+bits 31 to 25 accepted and the refused bit cleared by any STATUS write.
 
 Synthesis
 ---------

@@ -104,6 +104,39 @@ and the decision on mid-cycle 6 takes ``faster`` with that register. Shown by
 tb_logic, case "done rising after the comparator's edge does not fire", which
 fails on the old sequencer.
 
+Lock flag before the output is within 40 ppm
+--------------------------------------------
+
+Closed around the model's plant, the flag rose after 64 inside samples while
+the output frequency was still settling, 0.3 µs before every period stayed
+within 40 ppm at fast and 2.0 µs before at slow (cold starts to 24.0 with the
+stand-in tables, worst periods after the flag 113 ppm at fast and 760 ppm at
+slow). The window is reached before the loop has settled, and 64 samples do
+not cover the rest of the settling. The count must come from the model at
+every corner, and ``LOCK_CYCLES`` stays at 64 until then. Shown by the
+cocotb cases "lock flag never before 40 ppm" at tt, slow and fast, which stay
+in the logic bench as failures.
+
+Closed-loop bench one mid-cycle early
+-------------------------------------
+
+The first cocotb cold start entered SEARCH on mid-cycle 17 and BOOST one
+cycle after the model's twin. The bench put plant time 0 before the second
+falling edge after reset, which is the synchroniser's last reset edge, not
+mid-cycle 0. Plant time 0 is now the rising edge before the third falling
+edge, and the RTL and the twin agree on every cycle of the run. Shown by the
+cocotb case "rtl and model twin agree on cold starts".
+
+Phase step lost in the plant
+----------------------------
+
+The first forced loss of lock in spread did nothing: the bench added half a
+divide ratio to the plant's cycle count, which then passed the ratio, and the
+plant takes an overdue divided edge at once and drops the cycles past it. The
+step is now taken modulo the divided period, so it moves the next edge by
+half a period either way. Shown by the cocotb case "triangle at its bottom
+aborted by retarget and loss of lock".
+
 Icarus 13 limits
 ----------------
 
