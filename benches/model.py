@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The sampled loop model at one corner, on block parameters measured at that corner in this run."""
 import json
+import math
 import os
 import sys
 import time
@@ -27,6 +28,8 @@ RECOVERY = 2
 GUESS_BAND0 = 0.7 * 590e6
 GUESS_STEP = 1.056
 SPREAD_TARGETS = (18.0, 21.375, 24.0)
+# five halvings of 1 to 6 ns leave the window to 0.16 ns, a twentieth of it
+WINDOW_STEPS = 5
 
 
 def chosen_band(at_vpre, search_ratio, trip):
@@ -96,17 +99,28 @@ def band_curves(run, vpre, trip):
     return curves, bands, middle, shape
 
 
-def measure(run, noise=False):
+def bias_and_preset(run, vpre):
+    """The bias's settling time, and the preset's time constant taken from its slower end of the range."""
+    from kedss import preset
+
+    run.simulate("preset", preset.deck_lines(c1=run.c1_node()))
+    found = preset.read(run.folder / "preset.txt")
+    tau = max(found["preset_low_s"] / math.log((vpre - LOW) / preset.TOLERANCE),
+              found["preset_high_s"] / math.log((HIGH - vpre) / preset.TOLERANCE))
+    return found["bias_settle_s"], tau
+
+
+def measure(run):
     """Every parameter the model takes, measured on this corner's transistors."""
-    from kedss import preset, pump, tvc
+    from kedss import pump, tvc
 
     vpre = run.vpre()
     trip = tvc.trip_point(run)
     curves, bands, middle, shape = band_curves(run, vpre, trip)
     currents = pump.model_currents(run)
     resistance, c1, c2 = run.filter_elements()
-    late, early = run.windows()
-    bias_time, preset_tau = preset.model_times(run, vpre)
+    late, early = run.windows(steps=WINDOW_STEPS)
+    bias_time, preset_tau = bias_and_preset(run, vpre)
     parameters = model.Parameters(
         bands=curves, resistance=resistance, c1=c1, c2=c2, window_late=late, window_early=early,
         reset_pulse=run.reset_pulse(), tvc_trip=trip, vpre=vpre, bias_time=bias_time, preset_tau=preset_tau,

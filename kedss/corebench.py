@@ -24,9 +24,11 @@ MEASURED_STOP = 50e-9
 # one run steps the oscillator from point to point: each step waits STAIR_SETTLE cycles of its guessed
 # frequency after vctrl moves (the ring's bias follows it slowly) or STAIR_BAND_SETTLE after the band alone
 # moves, counts STAIR_CYCLES, and is STAIR_MARGIN longer than that so a guess may run high
-STAIR_SETTLE = 12
+STAIR_SETTLE = 10
 STAIR_BAND_SETTLE = 3
-STAIR_CYCLES = 6
+STAIR_CYCLES = 5
+# 40 steps a cycle of the fastest point: the ring reads within 0.15% of 20 ps steps (tt, bands 3 to 12)
+STAIR_STEPS = 40
 STAIR_MARGIN = 1.3
 
 FIRST_BAND = 8
@@ -152,9 +154,11 @@ class CoreBench:
 
     # bias alone, loaded by the pump and the tvc
     def vpre(self):
+        """vpre with the bias enabled through the kit buffer that the core puts on bias_en."""
         lines = [
             "vdd vdd 0 {vdd}",
-            "xbias vdd ibias_pump ibias_tvc vpre vdd 0 bias",
+            "xbufen vdd 0 0 vdd vdd ben sky130_fd_sc_hd__buf_1",
+            "xbias ben ibias_pump ibias_tvc vpre vdd 0 bias",
             "xpump 0 vdd 0 vdd 0 0 ibias_pump out vdd 0 pump",
             "vout out 0 0.95",
             "xtvc 0 0 0 vdd 0 faster done ibias_tvc vdd 0 tvc",
@@ -225,7 +229,7 @@ class CoreBench:
                 corners += [f"{start * 1e9:.4f}n {before:.4g}", f"{start * 1e9 + 0.1:.4f}n {after:.4g}"]
             return "pwl(" + " ".join(corners) + ")"
 
-        step = 1 / (50 * max(guesses))
+        step = 1 / (STAIR_STEPS * max(guesses))
         lines = [
             "vdd vdd 0 {vdd}",
             f"vctrl vctrl 0 {pwl([volts for _, volts in points])}",
@@ -341,9 +345,9 @@ class CoreBench:
         # the buffers' delays differ, so one pulse also carries that difference and the shorter is the reset
         return min(widths)
 
-    def windows(self):
+    def windows(self, steps=7):
         """The magnitude of the phase error at which outside sets, with fb late and with fb early."""
-        return tuple(window_edge(self.outside, sign, low=1e-9, high=6e-9, steps=7) for sign in (1, -1))
+        return tuple(window_edge(self.outside, sign, low=1e-9, high=6e-9, steps=steps) for sign in (1, -1))
 
     def filter_elements(self):
         """R, C1 and C2 of the filter cell at the corner, from its admittance at vctrl with the preset open."""
