@@ -24,83 +24,85 @@ The bench writes a copy of the core netlist in which every instance takes ``vdd`
 Logic
 -----
 
-Yosys reads the RTL listed in the Makefile's ``LOGIC_RTL`` with ``read_slang``, synthesises ``kedss_logic`` flattened, and maps it to ``sky130_fd_sc_hd`` from the tt Liberty (``tt_025C_1v80``), with the lpflow and probe cells left out as in the kit's stock flow. The activity comes from a gate-level run of that netlist in Icarus (``benches/logic_activity.sv``) with the kit's functional Verilog models and unit delays. Both clocks run at 40 MHz, the target word is written through the register bus, the first search frame fires and ``outside`` stays low, so the sequencer reaches LOCK on its own. The dump covers the 1000 divided periods after the lock flag rises. OpenSTA (``benches/logic_power.tcl``) reads the dump with ``read_vcd``, with the reference and divided clocks both at 25 ns, and ``report_power`` gives the total. The bench fails if synthesis fails, a cell other than the kit's is left, the gate-level run does not reach LOCK, any pin is left without an activity, or the report's total is missing or does not add up. ``logic_toggles_per_cycle`` is the mean number of transitions per net bit and per clock cycle in the dump.
+Yosys reads the RTL listed in the Makefile's ``LOGIC_RTL`` with ``read_slang``, synthesises ``kedss_logic`` flattened, and maps it to ``sky130_fd_sc_hd`` from the tt Liberty (``tt_025C_1v80``), with the lpflow and probe cells left out as in the kit's stock flow. The activity comes from a gate-level run of that netlist in Icarus (``benches/logic_activity.sv``) with the kit's functional Verilog models and unit delays. Both clocks run at 40 MHz, the target word is written through the register bus once the synchronised resets have let go and is read back, the first search frame fires and ``outside`` stays low, so the sequencer reaches LOCK on its own. The run fails unless ``p`` takes more than one value in LOCK. The dump covers the 1000 divided periods after the lock flag rises.
+
+The gate-level run uses N = 23.99, not the analog run's 23.9375, because 15/16 leaves the low 16 bits of both accumulators constant. The same RTL gave 0.515 mW at 23.9375, 0.578 mW at 23.99, 0.596 mW at 18.3 and 0.490 mW at 24.0 (the logic's part of the bench run alone, at each word). OpenSTA (``benches/logic_power.tcl``) reads the dump with ``read_vcd``, with the reference and divided clocks both at 25 ns, and ``report_power`` gives the total. The bench fails if synthesis fails, a cell other than the kit's is left, the gate-level run does not reach LOCK, any pin is left without an activity, or the report's total is missing or does not add up. ``logic_toggles_per_cycle`` is the mean number of transitions per net bit and per clock cycle in the dump.
 
 The figure has no clock tree, no wires (the netlist is not placed) and spread off.
 
 Results
 -------
 
-Run: ``signoff sim signoff/kedss.toml loop_fractional --corner tt`` in a clean export of commit bec40e4, view: schematic. A run of the same bench on the working tree before that commit printed the same figures.
+Run: ``signoff sim signoff/kedss.toml loop_fractional --corner tt`` in a clean export of commit 9f7c9e4, view: schematic.
 
 =====================================  ===============  =============
 part                                   plan at 960 MHz  measured (mW)
 =====================================  ===============  =============
-vco                                    3.5              2.082
-outbuf (with 200 fF on ``clk_out``)    2                0.884
-divider                                2.5              0.121
+vco                                    3.5              2.176
+outbuf (with 200 fF on ``clk_out``)    2                0.882
+divider                                2.5              0.120
 pfd                                    0.4 with pump    0.024
-pump                                                    0.108
-filter                                                  0
-tvc (idle, in reset)                   0.3              0.133
-bias                                   0.4              0.194
+pump                                                    0.110
+filter                                                  0.000
+tvc (idle, in reset)                   0.3              0.135
+bias                                   0.4              0.279
 kit interface buffers (22 buf_1)       0.3              0.033
 reference buffer (clkbuf_4)                             0.026
-core, ``core_power_mw``                                 3.604
-logic, ``logic_power_mw``              about 0.5        0.489
-total, ``power_mw``                    about 10         4.093 (limit 22)
+core, ``core_power_mw``                                 3.783
+logic, ``logic_power_mw``              about 0.5        0.578
+total, ``power_mw``                    about 10         4.361 (limit 22)
 =====================================  ===============  =============
 
-The filter's ``vdd`` pin reaches no device yet, so it draws nothing. At 960 MHz the parts that scale with frequency would draw about 0.3% more than at 957.5 MHz.
+The filter's ``vdd`` feeds the inverter of its preset switches and the bodies of their pfets, and carries only about 1 nA of leakage. At 960 MHz the parts that scale with frequency would draw about 0.3% more than at 957.5 MHz.
 
 =================================  =========
 figure                             value
 =================================  =========
-band, Kvco                         10, 335 MHz/V
-lock voltage on the core           0.846 V
-oscillator over the window         958.24 MHz (+770 ppm)
+band, Kvco                         9, 321 MHz/V
+lock voltage on the core           1.003 V
+oscillator over the window         957.30 MHz (−208 ppm)
 ratios counted in the window       23 to 25
-largest phase error in the window  0.73 ns
-logic cells, area                  2118, 19,047 µm²
-logic toggles per bit and cycle    0.0124
+largest phase error in the window  0.76 ns
+logic cells, area                  2085, 19,080 µm²
+logic toggles per bit and cycle    0.065
 =================================  =========
 
 Averaging window
 ----------------
 
-The first half of the window gave 3.593 mW and the second half 3.616 mW (0.63% apart), and single periods ranged from 3.566 to 3.630 mW. The table below is read from the run's traces.
+The first half of the window gave 3.777 mW and the second half 3.790 mW (0.33% apart), and single periods ranged from 3.754 to 3.802 mW. The table below is read from the run's traces.
 
 ======  ==========  ===========  ========  ========  ===========  ==============
 period  core (mW)   vco (mW)     divider   pump      tvc          ratio counted
 ======  ==========  ===========  ========  ========  ===========  ==============
-1       3.566       2.082        0.125     0.076     0.125        24
-2       3.586       2.084        0.125     0.090     0.128        24
-3       3.602       2.085        0.125     0.102     0.131        24
-4       3.616       2.085        0.122     0.111     0.133        23
-5       3.599       2.078        0.112     0.116     0.135        25
-6       3.626       2.084        0.122     0.121     0.136        23
-7       3.607       2.077        0.112     0.122     0.138        25
-8       3.630       2.085        0.121     0.124     0.138        23
+1       3.754       2.175        0.125     0.081     0.129        24
+2       3.772       2.177        0.125     0.094     0.131        24
+3       3.787       2.178        0.125     0.105     0.133        24
+4       3.797       2.179        0.122     0.113     0.135        23
+5       3.779       2.171        0.112     0.117     0.137        25
+6       3.802       2.178        0.121     0.121     0.138        23
+7       3.777       2.172        0.112     0.122     0.139        25
+8       3.801       2.179        0.116     0.123     0.140        23
 ======  ==========  ===========  ========  ========  ===========  ==============
 
-The modulator moves the divider's power by about 10% and the oscillator's by 0.4% from one period to the next, which the eight periods average well. The difference between the halves comes mostly from the pump and the tvc, which are still starting. The pump is off until the release, so its mirrors start from zero at that edge. The bias cell restarts as well. At the operating point the bridges give 0 V, so the kit buffer in front of the bias cell's enable pulls ``ben`` from its initial condition down to 0.05 V within 0.1 ns, before the logic's first output reaches it, and ``ben`` is back above 1.6 V by 0.5 ns (a 30 ns run of the same deck with ``ben`` traced). The bias current then reaches its level only about 85 ns after the start. From the per-period values the pump and the tvc would add about 0.03 mW once settled (an estimate), which leaves the total near 4.1 mW against the limit of 22 mW. A window that starts after they settle would cost about 0.8 CPU seconds for each extra nanosecond.
+The modulator moves the divider's power by about 10% and the oscillator's by 0.4% from one period to the next, which the eight periods average well. The difference between the halves comes mostly from the pump and the tvc, which are still starting. The pump is off until the release, so its mirrors start from zero at that edge. The bias cell restarts as well. At the operating point the bridges give 0 V, so the kit buffer in front of the bias cell's enable pulls ``ben`` from its initial condition down to 0.05 V within 0.1 ns, before the logic's first output reaches it, and ``ben`` is back above 1.6 V by 0.5 ns (a 30 ns run of the same deck with ``ben`` traced). The bias current then reaches its level only 50 to 85 ns after the start, before the window. From the per-period values the pump and the tvc would add about 0.02 mW once settled (an estimate), which leaves the total near 4.4 mW against the limit of 22 mW. A window that starts after they settle would cost about 0.8 CPU seconds for each extra nanosecond.
 
 CPU
 ---
 
-The core costs about 205,700 Newton iterations per simulated microsecond in this run. Before the main run the bench projects its cost from the iterations of the run with the pump off at 3.86 ms an iteration (251 s), and stops if that exceeds 6 minutes.
+The core costs about 204,400 Newton iterations per simulated microsecond in this run. Before the main run the bench projects its cost from the iterations of the run with the pump off at 3.86 ms an iteration (248 s), and stops if that exceeds 6 minutes.
 
-=========================================  =================  =====================
-step                                       CPU s, first run   CPU s, loaded machine
-=========================================  =================  =====================
-logic: Yosys, Icarus, OpenSTA              6.8                6.8
-band and lock voltage (oscillator points)  67.4               80.1
-run with the pump off (87.5 ns)            70.7               98.5
-main run (313 ns)                          269.1              295.1
-bench                                      417.3              484.9
-=========================================  =================  =====================
+=========================================  ======
+step                                       CPU s
+=========================================  ======
+logic: Yosys, Icarus, OpenSTA              6.5
+band and lock voltage (oscillator points)  64.4
+run with the pump off (87.5 ns)            78.4
+main run (313 ns)                          247.1
+bench                                      400.2
+=========================================  ======
 
-Both runs took the same iterations. The first ran on the working tree before commit bec40e4, the second on bec40e4 while the machine carried other simulations (load average about 5 on 8 cores), which accounts for the difference.
+The CPU time of the same iterations varies with the load of the machine. Two runs of commit bec40e4 (band 10, before the bias cell's push-pull buffer) took 417 s and, with other simulations at a load average of about 5 on 8 cores, 485 s.
 
 Not run
 -------
