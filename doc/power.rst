@@ -28,8 +28,6 @@ Yosys reads the RTL listed in the Makefile's ``LOGIC_RTL`` with ``read_slang``, 
 
 The gate-level run uses N = 23.99, not the analog run's 23.9375, because 15/16 leaves the low 16 bits of both accumulators constant. The same RTL gave 0.515 mW at 23.9375, 0.578 mW at 23.99, 0.596 mW at 18.3 and 0.490 mW at 24.0 (the logic's part of the bench run alone, at each word). OpenSTA (``benches/logic_power.tcl``) reads the dump with ``read_vcd``, with the reference and divided clocks both at 25 ns, and ``report_power`` gives the total. The bench fails if synthesis fails, a cell other than the kit's is left, the gate-level run does not reach LOCK, any pin is left without an activity, or the report's total is missing or does not add up. ``logic_toggles_per_cycle`` is the mean number of transitions per net bit and per clock cycle in the dump.
 
-The figure has no clock tree, no wires (the netlist is not placed) and spread off.
-
 Results
 -------
 
@@ -85,7 +83,7 @@ period  core (mW)   vco (mW)     divider   pump      tvc          ratio counted
 8       3.801       2.179        0.116     0.123     0.140        23
 ======  ==========  ===========  ========  ========  ===========  ==============
 
-The modulator moves the divider's power by about 10% and the oscillator's by 0.4% from one period to the next, which the eight periods average well. The difference between the halves comes mostly from the pump and the tvc, which are still starting. The pump is off until the release, so its mirrors start from zero at that edge. The bias cell restarts as well. At the operating point the bridges give 0 V, so the kit buffer in front of the bias cell's enable pulls ``ben`` from its initial condition down to 0.05 V within 0.1 ns, before the logic's first output reaches it, and ``ben`` is back above 1.6 V by 0.5 ns (a 30 ns run of the same deck with ``ben`` traced). The bias current then reaches its level only 50 to 85 ns after the start, before the window. From the per-period values the pump and the tvc would add about 0.02 mW once settled (an estimate), which leaves the total near 4.4 mW against the limit of 22 mW. A window that starts after they settle would cost about 0.8 CPU seconds for each extra nanosecond.
+The modulator moves the divider's power by about 10% and the oscillator's by 0.4% from one period to the next, which the eight periods average well. The difference between the halves comes mostly from the pump and the tvc, which are still starting. The pump is off until the release, so its mirrors start from zero at that edge. The bias cell restarts as well. At the operating point the bridges give 0 V, so the kit buffer in front of the bias cell's enable pulls ``ben`` from its initial condition down to 0.05 V within 0.1 ns, before the logic's first output reaches it, and ``ben`` is back above 1.6 V by 0.5 ns (a 30 ns run of the deck of bec40e4 with ``ben`` traced, and the bias current of 9f7c9e4 dips in the same way). The bias current then reaches its level only 50 to 85 ns after the start, before the window. From the per-period values the pump and the tvc would add about 0.02 mW once settled (an estimate), which leaves the total near 4.4 mW against the limit of 22 mW. A window that starts after they settle would cost about 0.8 CPU seconds for each extra nanosecond.
 
 CPU
 ---
@@ -107,4 +105,4 @@ The CPU time of the same iterations varies with the load of the machine. Two run
 Not run
 -------
 
-Only the typical corner is run, as the specification sets for this row. Every figure is from the schematic with estimated wire loads, since no block is drawn yet. The logic's figure has no clock tree or wires, the spread is off in both parts, and the drive of the logic's outputs into the core's kit buffers is counted only as the Liberty's pin load.
+Only the typical corner is run, as the specification sets for this row. Every figure is from the schematic with estimated wire loads, since no block is drawn yet. The logic's figure has no clock tree and no wires (the netlist is not placed), its output ports carry no load, so the charge into the inputs of the core's kit buffers (about 2 fF each) is left out, and the spread is off in both parts.
