@@ -30,6 +30,8 @@ GUESS_STEP = 1.056
 SPREAD_TARGETS = (18.0, 21.375, 24.0)
 # five halvings of 1 to 6 ns leave the window to 0.16 ns, a twentieth of it
 WINDOW_STEPS = 5
+# the jitter row is judged at slow alone, so the estimate runs there; KEDSS_NOISE=all runs it everywhere
+NOISE_CORNERS = ("slow",)
 
 
 def chosen_band(at_vpre, search_ratio, trip):
@@ -156,7 +158,28 @@ def main():
         print(f"{name} = {value:.6g}")
         if name in cases:
             print(f"* {name} set by: {cases[name]}")
+
+    if run.corner in NOISE_CORNERS or os.environ.get("KEDSS_NOISE") == "all":
+        jitter(run, parameters, outcomes)
     return 0
+
+
+def jitter(run, parameters, outcomes):
+    """The jitter estimate at 960 MHz, in the band and at the lock voltage that the cold start to 24.0 found."""
+    from kedss import noise
+    from kedss.plots import phase_noise
+
+    locked = [outcome for outcome in outcomes if outcome.locked and outcome.case.startswith("cold start to 24.0")]
+    if not locked:
+        raise MeasureError("no cold start to 24.0 locked, so the jitter has no lock point")
+    band, vctrl = locked[0].band, locked[0].vctrl
+    found = noise.estimate(run, parameters, band, vctrl)
+    print(f"* jitter figures are estimates from .noise and the ring's impulse sensitivity, band {band}, "
+          f"vctrl {vctrl:.3f} V")
+    for name, value in found["figures"].items():
+        print(f"{name if name.startswith(('jitter', 'ring', 'mash')) else 'jitter_' + name} = {value:.6g}")
+    title = f"bench model, corner {run.corner}, schematic: phase noise at 960 MHz by source, an estimate"
+    phase_noise(run.folder / "phase_noise.png", found["frequency"], found["densities"], found["ring"], title)
 
 
 if __name__ == "__main__":
