@@ -102,7 +102,11 @@ The loop model's TVC showed it. ``done`` is now registered on the falling
 edge that raises ``tvc_compare`` (mid-cycle 5), before the comparator's edge,
 and the decision on mid-cycle 6 takes ``faster`` with that register. Shown by
 tb_logic, case "done rising after the comparator's edge does not fire", which
-fails on the old sequencer.
+fails on the old sequencer, and by the cocotb cold start to 24.0 at slow, in
+which the old sequencer stopped on band 3 (stand-in table). The search bench
+on transistors at tt still chose band 10 with 8.59% room after the change
+(``signoff sim signoff/kedss.toml search --corner tt``, schematic, commit
+00db23f).
 
 Lock flag before the output is within 40 ppm
 --------------------------------------------
