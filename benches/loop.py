@@ -44,6 +44,8 @@ SETTLING_STEP = 0.1e-9
 # the oscillator curve for the settling run, about the lock voltage: fine where the loop settles, wide enough for
 # the boosted pulses
 CURVE = [-0.25, -0.1, -0.04, 0.0, 0.04, 0.1, 0.25]
+# the pump's currents for the model, averaged over this much either side of the lock voltage
+PUMP_SPAN = 0.05
 CPU_LIMIT = 30 * 60
 # the budget is held as a count of Newton iterations, so the same run stops on every machine: 3.86 ms an
 # iteration is the cost of the 572-MOSFET core on the tt main run (1628 s for 421,352 iterations)
@@ -171,7 +173,8 @@ def loop_parameters(run, band, curve, vpre):
     control, frequency = curve
     resistance, c1, c2 = run.filter_elements()
     late, early = run.windows()
-    currents = pump.model_currents(run, float(np.interp(TARGET, frequency, control)))
+    lock = float(np.interp(TARGET, frequency, control))
+    currents = pump.model_currents(run, lock - PUMP_SPAN, lock + PUMP_SPAN)
     return model.Parameters(bands={band: (tuple(control), tuple(frequency))}, resistance=resistance, c1=c1, c2=c2,
                             window_late=late, window_early=early, reset_pulse=run.reset_pulse(), tvc_trip=0.0,
                             vpre=vpre, bias_time=0.0, preset_tau=1e-9, corner=run.corner, **currents)
