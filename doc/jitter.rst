@@ -1,0 +1,196 @@
+Jitter estimate
+===============
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the loop's random
+jitter cannot be simulated. It is estimated instead: the ring's sensitivity to charge is taken from a
+transient, the device noise of every block from ``.noise`` at its bias points in lock, and the two are
+combined through the loop model's responses (``kedss/model.py``). Every figure in this document is such an
+estimate, made on the schematic netlists with the core's estimated wire loads. None is the jitter of a
+simulated waveform.
+
+``kedss/noise.py`` holds the estimate. ``estimate(bench, parameters, band, vctrl)`` takes a ``CoreBench``
+at the corner, the model's parameters measured there, and the band and control voltage of the lock point at
+960 MHz. It returns the figures below and the densities for the plot, and raises on any failed simulation,
+missing file or unread value.
+
+Output timing
+-------------
+
+Every source is expressed as a one-sided density of timing error (s²/Hz). The ring's own noise and the
+noise on ``vctrl`` reach the output through the loop's high-pass, and the noise that moves an edge at the
+pfd's inputs (pump pulses, reference buffer, divider) through its low-pass:
+
+.. math::
+
+   S_{out}(f) = \left|\frac{1}{1 + G}\right|^2 \left(S_{ring} + S_{vctrl}\right)
+              + \left|\frac{G}{1 + G}\right|^2 \left(S_{pump} + S_{ref} + S_{div}\right)
+
+G is the sampled open-loop gain from ``model.responses``, at z = exp(j2πf T_ref) with the lock point's Kvco
+and N = 24. The integrated jitter is
+
+.. math::
+
+   \sigma_{int}^2 = \int_{10\,kHz}^{20\,MHz} S_{out}(f)\, df, \qquad
+   \sigma_{frac}^2 = \sigma_{int}^2 + \sigma_{MASH}^2
+
+with σ_MASH the modulator's quantization through the same loop (``model.mash_jitter``). Phase noise at the
+960 MHz output is L(f) = 10 log[(2π f_0)² S(f) / 2].
+
+Ring
+----
+
+Impulse sensitivity. One transient holds two copies of the ring with its output buffer, the band and ratio
+set through kit buffers, at the given band and vctrl, with trap and 200 steps a cycle. Current pulses put
+charge into the first copy's ring nodes, one kick a cycle, and the second copy runs unkicked. The lead that
+the kicked copy gains across each kick, read on every crossing of every ring node from 0.75 of a cycle after
+the kick, gives the sensitivity of the kicked node at the kick's phase:
+
+.. math::
+
+   h_k(\phi) = \frac{\Delta t_{lead}}{\Delta q}
+
+Each node is kicked at 12 phases and a Fourier series of four harmonics is fitted to each node's samples.
+Three of the 12 points of each node are kicked again one cycle later with twice the charge. The difference
+of these nine from their partners, moved along the fitted function to their own phase, is printed as
+``isf_linearity_pct`` (rms, as a share of the function's rms) and stops the estimate above 10%. The kicks
+are 1 fC and 2 fC, 45 in all.
+
+The ring's nodes are not named in the code. They are the shortest loop from the oscillator's ``out`` port
+back to itself in which each step goes from a MOSFET's gate to a node on its channel, never through a
+supply. On the schematic this finds ``out``, ``ring1``, ``ring2``, and the rule needs no change for an
+extracted or renamed ring.
+
+Device noise. At 24 instants of a settled cycle of the unkicked copy, the ring's nodes are held at their
+waveform's values by voltage sources joined to the cell's nodes, with the rest of the cell at its operating
+point. The current in each holding source is scaled by a current-controlled source to h_k at that instant,
+and the sum is the output of a ``.noise`` run, so noise that one device puts into several nodes adds with
+its sign. This gives, for each device d and instant, the density P_d of the rate of the ring's lead.
+Near the carrier a device's noise is one source modulated by the cycle, and its amplitude is averaged before
+squaring. Its noise near the harmonics, read at 1 GHz, adds the rest of its mean square:
+
+.. math::
+
+   S_{\dot t}(f) = \sum_d \left\langle \sqrt{P_d(f)} \right\rangle^2
+                 + \sum_d \left( \langle P_d(f_h) \rangle - \left\langle \sqrt{P_d(f_h)} \right\rangle^2 \right),
+   \qquad S_{ring}(f) = \frac{S_{\dot t}(f)}{(2\pi f)^2}
+
+The averages are over the instants. Taking every instant's amplitude with the same sign is the most a device
+can give near the carrier, so the flicker part is an upper bound for the sensitivities and densities found.
+With 48 instants instead of 24 the slow corner's figure moved by 0.02 ps.
+
+Control voltage and pump
+------------------------
+
+Between pump pulses ``vctrl`` carries the noise of the filter, the idle pump and, through them, the bias.
+It is the output of a ``.noise`` run of the filter with the preset open, the pump enabled with both switches
+open and the bias loaded by the tvc as in the core. A 1 MH choke from a source sets ``vctrl`` at the lock
+voltage and is open above a few hundred hertz. That voltage moves the ring's frequency through Kvco:
+
+.. math::
+
+   S_{vctrl}(f) = \left(\frac{K_{vco}}{f_0}\right)^2 \frac{S_v(f)}{(2\pi f)^2}
+
+The pump's sources reach ``vctrl`` only while its switches conduct, for the reset pulse t_r of every
+reference period in lock. A ``.noise`` run with both switches closed and the output held at the lock voltage
+gives the noise current, white S_w and flicker S_f. Switched with the duty d = t_r / T_ref, its average
+density is d·S_w + d²·S_f, and as a charge error at the pfd:
+
+.. math::
+
+   S_{pump}(f) = \left(\frac{T_{ref}}{I_{cp}}\right)^2 \left(d\, S_w + d^2 S_f(f)\right)
+
+Devices are given to the block whose instance they sit in. The bias cell's share is its noise through the
+pump's current and through ``vctrl``. The ring's own reference (Mref, Mtune, Rfloor and the mirrors) is part
+of the ring.
+
+Reference buffer and divider
+----------------------------
+
+The timing noise of an edge comes from the noise current on each node that the edge passes through. The
+reference buffer is the kit's clock buffer from the 100 Ω source with 0.3 ns edges, loaded by every instance
+that the core joins to ``ref``. The divider's edge runs from the ring's output through the output buffer
+and the four cells to ``fdiv``, the divider at N = 24. The path is traced back from the output's rising
+edge: from each node, the gate of a device on its channel-connected nodes that crossed last before it. At
+slow it passes 13 nodes from ``fdiv`` to the output buffer's first stage, and 2 nodes in the reference
+buffer. At each node's crossing every node of the cell is held at its value, and the holding source gives
+the current I that charges the node, its restoring conductance g (from a 1 mV nudge) and its noise current.
+With the node's slope s, C = I/s and the time to mid-swing τ = v_dd / 2s:
+
+.. math::
+
+   \sigma^2 = \sum \frac{S_w\, \tau_e}{2 I^2}, \quad
+   \tau_e = \frac{C}{2g}\left(1 - e^{-2g\tau/C}\right), \qquad
+   S_{slow}(f) = \sum \left(\frac{\tau_f}{I}\right)^2 S_f(f), \quad
+   \tau_f = \frac{C}{g}\left(1 - e^{-g\tau/C}\right)
+
+The edge is sampled once a reference period, so S_ref and S_div are 2σ²/f_ref + S_slow. The reference
+source itself is taken as noiseless, and the output buffer's ``clk_out`` branch, which is outside the loop,
+is left out.
+
+Results
+-------
+
+Runs: ``signoff sim`` of a command bench that calls ``estimate`` on a clean export of commit 325ab10, one
+corner at a time. The bench found the band and lock voltage with ``CoreBench.band_and_lock`` and measured
+the pump's up and dn currents by an operating point and R, C1 and C2 with ``CoreBench.filter_elements``.
+The reset pulse was the pfd's block figure (0.30, 0.43 and 0.23 ns). Kvco is the band's slope from
+``band_and_lock``. Schematic netlists with the estimated wire loads, kit cells from their extracted layout.
+
+=============================  =========  =========  =========
+figure (estimate, schematic)   tt         slow       fast
+=============================  =========  =========  =========
+band, vctrl                    10, 0.822  14, 0.914  4, 0.970
+ring frequency at that vctrl   950.3 MHz  948.4 MHz  952.0 MHz
+Kvco                           334 MHz/V  275 MHz/V  344 MHz/V
+ring L(1 MHz), free-running    −89.4      −89.4      −90.6 dBc/Hz
+sensitivity linearity          3.3%       3.6%       5.3%
+``jitter_integer_ps``          11.49      **13.58**  9.33
+vco                            11.39      13.45      9.24 ps
+filter                         1.24       1.42       1.01 ps
+pump                           0.90       1.17       0.70 ps
+bias                           0.28       0.36       0.19 ps
+divider                        0.086      0.096      0.108 ps
+reference buffer               0.043      0.050      0.037 ps
+MASH quantization              40.9       28.7       48.3 ps
+``jitter_fractional_ps``       42.5       31.8       49.1
+CPU seconds of the estimate    70         60         74
+=============================  =========  =========  =========
+
+The specification's row is 15 ps rms at slow, which the estimate meets with 1.4 ps to spare. The ring
+gives 98% of the variance at every corner, the filter about 1.1%, the pump 0.6 to 0.7% and the bias under
+0.1%. Per edge the divider's timing noise is 250 to 313 fs rms and the reference buffer's 72 to 127 fs, which
+the loop's low-pass and the sampling at 40 MHz reduce to under 0.11 ps. The ring's L(1 MHz) misses the
+plan's cell budget of −91 dBc/Hz at slow by 1.6 dB, and its share (13.5 ps) is over the plan's 10 ps, while
+the other sources are far under theirs. At 1 MHz the ring's noise comes mostly from its bias mirror: the
+nfet mirror input Mnref about 39%, the pfet mirror input Mref 20% and Mcopy 13%, about 40% of each of these
+being flicker.
+
+The phase noise at slow by source is in ``doc/plots/phase_noise_slow.png``, drawn by
+``kedss.plots.phase_noise`` from the slow run above.
+
+Repeats at slow on the netlists of an earlier tree, with the kicks falling at other phases, gave 13.3 to
+13.6 ps, so the fit of the sensitivity adds about ±1.5%. The vctrl from ``band_and_lock`` is found without the core's wire estimates, which the estimate
+includes, so the ring runs 0.8 to 1.2% under 960 MHz. The timing densities change little with that, and
+L(1 MHz) is given at 960 MHz.
+
+CPU time
+--------
+
+The estimate costs 60 to 74 CPU seconds a corner, of which the kick transient takes 32 to 46. It is sized by
+step counts: 200 steps a cycle over 45 kicks a cycle apart with four cycles before them, 100 steps a cycle
+for the divider up to its first rising edge after six cycles, and 5 ps steps over 2.5 ns for the reference
+edge, which take 7 to 8 and about 4 seconds. The ``.noise`` runs take 15 to 17 seconds together.
+
+Fault
+-----
+
+``tests/faults/noise.patch`` draws the filter's zero resistor R1 at half its length. R falls to 12.2 kΩ at
+slow, the loop's unity-gain frequency from 0.84 to 0.53 MHz (phase margin 69.7° to 52.0° in the sampled
+model with this run's parameters and the pump normal), and the ring's noise is less suppressed. On 325ab10 with the patch, at slow:
+``jitter_integer_ps`` 19.16 against 13.58 without it.
+
+Shorter mirrors in the ring do not make a usable fault. Drawn at minimum length with W/L kept, Mnref alone
+or Mcopy alone make the ring faster, so the lock moves to a lower band with lower Kvco and the estimate falls
+(10.9 and 12.1 ps). The whole nfet mirror, Mnref alone with its width kept, Mref alone or the whole pfet
+mirror make it slower, and at slow band 15 then stops short of 960 MHz (909 to 939 MHz, 799 MHz for Mref),
+so the bench fails for range before any noise is read.
