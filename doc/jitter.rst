@@ -135,6 +135,8 @@ corner at a time. The bench found the band and lock voltage with ``CoreBench.ban
 the pump's up and dn currents by an operating point and R, C1 and C2 with ``CoreBench.filter_elements``.
 The reset pulse was the pfd's block figure (0.30, 0.43 and 0.23 ns). Kvco is the band's slope from
 ``band_and_lock``. Schematic netlists with the estimated wire loads, kit cells from their extracted layout.
+Each source's share is printed as ``jitter_<source>_ps`` and ``jitter_<source>_pct`` (a share of the
+variance), and the ring's L(1 MHz) as ``ring_l1mhz_dbc``.
 
 =============================  =========  =========  =========
 figure (estimate, schematic)   tt         slow       fast

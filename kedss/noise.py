@@ -903,18 +903,18 @@ def estimate(bench, parameters, band, vctrl, divide=24):
     figures = {
         "jitter_integer_ps": math.sqrt(total) * 1e12,
         "jitter_fractional_ps": math.sqrt(total + mash ** 2) * 1e12,
-        "mash_ps": mash * 1e12,
+        "jitter_mash_ps": mash * 1e12,
         "ring_l1mhz_dbc": float(phase_noise_dbc(ring_at_offset)[0]),
         "ring_mhz": 1e-6 / ring_period,
         "isf_linearity_pct": linearity,
-        "kvco_mhz_per_v": kvco / 1e6,
+        "lock_kvco_mhz_per_v": kvco / 1e6,
         "divider_edge_fs": spreads["divider"] * 1e15,
         "reference_edge_fs": spreads["reference buffer"] * 1e15,
     }
     for source, picoseconds, percent in shares(variances):
-        figures[f"{figure_name(source)}_ps"] = picoseconds
-        figures[f"{figure_name(source)}_pct"] = percent
-    figures["cpu_s"] = bench.cpu - before
+        figures[f"jitter_{figure_name(source)}_ps"] = picoseconds
+        figures[f"jitter_{figure_name(source)}_pct"] = percent
+    figures["noise_cpu_s"] = bench.cpu - before
     return {"figures": figures, "frequency": grid, "densities": densities, "ring": ring, "nodes": nodes,
             "chains": chains,
             "sensitivity": (np.linspace(0, 1, 97), [function(np.linspace(0, 1, 97)) for function in functions])}
