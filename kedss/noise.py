@@ -915,6 +915,8 @@ def estimate(bench, parameters, band, vctrl, divide=24):
         figures[f"jitter_{figure_name(source)}_ps"] = picoseconds
         figures[f"jitter_{figure_name(source)}_pct"] = percent
     figures["noise_cpu_s"] = bench.cpu - before
-    return {"figures": figures, "frequency": grid, "densities": densities, "ring": ring, "nodes": nodes,
-            "chains": chains,
+    note = (f"jitter figures at {bench.corner or 'this corner'} are estimates from .noise of the schematic's devices "
+            "and the ring's impulse sensitivity through the loop model, not the jitter of a simulated waveform")
+    return {"figures": figures, "note": note, "frequency": grid, "densities": densities, "ring": ring,
+            "nodes": nodes, "chains": chains,
             "sensitivity": (np.linspace(0, 1, 97), [function(np.linspace(0, 1, 97)) for function in functions])}
