@@ -174,10 +174,9 @@ def jitter(run, parameters, outcomes):
         raise MeasureError("no cold start to 24.0 locked, so the jitter has no lock point")
     band, vctrl = locked[0].band, locked[0].vctrl
     found = noise.estimate(run, parameters, band, vctrl)
-    print(f"* jitter figures are estimates from .noise and the ring's impulse sensitivity, band {band}, "
-          f"vctrl {vctrl:.3f} V")
+    print(f"* {found['note']}; band {band}, vctrl {vctrl:.3f} V")
     for name, value in found["figures"].items():
-        print(f"{name if name.startswith(('jitter', 'ring', 'mash')) else 'jitter_' + name} = {value:.6g}")
+        print(f"{name} = {value:.6g}")
     title = f"bench model, corner {run.corner}, schematic: phase noise at 960 MHz by source, an estimate"
     phase_noise(run.folder / "phase_noise.png", found["frequency"], found["densities"], found["ring"], title)
 

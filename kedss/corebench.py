@@ -6,7 +6,7 @@ import numpy as np
 
 from kedss import ngspice
 from kedss.kit import standard_cells
-from kedss.measure import MeasureError, filter_elements
+from kedss.measure import MeasureError, crossings, filter_elements, read_wrdata
 from kedss.netlist import subcircuits
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,6 +30,9 @@ STAIR_CYCLES = 5
 # 40 steps a cycle of the fastest point: the ring reads within 0.15% of 20 ps steps (tt, bands 3 to 12)
 STAIR_STEPS = 40
 STAIR_MARGIN = 1.3
+
+# the pfd's pulses are read from the third reference cycle
+RESET_SETTLE = 55e-9
 
 FIRST_BAND = 8
 # the nominal ratio of neighbouring bands sets only the first guess
@@ -109,6 +112,20 @@ def window_edge(is_outside, sign, low=0.5e-9, high=8e-9, steps=7):
         else:
             low = middle
     return (low + high) / 2
+
+
+def pulse_width(time, value, level, after):
+    """The median width of the pulses that rise after `after`, each to its own fall."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    widths = []
+    for rise in rises[rises > after]:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if len(widths) < 2 or not 0 < np.median(widths) < 5e-9:
+        raise MeasureError(f"the pfd gave {len(widths)} pulses after {after * 1e9:g} ns, widths {widths}")
+    return float(np.median(widths))
 
 
 def body(path):
@@ -240,6 +257,7 @@ class CoreBench:
             "cload clk_out 0 200f",
             "xdivider clk_div vdd 0 0 0 fdiv vdd 0 divider",
             "xfb fdiv 0 0 vdd vdd fdiv_logic sky130_fd_sc_hd__buf_1",
+            *self.wire_loads(("ring", "clk_div")),
             ".options method=trap bypass=1 klu",
             ".ic v(ring)=0",
             ".control",
@@ -258,6 +276,15 @@ class CoreBench:
         if late:
             raise MeasureError(f"{name}: the count ran past its step at points {late}: the guesses are too high")
         return [STAIR_CYCLES / (found[f"last{index}"] - found[f"first{index}"]) for index in range(len(points))]
+
+    def wire_loads(self, nets):
+        """The core netlist's estimated wire loads on these nets, as in the core, for a bench of part of it."""
+        lines = []
+        for line in (ROOT / "core/kedss_core.spice").read_text().splitlines():
+            words = line.split()
+            if len(words) == 4 and words[0].lower().startswith("cest_") and words[1] in nets:
+                lines.append(f"{words[0]} {words[1]} 0 {words[3]}")
+        return lines
 
     def band_and_lock(self, vpre):
         """The lowest band above the target at vpre (the one the search stops on), and vctrl at the target in it."""
@@ -334,14 +361,13 @@ class CoreBench:
             ".options method=trap klu",
             ".control",
             "tran 10p 100.01n 0 20p",
-            f"meas tran up_width trig v(up) val={self.vdd / 2} rise=3 targ v(up) val={self.vdd / 2} fall=3",
-            f"meas tran dn_width trig v(dn) val={self.vdd / 2} rise=3 targ v(dn) val={self.vdd / 2} fall=3",
+            "wrdata pfd_pulses.txt v(up) v(dn)",
             ".endc",
         ]
-        found = self.measures("pfd_reset", lines, ["up_width", "dn_width"])
-        widths = found["up_width"], found["dn_width"]
-        if not all(0 < width < 5e-9 for width in widths):
-            raise MeasureError(f"the pfd's pulses in step are {widths[0] * 1e9:.3f} and {widths[1] * 1e9:.3f} ns")
+        self.simulate("pfd_reset", lines)
+        time, traces = read_wrdata(self.folder / "pfd_pulses.txt", ["up", "dn"])
+        # the first two cycles put the flip-flops in step, whatever the operating point left them in
+        widths = [pulse_width(time, traces[name], self.vdd / 2, after=RESET_SETTLE) for name in ("up", "dn")]
         # the buffers' delays differ, so one pulse also carries that difference and the shorter is the reset
         return min(widths)
 

@@ -181,3 +181,20 @@ def test_model_error_is_the_largest_difference_over_the_first_step():
             model_error_pct(bad, [1.5e-9] * len(bad))
     with pytest.raises(MeasureError):
         model_error_pct(transistor, transistor[:3])
+
+
+def test_pulse_width_takes_each_rise_to_its_own_fall():
+    from kedss.corebench import pulse_width
+
+    time = np.linspace(0, 100e-9, 100001)
+    pulses = np.zeros_like(time)
+    for start in (10e-9, 35e-9, 60e-9, 85e-9):
+        pulses[(time >= start) & (time < start + 0.4e-9)] = 1.8
+    # high at the start, as an operating point can leave a flip-flop set
+    pulses[time < 2e-9] = 1.8
+    assert pulse_width(time, pulses, 0.9, after=20e-9) == pytest.approx(0.4e-9, abs=2e-12)
+    assert pulse_width(time, pulses, 0.9, after=0) == pytest.approx(0.4e-9, abs=2e-12)
+    # the complement's pulses last a whole period less the pulse, no pfd pulse
+    for garbled in (1.8 - pulses, np.zeros_like(time)):
+        with pytest.raises(MeasureError):
+            pulse_width(time, garbled, 0.9, after=20e-9)
