@@ -98,3 +98,87 @@ the ring takes about ten cycles to reach its frequency. Counting from the
 twelfth edge reads within 0.015 % of the settled frequency and Kvco within
 0.2 %. Runs: the oscillator deck at tt, slow and fast, 60 ns from zero,
 period by period.
+
+Idle drains away from the control voltage
+-----------------------------------------
+
+In lock the pump put +11.8 fC a cycle into the filter at 0.5 V and −13.8 fC at
+1.2 V, a static phase offset of +0.51 and −0.60 ns. The idle nodes were held
+by a diode and a follower near 0.87 and 0.90 V, so the sink drains rested
+about 0.83 V and jumped to ``out`` whenever the dn switch closed, and the
+pfet drains did the same above 0.9 V, where the pfet switch leaves its
+cascode region. The boost half added the same charge while not boosted,
+because its switches still toggled onto drains that its cut sources left
+floating. Every steering switch now ends on one idle node that a buffer
+holds at ``out``, and the boost half's output switches are gated by
+``boost``. Runs: the pump with ``out`` held at 0.5, 0.95 and 1.2 V at zero
+phase error, tt, schematic, before and after.
+
+One buffer cannot follow the whole control range
+------------------------------------------------
+
+An nfet of W/L 10 at 2 µA needs 0.57 V of gate drive at tt and 0.61 V at the
+fast corner, and a short pfet about 0.7 to 0.85 V, so at 1.71 V neither pair
+alone can follow ``out`` from 0.5 to 1.2 V. The idle buffer is therefore two
+five-transistor amplifiers in parallel, a pfet pair for the bottom of the
+range and an nfet pair for the top, and the replica amplifier, which only
+has to work where the sink's switch is not yet a cascode, is a pfet pair
+whose output falls back to the diode's own current above about 1 V. Run:
+gate drive of single devices at 2 µA, tt, slow and fast, schematic.
+
+Idle node starved by the operating point
+----------------------------------------
+
+At slow the operating point leaves the pfd's ``up`` set, so the up sources
+sent their idle current to ``out`` while the sinks kept drawing from the
+idle node, and it settled near 0.35 V. Its buffer recovers at the tail
+current, about 5 mV/ns into its capacitor, so the node was still 140 mV off
+two cycles later and the first cycles read several femtocoulombs off. The
+charge run now starts with ``en`` low, which keeps every idle switch closed,
+and enables the pump after the first edge has put the pfd in step. Run: the
+charge run at slow, schematic.
+
+Boost half switching its idle path before its output
+----------------------------------------------------
+
+With the boost half's idle switches on the normal half's drives, they opened
+one gate before the boost output switches closed, so the boost drains
+floated and then gave their charge to ``out``. In boost the charge at zero
+phase error was +2.5 fC at tt and 0.5 V, 2.4 fC of it from the boost half.
+Each boost idle switch now has an inverter of its own output switch's drive,
+so it opens after that switch closes, as in the normal half, and it stays
+closed while not boosted. The boost NAND and
+NOR were then sized for pulses as long as the normal half's. Runs: the charge
+run with ``boost`` high at 0.5, 0.95 and 1.2 V at tt, slow and fast,
+schematic.
+
+Charge read with the simulator's measure
+----------------------------------------
+
+The current through the source that holds ``out`` rings from step to step
+under the trapezoidal rule for some nanoseconds after a pulse. ngspice's
+``meas ... integ`` over a cycle read −0.02 fC at the fast corner and 0.5 V,
+while the integral of the same vector (``integ()``, or the trapezoids of the
+written steps) read −0.40 fC, and the next cycle gave the same. The bench
+integrates the written steps itself. Run: the charge run at fast, three
+periods at 20 ps steps.
+
+Ripple taken at zero phase error
+--------------------------------
+
+The ripple run drove ``ref`` and ``fb`` in step and took the drift out of
+``vctrl`` as a straight line, so a net charge each cycle came back as a
+sawtooth: about 2.3 fC at 0.95 V made most of the 790 µV read at tt. In lock the
+loop moves ``fb`` until that charge is gone, and it returns as a short pulse
+at the reference edge. The bench now takes the current's 40 MHz component with
+that pulse taken out. Runs: the old ripple run and the charge run at tt,
+schematic.
+
+Leakage below the simulator's gmin
+----------------------------------
+
+With the pump off, the leakage into ``out`` read 1.7 pA at tt and 2.0 pA at
+the fast corner, and both were the default gmin of 1 pS across each junction
+of the four switches. The leakage sweeps now run with gmin at 1 fS, and read
+0.06 pA at tt and 0.19 pA at fast, while slow keeps its 39 pA of junction
+leakage. Run: the bench's leakage sweeps at the three corners.
