@@ -6,22 +6,22 @@ S {}
 E {}
 T {loop filter: r in series with c1, c2 across} -60 -110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=R1
-L=19.2
+L=24
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=vctrl}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=mid}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {20 k: zero at 0.26 mhz} -60 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=17 spiceprefix=X}
+T {25 k: zero at 0.39 mhz, so the tail of the step settles to 40 ppm at slow} -60 40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=9 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -30 0 1 {name=l4 lab=mid}
 C {devices/lab_pin.sym} 260 30 0 1 {name=l5 lab=vss}
-T {31 pf in 17 cells} 200 40 0 0 0.25 0.25 {}
+T {16.4 pf in 9 cells: r c1 of 0.41 us} 200 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 0 0 {name=C2 model=cap_mim_m3_1 W=20.3 L=20.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l6 lab=vctrl}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l7 lab=vss}
-T {0.84 pf: pole at 9.7 mhz} 460 40 0 0 0.25 0.25 {}
+T {0.84 pf: pole at 7.9 mhz} 460 40 0 0 0.25 0.25 {}
 T {preset switches to vpre: transmission gates, preset active high} -60 90 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=0.15 W=200 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l8 lab=mid}

@@ -76,3 +76,8 @@ Slow corner still settling after 2 µs
 -------------------------------------
 
 With the oscillator points read after the bias had settled, the band at slow moved from 15 to 14, with the lock voltage at 0.958 V, and the settling run there ended 115 ppm off over the last 0.5 µs of 2 µs. The phase error was still falling from 280 ps to 226 ps in that interval. Runs with other step settings gave 62 to 96 ppm, so the tail is the loop's and not the integration's: with 19 µA of pump current and 277 MHz/V at slow the loop gain is about two thirds of that at tt. The lock time that the specification sets is 8 µs, and the settling run is meant to run until the loop has settled, so it now lasts 3 µs. The whole transistor run keeps 2 µs to stay inside its CPU budget. Runs: loop bench at slow, schematic.
+
+Lock time at slow past 8 µs
+---------------------------
+
+The first model runs at the three corners (R 20 kΩ, C1 31 pF) gave a worst lock of 8.15 µs at slow, a cold start to 23.5 with the tvc's decision point 1% late, and that with the lock flag rising before the output settled. The search there runs sixteen frames, because band 14 at vpre (949 MHz) reads slower than 24 × 40 MHz and band 15 is taken (3.5 µs with the bias), the doubled pump acquires in 1.2 µs, and settling to 40 ppm took 3.1 µs after the last cycle outside the window. The settling is set by the slow tail of the closed loop near the zero, whose time constant R·C1 was 0.82 µs at slow, because 40 ppm is a drift of 1 ps a reference period in the phase error. A flag that waits for it (142 cycles at slow, D3) would have made the lock 8.7 µs. C1 is now 9 cells (16.4 pF at tt) and R 25 kΩ, which puts the zero at 0.39 MHz with R·C1 at 0.41 µs, raises the unity gain at tt from 0.95 to 1.16 MHz, and leaves the phase margin above 60° at every corner in the model. Runs: model sweeps of nine targets with ±1% offsets on the parameters the model bench measured at each corner, the filter scaled in the model before the schematic changed.
