@@ -547,7 +547,13 @@ rising reference edge   k x 25 ns            the plant's pfd and TVC take the ed
 
 ``faster`` and ``done`` follow the plant wherever it changes them. Each event
 gets a simulator step of its own, so two events that round to the same
-picosecond keep the plant's order. Plant time 0 is the rising edge before
+picosecond keep the plant's order. The plant is advanced only from one
+reference edge to the next falling edge and on to the next rising edge, as
+the model's own loop advances it, because its oscillator takes vctrl as a
+chord over each step and extra stops would move its edges. The pfd's levels
+are therefore read at the plant's first stop at or past 5 ns (a divided edge
+or the falling edge) and driven at 5 ns. They cannot change between the two
+while the window is under 5 ns, which the bench checks. Plant time 0 is the rising edge before
 mid-cycle 0, and reset is released 2 ns after a rising edge, as in the Icarus
 testbenches. A bus write is set up 5 ns after a reference edge and held
 across the falling edge that takes it. A read sets ``addr`` at the same point

@@ -131,6 +131,23 @@ mid-cycle 0. Plant time 0 is now the rising edge before the third falling
 edge, and the RTL and the twin agree on every cycle of the run. Shown by the
 cocotb case "rtl and model twin agree on cold starts".
 
+Closed-loop bench stepping the plant at its own times
+-----------------------------------------------------
+
+With a fast-corner table from a model bench run (outside the tree), the RTL
+raised the lock flag on mid-cycle 119 of a cold start to 18.0 and the model's
+twin on 112, with the same band and the same BOOST entry. The bench advanced
+the plant to 5 ns after each reference edge and to each falling edge of the
+divided clock as well. The plant's oscillator takes vctrl as a chord over
+each step, so with the doubled pump pulling vctrl across the table's points
+those extra stops moved the divided edges by a few picoseconds each, and one
+sample fell outside the window in one run and not in the other. The bench
+now advances the plant only between the falling and rising reference edges,
+as the model's loop does, reads the pfd's levels at the first stop past 5 ns
+and drives the divided clock's falling edge without stopping the plant. The
+phase errors of both runs are then equal in every bit. Shown by the cocotb
+case "rtl and model twin agree on cold starts".
+
 Phase step lost in the plant
 ----------------------------
 

@@ -69,11 +69,20 @@ class ClosedLoop:
         self.watch = watch
         self.req_seen = False
         self.disturb = None
+        self.levels = False
+        self.reading = None
         self.record = Record()
 
     # time and drives
     async def _at(self, steps):
         # every event gets a step of its own, so no write lands in a read-only phase
+        if self.fall_at is not None and self.fall_at <= max(steps, self.now + 1):
+            # the divided clock's falling edge is the bench's own, and goes first
+            fall = max(self.fall_at, self.now + 1)
+            await Timer(fall - self.now)
+            self.now = fall
+            self.dut.div_clk.value = 0
+            self.fall_at = None
         steps = max(steps, self.now + 1)
         await Timer(steps - self.now)
         self.now = steps
@@ -94,8 +103,12 @@ class ClosedLoop:
     async def reset(self, plant):
         """Reset the logic, then start the plant at its time 0 on the rising reference edge before mid-cycle
         0, the first falling edge at which the reference domain is out of reset."""
+        window = max(plant.parameters.window_late, plant.parameters.window_early)
+        if window >= model.OUTSIDE_VALID:
+            raise LoopError(f"a window of {window * 1e9:.2f} ns leaves outside unsettled at 5 ns")
         dut = self.dut
         self.now = int(get_sim_time("step"))
+        self.fall_at = None
         base = (self.now // PERIOD_STEPS + 2) * PERIOD_STEPS
         for name, value in (("ref_clk", 0), ("div_clk", 0), ("rst_n", 0), ("addr", STATUS), ("wdata", 0),
                             ("write", 0), ("outside", 0), ("late", 0), ("faster", 0), ("done", 0)):
@@ -121,7 +134,6 @@ class ClosedLoop:
 
         self.plant = plant
         self.edge = 0
-        self.fall_at = None
         self.writes, self.reads = [], []
         self.req_seen = False
         self.record = Record(cycles=[plant.total_cycles])
@@ -136,31 +148,57 @@ class ClosedLoop:
                                 tvc_compare=bool(dut.tvc_compare.value))
         self._tvc_levels()
 
-    # the plant between reference events
-    async def _run_to(self, time):
+    # the plant between reference edges
+    async def _run_to(self, time, valid=None):
+        """Advance the plant to `time` with every divided edge on the way. With `valid`, the pfd's levels are
+        driven at that time, before any later edge.
+
+        The plant is advanced only between the times that the model's own loop uses (its falling and rising
+        reference edges), because its oscillator steps take vctrl as a chord over each step, so other stops
+        would move its edges. The pfd's levels cannot change between 5 ns and the falling edge while the
+        window is under 5 ns, so they are read at the first stop past 5 ns."""
         plant = self.plant
         while True:
-            limit = time if self.fall_at is None else min(time, self.fall_at)
-            hit = plant.advance(limit)
-            if hit is not None:
-                await self._divided_edge(hit)
-                continue
-            if self.fall_at is not None and self.fall_at <= time:
-                await self._at(self._steps(self.fall_at))
-                self.dut.div_clk.value = 0
-                self.fall_at = None
-                continue
-            break
+            hit = plant.advance(time)
+            if valid is not None and (hit is None or hit >= valid):
+                await self._pfd_levels(valid)
+                valid = None
+            if hit is None:
+                break
+            await self._divided_edge(hit)
         await self._at(self._steps(time))
+
+    async def _pfd_levels(self, time):
+        dut = self.dut
+        await self._at(self._steps(time))
+        if self.release_write:
+            dut.write.value = 0
+            dut.addr.value = STATUS
+            dut.wdata.value = 0
+            self.release_write = False
+        outside, late = self.plant.outside()
+        dut.outside.value = int(outside)
+        dut.late.value = int(late)
+        self.levels = outside
+        self.reading = None
+        if self.writes and self.writes[0][0] <= self.edge:
+            _, address, data = self.writes.pop(0)
+            dut.addr.value = address
+            dut.wdata.value = data
+            dut.write.value = 1
+            self.release_write = True
+        elif self.reads:
+            self.reading = self.reads.pop(0)
+            dut.addr.value = self.reading[0]
+            await ReadOnly()
+            self.reading[1].append(dut.rdata.value.to_unsigned())
 
     async def _divided_edge(self, time):
         dut, plant = self.dut, self.plant
         steps = self._steps(time)
-        if self.fall_at is not None:
-            # the ring sped up past the estimated half period: end the high phase a step early
-            await self._at(steps - 1)
-            dut.div_clk.value = 0
-            self.fall_at = None
+        if self.fall_at is not None and self.fall_at > steps:
+            # the ring sped up past the estimated half period: the high phase ends just before this edge
+            self.fall_at = steps
         self._tvc_levels()
         await self._at(steps)
         dut.div_clk.value = 1
@@ -178,38 +216,16 @@ class ClosedLoop:
             record.loaded.append(seen != self.req_seen)
             self.req_seen = seen
         frequency = plant.parameters.curve(plant.band)(plant.v2)
-        self.fall_at = time + 0.5 * ratio / frequency
+        self.fall_at = self._steps(time + 0.5 * ratio / frequency)
 
     # one reference period, from just after edge k to just after edge k + 1
     async def period(self):
         dut, plant, record = self.dut, self.plant, self.record
         k = self.edge
 
-        await self._run_to(k * model.PERIOD + model.OUTSIDE_VALID)
-        if self.release_write:
-            dut.write.value = 0
-            dut.addr.value = STATUS
-            dut.wdata.value = 0
-            self.release_write = False
-        outside, late = plant.outside()
-        dut.outside.value = int(outside)
-        dut.late.value = int(late)
-        reading = None
-        if self.writes and self.writes[0][0] <= k:
-            _, address, data = self.writes.pop(0)
-            dut.addr.value = address
-            dut.wdata.value = data
-            dut.write.value = 1
-            self.release_write = True
-        elif self.reads:
-            reading = self.reads.pop(0)
-            dut.addr.value = reading[0]
-            await ReadOnly()
-            reading[1].append(dut.rdata.value.to_unsigned())
-
-        await self._run_to((k + 0.5) * model.PERIOD)
+        await self._run_to((k + 0.5) * model.PERIOD, valid=k * model.PERIOD + model.OUTSIDE_VALID)
         dut.ref_clk.value = 0
-        if reading is not None:
+        if self.reading is not None:
             dut.addr.value = STATUS
         await ReadOnly()
         self._apply_controls()
@@ -222,7 +238,7 @@ class ClosedLoop:
         record.boost.append(plant.boost)
         record.preset.append(plant.preset)
         record.tvc_start.append(plant.tvc_start)
-        record.outside.append(outside)
+        record.outside.append(self.levels)
         record.vctrl.append(plant.v2)
 
         await self._run_to((k + 1) * model.PERIOD)
