@@ -121,7 +121,7 @@ module tb_cosim_wrappers;
     @(negedge ref_clk);
     #1 expect_true(boost_of(loop_out), "boost after an outside cycle");
     outside = 1'b0;
-    repeat (100) begin
+    repeat (LOCK_CYCLES + 40) begin
       @(posedge div_clk);
       #1;
       expect_true(p_of(loop_out) == 8 && band_of(loop_out) == band_arg, "p 8 at the start band");

@@ -161,7 +161,8 @@ module tb_logic;
     boost_checked = 0;
     cycles_in_lock = 0;
     for (int n = 0; n < 900; n++) begin
-      if (n == 200)
+      // early enough that LOCK_CYCLES inside cycles come before the BOOST time limit
+      if (n == 100)
         outside_percent = 0;
       if (n == 320)
         outside_percent = 3;
