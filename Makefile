@@ -7,7 +7,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x \
 # one run a core of the 2-core CI machine (nproc can report more than its share)
 JOBS ?= 2
 
-.PHONY: all setup netlists test signoff check lock lock-corners settling clean
+.PHONY: all setup netlists test signoff check lock lock-corners settling model-cases clean
 all: setup netlists cosim
 
 setup: build/setup.stamp
@@ -40,6 +40,15 @@ lock-corners: all
 settling: all
 	signoff sim signoff/kedss.toml loop --corner tt --out build/signoff/settling
 	cp build/signoff/settling/spec/loop/tt/lock.png doc/plots/settling_tt.png
+
+# the model bench at every corner: its parameters become the logic bench's corner tables, and the phase
+# noise plot at slow goes to doc/plots
+model-cases: all
+	KEDSS_SOURCE="written by benches/model.py (bench model) on commit $$(git rev-parse --short HEAD), schematic" \
+		signoff sim signoff/kedss.toml model --corner tt,slow,fast -j $(JOBS) --out build/signoff/model-cases
+	for corner in tt slow fast; do \
+		cp build/signoff/model-cases/spec/model/$$corner/parameters.json tests/cases/model_$$corner.json; done
+	cp build/signoff/model-cases/spec/model/slow/phase_noise.png doc/plots/phase_noise_slow.png
 
 netlists: $(NETLISTS)
 
