@@ -186,7 +186,7 @@ edge, which take 7 to 8 and about 4 seconds. The ``.noise`` runs take 15 to 17 s
 Fault
 -----
 
-``tests/faults/noise.patch`` draws the filter's zero resistor R1 at half its length. R falls to 12.2 kΩ at
+``tests/faults/filter_zero_resistor_half.patch`` draws the filter's zero resistor R1 at half its length. R falls to 12.2 kΩ at
 slow, the loop's unity-gain frequency from 0.84 to 0.53 MHz (phase margin 69.7° to 52.0° in the sampled
 model with this run's parameters and the pump normal), and the ring's noise is less suppressed. On 325ab10 with the patch, at slow:
 ``jitter_integer_ps`` 19.16 against 13.58 without it.
