@@ -115,7 +115,7 @@ class CocotbBench:
         if result.returncode != 0:
             raise BenchError(f"the cocotb cases exited with {result.returncode}:\n{result.stderr[-2000:]}")
         for line in result.stdout.splitlines():
-            if line.startswith("corner tables: "):
+            if line.startswith("corner table "):
                 print(f"loop_model: {line}", file=sys.stderr)
         return read_cases(result.stdout)
 

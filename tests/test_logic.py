@@ -27,10 +27,6 @@ measures = load("loop_measures", bench.COCOTB / "measures.py")
 corners = load("loop_corners", bench.COCOTB / "corners.py")
 runner = load("loop_runner", bench.COCOTB / "run.py")
 
-# These cases fail while LOCK_CYCLES keeps its first value: the flag rises before the output is within 40 ppm
-# (design review D3). The logic bench counts them in its failures until the model sets the count.
-OPEN_MISSES = {f"lock flag never before 40 ppm at {corner}" for corner in ("tt", "slow", "fast")}
-
 COSIM = ROOT / "benches" / "cosim"
 WRAPPERS = sorted(path.stem.removeprefix("kedss_cosim_") for path in COSIM.glob("kedss_cosim_*.sv"))
 
@@ -42,19 +38,11 @@ def tool(name):
     return path
 
 
-@pytest.mark.parametrize("name", sorted(set(bench.SUITES) - {"loop_model"}))
+@pytest.mark.parametrize("name", sorted(bench.SUITES))
 def test_suite_passes(name, tmp_path):
     outcome = bench.SUITES[name].run(tmp_path)
     assert outcome.failures == 0, "\n".join(outcome.failed)
     assert outcome.cases > 0
-
-
-def test_cocotb_cases_pass_but_the_open_misses(tmp_path):
-    outcome = bench.SUITES["loop_model"].run(tmp_path)
-    assert outcome.cases >= 15
-    failed = {line.split(" (")[0] for line in outcome.failed}
-    assert failed <= OPEN_MISSES, "\n".join(outcome.failed)
-    assert outcome.failures == len(failed)
 
 
 @pytest.mark.parametrize("name", WRAPPERS)
@@ -262,27 +250,22 @@ def test_zero_within_counts_from_the_load_after_the_time():
 # the corner tables
 
 def test_corner_parameters_come_from_the_measured_file(tmp_path, monkeypatch):
-    stand_in = corners.stand_in("slow")
-    data = stand_in.to_dict()
+    data = json.loads((ROOT / "tests" / "cases" / "model_slow.json").read_text())
     data["c1"] = 12.5e-12
+    data["generator"] = "a key the model does not read"
     monkeypatch.setattr(corners, "CASES", tmp_path)
-    (tmp_path / "model_slow.json").write_text(json.dumps({"generator": "benches/loop.py", "parameters": data}))
+    (tmp_path / "model_slow.json").write_text(json.dumps(data))
     measured = corners.parameters("slow")
     assert measured.c1 == 12.5e-12
-    assert measured.curve(15)(measured.vpre) == pytest.approx(stand_in.curve(15)(stand_in.vpre))
-    assert corners.source("slow") == "measured" and corners.source("fast") == "stand-in"
-    assert corners.parameters("fast").c1 == corners.stand_in("fast").c1
+    assert measured.curve(15)(measured.vpre) == pytest.approx(
+        model.Parameters.from_dict({k: v for k, v in data.items() if k != "generator"}).curve(15)(measured.vpre))
+    with pytest.raises(model.ModelError):
+        corners.parameters("fast")
 
 
-@pytest.mark.parametrize("text", ['{"parameters": {"c1": 1e-12}}', '{"bands": {}}', "not json"])
+@pytest.mark.parametrize("text", ['{"c1": 1e-12}', '{"bands": {}}', '[1, 2]', "not json"])
 def test_corner_parameters_refuse_a_garbled_file(tmp_path, monkeypatch, text):
     monkeypatch.setattr(corners, "CASES", tmp_path)
     (tmp_path / "model_tt.json").write_text(text)
     with pytest.raises((model.ModelError, ValueError, TypeError)):
         corners.parameters("tt")
-
-
-def test_stand_in_tables_cover_the_extreme_targets():
-    slow, fast = corners.stand_in("slow"), corners.stand_in("fast")
-    assert slow.curve(15)(slow.vpre) >= 970e6
-    assert fast.curve(0)(0.5) <= 713e6

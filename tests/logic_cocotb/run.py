@@ -72,6 +72,13 @@ def main():
         print("the sources must hold one kedss_pkg.sv", file=sys.stderr)
         return 2
     os.environ["KEDSS_PACKAGE"] = str(package[0])
+    import corners
+    from kedss import model
+    try:
+        tables = [(corner, corners.parameters(corner).source) for corner in corners.CORNERS]
+    except (model.ModelError, ValueError, TypeError) as error:
+        print(f"corner tables unreadable: {error}", file=sys.stderr)
+        return 1
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as error:
@@ -94,8 +101,8 @@ def main():
     except (OSError, ElementTree.ParseError, RuntimeError) as error:
         print(f"cocotb results unreadable: {error}; see {folder / 'cocotb.log'}", file=sys.stderr)
         return 1
-    import corners
-    print("corner tables: " + ", ".join(f"{corner} {corners.source(corner)}" for corner in corners.CORNERS))
+    for corner, source in tables:
+        print(f"corner table {corner}: {source}")
     print("\n".join(lines))
     failed = sum(line.startswith("FAIL ") for line in lines)
     print(f"{len(lines) - failed} passed, {failed} failed")
