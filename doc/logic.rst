@@ -106,8 +106,8 @@ constant              value   counts
 ====================  ======  ================================================
 ``BIAS_CYCLES``       16      reference cycles of BIAS
 ``PRESET_CYCLES``     8       least reference cycles of each preset
-``LOCK_CYCLES``       64      inside samples in a row for LOCK, until the
-                              model sets its final value
+``LOCK_CYCLES``       112     inside samples in a row for LOCK, from the
+                              model (below)
 ``LOSS_CYCLES``       4       outside samples in a row for loss of lock
 ``RECOVERY_CYCLES``   256     reference cycles of BOOST before a band step
 ``RECOVERY_STEPS``    2       band steps before ERROR
@@ -163,11 +163,13 @@ band, the preset high, the pump off and the modulator held until an accepted
 TARGET write, which, like every accepted TARGET write after BIAS, restarts
 SEARCH at band 0 one cycle later, with the 8-cycle preset and a new transfer.
 
-The count of 64 inside samples is a first value. It must be long enough that
-the model shows the output within 40 ppm before the flag rises at every
-corner, and the model's lock time is taken at the later of the flag and the
-settling. The lock-flag cases of the closed-loop bench (below) check this at
-each corner, and 64 is too short for them.
+The count of inside samples must be long enough that the output is within
+40 ppm before the flag rises at every corner, and the model's lock time is
+taken at the later of the flag and the settling. The model's slowest settling
+to 40 ppm after the last cycle outside the window is 104 cycles at slow, so
+the count is 112. The first value, 64, raised the flag up to 2.0 µs early.
+The lock-flag cases of the closed-loop bench (below) check the count at each
+corner.
 
 Band recovery
 -------------
@@ -474,8 +476,8 @@ tb_logic            21     reset levels, release on the third falling edge, BIAS
                            length with writes in cycles 1, 10 and 31, frame timing,
                            band stepping, faster without done, a done that rises
                            after the comparator's edge, ERROR at band 15,
-                           boost against outside, LOCK on exactly the 64th inside
-                           sample after a run of 63, loss after 4 outside, integer
+                           boost against outside, LOCK on exactly the 112th inside
+                           sample after a run of 111, loss after 4 outside, integer
                            and fractional p, read-back of every register through
                            ``rdata``, refused writes (each of bits 31 to 25, range,
                            depth), retarget handshake, 8-cycle preset, queued
@@ -563,11 +565,9 @@ divider at 24.
 
 Each corner's parameters come from ``tests/cases/model_tt.json``,
 ``model_slow.json`` and ``model_fast.json``, which the model bench writes at
-that corner. While one of them is missing, its corner takes a stand-in table
-from ``tests/logic_cocotb/corners.py``: sixteen bands in equal ratio steps,
-each tuning by about 40% of its frequency a volt, with the pump, filter,
-window and bias figures of the block benches. A stand-in table is not a
-measurement. The runner names the tables it used in the bench's log.
+that corner (``make model-cases``). A missing or unreadable table fails the
+bench. The runner copies each table's own note of its source into the bench's
+log.
 
 A case keeps every failed expectation and fails at its end with all of them.
 Its counts (``BIAS_CYCLES``, ``LOCK_CYCLES`` and the others) are read from the
@@ -676,60 +676,61 @@ prints a ``PASS`` or ``FAIL`` line for each case and the summary.
 =====================  ======  ==================================================
 figure                 value   meaning
 =====================  ======  ==================================================
-``failures``           3       failed cases, the three lock-flag cases
+``failures``           0       failed cases
 ``cases``              95      cases run, 80 in Icarus and 15 in cocotb
 ``unknown_outputs``    0       samples with an unknown output, reset test
-``cpu_s``              16.3    CPU seconds of iverilog, vvp and the cocotb runner
+``cpu_s``              18.6    CPU seconds of iverilog, vvp and the cocotb runner
 =====================  ======  ==================================================
 
 Run: ``signoff sim signoff/kedss.toml logic --corner tt``, RTL (no corner)
-against the model's plant with the stand-in tables at every corner, commit
-9f7c9e4. The whole run took 17.8 s of CPU (user and system), of which the
-cocotb cases alone took 13.2 s.
+against the model's plant with the model bench's tables of commit 9a141d1
+(schematic; their TVC decision point was not measured and is 0), commit
+648d9f3. The whole run took 20.8 s of CPU (user and system), of which the
+cocotb cases alone took 12.4 to 12.7 s in two runs.
 
-The closed-loop figures of that run are below. They come from the model with
-the stand-in tables, not from measured corners.
+The closed-loop figures of that run are below. They come from the model, not
+from transistors.
 
-=========================  ====  =========  ===============
-cold start                 band  flag (µs)  40 ppm from (µs)
-=========================  ====  =========  ===============
-24.0, slow                 15    5.80       7.78
-18.0, slow                 9     4.40       6.25
-24.0, tt                   8     4.33       5.30
-18.0, tt                   3     3.08       4.00
-24.0, fast                 3     3.28       3.58
-18.0, fast                 0     3.20       3.48
-=========================  ====  =========  ===============
+=======================  ====  =========  ================  ==============
+run                      band  flag (µs)  40 ppm from (µs)  vctrl at the
+                                                            flag (V)
+=======================  ====  =========  ================  ==============
+cold start 24.0, slow    15    7.25       6.40              0.761
+cold start 18.0, slow    10    6.03       5.23
+cold start 24.0, tt      10    6.05       4.70              0.855
+cold start 18.0, tt      4     4.70       3.40
+cold start 24.0, fast    4     4.80       3.40
+cold start 18.0, fast    0     3.90       2.63              0.735
+retarget to 24.0, fast   4     4.25                         0.996
+retarget to 18.0, fast   0     3.57                         0.735
+=======================  ====  =========  ================  ==============
 
-"40 ppm from" is the start of the reference period from which every period
-is within 40 ppm of N x 40 MHz. The flag rises 0.3 to 2.0 µs before it, so
-the lock-flag cases fail with ``LOCK_CYCLES`` at 64. In these runs the flag
-would come no earlier than that period with at least 143 inside samples at
-slow, 103 at tt and 76 at fast. With the count raised to 128 in a copy of the
-package, every other case still passed and the flag moved by exactly 64
-cycles. The model's twin agrees with the RTL on the band, the BOOST entry and
-the lock flag in all six cold starts. The retargets at fast raised the flag
-2.65 µs after the write in both directions (bands 3 and 0), and the divided
-clock during the queued writes at slow ran at 18.32 MHz.
+Times are from the reset's release or from the write. "40 ppm from" is the
+start of the reference period from which every period is within 40 ppm of
+N x 40 MHz, and the flag comes 32 to 56 periods after it (32 for 18.0 at
+slow). With the count at 64 in a copy of the package, the flag came 14 and 16
+periods before it at slow, and only the lock-flag case at slow failed. The
+model's twin agrees with the RTL on the band, the BOOST entry and the lock
+flag in all six cold starts. In spread at fast the lowest reference period
+ran at 710.45 MHz with vctrl between 0.699 and 0.755 V, and the divided clock
+during the queued writes at slow ran at 18.05 MHz.
 
 ``tests/test_logic.py`` runs every suite through the same code, builds every
 wrapper, checks that the Makefile's ``LOGIC_RTL`` lists the bench's sources,
 synthesises the logic with Yosys, checks that an out-of-range count stops
-elaboration, and tests the bench's readers on garbled output. For the cocotb
-suite it requires every case to pass except the three lock-flag cases, which
-stay listed as failures of the bench until the count is set. It also tests
+elaboration, and tests the bench's readers on garbled output. It also tests
 the cocotb runner's reader on missing and garbled results, the runner's exit
-without Icarus, the corner tables' loader and the measurements of the cases
-(frequency error in both orders, settling, the expected band, the double sum
-against a first-order stream, the frame's ratios and the abort's timing).
+without Icarus, the corner tables' loader on a missing and a garbled table,
+and the measurements of the cases (frequency error in both orders, settling,
+the expected band, the double sum against a first-order stream, the frame's
+ratios and the abort's timing).
 
 The logic fault is ``tests/faults/mash_stale_accumulator.patch``. It feeds the
 MASH's second stage with the first accumulator's old value. Applied to a copy,
 it makes the logic bench print ``failures = 4`` (the known sequences, the
 smallest fraction and both double-sum cases), run at commit 0f38657. With
-the cocotb cases in, it prints ``failures = 8``: those four, the cocotb case
-of the known answers and double sum, and the three lock-flag cases that fail
-without it (commit 9f7c9e4, a copy).
+the cocotb cases in, it prints ``failures = 5``, the fifth being the cocotb
+case of the known answers and double sum (a copy of commit 648d9f3).
 
 Each of these mutations of the RTL fails at least one case, run one at a time
 on copies at commit 0f38657: lock counter of 5 bits (stops elaboration), bits
@@ -746,14 +747,16 @@ SPREAD anyway), and the hold taken from the pump enable (no transfer is sent
 during a recovery preset).
 
 Each of these mutations fails at least one cocotb case, run one at a time on
-copies at commit 3672a7d: ``done`` taken on mid-cycle 6 (the cold start to
-24.0 at slow stops on band 3 and locks at a vctrl of 3.09 V, the queued
-writes likewise, the target that no band reaches goes to BOOST, and the twin
-disagrees), the first frame started without waiting for the transfer (the
-cold start to 18.0 at fast stops on band 1, the queued writes measure 18),
-a write in BIAS restarting the search (BIAS cut short, the twin disagrees),
-the triangle's abort ignored, no band recovery, the recovery steps reversed,
-bits 31 to 25 accepted and the refused bit cleared by any STATUS write.
+copies at commit 648d9f3 with the model bench's tables: ``done`` taken on
+mid-cycle 6 (after the queued writes at slow the search stops on band 0,
+which locks only at a vctrl of 3.96 V), the first frame started without
+waiting for the transfer (the cold start to 18.0 at fast stops on band 1, the
+queued writes measure 18, the twin disagrees), a write in BIAS restarting the
+search (BIAS cut short, the twin disagrees), the triangle's abort ignored, no
+band recovery, the recovery steps reversed, bits 31 to 25 accepted, the
+refused bit cleared by any STATUS write, and ``LOCK_CYCLES`` at 64. With the
+stand-in tables used before the model's tables were committed, ``done`` on
+mid-cycle 6 also stopped the cold start to 24.0 at slow on band 3.
 
 Synthesis
 ---------

@@ -111,15 +111,17 @@ on transistors at tt still chose band 10 with 8.59% room after the change
 Lock flag before the output is within 40 ppm
 --------------------------------------------
 
-Closed around the model's plant, the flag rose after 64 inside samples while
-the output frequency was still settling, 0.3 µs before every period stayed
-within 40 ppm at fast and 2.0 µs before at slow (cold starts to 24.0 with the
-stand-in tables, worst periods after the flag 113 ppm at fast and 760 ppm at
-slow). The window is reached before the loop has settled, and 64 samples do
-not cover the rest of the settling. The count must come from the model at
-every corner, and ``LOCK_CYCLES`` stays at 64 until then. Shown by the
-cocotb cases "lock flag never before 40 ppm" at tt, slow and fast, which stay
-in the logic bench as failures.
+Closed around the model's plant with stand-in band tables, the flag rose
+after 64 inside samples while the output frequency was still settling, 0.3 µs
+before every period stayed within 40 ppm at fast and 2.0 µs before at slow
+(cold starts to 24.0, worst periods after the flag 113 ppm at fast and
+760 ppm at slow). The window is reached before the loop has settled, and 64
+samples did not cover the rest of the settling. ``LOCK_CYCLES`` is now 112,
+from the model's slowest settling after the last outside cycle (104 cycles at
+slow). With the model bench's tables the flag then comes 32 to 56 periods
+after the output is within 40 ppm, and with 64 it came 14 and 16 periods
+before it at slow. Shown by the cocotb cases "lock flag never before 40 ppm"
+at tt, slow and fast.
 
 Closed-loop bench one mid-cycle early
 -------------------------------------
