@@ -295,8 +295,9 @@ class Plant:
             gained = cycles(curve, segment, length)
             needed = self.ratio - self.cycles
             if gained >= needed:
-                at = crossing(curve, segment, needed, length)
-                self._move(segment, at, needed)
+                # an edge already overdue, as after a phase step, comes at once and keeps its excess
+                at = crossing(curve, segment, needed, length) if needed > 0 else 0.0
+                self._move(segment, at, max(needed, 0.0))
                 self._divided_edge()
                 return self.time
             self._move(segment, length, gained)
