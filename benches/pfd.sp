@@ -33,9 +33,25 @@ xpump up upb dn dnb boost en ibias_pump vctrl vdd 0 pump
 xfilter vctrl vpre preset vdd 0 filter
 xoutside outside 0 0 vdd vdd outside_logic sky130_fd_sc_hd__buf_1
 xlate late 0 0 vdd vdd late_logic sky130_fd_sc_hd__buf_1
+
+* the pfd's own kit cells, held idle: signoff writes a kit cell that the deck places in its extracted view, ahead
+* of the plain copies that come with the pfd, and ngspice keeps the first definition of a subcircuit
+xflopview 0 0 0 0 0 vdd vdd flopview_q sky130_fd_sc_hd__dfrtp_1
+xnandview 0 0 0 0 vdd vdd nandview_y sky130_fd_sc_hd__nand2_1
 .ic v(vctrl)=0.95 v(xfilter.mid)=0.95
 
 .control
+* a wiring capacitor that only an extracted view has, in each kit instance on ref, fb and in the pfd; a plain
+* view has no such device and stops the run here
+let extracted = (@c.xrefbuf.cw0[capacitance] gt 0) + (@c.xfbbuf.cw0[capacitance] gt 0)
+let extracted = extracted + (@c.xpfd.x1.cw0[capacitance] gt 0) + (@c.xpfd.x2.cw0[capacitance] gt 0)
+let extracted = extracted + (@c.xpfd.x3.cw0[capacitance] gt 0)
+echo "extracted_kit_cells = $&extracted"
+if extracted lt 5
+  echo "Error: a kit cell of the pfd or its inputs is simulated from the kit's plain SPICE"
+  quit 1
+end
+
 let cycles = 61
 set sides = ( late early )
 set side_index = 1
@@ -44,6 +60,7 @@ set sign_errors = 0
 set unsettled = 0
 set overlap_sum = 0
 set overlap_count = 0
+set settle_max = 0
 foreach side $sides
   if $side_index = 2
     alterparam lag = -1.693n
@@ -64,6 +81,8 @@ foreach side $sides
   let wrong = 0
   let moving = 0
   let overlap = 0
+  let last_out = -1
+  let settle = 0
   while k le cycles
     meas tran t_ref when v(ref)=$&half rise=$&k td=3.2n
     meas tran t_fb when v(fb)=$&half rise=$&k td=3.2n
@@ -79,6 +98,16 @@ foreach side $sides
     meas tran both_off when both=0.5 fall=$&k td=3.2n
     let overlap = overlap + (both_off - both_on) * 1e9
     let out_mid = o_mid gt half
+    * the cycle where outside changes: how long after the reference edge it crosses
+    if last_out ge 0
+      if out_mid ne last_out
+        meas tran t_flag when v(outside)=$&half cross=1 td=$&t_ref
+        if (t_flag - t_ref) * 1e9 gt settle
+          let settle = (t_flag - t_ref) * 1e9
+        end
+      end
+    end
+    let last_out = out_mid
     if (o_five gt half) ne out_mid
       let moving = moving + 1
     end
@@ -120,6 +149,9 @@ foreach side $sides
   set overlap_sum = $&overlap_sum
   let overlap_count = $overlap_count + cycles - 1
   set overlap_count = $&overlap_count
+  if settle gt $settle_max
+    set settle_max = $&settle
+  end
   set side_index = 2
 end
 
@@ -141,5 +173,6 @@ echo "reset_ns = $&reset"
 echo "late_errors = $sign_errors"
 echo "window_glitches = $glitches"
 echo "outside_unsettled = $unsettled"
+echo "outside_settle_ns = $settle_max"
 .endc
 .end

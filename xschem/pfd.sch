@@ -130,10 +130,10 @@ C {devices/lab_pin.sym} 0 570 0 1 {name=l76 lab=ref}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l77 lab=rl}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l78 lab=vss}
 T {window delay on ref} -60 640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 600 0 0 {name=C1 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 600 0 0 {name=C1 model=cap_mim_m3_1 W=9.1 L=9.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 570 0 1 {name=l79 lab=rl}
 C {devices/lab_pin.sym} 260 630 0 1 {name=l80 lab=vss}
-T {sets late window 2.8 ns} 200 640 0 0 0.25 0.25 {}
+T {sets late window: 2.15 ns at fast, extracted flops} 200 640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 600 0 0 {name=M47 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 630 0 1 {name=l81 lab=refb}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l82 lab=ref}
@@ -165,33 +165,33 @@ C {devices/lab_pin.sym} 1580 630 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 1580 600 0 1 {name=l100 lab=vss}
 T {threshold tracks the rc} 1500 640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1820 600 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1840 630 0 1 {name=l101 lab=ck}
+C {devices/lab_pin.sym} 1840 630 0 1 {name=l101 lab=ka}
 C {devices/lab_pin.sym} 1800 600 0 0 {name=l102 lab=lx}
 C {devices/lab_pin.sym} 1840 570 0 1 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 1840 600 0 1 {name=l104 lab=vdd}
-T {sharpens the clock} 1760 640 0 0 0.25 0.25 {}
+T {first of three clock stages} 1760 640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M20 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l105 lab=ck}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l105 lab=ka}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l106 lab=lx}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l108 lab=vss}
-T {sharpens the clock} -60 840 0 0 0.25 0.25 {}
+T {first of three clock stages} -60 840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 800 0 0 {name=M21 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 830 0 1 {name=l109 lab=la}
+C {devices/lab_pin.sym} 280 830 0 1 {name=l109 lab=l1}
 C {devices/lab_pin.sym} 240 800 0 0 {name=l110 lab=ck}
-C {devices/lab_pin.sym} 280 770 0 1 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 280 770 0 1 {name=l111 lab=la}
 C {devices/lab_pin.sym} 280 800 0 1 {name=l112 lab=vdd}
-T {wide: short setup when cold} 200 840 0 0 0.25 0.25 {}
+T {wide: short setup when cold. on the l1 side, so la cannot pull l1 up once ck is high} 200 840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 800 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 540 830 0 1 {name=l113 lab=l1}
+C {devices/lab_pin.sym} 540 830 0 1 {name=l113 lab=la}
 C {devices/lab_pin.sym} 500 800 0 0 {name=l114 lab=up}
-C {devices/lab_pin.sym} 540 770 0 1 {name=l115 lab=la}
+C {devices/lab_pin.sym} 540 770 0 1 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 540 800 0 1 {name=l116 lab=vdd}
 T {nand of up, dnb} 460 840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 800 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 830 0 1 {name=l117 lab=l1}
+C {devices/lab_pin.sym} 800 830 0 1 {name=l117 lab=la}
 C {devices/lab_pin.sym} 760 800 0 0 {name=l118 lab=dnb}
-C {devices/lab_pin.sym} 800 770 0 1 {name=l119 lab=la}
+C {devices/lab_pin.sym} 800 770 0 1 {name=l119 lab=vdd}
 C {devices/lab_pin.sym} 800 800 0 1 {name=l120 lab=vdd}
 T {nand of up, dnb} 720 840 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -347,6 +347,31 @@ C {devices/lab_pin.sym} 1280 1600 0 0 {name=l215 lab=earlyb}
 C {devices/lab_pin.sym} 1320 1630 0 1 {name=l216 lab=vss}
 C {devices/lab_pin.sym} 1320 1600 0 1 {name=l217 lab=vss}
 T {either flag} 1240 1640 0 0 0.25 0.25 {}
+T {late clock: lx follows the slow rc ramp, so two more stages give ck a sharp edge} -60 1690 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M50 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1830 0 1 {name=l218 lab=kb}
+C {devices/lab_pin.sym} -20 1800 0 0 {name=l219 lab=ka}
+C {devices/lab_pin.sym} 20 1770 0 1 {name=l220 lab=vdd}
+C {devices/lab_pin.sym} 20 1800 0 1 {name=l221 lab=vdd}
+T {second clock stage} -60 1840 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1800 0 0 {name=M51 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1770 0 1 {name=l222 lab=kb}
+C {devices/lab_pin.sym} 240 1800 0 0 {name=l223 lab=ka}
+C {devices/lab_pin.sym} 280 1830 0 1 {name=l224 lab=vss}
+C {devices/lab_pin.sym} 280 1800 0 1 {name=l225 lab=vss}
+T {second clock stage} 200 1840 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1800 0 0 {name=M52 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1830 0 1 {name=l226 lab=ck}
+C {devices/lab_pin.sym} 500 1800 0 0 {name=l227 lab=kb}
+C {devices/lab_pin.sym} 540 1770 0 1 {name=l228 lab=vdd}
+C {devices/lab_pin.sym} 540 1800 0 1 {name=l229 lab=vdd}
+T {drives ck: 5 um of gates in the sampler} 460 1840 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1800 0 0 {name=M53 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1770 0 1 {name=l230 lab=ck}
+C {devices/lab_pin.sym} 760 1800 0 0 {name=l231 lab=kb}
+C {devices/lab_pin.sym} 800 1830 0 1 {name=l232 lab=vss}
+C {devices/lab_pin.sym} 800 1800 0 1 {name=l233 lab=vss}
+T {drives ck: 5 um of gates in the sampler} 720 1840 0 0 0.25 0.25 {}
 C {devices/ipin.sym} 2180 0 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} 2180 30 0 0 {name=p2 lab=fb}
 C {devices/opin.sym} 2180 60 0 0 {name=p3 lab=up}
