@@ -9,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from kedss import tvc  # noqa: E402
 from kedss.corebench import (TARGET, XSPICE_INIT, CoreBench, body, logic_levels, lowest_band_above,  # noqa: E402
                              start_levels)
 from kedss.measure import MeasureError, crossings, read_wrdata  # noqa: E402
@@ -19,10 +20,15 @@ FRAMES = 6
 # the 1% decision step. The smallest decision margin moved by under 1 mV at tt and fast, and every decision
 # kept its sign by 10 mV or more
 STEPS_PER_CYCLE = 30
+RATIO = 24
+# frames whose period difference lies within a band's step of equal periods give the decision point
+NEAR = 0.06
+# the decision point may lie this far from equal periods, so a band that close to the target may go either way
+TOLERANCE = 0.005
 TRACES = {"pump_en": "v(pump_en)", "band_3": "v(band_3)", "band_2": "v(band_2)", "band_1": "v(band_1)",
           "band_0": "v(band_0)", "vctrl": "v(xcore.vctrl)", "faster": "v(xcore.faster)", "done": "v(xcore.done)",
           "ref": "v(xcore.ref)", "compare": "v(xcore.tcompare)", "cap_ref": "v(xcore.xtvc.cap_ref)",
-          "cap_div": "v(xcore.xtvc.cap_div)"}
+          "cap_div": "v(xcore.xtvc.cap_div)", "fdiv": "v(xcore.fdiv)", "release": "v(xcore.xtvc.release)"}
 
 
 def chosen_band(time, traces, threshold):
@@ -45,6 +51,69 @@ def decision_margins(time, traces, threshold):
         raise MeasureError("no reference edge inside a compare pulse")
     edges = rises[compare]
     return edges, np.interp(edges, time, traces["cap_div"]) - np.interp(edges, time, traces["cap_ref"])
+
+
+def frames(time, traces, threshold, ratio=RATIO):
+    """Every frame that reached its comparator's edge, as (band, oscillator Hz, period difference, trip point).
+
+    The period difference is two divided periods from the first divided edge after the release, against the
+    two reference periods from the edge that released the counters. The trip point is the period difference
+    at which the capacitor difference at the comparator's edge would be zero, from the swing of the
+    reference capacitor, so it leaves out the comparator's own offset."""
+    releases = crossings(time, traces["release"], threshold, "rise")
+    reference = crossings(time, traces["ref"], threshold, "rise")
+    divided = crossings(time, traces["fdiv"], threshold, "rise")
+    edges, differences = decision_margins(time, traces, threshold)
+    found = []
+    for release in releases:
+        later = edges[edges > release]
+        if later.size == 0:
+            continue
+        opening = reference[reference <= release]
+        first = divided[divided > release]
+        if opening.size == 0 or np.sum(reference > opening[-1]) < 2 or first.size < 3 or first[2] > later[0]:
+            raise MeasureError(f"the frame released at {release * 1e9:.2f} ns has no complete windows")
+        index = int(np.searchsorted(reference, opening[-1]))
+        reference_window = reference[index + 2] - reference[index]
+        divided_window = first[2] - first[0]
+        shift = divided_window / reference_window - 1
+        edge = int(np.searchsorted(edges, later[0]))
+        precharged = np.interp(release, time, traces["cap_ref"])
+        swing = precharged - np.interp(later[0], time, traces["cap_ref"])
+        if not swing > 0:
+            raise MeasureError(f"the reference capacitor did not fall in the frame released at {release * 1e9:.2f} ns")
+        sample = int(np.searchsorted(time, release))
+        band = sum(int(traces[f"band_{bit}"][sample] > threshold) << bit for bit in range(4))
+        found.append((band, 2 * ratio / divided_window, shift, shift + differences[edge] / swing))
+    if not found:
+        raise MeasureError("no frame reached its comparator's edge")
+    return found
+
+
+def bands_above(found, target=TARGET, tolerance=TOLERANCE):
+    """How many bands the last frame's band lies above the lowest band that ran more than the tolerance above
+    the target, or -1 when the last band ran more than the tolerance below it.
+
+    A band within the tolerance of the target may be taken or passed. The search steps up a band a frame, so
+    every band up to the lowest one above the target is among the frames, provided the first did not run
+    above it."""
+    bands = [band for band, *_ in found]
+    if bands != list(range(bands[0], bands[0] + len(bands))):
+        raise MeasureError(f"the frames did not step up one band at a time: {bands}")
+    if found[0][1] > target * (1 + tolerance):
+        raise MeasureError(f"the first band, {bands[0]}, already runs above the target")
+    if found[-1][1] < target * (1 - tolerance):
+        return -1
+    above = [band for band, frequency, *_ in found if frequency > target * (1 + tolerance)]
+    return bands[-1] - min(above) if above else 0
+
+
+def decision_point(found, near=NEAR):
+    """The trip point farthest from equal periods among the frames near them."""
+    trips = [trip for _, _, shift, trip in found if abs(shift) <= near]
+    if not trips:
+        raise MeasureError(f"no frame lies within {near:.0%} of equal periods")
+    return max(trips, key=abs)
 
 
 def transient_iterations(text):
@@ -71,7 +140,9 @@ def main():
         f'.model kedss_logic_vvp d_cosim(simulation="ivlng" delay=10p sim_args=["./{vvp.name}" "+band={start}"])',
         "vref ref_source 0 pulse(0 {vdd} 5n 0.3n 0.3n 12.2n 25n)",
         f".ic v(xcore.ring)=0 {logic_levels(start_levels(start, preset=True))}",
-        ".options method=trap bypass=1 klu",
+        # device bypass stays off: it skips the tvc's switches while their 2 pF capacitors move by less than
+        # reltol a step, which moved the tvc's capacitor difference by 8 mV in its own testbench
+        ".options method=trap bypass=0 klu",
         ".control",
         f"stop when v(pump_en) > {run.vdd / 2}",
         f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
@@ -83,14 +154,28 @@ def main():
     time, traces = read_wrdata(run.folder / "traces.txt", list(TRACES))
     band, fired = chosen_band(time, traces, run.vdd / 2)
     _, decisions = decision_margins(time, traces, run.vdd / 2)
+    found = frames(time, traces, run.vdd / 2)
+    if found[-1][0] != band:
+        raise MeasureError(f"the last frame ran band {found[-1][0]}, the logic chose band {band}")
 
     low, high = run.frequencies([(band, 0.5), (band, 1.2)])
     margin = min(high - TARGET, TARGET - low) / TARGET * 100
-    for name, value in (("band_start", start), ("band_holding", holding), ("band_chosen", band),
-                        ("fire_us", fired * 1e6), ("f_low_mhz", low / 1e6), ("f_high_mhz", high / 1e6),
-                        ("band_margin_pct", margin), ("decision_min_mv", np.min(np.abs(decisions)) * 1e3),
-                        ("search_iterations", transient_iterations(text)), ("search_cpu_s", cpu),
-                        ("bench_cpu_s", run.cpu)):
+
+    # the comparator's own share of the decision point, from the tvc testbench at this corner
+    trip_text, _ = run.simulate("tvc_trip", tvc.trip_lines(), allowed=tvc.PAUSES)
+    comparator = tvc.read_trip(trip_text) - tvc.capacitor_trip(trip_text)
+    capacitors = decision_point(found)
+    figures = [("band_start", start), ("band_holding", holding), ("band_chosen", band),
+               ("bands_above", bands_above(found)), ("fire_us", fired * 1e6), ("f_low_mhz", low / 1e6),
+               ("f_high_mhz", high / 1e6), ("band_margin_pct", margin),
+               ("decision_min_mv", np.min(np.abs(decisions)) * 1e3),
+               ("core_trip_pct", capacitors * 100), ("comparator_pct", comparator * 100),
+               ("decision_pct", (capacitors + comparator) * 100)]
+    for frame_band, frequency, shift, trip in found:
+        figures += [(f"band{frame_band}_core_mhz", frequency / 1e6), (f"band{frame_band}_shift_pct", shift * 100),
+                    (f"band{frame_band}_trip_pct", trip * 100)]
+    figures += [("search_iterations", transient_iterations(text)), ("search_cpu_s", cpu), ("bench_cpu_s", run.cpu)]
+    for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
 

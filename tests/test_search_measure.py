@@ -84,3 +84,90 @@ def test_iterations_from_the_resource_report():
     assert search.transient_iterations("Transient iterations = 79569\nTransient timepoints = 17050\n") == 79569
     with pytest.raises(MeasureError):
         search.transient_iterations("Total iterations = 12\n")
+
+
+def edges(time, rises, high_for, slope=0.1e-9):
+    """A 1.8 V clock with 0.1 ns ramps rising at each given time."""
+    points, levels = [0.0], [0.0]
+    for rise in rises:
+        points += [rise, rise + slope, rise + high_for, rise + high_for + slope]
+        levels += [0.0, 1.8, 1.8, 0.0]
+    return np.interp(time, points, levels)
+
+
+def ramp(time, start, stop, low):
+    return np.interp(time, [0, start, stop, 1], [1.8, 1.8, low, low])
+
+
+def core_frame(shift, difference, swing=0.7, band=9):
+    """One frame: release 0.3 ns after the reference edge at 30 ns, the first divided edge 8 ns later, the
+    comparator clocked by the reference edge at 155 ns."""
+    time = np.linspace(0, 220e-9, 22001)
+    period = 25e-9 * (1 + shift)
+    first = 38.3e-9
+    traces = {
+        "ref": edges(time, 5e-9 + 25e-9 * np.arange(9), 12.5e-9),
+        "release": edges(time, [30.3e-9], 150e-9),
+        "fdiv": edges(time, first + period * np.arange(8), period / 2),
+        "compare": edges(time, [143e-9], 25e-9),
+        "cap_ref": ramp(time, 30.5e-9, 80.5e-9, 1.8 - swing),
+        "cap_div": ramp(time, first + 0.2e-9, first + 0.2e-9 + 2 * period, 1.8 - swing + difference),
+        "pump_en": np.zeros_like(time),
+    }
+    for bit in range(4):
+        traces[f"band_{bit}"] = np.full_like(time, 1.8 * ((band >> bit) & 1))
+    return time, traces
+
+
+def test_frame_period_difference_and_trip():
+    time, traces = core_frame(-0.02, 0.0105)
+    (band, frequency, shift, trip), = search.frames(time, traces, 0.9)
+    assert band == 9
+    assert shift == pytest.approx(-0.02, abs=2e-5)
+    assert frequency == pytest.approx(24 / (25e-9 * 0.98), rel=2e-5)
+    assert trip == pytest.approx(-0.02 + 0.0105 / 0.7, abs=5e-5)
+
+
+def test_frame_signs_in_both_orders():
+    slower = search.frames(*core_frame(0.03, -0.0175), 0.9)[0]
+    faster = search.frames(*core_frame(-0.03, 0.0245), 0.9)[0]
+    assert slower[2] == pytest.approx(0.03, abs=2e-5) and slower[3] == pytest.approx(0.005, abs=5e-5)
+    assert faster[2] == pytest.approx(-0.03, abs=2e-5) and faster[3] == pytest.approx(0.005, abs=5e-5)
+
+
+def test_frame_without_divided_windows_fails():
+    time, traces = core_frame(0.01, 0.0)
+    traces["fdiv"] = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        search.frames(time, traces, 0.9)
+    time, traces = core_frame(0.01, 0.0)
+    traces["fdiv"][5000] = np.nan
+    with pytest.raises(MeasureError):
+        search.frames(time, traces, 0.9)
+
+
+def test_bands_above_counts_from_the_lowest_band_above_the_target():
+    assert search.bands_above([(8, 900e6, 0, 0), (9, 950e6, 0, 0), (10, 1000e6, 0, 0)]) == 0
+    assert search.bands_above([(8, 900e6, 0, 0), (9, 965e6, 0, 0), (10, 1010e6, 0, 0)]) == 1
+    assert search.bands_above([(4, 880e6, 0, 0), (5, 930e6, 0, 0), (6, 950e6, 0, 0)]) == -1
+
+
+def test_a_band_within_the_tolerance_may_be_passed_or_taken():
+    assert search.bands_above([(3, 910e6, 0, 0), (4, 960.04e6, 0, 0), (5, 1004e6, 0, 0)]) == 0
+    assert search.bands_above([(3, 910e6, 0, 0), (4, 958e6, 0, 0)]) == 0
+    assert search.bands_above([(3, 910e6, 0, 0), (4, 966e6, 0, 0), (5, 1012e6, 0, 0)]) == 1
+
+
+def test_bands_above_needs_a_start_below_the_target_and_single_steps():
+    with pytest.raises(MeasureError):
+        search.bands_above([(8, 970e6, 0, 0), (9, 1020e6, 0, 0)])
+    with pytest.raises(MeasureError):
+        search.bands_above([(8, 900e6, 0, 0), (10, 1000e6, 0, 0)])
+
+
+def test_decision_point_takes_the_farthest_near_frame_in_both_orders():
+    near = [(8, 0, 0.081, 0.02), (9, 0, 0.024, 0.003), (10, 0, -0.030, -0.004)]
+    assert search.decision_point(near) == pytest.approx(-0.004)
+    assert search.decision_point([near[0], near[2], near[1]]) == pytest.approx(-0.004)
+    with pytest.raises(MeasureError):
+        search.decision_point([near[0]])

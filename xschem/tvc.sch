@@ -219,25 +219,25 @@ C {devices/lab_pin.sym} 760 1200 0 0 {name=l144 lab=ref2}
 C {devices/lab_pin.sym} 800 1230 0 1 {name=l145 lab=vss}
 C {devices/lab_pin.sym} 800 1200 0 1 {name=l146 lab=vss}
 T {matches a kit buffer on done} 720 1240 0 0 0.25 0.25 {}
-T {current sinks: 10 uA in, 8 uA mirrored, 32 uA out of each capacitor} -60 1290 0 0 0.4 0.4 {}
+T {current sinks: 10 uA in, 32 uA into a diode equal to each sink} -60 1290 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=M27 L=1 W=20 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1430 0 1 {name=l147 lab=ibias}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l148 lab=ibias}
 C {devices/lab_pin.sym} 20 1370 0 1 {name=l149 lab=vdd}
 C {devices/lab_pin.sym} 20 1400 0 1 {name=l150 lab=vdd}
 T {diode for the bias cell's 10 uA} -60 1440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1400 0 0 {name=M28 L=1 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1400 0 0 {name=M28 L=1 W=64 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1430 0 1 {name=l151 lab=nbias}
 C {devices/lab_pin.sym} 240 1400 0 0 {name=l152 lab=ibias}
 C {devices/lab_pin.sym} 280 1370 0 1 {name=l153 lab=vdd}
 C {devices/lab_pin.sym} 280 1400 0 1 {name=l154 lab=vdd}
-T {8 uA copy} 200 1440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1400 0 0 {name=M29 L=16 W=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {32 uA copy, so the diode matches a sink} 200 1440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1400 0 0 {name=M29 L=16 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1370 0 1 {name=l155 lab=nbias}
 C {devices/lab_pin.sym} 500 1400 0 0 {name=l156 lab=nbias}
 C {devices/lab_pin.sym} 540 1430 0 1 {name=l157 lab=vss}
 C {devices/lab_pin.sym} 540 1400 0 1 {name=l158 lab=vss}
-T {one sink unit, 8 uA} 460 1440 0 0 0.25 0.25 {}
+T {1:1 diode, 4.3 pF of gates settle in 0.3 us} 460 1440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 1400 0 0 {name=M30 L=16 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1370 0 1 {name=l159 lab=sink_ref}
 C {devices/lab_pin.sym} 760 1400 0 0 {name=l160 lab=nbias}
@@ -305,7 +305,7 @@ C {devices/lab_pin.sym} -80 2090 0 0 {name=l199 lab=reset}
 C {devices/lab_pin.sym} -80 2110 0 0 {name=l200 lab=vdd}
 C {devices/lab_pin.sym} -80 2130 0 0 {name=l201 lab=vss}
 C {devices/lab_pin.sym} 80 2010 0 1 {name=l202 lab=faster}
-T {strongarm and hold latch, 26 fets} -60 2070 0 0 0.25 0.25 {}
+T {strongarm and hold latch, 28 fets} -60 2070 0 0 0.25 0.25 {}
 C {devices/ipin.sym} 1660 0 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} 1660 30 0 0 {name=p2 lab=div}
 C {devices/ipin.sym} 1660 60 0 0 {name=p3 lab=start}

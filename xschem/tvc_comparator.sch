@@ -77,6 +77,18 @@ C {devices/lab_pin.sym} 760 400 0 0 {name=l46 lab=compare}
 C {devices/lab_pin.sym} 800 370 0 1 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 800 400 0 1 {name=l48 lab=vdd}
 T {precharge while compare low} 720 440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 400 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1060 430 0 1 {name=l105 lab=p1}
+C {devices/lab_pin.sym} 1020 400 0 0 {name=l106 lab=ref}
+C {devices/lab_pin.sym} 1060 370 0 1 {name=l107 lab=vdd}
+C {devices/lab_pin.sym} 1060 400 0 1 {name=l108 lab=vdd}
+T {clears p1 while ref low, or the frame's history sets the decision} 980 440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 430 0 1 {name=l109 lab=p2}
+C {devices/lab_pin.sym} 1280 400 0 0 {name=l110 lab=ref}
+C {devices/lab_pin.sym} 1320 370 0 1 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 1320 400 0 1 {name=l112 lab=vdd}
+T {clears p2 while ref low, as p1} 1240 440 0 0 0.25 0.25 {}
 T {output buffers: equal loads, low threshold} -60 490 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l49 lab=set}
