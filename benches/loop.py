@@ -57,7 +57,7 @@ IN_LOCK_TRACES = {**TRACES, "out": "v(clk_out)"}
 
 
 def deck_lines(band, vstart, reference, stop, release, c1_node, vvp, step=None, held="v(xcore.ring)=0",
-               traces=TRACES):
+               traces=TRACES, bias=""):
     """The loop deck above the core: the logic through its bridges, the reference and the start state."""
     fixed = 1 / (STEPS_PER_CYCLE * TARGET)
     start = f".ic v(xcore.vctrl)={vstart:.4f} v(xcore.xfilter.{c1_node})={vstart:.4f}"
@@ -69,6 +69,7 @@ def deck_lines(band, vstart, reference, stop, release, c1_node, vvp, step=None, 
         f"vref ref_source 0 {reference}",
         f"{start} {held}",
         f".ic {logic_levels(start_levels(band, preset=False, ratio=RATIO))}",
+        bias,
         ".options method=trap bypass=1 klu",
         ".control",
         f"tran {fixed:.4g} {stop:.4g} 0 {step or fixed:.4g}",
@@ -91,7 +92,8 @@ class Run(CoreBench):
         vvp = self.folder / "kedss_cosim_loop.vvp"
         vvp.unlink(missing_ok=True)
         vvp.symlink_to(ROOT / "build/cosim/kedss_cosim_loop.vvp")
-        return deck_lines(band, vstart, reference, stop, release, self.c1_node(), vvp.name, **options)
+        return deck_lines(band, vstart, reference, stop, release, self.c1_node(), vvp.name,
+                          bias=self.bias_start(), **options)
 
     def divided_phase(self, name, band, vstart, core=None, **options):
         """With the pump held off and a free reference, the first divided edge after the start and the buffered

@@ -288,7 +288,8 @@ class FractionalRun(Run):
         vvp = self.folder / "kedss_cosim_fractional.vvp"
         vvp.unlink(missing_ok=True)
         vvp.symlink_to(ROOT / "build/cosim/kedss_cosim_fractional.vvp")
-        lines = deck_lines(band, vstart, reference, stop, release, self.c1_node(), vvp.name, **options)
+        lines = deck_lines(band, vstart, reference, stop, release, self.c1_node(), vvp.name,
+                           bias=self.bias_start(), **options)
         return with_target(lines, WORD)
 
 

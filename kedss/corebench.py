@@ -31,6 +31,7 @@ STAIR_CYCLES = 5
 STAIR_STEPS = 40
 STAIR_MARGIN = 1.3
 
+BIAS_NODES = ("vpre", "ibias_pump", "ibias_tvc")
 # the pfd's pulses are read from the third reference cycle
 RESET_SETTLE = 55e-9
 
@@ -171,7 +172,8 @@ class CoreBench:
 
     # bias alone, loaded by the pump and the tvc
     def vpre(self):
-        """vpre with the bias enabled through the kit buffer that the core puts on bias_en."""
+        """vpre with the bias enabled through the kit buffer that the core puts on bias_en. The operating point's
+        bias nodes, the cell's inner ones too, are kept for bias_start."""
         lines = [
             "vdd vdd 0 {vdd}",
             "xbufen vdd 0 0 vdd vdd ben sky130_fd_sc_hd__buf_1",
@@ -179,13 +181,26 @@ class CoreBench:
             "xpump 0 vdd 0 vdd 0 0 ibias_pump out vdd 0 pump",
             "vout out 0 0.95",
             "xtvc 0 0 0 vdd 0 faster done ibias_tvc vdd 0 tvc",
-            ".control", "op", "print v(vpre)", ".endc",
+            ".control", "op", "print all", ".endc",
         ]
         text, _ = self.simulate("vpre", lines)
-        match = re.search(r"(?m)^v\(vpre\)\s*=\s*(\S+)", text)
-        if not match:
-            raise MeasureError("the bias operating point printed no vpre")
-        return float(match[1])
+        found = {name.lower(): float(value) for name, value in
+                 re.findall(r"(?m)^\s*((?:xbias\.)?[\w.\[\]]+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", text)}
+        missing = [node for node in BIAS_NODES if node not in found]
+        if missing:
+            raise MeasureError(f"the bias operating point printed no {', '.join(missing)}")
+        # a resistor's own inner node (xr1.x0.rb) is left to follow its ends
+        self.bias_levels = {node: volts for node, volts in found.items()
+                            if node in BIAS_NODES or (node.startswith("xbias.") and node.count(".") == 1)}
+        return found["vpre"]
+
+    def bias_start(self):
+        """An .ic that holds the bias cell in its running state, its inner nodes included, while a core's
+        operating point is found. Without it that operating point has the bias cell off, even with a .nodeset,
+        and its start-up takes about 100 ns to bring the pump's current back."""
+        if not getattr(self, "bias_levels", None):
+            raise MeasureError("the bias operating point has not been run (vpre)")
+        return ".ic " + " ".join(f"v(xcore.{node})={volts:.5f}" for node, volts in sorted(self.bias_levels.items()))
 
     # oscillator with its buffer and divider, band by static levels through kit buffers
     def frequencies(self, points, temperature=None, supply=None):
