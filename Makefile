@@ -7,7 +7,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x \
 # one run a core of the 2-core CI machine (nproc can report more than its share)
 JOBS ?= 2
 
-.PHONY: all setup netlists test signoff check lock lock-corners settling model-cases clean
+.PHONY: all setup netlists test signoff check lock lock-corners settling model-cases crossings clean
 all: setup netlists cosim
 
 setup: build/setup.stamp
@@ -49,6 +49,13 @@ model-cases: all
 	for corner in tt slow fast; do \
 		cp build/signoff/model-cases/spec/model/$$corner/parameters.json tests/cases/model_$$corner.json; done
 	cp build/signoff/model-cases/spec/model/slow/phase_noise.png doc/plots/phase_noise_slow.png
+
+# each block's shortest bench at the corners beyond sign-off's three, once, outside CI
+CROSSING_BENCHES := vco outbuf divider pfd pump filter tvc bias
+crossings: all
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) \
+		--corner slow_cold,fast_hot,slow_passives_low,fast_passives_high --samples 0 -j $(JOBS) \
+		--out build/signoff/crossings
 
 netlists: $(NETLISTS)
 
