@@ -61,3 +61,55 @@ With ``fb`` leading by exactly 1.7 ns and a period 50 ps short, the fifth
 ``fb`` edge fell at 103.1 ns and ngspice stopped with "Timestep too small" on
 a DC source, at every corner. The lead is now 1.693 ns and the lag 1.707 ns.
 Shown by the pfd bench at tt.
+
+Kit cells simulated without junction areas
+------------------------------------------
+
+The kit's standard-cell SPICE has no junction areas or wiring, so the flops,
+the reset gate and the input buffers ran fast. With their extracted views
+(capacitance only) the path from ``fb`` through the flop to ``dnb`` is slower,
+which narrows the late window, and the reset pulse is longer. On the former
+sampler the late window at tt fell from 3.17 to 2.97 ns, at fast it read
+2.11 ns, and the reset pulse at tt rose from 0.30 to 0.42 ns. Every bench now
+simulates the kit cells from their extracted layout. Shown by the pfd bench at
+tt on 0588f24 with the kit's SPICE, and at tt and fast on the same detector
+with extracted kit cells, run outside CI from the working tree at 782057b and
+e30155f.
+
+Flops inside the detector kept the kit's SPICE
+----------------------------------------------
+
+With the kit cells configured as extracted, signoff wrote the extracted view
+only for kit cells that a deck places itself. The detector's flops and reset
+gate came with the detector in the kit's plain SPICE, and a command bench got
+no kit cell at all unless its cell list named it. The pfd bench now places an
+idle copy of each, so their extracted views come first and ngspice ignores the
+later plain copies, and it stops when a kit instance has no wiring capacitor.
+A command bench stops in ``kedss/kit.py`` when signoff's netlist lacks a kit
+cell or defines it first in plain SPICE. Shown by probe decks at tt that read
+a wiring capacitor inside the detector's flop.
+
+Late flag lost in mid-cycle at slow
+-----------------------------------
+
+In the late sampler the clock pfet sat at the supply side of the input stage,
+above the two data pfets. When ``dn`` arrived just after ``ck`` rose, ``dnb``
+opened a data pfet, and the charge on the node between them (``la``) flowed
+onto ``l1`` and left it part-way up. M27 then discharged ``l2`` slowly, and a
+flag set at 4.8 ns was lost at 13.4 ns, after the logic samples it. At slow
+with extracted kit cells this happened in the cycle 25 ps past the window
+edge. The clock pfet is now on the ``l1`` side, so once ``ck`` is high nothing
+can pull ``l1`` up. Shown by a copy of the pfd bench at slow that prints every
+cycle and writes the sampler's nodes.
+
+Slow sampler clock at slow
+--------------------------
+
+``ck`` came from the skewed inverter on the RC ramp through one inverter and
+rose in about 0.4 ns at slow. While it rose, the clock pfet was still partly
+on, so a ``dn`` edge near the clock left ``l1`` between the rails, and the
+output stage gave pulses on ``outside`` up to 0.7 ns long that crossed the
+5 ns mark. Two more inverters now give ``ck`` an edge under 0.1 ns, and C1
+went from 9 to 9.1 µm square to keep the late window at 2.16 ns at fast (the
+moved clock pfet had taken it to 2.02 ns). Shown by the copy of the pfd bench
+at slow, and by the pfd bench at every corner on 34f35a2.
