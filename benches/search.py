@@ -162,7 +162,7 @@ def main():
     margin = min(high - TARGET, TARGET - low) / TARGET * 100
 
     # the comparator's own share of the decision point, from the tvc testbench at this corner
-    trip_text, _ = run.simulate("tvc_trip", tvc.trip_lines(), allowed=tvc.PAUSES)
+    trip_text, _ = run.simulate("tvc_trip", tvc.trip_lines(), allowed=tvc.ALLOWED)
     comparator = tvc.read_trip(trip_text) - tvc.capacitor_trip(trip_text)
     capacitors = decision_point(found)
     figures = [("band_start", start), ("band_holding", holding), ("band_chosen", band),

@@ -5,8 +5,9 @@ from pathlib import Path
 from kedss.measure import MeasureError
 
 BENCH = Path(__file__).resolve().parents[1] / "benches/tvc.sp"
-# each stop when of the frames ends a run that resume carries on
-PAUSES = [r"^(run )?simulation interrupted$"]
+# lines of a good run that the simulation check would take for failures: each stop when of the frames ends
+# a run that resume carries on, and errors is the wrong-decision count
+ALLOWED = [r"^(run )?simulation interrupted$", r"^errors = \d+$"]
 
 
 def trip_lines(bench=BENCH):
@@ -56,5 +57,5 @@ def capacitor_trip(text):
 
 def trip_point(run):
     """The trip point at the corner of a CoreBench, from its own run of the tvc testbench."""
-    text, _ = run.simulate("tvc_trip", trip_lines(), allowed=PAUSES)
+    text, _ = run.simulate("tvc_trip", trip_lines(), allowed=ALLOWED)
     return read_trip(text)

@@ -6,6 +6,7 @@ import pytest
 
 from kedss import tvc
 from kedss.measure import MeasureError
+from kedss.ngspice import FAILURE
 
 
 def test_trip_read_as_a_relative_period_difference():
@@ -41,6 +42,15 @@ def test_trip_lines_hold_the_cell_its_clocks_and_the_search():
     assert re.search(r"(?m)^xref_buffer ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_4$", text)
     assert re.search(r"(?m)^rdiv div_source div_in 100$", text)
     assert 'echo "trip_pct = $&trip_pct"' in text
+
+
+def test_a_good_run_passes_the_simulation_check():
+    log = ("1 : condition met: stop  when time > 1.1e-08\nrun simulation interrupted\nsimulation interrupted\n"
+           "errors = 0\nmargin_mv = 5.5\ntrip_pct = -0.13\n")
+    flagged = [line for line in log.splitlines() if FAILURE.match(line)
+               and not any(re.search(pattern, line) for pattern in tvc.ALLOWED)]
+    assert flagged == []
+    assert not any(re.search(pattern, "Error: the trip search has not ended after 14 frames") for pattern in tvc.ALLOWED)
 
 
 def test_a_bench_without_end_fails(tmp_path):
@@ -105,3 +115,23 @@ def test_search_without_a_flip_prints_no_trip(tmp_path):
     text = search(-0.07, tmp_path)
     with pytest.raises(MeasureError):
         tvc.read_trip(text)
+
+
+class Run:
+    def __init__(self, text):
+        self.text = text
+        self.calls = []
+
+    def simulate(self, name, lines, allowed=()):
+        self.calls.append((name, lines, allowed))
+        return self.text, 1.0
+
+
+def test_trip_point_runs_the_testbench_and_reads_its_trip():
+    run = Run("errors = 0\ntrip_pct = 0.31\n")
+    assert tvc.trip_point(run) == pytest.approx(0.0031)
+    (_, lines, allowed), = run.calls
+    assert lines == tvc.trip_lines()
+    assert allowed == tvc.ALLOWED
+    with pytest.raises(MeasureError):
+        tvc.trip_point(Run("errors = 0\n"))
