@@ -27,9 +27,8 @@ from kedss.stimulus import reference_pwl  # noqa: E402
 RATIO = 24
 STEPS_PER_CYCLE = 50
 RUN = 2e-6
-# at slow the loop on band 14 was still settling at 2 us (62 to 115 ppm over the last 0.5 us), and the
-# settling run is cheap enough to run on
-SETTLING_RUN = 3e-6
+# the model settles from this start to 40 ppm within 1.8 us at slow, so the last 0.5 us of 2.5 us is settled
+SETTLING_RUN = 2.5e-6
 HELD = 0.5e-6
 SLICE = 0.1e-6
 PERIOD = 25e-9
@@ -40,7 +39,7 @@ PHASE = 3e-9
 IN_LOCK_CYCLES = 10
 IN_LOCK_PHASE = 1.5e-9
 # the behavioural oscillator leaves no fast node, so the step is set by the edges and this bound
-SETTLING_STEP = 0.1e-9
+SETTLING_STEP = 0.2e-9
 # the oscillator curve for the settling run, about the lock voltage: fine where the loop settles, wide enough for
 # the boosted pulses
 CURVE = [-0.25, -0.1, -0.04, 0.0, 0.04, 0.1, 0.25]
@@ -166,7 +165,7 @@ def edge_errors(time, traces, threshold, first, count):
             "vctrl": float(np.interp(ref[0] - 1e-9, time, traces["vctrl"]))}
 
 
-def loop_parameters(run, band, curve, vpre):
+def loop_parameters(run, band, curve, vpre, windows):
     """What the model needs for the loop's step response, measured in this run: the band's curve, the pump at
     the lock voltage, R, C1, C2, the window and the reset pulse. The search's and preset's parameters play no
     part in a closed-loop step and are left at neutral values."""
@@ -174,7 +173,7 @@ def loop_parameters(run, band, curve, vpre):
 
     control, frequency = curve
     resistance, c1, c2 = run.filter_elements()
-    late, early = run.windows()
+    late, early = windows
     lock = float(np.interp(TARGET, frequency, control))
     currents = pump.model_currents(run, lock - PUMP_SPAN, lock + PUMP_SPAN)
     return model.Parameters(bands={band: (tuple(control), tuple(frequency))}, resistance=resistance, c1=c1, c2=c2,
@@ -229,8 +228,10 @@ def in_lock(run, band, vlock, kvco):
     return figures, edge_errors(time, traces, threshold, first, IN_LOCK_CYCLES + 1)
 
 
-def transistor_run(run, band, vlock, kvco, window):
-    """The whole run on transistors, sized by the iteration counts of two slices before it starts."""
+def transistor_run(run, band, vlock, kvco, windows, vpre):
+    """The whole run on transistors, sized by the iteration counts of two slices before it starts, with the
+    model from the same start drawn over it."""
+    window = min(windows)
     # the pump held off while the oscillator starts: the first slice corrects the lock voltage for the
     # core's own loads, the second gives the divided clock's phase, and the difference of their
     # iteration counts, which leaves out the operating point and the start, sizes the run
@@ -278,12 +279,19 @@ def transistor_run(run, band, vlock, kvco, window):
     figures = lock_figures(time, traces["ref"], traces["fb"], run.vdd / 2, window, stop - HELD, stop)
     figures.update(start_figures(time, traces["ref"], traces["fb"], traces["boost"], traces["pump_en"], run.vdd / 2,
                                  first - 1e-9))
+    figures["loop_cpu_s_per_us"] = transient_figure(text, "analysis time") / (stop * 1e6)
+    figures["loop_cpu_s"] = cpu
+
+    # the model from the run's start, its curve scaled by the core's own frequency at vstart
+    curve = oscillator_curve(run, band, vstart, vlock, frequency / 1e6)
+    step = edge_errors(time, traces, run.vdd / 2, first, int(RUN / PERIOD))
+    figures["model_error_pct"], modelled = compared(loop_parameters(run, band, curve, vpre, windows), band, step,
+                                                    vstart)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"loop_cpu_s_per_us = {transient_figure(text, 'analysis time') / (stop * 1e6):.6g}")
-    print(f"loop_cpu_s = {cpu:.6g}")
     title = f"bench loop, corner {run.corner}, schematic: band {band}, N = {RATIO}"
-    lock_transient(run.folder / "lock.png", time, traces, window, title, run.vdd / 2)
+    lock_transient(run.folder / "lock.png", time, traces, window, title, run.vdd / 2,
+                   model_edges=(step["edges"], modelled))
     np.savez_compressed(run.folder / "traces.npz", time=time, **traces)
     return 0
 
@@ -293,12 +301,13 @@ def main():
     devices = mosfets(run.found, "kedss_core")
     vpre = run.vpre()
     band, vlock, kvco, _ = run.band_and_lock(vpre)
-    window = run.window()
+    windows = run.windows()
+    window = min(windows)
     for name, value in (("devices", devices), ("band", band), ("vpre_v", vpre), ("kvco_mhz_per_v", kvco / 1e6),
                         ("window_ns", window * 1e9)):
         print(f"{name} = {value:.6g}", flush=True)
     if os.environ.get("KEDSS_LOOP_RUN") == "transistor":
-        return transistor_run(run, band, vlock, kvco, window)
+        return transistor_run(run, band, vlock, kvco, windows, vpre)
 
     figures, ten = in_lock(run, band, vlock, kvco)
     vlock_core, core_mhz = figures["in_lock_vctrl_v"], figures["in_lock_start_mhz"]
@@ -307,7 +316,7 @@ def main():
     figures.update(settled)
 
     # the model from the start of each run, on parameters measured here; both runs start with C1 at vctrl
-    parameters = loop_parameters(run, band, curve, vpre)
+    parameters = loop_parameters(run, band, curve, vpre, windows)
     figures["model_error_pct"], _ = compared(parameters, band, ten, vlock_core)
     figures["settling_model_error_pct"], modelled = compared(parameters, band, step, vlock_core + OFFSET)
     time, traces, title = plot
