@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+$", re.I)
+MOSFET = re.compile(r"sky130_fd_pr__(special_)?[np]fet_\w+$", re.I)
 KIT_CELL = re.compile(r"sky130_fd_sc_hd__\w+$", re.I)
 BRIDGES = {"adc_bridge", "dac_bridge", "d_cosim"}
 

@@ -78,3 +78,14 @@ def test_model_is_found_before_quoted_parameters():
     line = "XM1 d g s b sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' m = 1"
     assert instance_model(line) == "sky130_fd_pr__nfet_01v8"
     assert instance_model("x1 a b inv params: w = {2 * wmin}") == "inv"
+
+
+def test_a_kit_cells_special_transistors_are_counted():
+    found = subcircuits([
+        ".subckt flop d q vdd vss\n"
+        "xm1 q d vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+        "xm2 q d vss vss sky130_fd_pr__special_nfet_01v8 w=0.42 l=0.15\n"
+        ".ends\n",
+        ".subckt top a b vdd vss\nx1 a b vdd vss flop\nxr a b vss sky130_fd_pr__res_high_po_0p35 l=4\n.ends\n",
+    ])
+    assert mosfets(found, "top") == 2
