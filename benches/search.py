@@ -140,6 +140,7 @@ def main():
         f'.model kedss_logic_vvp d_cosim(simulation="ivlng" delay=10p sim_args=["./{vvp.name}" "+band={start}"])',
         "vref ref_source 0 pulse(0 {vdd} 5n 0.3n 0.3n 12.2n 25n)",
         f".ic v(xcore.ring)=0 {logic_levels(start_levels(start, preset=True))}",
+        run.bias_start(),
         # device bypass stays off: it skips the tvc's switches while their 2 pF capacitors move by less than
         # reltol a step, which moved the tvc's capacitor difference by 8 mV in its own testbench
         ".options method=trap bypass=0 klu",
