@@ -113,26 +113,36 @@ def bias_and_preset(run, vpre):
 
 
 def measure(run):
-    """Every parameter the model takes, measured on this corner's transistors."""
+    """Every parameter the model takes, measured on this corner's transistors, with the CPU seconds of each
+    measurement."""
     from kedss import pump, tvc
 
-    vpre = run.vpre()
-    trip = tvc.trip_point(run)
-    curves, bands, middle, shape = band_curves(run, vpre, trip)
-    currents = pump.model_currents(run)
-    resistance, c1, c2 = run.filter_elements()
-    late, early = run.windows(steps=WINDOW_STEPS)
-    bias_time, preset_tau = bias_and_preset(run, vpre)
+    spent = {}
+
+    def timed(name, measurement, *arguments, **options):
+        before = run.cpu
+        value = measurement(*arguments, **options)
+        spent[f"{name}_cpu_s"] = run.cpu - before
+        return value
+
+    vpre = timed("vpre", run.vpre)
+    trip = timed("tvc", tvc.trip_point, run)
+    curves, bands, middle, _ = timed("vco", band_curves, run, vpre, trip)
+    currents = timed("pump", pump.model_currents, run)
+    resistance, c1, c2 = timed("filter", run.filter_elements)
+    late, early = timed("window", run.windows, steps=WINDOW_STEPS)
+    bias_time, preset_tau = timed("preset", bias_and_preset, run, vpre)
+    reset_pulse = timed("reset", run.reset_pulse)
     parameters = model.Parameters(
         bands=curves, resistance=resistance, c1=c1, c2=c2, window_late=late, window_early=early,
-        reset_pulse=run.reset_pulse(), tvc_trip=trip, vpre=vpre, bias_time=bias_time, preset_tau=preset_tau,
+        reset_pulse=reset_pulse, tvc_trip=trip, vpre=vpre, bias_time=bias_time, preset_tau=preset_tau,
         corner=run.corner, source=os.environ.get("KEDSS_SOURCE", "model bench"), **currents)
-    return parameters, bands, middle
+    return parameters, bands, middle, spent
 
 
 def main():
     run = CoreBench()
-    parameters, bands, middle = measure(run)
+    parameters, bands, middle, spent = measure(run)
     (run.folder / "parameters.json").write_text(json.dumps(parameters.to_dict(), indent=1) + "\n")
     measured_cpu = run.cpu
     for name, value in (("vpre_v", parameters.vpre), ("tvc_trip_pct", parameters.tvc_trip * 100),
@@ -145,7 +155,7 @@ def main():
                         ("filter_r_kohm", parameters.resistance / 1e3), ("filter_c1_pf", parameters.c1 * 1e12),
                         ("filter_c2_pf", parameters.c2 * 1e12), ("bias_us", parameters.bias_time * 1e6),
                         ("preset_tau_ns", parameters.preset_tau * 1e9), ("bands_lowest", bands[0]),
-                        ("bands_highest", bands[-1])):
+                        ("bands_highest", bands[-1]), *spent.items()):
         print(f"{name} = {value:.6g}", flush=True)
 
     started = time.process_time()

@@ -318,7 +318,7 @@ class CoreBench:
         return band, vlock, slope, measured
 
     def outside(self, lag):
-        """The pfd's outside level at mid-cycle after the fourth reference edge, with fb lagging ref by lag.
+        """The pfd's outside level at mid-cycle after the third reference edge, with fb lagging ref by lag.
 
         One short pulse before the first edges, on ref for a lag and on fb for a lead, puts the flip-flops
         in step whatever state the operating point left them in."""
@@ -340,13 +340,15 @@ class CoreBench:
             "vpre vpre 0 0.9",
             f".ic v(out)=0.9 v(xfilter.{self.c1_node()})=0.9",
             "xoutside outside 0 0 vdd vdd outside_logic sky130_fd_sc_hd__buf_1",
-            # at tt a 2.9 ns lead reads outside after edge 2 but inside from edge 3 on, so the fourth edge is
-            # read. The stop lies off the step grid: on the grid, the last step came out as 2.5e-23 s, which
-            # ngspice rejects as too small. Steps of 60 ps gave the decisions of 20 ps
+            # a lead just inside the window reads outside after edge 2 but inside from edge 3 on, so the third
+            # edge is read: at tt, slow and fast it gave the decisions of the fourth 0.05 and 0.15 ns either
+            # side of both edges of the window. The stop lies off the step grid: on the grid, the last step
+            # came out as 2.5e-23 s, which ngspice rejects as too small. Steps of 60 ps gave the decisions
+            # of 20 ps
             ".options method=trap klu",
             ".control",
-            "tran 20p 100.01n 0 60p",
-            "meas tran outside0 find v(outside_logic) at=99.5n",
+            "tran 20p 75.01n 0 60p",
+            "meas tran outside0 find v(outside_logic) at=74.5n",
             ".endc",
         ]
         found = self.measures("pfd_window", lines, ["outside0"])
@@ -386,7 +388,7 @@ class CoreBench:
         # the buffers' delays differ, so one pulse also carries that difference and the shorter is the reset
         return min(widths)
 
-    def windows(self, steps=7):
+    def windows(self, steps=6):
         """The magnitude of the phase error at which outside sets, with fb late and with fb early."""
         return tuple(window_edge(self.outside, sign, low=1e-9, high=6e-9, steps=steps) for sign in (1, -1))
 
