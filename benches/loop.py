@@ -39,7 +39,7 @@ PHASE = 3e-9
 IN_LOCK_CYCLES = 10
 IN_LOCK_PHASE = 1.5e-9
 # the behavioural oscillator leaves no fast node, so the step is set by the edges and this bound
-SETTLING_STEP = 0.2e-9
+SETTLING_STEP = 0.1e-9
 # the oscillator curve for the settling run, about the lock voltage: fine where the loop settles, wide enough for
 # the boosted pulses
 CURVE = [-0.25, -0.1, -0.04, 0.0, 0.04, 0.1, 0.25]

@@ -81,3 +81,8 @@ Lock time at slow past 8 µs
 ---------------------------
 
 The first model runs at the three corners (R 20 kΩ, C1 31 pF) gave a worst lock of 8.15 µs at slow, a cold start to 23.5 with the tvc's decision point 1% late, and that with the lock flag rising before the output settled. The search there runs sixteen frames, because band 14 at vpre (949 MHz) reads slower than 24 × 40 MHz and band 15 is taken (3.5 µs with the bias), the doubled pump acquires in 1.2 µs, and settling to 40 ppm took 3.1 µs after the last cycle outside the window. The settling is set by the slow tail of the closed loop near the zero, whose time constant R·C1 was 0.82 µs at slow, because 40 ppm is a drift of 1 ps a reference period in the phase error. A flag that waits for it (142 cycles at slow, D3) would have made the lock 8.7 µs. C1 is now 9 cells (16.4 pF at tt) and R 25 kΩ, which puts the zero at 0.39 MHz with R·C1 at 0.41 µs, raises the unity gain at tt from 0.95 to 1.16 MHz, and leaves the phase margin above 60° at every corner in the model. Runs: model sweeps of nine targets with ±1% offsets on the parameters the model bench measured at each corner, the filter scaled in the model before the schematic changed.
+
+Settling run at 0.2 ns steps
+----------------------------
+
+With the step bound of the settling run raised from 0.1 to 0.2 ns to save CPU time, the divided clock's phase at lock moved in steps of 10 to 20 ps from one reference period to the next at tt and slow, and at slow the last 0.5 µs read 41.5 ppm with the extracted kit cells, against 0.006 ppm at 0.1 ns. The behavioural oscillator's phase is only as good as the step that integrates it, so the bound is back at 0.1 ns. Runs: loop bench at tt and slow, schematic with extracted kit cells.
