@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and with small sums of the loop equations, and nothing was simulated at that stage. A second reading of the plan against the specification added cases D1 to D3. The table keeps each failing case, its severity, the fix taken and the test or run that covers it. Where that test belongs to a part not built yet, the part is named and the item stands in signoff/pending.
+The plan was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and with small sums of the loop equations, and nothing was simulated at that stage. A second reading of the plan against the specification added cases D1 to D3, and a review after the first loop locked on transistors added L1 to L12. The table keeps each failing case, its severity, the fix taken and the test or run that covers it. Where that test belongs to a part not built yet, the part is named and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design by reviewers who had no part in it and were 
      - Band edges alone sized the coverage. At the slow corner band 15 reached only 913 MHz at the preset, so a search for N = 24.0 never fired, and at the fast corner band 0 started above 720 MHz less the spread.
      - blocks range_high, lock_time, spread_depth
      - Band 15 at the preset must reach 970 MHz at slow, and band 0 must reach 713 MHz above 0.5 V at fast.
-     - vco bench (band15_vpre_mhz, band0_low_mhz) at every corner. Model cold starts to 24.0 at slow and 18.0 with spread at fast come with the model.
+     - vco bench (band15_vpre_mhz, band0_low_mhz) at every corner. Logic bench against the model: cold start to 24.0 at slow and to 18.0 with spread at fast.
    * - R2
      - A binary bank with frequency as 1/C steps from 3.7% to 7.9%, which breaks the step rule at the top of the range.
      - blocks lock_time
@@ -26,42 +26,42 @@ The plan was reviewed before design by reviewers who had no part in it and were 
      - With a 15% span at Kvco/N −30%, a target of 18.5 lands below the chosen band, and vctrl leaves the matched range with no recovery.
      - blocks lock_time
      - Span 23% (16% at every corner), Icp 24 µA, steps up to 5.9%, band recovery toward the sign of the phase error, ending in ERROR.
-     - Model sweep of N.frac in 1/64 steps with ±1% TVC offsets (model, to come). Logic case with an unreachable target reaching ERROR (logic bench, first cut covers band 15 without a decision).
+     - Model bench: cold starts to every N.frac from 18.0 to 24.0 in 1/64 steps with the TVC's decision point moved by ±1%, at every corner (lock_time). Logic bench against the model: a band that fires but cannot hold the target, and a target that no band reaches, each ending in ERROR.
    * - R4
      - Lock judged on the per-period frequency never passes in fractional mode, because the MASH alone moves it by 2,100 ppm rms.
      - blocks lock_time
      - Frequency compared with a reference model run in exact lock with the same modulator state. The window is judged on the raw phase error.
-     - Tests of the lock measurement in the model (to come). The integer loop run uses the plain 40 ppm test.
+     - Model tests (tests/test_model.py): a fractional run started in lock is locked at once, the same 60 ppm off is not, and an integer target gives the same time with and without the reference run. The integer loop run uses the plain 40 ppm test.
    * - R5
      - The MASH phase swing (1.71 ns at fast, boosted) plus the reset pulse on the up width exceeded a 1.8 ns window.
      - blocks lock_time in fractional mode
      - The window compares the net phase error (up minus dn), 2.8 ns typical and 2.0 to 4.5 ns at every corner.
-     - pfd bench (window_ns, reset_ns) at every corner. Model run at 18.37 at fast (to come).
+     - pfd bench (window_ns, reset_ns) at every corner, on the kit cells' extracted layout. The model bench's sweep takes every fractional target at every corner with the measured window, and the lock time requires the phase inside it.
    * - R6
      - On a retarget the first TVC frame measured the old ratio, and two writes in a row or a depth written in LOCK were lost in the crossing.
      - blocks lock_time and spread_depth
      - Shadow register and hold cross in one handshake, the first frame starts one divided period after the acknowledge, writes queue.
-     - cocotb retarget cases against the model (to come).
+     - Logic bench against the model: retargets 18.0 to 24.0 and back at fast with the divider ratio checked at the first release, and writes 1 to 8 cycles apart with a slow divided clock.
    * - R7
      - A TARGET write right after reset started SEARCH before the bias and C1 settled, so the part hung in BOOST with no error.
      - hangs the part
      - BIAS always runs its 16 cycles and a write there only updates the register. Preset also shorts R. BOOST gets the 256-cycle recovery.
-     - Logic bench (write during BIAS). filter bench (preset_error_mv). Recovery and the cocotb cases come with the rest of the logic.
+     - Logic bench: TARGET written in cycles 1 and 31 after reset, and band recovery. filter bench (project row preset_error). Model bench: cold starts from empty capacitors with the measured bias time.
    * - R8
      - A retarget or loss of lock with the triangle at its bottom let it climb back for 16 µs.
      - blocks lock_time
      - Only a disabled spread stops gracefully; hold, loss of lock, retarget and reset abort the triangle at once.
-     - cocotb triangle cases (to come with the triangle).
+     - Logic bench against the model: the triangle at its bottom, then a retarget and a forced loss of lock, the deviation at zero within 2 divided cycles. Model bench: the retarget from SPREAD.
    * - R9
      - At slow with the doubled pump and Kvco/N +30% the margin fell to 47.7°.
      - blocks phase_margin_boost at slow
      - C1/C2 about 37, pump reference current on res_high_po so that Icp·R tracks, sampled model binds.
-     - Model phase-margin sweep (to come). The bias reference on res_high_po is in the bias cell.
+     - Model bench: phase margin from the sampled open-loop gain with R, C1 and C2 fitted at each corner, pump normal and doubled, over the bands used (phase_margin_normal, phase_margin_boost).
    * - R10
      - Settling from the largest search error took up to 3.6 µs against 2.5 µs budgeted.
      - degrades lock_time margin
      - Settling budget 3.4 µs, BIAS 16 cycles, R shorted during preset.
-     - Model cold start and retarget timing (to come).
+     - Model bench prints the worst lock time apart as bias, search, acquisition and settling at every corner.
    * - R11
      - Kit flops and buffers took the core to about 700 MOSFETs, so a 3.4 µs loop run took 36 to 43 minutes a corner.
      - the verification plan could not run
@@ -76,9 +76,69 @@ The plan was reviewed before design by reviewers who had no part in it and were 
      - After spread is disabled, or after a fractional target, the MASH's first accumulator keeps a residue, so the second keeps overflowing and the ratio dithers between 23 and 25 at an integer target.
      - breaks the integer jitter limit
      - Both accumulators and the carry delay are cleared during hold and whenever NFRAC and the deviation are both zero.
-     - Logic bench (tb_mash): a fractional target then 24.0, and a spread residue at 24.0 with and without a hold, each requiring a constant p. The case with the triangle itself comes with SPREAD.
+     - Logic bench: a fractional target then 24.0, a spread residue at 24.0 with and without a hold, and spread on then off at 24.0 against the model, each requiring a constant p.
    * - D3
      - LOCK is entered after 16 cycles inside the window, when a loop with a 0.33 µs time constant can still be 1,900 ppm off, so the flag rises before lock by the specification's measure.
      - lock flag wrong for up to 2 µs
-     - The in-window count must cover the settling to 40 ppm at every corner, and the model's lock time is taken at the later of the flag and the settling.
-     - Model lock-time runs (to come). The rule stands in the sequencer description, and the case is on the pending list.
+     - LOCK_CYCLES is 112, set from the model: the slowest settling to 40 ppm after the last cycle outside the window is 104 cycles, at slow. The model's lock time is the later of the flag and the settling.
+     - Model bench: flag_before_settling over every case at every corner (project row lock_flag_settled). Logic bench against the model: the flag against the plant's per-period frequency at each corner.
+   * - L1
+     - The ring's reference current comes through a resistor from vdd, so supply and temperature move a held band by more than its span and held_band_drift misses by more than 100 mV at every corner.
+     - breaks lock in operation (D1)
+     - Starving current from a supply-independent reference with a PTAT share, drift at most 4%, span at least 22%, pump scaled with Kvco. It comes with the compensated and drawn ring.
+     - held_band_drift (locked row, pending until the compensated ring); the vco bench will print the drift and the supply pushing.
+   * - L2
+     - The pump's replica matched up and dn only near 0.83 V, so at zero phase error it delivered +11.8 fC at 0.5 V and −13.8 fC at 1.2 V.
+     - degrades lock_phase in fractional mode, spur
+     - Idle nodes of every steering switch held at vctrl by a complementary buffer, a replica loop that trims the sink bias, the boost half's drives gated by boost.
+     - pump bench: charge at zero phase error and the spur at 0.5 V, the lock point and 1.2 V at every corner (project row pump_static_charge, reference_spur takes the worst).
+   * - L3
+     - In the core the TVC read about 2.5% off, against the 1% the band plan allows, so at slow and fast the search stopped one band high.
+     - degrades lock_time margin
+     - Four causes, each mended where it arose: the search deck ran with device bypass, which skipped the converter's switches (now off); the bands were judged on the oscillator's bench, not the core's (the search bench now counts them in its own run); the sink mirror was still settling after a cold start (now 1:1, settled in 300 ns); and the comparator carried the last frame's history (its inner nodes are cleared while ref is low). The tvc document gives the traces that found them.
+     - tvc bench prints each sample's trip point; search bench holds the chosen band to the lowest above the target (project row).
+   * - L4
+     - The class-A vpre follower sank about 65 µA at slow, so the filter bench left 50.3 mV after 200 ns.
+     - degrades lock_time, search
+     - Push-pull vpre buffer (a flipped follower sinks beside the follower) and transmission-gate preset switches.
+     - filter bench: the preset error from 0, 0.5 and 1.2 V at a retarget and after reset at every corner (project row preset_error).
+   * - L5
+     - The ring's V-to-I is in weak inversion at the bottom of the range, so Kvco at 0.5 V is a third of its value at vpre.
+     - degrades phase margin and lock time
+     - V-to-I in strong inversion over 0.5 to 1.2 V, with the compensated ring. Until then the model takes each band's measured curve, and the lock points near the ends are in its sweep.
+     - Model bench at every corner on the measured curves; the vco bench will print Kvco at 0.5 V, 0.6 V, vpre and 1.2 V with the compensated ring.
+   * - L6
+     - The kit's standard-cell SPICE has no junction areas, and the pfd's flops, the kit buffers and the reference clkbuf were simulated from it.
+     - degrades lock_phase margin
+     - Every kit cell is simulated from its extracted layout (capacitance only) in every bench.
+     - pfd bench and the loop bench's window at every corner on the extracted cells; a test checks that the extracted views are the ones simulated.
+   * - L7
+     - The lock detector compared counts of fixed width, so raising LOCK_CYCLES to 64 made 5'(64) = 0 and lock never rose.
+     - hangs the part after the D3 repair
+     - Counters sized from their constants, with an elaboration-time check.
+     - Logic bench: LOCK_CYCLES inside cycles give LOCK, at the package's count and at raised ones.
+   * - L8
+     - The MASH bench checked only the mean and the range of p, so a first-order modulator, a swapped sign and a stage fed the old accumulator all passed.
+     - breaks jitter_fractional and spread silently
+     - Known-answer p sequences from cleared accumulators, a bounded double sum of (p − word), both extremes reached, and the Python twin compared bit for bit through Icarus.
+     - Logic bench, and the logic fault (the second stage fed the stale first accumulator), which the logic bench catches in CI.
+   * - L9
+     - Register read-back was checked by hierarchy, and a TARGET write with bits [31:25] set was accepted.
+     - wrong status to firmware
+     - Read-back through rdata; such writes refused.
+     - Logic bench: refused writes, the sticky bit and its clearing, all read through rdata.
+   * - L10
+     - Reset was released without synchronisers.
+     - timing hazard the flow will see
+     - A reset synchroniser in each domain, asserted at once and released on its own clock.
+     - Logic bench (reset test). Recovery and removal are timed with the flow, which is still to come.
+   * - L11
+     - BOOST left only on lock or a retarget, so a band that fires but cannot hold the target left the part doubled-pumped in BOOST with no error.
+     - hangs the part
+     - The 256-cycle band recovery, up to two steps toward late, then ERROR.
+     - Logic bench against the model: a band that fires but cannot hold the target ends in ERROR in bounded time.
+   * - L12
+     - Schematics were written by a general sheet writer and carried a line asking not to edit them.
+     - style
+     - The xschem files are the sources, edited as schematics, with the reason for each size beside its device; the writer is gone.
+     - The netlists built before and after were equal, cell by cell.
