@@ -30,8 +30,6 @@ GUESS_STEP = 1.056
 SPREAD_TARGETS = (18.0, 21.375, 24.0)
 # five halvings of 1 to 6 ns leave the window to 0.16 ns, a twentieth of it
 WINDOW_STEPS = 5
-# the jitter row is judged at slow alone, so the estimate runs there; KEDSS_NOISE=all runs it everywhere
-NOISE_CORNERS = ("slow",)
 
 
 def chosen_band(at_vpre, search_ratio, trip):
@@ -169,8 +167,8 @@ def main():
         if name in cases:
             print(f"* {name} set by: {cases[name]}")
 
-    if run.corner in NOISE_CORNERS or os.environ.get("KEDSS_NOISE") == "all":
-        jitter(run, parameters, outcomes)
+    # jitter_integer is judged at slow alone, but jitter_fractional at every corner, so the estimate runs at each
+    jitter(run, parameters, outcomes)
     return 0
 
 
