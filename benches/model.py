@@ -28,8 +28,6 @@ RECOVERY = 2
 GUESS_BAND0 = 0.7 * 590e6
 GUESS_STEP = 1.056
 SPREAD_TARGETS = (18.0, 21.375, 24.0)
-# five halvings of 1 to 6 ns leave the window to 0.16 ns, a twentieth of it
-WINDOW_STEPS = 5
 
 
 def chosen_band(at_vpre, search_ratio, trip):
@@ -128,7 +126,7 @@ def measure(run):
     curves, bands, middle, _ = timed("vco", band_curves, run, vpre, trip)
     currents = timed("pump", pump.model_currents, run)
     resistance, c1, c2 = timed("filter", run.filter_elements)
-    late, early = timed("window", run.windows, steps=WINDOW_STEPS)
+    late, early = timed("window", run.windows)
     bias_time, preset_tau = timed("preset", bias_and_preset, run, vpre)
     reset_pulse = timed("reset", run.reset_pulse)
     parameters = model.Parameters(

@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kedss import tvc  # noqa: E402
-from kedss.corebench import (TARGET, XSPICE_INIT, CoreBench, body, logic_levels, lowest_band_above,  # noqa: E402
-                             start_levels)
+from kedss.corebench import (SLOWEST_NEAR_TARGET, TARGET, XSPICE_INIT, CoreBench, body, logic_levels,  # noqa: E402
+                             lowest_band_above, start_levels)
 from kedss.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 FRAME = 8 * 25e-9
@@ -126,7 +126,8 @@ def transient_iterations(text):
 def main():
     run = CoreBench()
     vpre = run.vpre()
-    holding, _ = lowest_band_above(lambda bands: run.frequencies([(band, vpre) for band in bands]))
+    holding, _ = lowest_band_above(lambda bands: run.frequencies([(band, vpre) for band in bands],
+                                                                 slowest=SLOWEST_NEAR_TARGET))
     start = max(holding - 2, 0)
 
     vvp = run.folder / "kedss_cosim_search.vvp"
@@ -143,7 +144,9 @@ def main():
         run.bias_start(),
         # device bypass stays off: it skips the tvc's switches while their 2 pF capacitors move by less than
         # reltol a step, which moved the tvc's capacitor difference by 8 mV in its own testbench
-        ".options method=trap bypass=0 klu",
+        # the operating point with the preset closed fails gmin stepping and then converges by source stepping
+        # (56 s of 58 at tt), so it goes straight to source stepping
+        ".options method=trap bypass=0 klu gminsteps=0",
         ".control",
         f"stop when v(pump_en) > {run.vdd / 2}",
         f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
@@ -159,7 +162,7 @@ def main():
     if found[-1][0] != band:
         raise MeasureError(f"the last frame ran band {found[-1][0]}, the logic chose band {band}")
 
-    low, high = run.frequencies([(band, 0.5), (band, 1.2)])
+    low, high = run.frequencies([(band, 0.5), (band, 1.2)], slowest=SLOWEST_NEAR_TARGET)
     margin = min(high - TARGET, TARGET - low) / TARGET * 100
 
     # the comparator's own share of the decision point, from the tvc testbench at this corner

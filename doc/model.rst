@@ -126,3 +126,73 @@ The model bench measures every parameter at its corner, on the corner's transist
      - a short run of the tvc cell
    * - bias time, preset time constant
      - one run of the bias cell from its enable and of the preset from 0.5 V and 1.2 V
+
+Jitter
+------
+
+``kedss/noise.py`` makes the jitter estimate at each corner from the ring's impulse sensitivity and the blocks'
+``.noise``, through the responses of this model (``model.responses``), and ``model.mash_jitter`` adds the
+modulator's quantization. The jitter document gives its equations and sources.
+
+Tests
+-----
+
+``tests/test_model.py`` holds cases with known answers, among them: one pump pulse into the discrete R, C1 and
+C2 network against the closed form; the integral of v2 over a segment; a small phase step decaying at the
+rate of the loop's characteristic equation; a step that moves the right way and scales with the pump; a
+doubled pump current or Kvco that moves the step response by more than 20%; the TVC deciding faster only past
+its decision point; settling that needs every later period inside 40 ppm; a cold start that stops on the
+lowest band above the target; a target no band reaches, and a band that fires but cannot hold the target,
+both ending in ERROR; a retarget from SPREAD; the margin falling when the loop gain rises far past its design;
+the worst band taken in either order; and the spread depth following its code. ``tests/test_modulator.py``
+compares the Python modulator with ``kedss_mash`` and ``kedss_triangle`` through Icarus over 4096 cycles.
+
+Results
+-------
+
+Run: ``make model-cases`` on commit 6d5ce21 (``signoff sim signoff/kedss.toml model`` at tt, slow and fast),
+schematic netlists with the kit cells from their extracted layout. Every figure is from the model on the
+parameters measured in the same run; the jitter figures are estimates.
+
+=================================  ===============  ===============  ===============
+parameter or figure                tt               slow             fast
+=================================  ===============  ===============  ===============
+vpre (V)                           0.964            0.920            1.003
+TVC decision point (%)             −0.13            −0.14            +0.11
+window late, early (ns)            3.11, 2.95       4.05, 3.58       2.17, 2.17
+reset pulse (ns)                   0.47             0.67             0.35
+pump up, dn (µA)                   23.25, 23.17     18.94, 18.90     28.13, 27.97
+pump doubled up, dn (µA)           46.51, 46.34     37.87, 37.81     56.25, 55.93
+R (kΩ), C1 (pF), C2 (pF)           24.8, 16.5, 0.86 29.0, 18.5, 0.96 21.3, 14.6, 0.75
+bias time (µs), preset τ (ns)      0.110, 13.1      0.123, 18.5      0.095, 10.1
+bands a target reaches             2 to 12          7 to 15          0 to 7
+``lock_us`` (limit 8)              6.35             **7.63**         5.35
+  bias, search                     0.40, 2.40       0.40, 3.48       0.40, 1.38
+  acquisition, settling            0.78, 2.78       0.98, 2.78       0.80, 2.78
+  set by                           cold start to    cold start to    cold start to
+                                   23.547, TVC +1%  23.563, TVC +1%  23.609, TVC −1%
+cases, unlocked                    776, 0           776, 0           776, 0
+flag before settling               0                0                0
+cycles the flag needs              71               102              66
+``pm_normal_deg`` (limit 50)       62.2 (band 7)    61.0 (band 13)   **60.1** (band 0)
+unity gain, normal (MHz)           1.15             0.76             1.30
+``pm_boost_deg`` (limit 50)        61.8 (band 8)    61.9 (band 9)    **61.8** (band 0)
+unity gain, doubled (MHz)          2.41             1.99             2.72
+``spread_depth_pct`` (0.45–0.55)   0.5015           0.5020           0.5013
+``jitter_integer_ps`` (limit 15)   10.40            **13.27**        8.37
+``jitter_fractional_ps`` (50)      45.7             32.5             **54.1**
+ring L(1 MHz) at 960 MHz (dBc/Hz)  −89.5            −89.0            −90.6
+model CPU s, measure CPU s         55, 309          68, 300          53, 315
+=================================  ===============  ===============  ===============
+
+A case is a cold start to one of the 385 targets from 18.0 to 24.0 in 1/64 steps, or a retarget from 18.0 to
+24.0, from 24.0 to 18.0, or from SPREAD, each with the TVC's decision point as measured and moved by +1% and
+−1%. The worst lock is a cold start at slow in which the search, with the decision point moved 1% late,
+passes band 14 (0.7% above the target at vpre) and steps through every band to band 15: bias 0.4 µs, search
+to 3.88 µs, the last cycle outside the window at 4.85 µs and settling at 6.58 µs. The lock flag rises at
+7.63 µs, after LOCK_CYCLES (112) cycles inside the window, so at every corner the lock time is the flag's.
+The case that needs the most cycles before the flag may rise, so that it never rises before 40 ppm, is a cold
+start to 20.516 at slow with the decision point 1% early (102, against the 112 counted). Settling, 2.78 µs
+at every corner as the worst over cases, is the tail of the loop near its zero (R·C1 is 0.41 µs at tt), and 40 ppm is a drift of 1 ps a reference period. The band that set each
+margin is in the table, with its Kvco/N in the bench's output. ``jitter_fractional_ps`` misses its stretch figure of 50 ps at
+fast, where the modulator's quantization (53.5 ps) passes the wider loop; it is printed and gates nothing.

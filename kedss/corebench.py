@@ -20,6 +20,9 @@ XSPICE_INIT = ["set xtrtol=7"]
 MEASURED_FIRST = 12
 MEASURED_CYCLES = 8
 MEASURED_STOP = 50e-9
+# the bands that a walk to the target measures at vpre, and the chosen band down to 0.5 V, ran at 650 MHz or
+# more at tt, slow and fast (model bench), so runs of those stop at the 21st rise of 600 MHz (35 ns)
+SLOWEST_NEAR_TARGET = 600e6
 
 # one run steps the oscillator from point to point: each step waits STAIR_SETTLE cycles of its guessed
 # frequency after vctrl moves (the ring's bias follows it slowly) or STAIR_BAND_SETTLE after the band alone
@@ -103,15 +106,21 @@ def start_levels(band, preset, ratio=24):
 
 
 def window_edge(is_outside, sign, low=0.5e-9, high=8e-9, steps=7):
-    """Bisect the lag magnitude at which the pfd reports outside, for one sign of the lag."""
-    if is_outside(sign * low) or not is_outside(sign * high):
-        raise MeasureError(f"outside does not flip between {low * 1e9:g} and {high * 1e9:g} ns for sign {sign}")
+    """Bisect the lag magnitude at which the pfd reports outside, for one sign of the lag.
+
+    The ends are not run: the edge is known to lie between low and high only once a step has read inside
+    and another outside, so a bisection that read one decision alone fails."""
+    seen = set()
     for _ in range(steps):
         middle = (low + high) / 2
-        if is_outside(sign * middle):
+        outside = bool(is_outside(sign * middle))
+        seen.add(outside)
+        if outside:
             high = middle
         else:
             low = middle
+    if seen != {False, True}:
+        raise MeasureError(f"outside does not flip between {low * 1e9:g} and {high * 1e9:g} ns for sign {sign}")
     return (low + high) / 2
 
 
@@ -203,9 +212,13 @@ class CoreBench:
         return ".ic " + " ".join(f"v(xcore.{node})={volts:.5f}" for node, volts in sorted(self.bias_levels.items()))
 
     # oscillator with its buffer and divider, band by static levels through kit buffers
-    def frequencies(self, points, temperature=None, supply=None):
-        """Oscillator frequency at each (band, vctrl), at the corner or at another temperature and supply."""
+    def frequencies(self, points, temperature=None, supply=None, slowest=None):
+        """Oscillator frequency at each (band, vctrl), at the corner or at another temperature and supply.
+
+        Each run lasts until the counted rises of the slowest frequency expected, or MEASURED_STOP; a point
+        slower than that has no last rise, and fails the run."""
         supply = supply or self.vdd
+        stop = MEASURED_STOP if slowest is None else (MEASURED_FIRST + MEASURED_CYCLES + 1) / slowest
         lines = [
             f"vdd vdd 0 {supply}",
             *([f".temp {temperature}"] if temperature is not None else []),
@@ -226,7 +239,7 @@ class CoreBench:
             lines += [f"alter vctrl = {volts}"]
             lines += [f"alter vb{bit} = {supply * ((band >> bit) & 1)}" for bit in range(4)]
             lines += [
-                f"tran 20p {MEASURED_STOP * 1e9:g}n 0 20p uic",
+                f"tran 20p {stop * 1e9:.4g}n 0 20p uic",
                 f"meas tran first{index} when v(clk_out)={supply / 2} rise={MEASURED_FIRST}",
                 f"meas tran last{index} when v(clk_out)={supply / 2} rise={MEASURED_FIRST + MEASURED_CYCLES}",
             ]
@@ -304,11 +317,12 @@ class CoreBench:
     def band_and_lock(self, vpre):
         """The lowest band above the target at vpre (the one the search stops on), and vctrl at the target in it."""
         try:
-            band, measured = lowest_band_above(lambda bands: self.frequencies([(band, vpre) for band in bands]))
+            band, measured = lowest_band_above(lambda bands: self.frequencies([(band, vpre) for band in bands],
+                                                                              slowest=SLOWEST_NEAR_TARGET))
         except MeasureError as error:
             raise MeasureError(f"{error} at vpre {vpre:.3f} V") from None
         grid = [vpre - 0.3, vpre - 0.15, vpre]
-        curve = self.frequencies([(band, volts) for volts in grid])
+        curve = self.frequencies([(band, volts) for volts in grid], slowest=SLOWEST_NEAR_TARGET)
         if not all(np.diff(curve) > 0):
             raise MeasureError(f"band {band} does not rise with vctrl: {curve}")
         if not curve[0] < TARGET < curve[-1]:
@@ -388,8 +402,9 @@ class CoreBench:
         # the buffers' delays differ, so one pulse also carries that difference and the shorter is the reset
         return min(widths)
 
-    def windows(self, steps=6):
-        """The magnitude of the phase error at which outside sets, with fb late and with fb early."""
+    def windows(self, steps=5):
+        """The magnitude of the phase error at which outside sets, with fb late and with fb early: five halvings
+        of 1 to 6 ns leave it to 0.16 ns, a twentieth of it."""
         return tuple(window_edge(self.outside, sign, low=1e-9, high=6e-9, steps=steps) for sign in (1, -1))
 
     def filter_elements(self):
