@@ -48,6 +48,8 @@ xfaster_buffer faster 0 0 vdd vdd faster_out sky130_fd_sc_hd__buf_1
 xdone_buffer done 0 0 vdd vdd done_out sky130_fd_sc_hd__buf_1
 
 .save v(vdd) v(xtvc.cap_ref) v(xtvc.cap_div) v(faster_out) v(done_out)
+* the KLU solver gave the same figures in all 20 samples at tt in 235 CPU s against 264 s
+.options klu
 .tran 0.05n 150.5n 0 2n
 .control
 * One frame a step. The first two are the divided periods 1% shorter and 1% longer, either end moving

@@ -37,7 +37,8 @@ cout clk_out 0 200f
 cdiv clk_div 0 10f
 xdivload clk_div 0 0 vdd vdd div_load sky130_fd_sc_hd__inv_1
 
-.option method=trap
+* the KLU solver gave the same figures at tt in two thirds of the CPU time (153 s against 224 s)
+.option method=trap klu
 
 .control
 set num_threads=1

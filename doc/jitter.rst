@@ -130,55 +130,53 @@ is left out.
 Results
 -------
 
-Runs: ``signoff sim`` of a command bench that calls ``estimate`` on a clean export of commit 325ab10, one
-corner at a time. The bench found the band and lock voltage with ``CoreBench.band_and_lock`` and measured
-the pump's up and dn currents by an operating point and R, C1 and C2 with ``CoreBench.filter_elements``.
-The reset pulse was the pfd's block figure (0.30, 0.43 and 0.23 ns). Kvco is the band's slope from
-``band_and_lock``. Schematic netlists with the estimated wire loads, kit cells from their extracted layout.
-Each source's share is printed as ``jitter_<source>_ps`` and ``jitter_<source>_pct`` (a share of the
-variance), and the ring's L(1 MHz) as ``ring_l1mhz_dbc``.
+Run: ``make model-cases`` on commit 6d5ce21, which runs the model bench (``benches/model.py``) at tt, slow and
+fast; the bench calls ``estimate`` at the band and control voltage at which the model's cold start to 24.0
+locked, with the parameters it measured in the same run. Schematic netlists with the estimated wire loads,
+kit cells from their extracted layout. Each source's share is printed as ``jitter_<source>_ps`` and
+``jitter_<source>_pct`` (a share of the variance), and the ring's L(1 MHz) as ``ring_l1mhz_dbc``.
 
 =============================  =========  =========  =========
 figure (estimate, schematic)   tt         slow       fast
 =============================  =========  =========  =========
-band, vctrl                    10, 0.822  14, 0.914  4, 0.970
-ring frequency at that vctrl   950.3 MHz  948.4 MHz  952.0 MHz
-Kvco                           334 MHz/V  275 MHz/V  344 MHz/V
-ring L(1 MHz), free-running    −89.4      −89.4      −90.6 dBc/Hz
-sensitivity linearity          3.3%       3.6%       5.3%
-``jitter_integer_ps``          11.49      **13.58**  9.33
-vco                            11.39      13.45      9.24 ps
-filter                         1.24       1.42       1.01 ps
-pump                           0.90       1.17       0.70 ps
-bias                           0.28       0.36       0.19 ps
-divider                        0.086      0.096      0.108 ps
-reference buffer               0.043      0.050      0.037 ps
-MASH quantization              40.9       28.7       48.3 ps
-``jitter_fractional_ps``       42.5       31.8       49.1
-CPU seconds of the estimate    70         60         74
+ring frequency at the lock     961.1 MHz  960.9 MHz  961.2 MHz
+Kvco at the lock               326 MHz/V  259 MHz/V  336 MHz/V
+ring L(1 MHz), free-running    −89.5      −89.0      −90.6 dBc/Hz
+sensitivity linearity          3.1%       5.0%       5.2%
+``jitter_integer_ps``          10.40      **13.27**  8.37
+vco                            10.20      13.05      8.22 ps
+pump                           1.49       1.89       1.12 ps
+filter                         1.24       1.40       1.01 ps
+bias                           0.46       0.59       0.31 ps
+divider                        0.095      0.105      0.122 ps
+reference buffer               0.047      0.054      0.040 ps
+MASH quantization              44.5       29.7       53.5 ps
+``jitter_fractional_ps``       45.7       32.5       **54.1**
+CPU seconds of the estimate    59         61         59
 =============================  =========  =========  =========
 
-The specification's row is 15 ps rms at slow, which the estimate meets with 1.4 ps to spare. The ring
-gives 98% of the variance at every corner, the filter about 1.1%, the pump 0.6 to 0.7% and the bias under
-0.1%. Per edge the divider's timing noise is 250 to 313 fs rms and the reference buffer's 72 to 127 fs, which
-the loop's low-pass and the sampling at 40 MHz reduce to under 0.11 ps. The ring's L(1 MHz) misses the
-plan's cell budget of −91 dBc/Hz at slow by 1.6 dB, and its share (13.5 ps) is over the plan's 10 ps, while
-the other sources are far under theirs. At 1 MHz the ring's noise comes mostly from its bias mirror: the
-nfet mirror input Mnref about 39%, the pfet mirror input Mref 20% and Mcopy 13%, about 40% of each of these
-being flicker.
+The specification's row is 15 ps rms at slow, which the estimate meets with 1.7 ps to spare. The ring
+gives 96.3 to 96.7% of the variance, the pump about 2%, the filter 1.1 to 1.5% and the bias about 0.2%. Per
+edge the divider's timing noise is 250 to 312 fs rms and the reference buffer's 72 to 128 fs, which the
+loop's low-pass and the sampling at 40 MHz reduce to under 0.13 ps. The ring's L(1 MHz) misses the plan's
+cell budget of −91 dBc/Hz at slow by 2.0 dB (listed as ``vco_phase_noise``), and its share (13.1 ps) is over
+the plan's 10 ps, while the other sources are far under theirs. The fractional figure is the modulator's
+quantization through the loop; it misses its stretch figure of 50 ps at fast, where the unity gain is
+1.30 MHz against 0.76 MHz at slow. Against the first estimate on 325ab10, with R 20 kΩ and C1 31 pF, the
+pump's share rose from about 0.7% to 2%, and the unity gain at tt from 0.95 to 1.15 MHz.
 
 The phase noise at slow by source is in ``doc/plots/phase_noise_slow.png``, drawn by
 ``kedss.plots.phase_noise`` from the slow run above.
 
 Repeats at slow on the netlists of an earlier tree, with the kicks falling at other phases, gave 13.3 to
-13.6 ps, so the fit of the sensitivity adds about ±1.5%. The vctrl from ``band_and_lock`` is found without the core's wire estimates, which the estimate
-includes, so the ring runs 0.8 to 1.2% under 960 MHz. The timing densities change little with that, and
-L(1 MHz) is given at 960 MHz.
+13.6 ps, so the fit of the sensitivity adds about ±1.5%. The lock point is the model's, on curves measured
+with the core's wire loads, so the ring runs within 0.13% of 960 MHz; L(1 MHz) is given at 960 MHz.
 
 CPU time
 --------
 
-The estimate costs 60 to 74 CPU seconds a corner, of which the kick transient takes 32 to 46. It is sized by
+The estimate cost 59 to 61 CPU seconds a corner in the run above, and 60 to 74 in the first estimate, of
+which the kick transient took 32 to 46. It is sized by
 step counts: 200 steps a cycle over 45 kicks a cycle apart with four cycles before them, 100 steps a cycle
 for the divider up to its first rising edge after six cycles, and 5 ps steps over 2.5 ns for the reference
 edge, which take 7 to 8 and about 4 seconds. The ``.noise`` runs take 15 to 17 seconds together.
@@ -186,10 +184,12 @@ edge, which take 7 to 8 and about 4 seconds. The ``.noise`` runs take 15 to 17 s
 Fault
 -----
 
-``tests/faults/filter_zero_resistor_half.patch`` draws the filter's zero resistor R1 at half its length. R falls to 12.2 kΩ at
-slow, the loop's unity-gain frequency from 0.84 to 0.53 MHz (phase margin 69.7° to 52.0° in the sampled
-model with this run's parameters and the pump normal), and the ring's noise is less suppressed. On 325ab10 with the patch, at slow:
-``jitter_integer_ps`` 19.16 against 13.58 without it.
+``tests/faults/filter_zero_resistor_half.patch`` draws the filter's zero resistor R1 at half its length
+(12 µm in place of 24 µm), a slip of one number in the schematic. In the model bench at slow on a copy of
+8995ccd with the patch, R fell from 29.0 to 15.0 kΩ, the normal pump's unity gain from 0.76 to 0.54 MHz and its phase
+margin from 61.0° to 40.3°, and ``jitter_integer_ps`` rose from 13.27 to 18.30, past the row's 15 ps, the
+ring's share from 13.05 to 18.16 ps: the narrower loop suppresses less of the ring's noise. The same run also missed lock_time (9.05 µs) and phase_margin_normal. The
+``[[fault]]`` entry holds that the row fails with the patch.
 
 Shorter mirrors in the ring do not make a usable fault. Drawn at minimum length with W/L kept, Mnref alone
 or Mcopy alone make the ring faster, so the lock moves to a lower band with lower Kvco and the estimate falls

@@ -730,7 +730,10 @@ MASH's second stage with the first accumulator's old value. Applied to a copy,
 it makes the logic bench print ``failures = 4`` (the known sequences, the
 smallest fraction and both double-sum cases), run at commit 0f38657. With
 the cocotb cases in, it prints ``failures = 5``, the fifth being the cocotb
-case of the known answers and double sum (a copy of commit 648d9f3).
+case of the known answers and double sum (a copy of commit 648d9f3). On a copy
+of 8995ccd, with the corner tables that the model bench wrote on 6d5ce21, it
+prints ``failures = 5`` of 95 cases, and the ``[[fault]]`` entry holds that
+``logic_failures`` fails with it.
 
 Each of these mutations of the RTL fails at least one case, run one at a time
 on copies at commit 0f38657: lock counter of 5 bits (stops elaboration), bits

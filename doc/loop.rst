@@ -4,7 +4,7 @@ Loop
 Design
 ------
 
-The loop is a third-order charge-pump PLL. The pump drives a series resistor R and capacitor C1 with a small capacitor C2 across them, and the oscillator gain is set per band. With the values below the open-loop gain crosses unity near 1 MHz with the normal pump and near 1.9 MHz with the doubled pump.
+The loop is a third-order charge-pump PLL. The pump drives a series resistor R and capacitor C1 with a small capacitor C2 across them, and the oscillator gain is set per band. With the values below the sampled open-loop gain crosses unity at 1.15 MHz with the normal pump and 2.41 MHz with the doubled pump at tt, with phase margins of 62° and 62° (model bench; the model document gives every corner).
 
 .. list-table::
    :header-rows: 1
@@ -16,19 +16,19 @@ The loop is a third-order charge-pump PLL. The pump drives a series resistor R a
      - 24 µA, 48 µA boosted
      - pump cell
    * - R, C1, C2
-     - 20 kΩ, 31 pF, 0.84 pF
-     - filter cell
+     - 24.8 kΩ, 16.5 pF, 0.86 pF at tt
+     - filter cell, fitted to its admittance (model bench)
    * - zero, pole
-     - 0.26 MHz, 9.7 MHz
+     - 0.39 MHz, 7.9 MHz
      - 1/(2π R C1), 1/(2π R C1 C2 / (C1 + C2))
    * - Kvco at 960 MHz
-     - 328 MHz/V (band 10)
-     - loop bench, tt, schematic
+     - 326 MHz/V (band 10)
+     - model bench, tt, schematic
    * - unity gain, normal pump
-     - Icp R Kvco / (2π N) ≈ 1 MHz
-     - hand calculation with 300 MHz/V and N = 24
+     - 1.15 MHz
+     - sampled open-loop gain (model bench, tt)
 
-The closed loop has a pair of poles near 3 Mrad/s with a damping factor close to 1, so a phase step decays with a time constant of about 0.33 µs. A start from a frequency error and a phase error of the same sign settles fastest, because the two tails partly cancel. A hand simulation of the sampled loop (the pump charge per reference cycle into R, C1 and C2, and the oscillator phase integrated over the cycle) gives these figures for the loop run's start, averaged over the last 0.5 µs of 2 µs:
+A start from a frequency error and a phase error of the same sign settles fastest, because the two tails partly cancel. With the first filter (20 kΩ, 31 pF), whose closed loop had a pair of poles near 3 Mrad/s with a damping factor close to 1, a hand simulation of the sampled loop (the pump charge per reference cycle into R, C1 and C2, and the oscillator phase integrated over the cycle) gave these figures for the loop run's start, averaged over the last 0.5 µs of 2 µs. The start was kept when the filter changed to its present values (see the failure notes):
 
 .. list-table::
    :header-rows: 1
@@ -51,12 +51,13 @@ The loop run therefore starts with vctrl and C1 both 20 mV below the lock voltag
 Loop bench
 ----------
 
-``benches/loop.py`` is the command bench ``loop``. At each corner it first measures what the start needs, on the corner's transistors: vpre from the bias cell loaded by the pump and the tvc, the oscillator (with its buffer and the divider as load) at vpre band by band to find the band the search stops on (the lowest band above 960 MHz at vpre), three points of that band's tuning curve for the lock voltage and Kvco, and the pfd window. The window is bisected between 1 and 6 ns in seven steps for each sign of the phase error, each step a 100 ns run of the pfd loaded by the pump and filter and read at mid-cycle after the fourth reference edge, and the smaller side is kept.
+``benches/loop.py`` is the command bench ``loop``. At each corner it first measures what the start needs, on the corner's transistors: vpre from the bias cell loaded by the pump and the tvc, the oscillator (with its buffer and the divider as load) at vpre band by band to find the band the search stops on (the lowest band above 960 MHz at vpre), three points of that band's tuning curve for the lock voltage and Kvco, and the pfd window. The window is bisected between 1 and 6 ns in five halvings for each sign of the phase error, each step a 75 ns run of the pfd with its kit buffers, loaded by the pump and filter and read at mid-cycle after the third reference edge, and the smaller side is kept. The ends of the interval are not run; a bisection whose steps all read inside, or all outside, fails. The bias operating point, inner nodes included, is kept from the vpre run, and every core run starts with an ``.ic`` that holds the bias cell there (``CoreBench.bias_start``): without it the core's operating point had the bias cell off, and its start-up took about 100 ns to bring the pump's current back, which put the ten cycles on transistors 30 to 50% away from the model.
 
-The whole loop on transistors costs about 41 CPU minutes a corner with its preparation, of which the 2 µs run takes 27. That is over the 30 minutes a corner that the specification allows, and three corners of it took CI past its time limit. By default the bench therefore makes the specification's two stand-in runs, which take about 16 CPU minutes a corner with the same preparation:
+The whole loop on transistors costs about 41 CPU minutes a corner with its preparation, of which the 2 µs run takes 27. That is over the 30 minutes a corner that the specification allows, and three corners of it took CI past its time limit. By default the bench therefore makes the specification's two stand-in runs, which take about 15 CPU minutes a corner with the same preparation:
 
-- **Settling run.** The core netlist with the oscillator, its buffer and the divider replaced by a phase integrator. A behavioural current charges 1 nF with the oscillator's frequency offset from 960 MHz, so the node holds the excess phase in oscillator cycles, and a behavioural source gives the divided clock, with edges of about 0.1 ns, where the total phase passes a multiple of 24. Every other block, the kit buffers, the wire-load estimates and the cosimulated logic are the same as in the transistor run. The oscillator's curve is the chosen band's frequency on the oscillator's own bench at the corner (the oscillator with its buffer and the divider as load), at seven control voltages within 0.25 V of the core's lock voltage, interpolated linearly between them. It is scaled by the frequency that the core's oscillator gave in the run with the pump off of the ten-cycle run, because the core's wire loads slow the ring by about 1%. The divider's delay is left out, because it only shifts the divided clock's phase, which the start takes out. The run starts as the transistor run does, 20 mV below the core's lock voltage and 3 ns late, and lasts 3 µs with steps of at most 0.1 ns, because at slow the loop had not settled after 2 µs (see the failure notes). It gives ``frequency_error_ppm`` and ``window_margin_ns`` over its last 0.5 µs, ``start_phase_ns`` and ``boosted_pulses``. Its lock transient goes to ``lock.png``.
+- **Settling run.** The core netlist with the oscillator, its buffer and the divider replaced by a phase integrator. A behavioural current charges 1 nF with the oscillator's frequency offset from 960 MHz, so the node holds the excess phase in oscillator cycles, and a behavioural source gives the divided clock, with edges of about 0.1 ns, where the total phase passes a multiple of 24. Every other block, the kit buffers, the wire-load estimates and the cosimulated logic are the same as in the transistor run. The oscillator's curve is the chosen band's frequency on the oscillator's own bench at the corner (the oscillator with its buffer and the divider as load), at seven control voltages within 0.25 V of the core's lock voltage, interpolated linearly between them. It is scaled by the frequency that the core's oscillator gave in the run with the pump off of the ten-cycle run, because the core's wire loads slow the ring by about 1%. The divider's delay is left out, because it only shifts the divided clock's phase, which the start takes out. The run starts as the transistor run does, 20 mV below the core's lock voltage and 3 ns late, and lasts 2.5 µs with steps of at most 0.1 ns: at slow the first filter had not settled after 2 µs, and the model settles from this start to 40 ppm within 1.8 µs at slow with the present one (see the failure notes). It gives ``frequency_error_ppm`` and ``window_margin_ns`` over its last 0.5 µs, ``start_phase_ns`` and ``boosted_pulses``. Its lock transient goes to ``lock.png``.
 - **Ten cycles on transistors.** The whole core starts at the lock voltage with C1 at the same voltage and the divided clock 1.5 ns late at edge 1, and runs ten reference cycles. A run with the pump off first gives the divided clock's phase and the oscillator's frequency, and the lock voltage is corrected by that frequency for the core's own loads. The bench prints the oscillator cycles counted in each divided period (``count_min``, ``count_max``), the phase error at edges 1 and 11, how far it moved toward zero (``correction_ns``) and the change of vctrl (``vctrl_step_mv``). It fails unless every count is 24 and the phase error fell. It also prints the Newton iterations a simulated microsecond and the CPU minutes that the whole transistor run would take at 3.86 ms an iteration (``transistor_run_cpu_min``).
+- **Model agreement.** The model (``kedss/model.py``) runs from the state at edge 1 of the ten cycles, with vctrl and C1 read there, the phase error at edge 1 and the doubled pump where the logic set it, on parameters measured in the same bench: the band's curve scaled to the core's frequency, the pump's currents about the lock voltage, R, C1 and C2, the window and the reset pulse. ``model_error_pct`` is the largest difference of the phase errors at the eleven edges, as a share of the step at edge 1 (the plan's definition), and ``settling_model_error_pct`` is the same over the settling run's 100 edges from its start. ``tests/test_model.py`` shows that a doubled pump current or Kvco moves the figure past 20%.
 
 With ``KEDSS_LOOP_RUN=transistor`` in its environment the bench makes the whole transistor run in their place. ``make lock`` runs it at tt and ``make lock-corners`` at slow and fast.
 
