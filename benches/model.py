@@ -24,9 +24,6 @@ SHAPE = (0.65, 0.8, 1.1)
 SEARCH_RATIOS = range(18, 25)
 TVC_OFFSET = 0.01
 RECOVERY = 2
-# the first guesses of the stepped oscillator run, low enough for the slow corner
-GUESS_BAND0 = 0.7 * 590e6
-GUESS_STEP = 1.056
 SPREAD_TARGETS = (18.0, 21.375, 24.0)
 
 
@@ -73,8 +70,7 @@ def shaped(ends, shape):
 
 def band_curves(run, vpre, trip):
     """Every band at vpre, and the curve from LOW to HIGH of every band that a target can reach."""
-    guesses = [GUESS_BAND0 * GUESS_STEP ** band for band in range(16)]
-    at_vpre = run.staircase([(band, vpre) for band in range(16)], guesses, name="vco_vpre")
+    at_vpre = run.bands_at(vpre)
     bands = reachable(at_vpre, trip)
     middle = bands[len(bands) // 2]
 

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from kedss import tvc  # noqa: E402
 from kedss.corebench import (SLOWEST_NEAR_TARGET, TARGET, XSPICE_INIT, CoreBench, body, logic_levels,  # noqa: E402
-                             lowest_band_above, start_levels)
+                             start_levels)
 from kedss.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 FRAME = 8 * 25e-9
@@ -116,6 +116,22 @@ def decision_point(found, near=NEAR):
     return max(trips, key=abs)
 
 
+def holding_band(at_vpre, target=TARGET, tolerance=TOLERANCE):
+    """The lowest band that holds the target at vpre: more than the decision point's tolerance above it, so that
+    the search cannot pass it, on frequencies with the core's wire loads. The search starts two bands below.
+
+    On the oscillator's own bench, without those loads, band 14 at slow read above the target but ran 1.5% slow
+    in the core, and band 4 at fast ran 0.01% above it, which the search may pass, so each search ran four
+    frames where three show the same decisions."""
+    at_vpre = np.asarray(at_vpre, dtype=float)
+    if at_vpre.shape != (16,) or not np.all(np.isfinite(at_vpre)) or np.any(np.diff(at_vpre) <= 0):
+        raise MeasureError(f"sixteen band frequencies rising with the code expected, got {at_vpre}")
+    above = np.nonzero(at_vpre > target * (1 + tolerance))[0]
+    if above.size == 0:
+        raise MeasureError(f"no band runs {tolerance:.1%} above the target at vpre: band 15 at {at_vpre[-1] / 1e6:.1f} MHz")
+    return int(above[0])
+
+
 def transient_iterations(text):
     match = re.search(r"(?m)^Transient iterations = (\d+)", text)
     if not match:
@@ -126,8 +142,7 @@ def transient_iterations(text):
 def main():
     run = CoreBench()
     vpre = run.vpre()
-    holding, _ = lowest_band_above(lambda bands: run.frequencies([(band, vpre) for band in bands],
-                                                                 slowest=SLOWEST_NEAR_TARGET))
+    holding = holding_band(run.bands_at(vpre))
     start = max(holding - 2, 0)
 
     vvp = run.folder / "kedss_cosim_search.vvp"

@@ -146,3 +146,18 @@ of the supply from 1.71 to 1.89 V still need it at 7 of 19 points at tt, and
 sweeps of temperature from -40 to 125 C at 3 to 5 of 34 points. These checks
 are operating point and DC runs of the cell alone, loaded by pfet diodes,
 made outside the benches.
+
+Crossings
+---------
+
+Run: ``make crossings`` on commit 4c9f94e, the block's shortest bench at four corners beyond sign-off's three, once, outside CI, schematic with the kit cells from their extracted layout, no mismatch. The corners are ss at 1.71 V and -40 C with R and C high (slow cold), ff at 1.71 V and 125 C with R and C low (fast hot), ss at 1.71 V and 125 C with R and C low, and ff at 1.89 V and -40 C with R and C high (these two with the passives opposite the transistors).
+
+==================  ========  ========  ================  =================
+figure              ss -40 C  ff 125 C  ss 125 C, RC low  ff -40 C, RC high
+==================  ========  ========  ================  =================
+vpre (V)            0.890     0.924     0.911             0.989
+settle_us           0.107     0.104     0.091             0.117
+follower_margin_mv  195       228       316               72
+==================  ========  ========  ================  =================
+
+The cell settles within 0.12 us at every crossing. The follower's margin is smallest at ff, -40 C and 1.89 V with R and C high (72 mV).

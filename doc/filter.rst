@@ -134,4 +134,19 @@ The bench was also run once at the specification's crossings (``--at`` with
 the slow and fast corners, same commit). For ss at 1.71 V and −40 C the worst
 error is 0.056 mV, the retarget takes 121.0 ns and the reset 101.9 ns. For ff
 at 1.71 V and 125 C they are 0.043 mV, 71.2 ns and 101.2 ns. The passives
-have not been run at the corner opposite to the transistors.
+at the corner opposite to the transistors are in the crossing run below.
+
+Crossings
+---------
+
+Run: ``make crossings`` on commit 4c9f94e, the block's shortest bench at four corners beyond sign-off's three, once, outside CI, schematic with the kit cells from their extracted layout, no mismatch. The corners are ss at 1.71 V and -40 C with R and C high (slow cold), ff at 1.71 V and 125 C with R and C low (fast hot), ss at 1.71 V and 125 C with R and C low, and ff at 1.89 V and -40 C with R and C high (these two with the passives opposite the transistors).
+
+===========================  ========  ========  ================  =================
+figure                       ss -40 C  ff 125 C  ss 125 C, RC low  ff -40 C, RC high
+===========================  ========  ========  ================  =================
+preset_error_mv (at most 5)  0.064     0.113     0.016             0.008
+retarget_time_ns             62.6      70.2      66.9              54.0
+reset_time_ns                101.2     109.4     94.0              120.1
+===========================  ========  ========  ================  =================
+
+The preset error holds at every crossing, the passives opposite the transistors included.

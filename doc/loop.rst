@@ -114,20 +114,21 @@ The whole transistor run, which ``make lock`` and ``make lock-corners`` make:
 =========================  ================  ================  ==================
 figure                     tt                slow              fast
 =========================  ================  ================  ==================
-``frequency_error_ppm``    17.6 (limit 40)   1.6               17.9
-``window_margin_ns``       2.87              3.49              2.06
+``frequency_error_ppm``    15.7 (limit 40)   1.6               17.9
+``window_margin_ns``       2.91              3.49              2.06
 ``start_phase_ns``         3.00              3.00              3.00
-``boosted_pulses``         2                 1                 5
-band, Kvco (MHz/V)         10, 335           15, 275           4, 340
-window (ns)                2.93              3.69              2.11
-iterations a µs            204,550           196,110           218,860
-projected CPU minutes      27.1              26.0              29.0
-main run, CPU s            1409              1642              1689
+``boosted_pulses``         1                 1                 5
+``model_error_pct``        3.82              not run           not run
+band, Kvco (MHz/V)         10, 334           15, 275           4, 340
+window (ns)                2.91              3.69              2.11
+iterations a µs            205,260           196,110           218,860
+projected CPU minutes      27.2              26.0              29.0
+main run, CPU s            1796              1642              1689
 =========================  ================  ================  ==================
 
-Runs: the loop bench with ``KEDSS_LOOP_RUN=transistor`` at tt on d1ce18a; at slow the loop bench in CI on a clean clone of 9aa8b80 (six sign-off jobs at a time); at fast the loop bench on 23461f6, because in that CI run the fast main run passed the 30 minutes of wall time that the bench then allowed an ngspice run, and a rerun at fast on a clean clone of 3874fb9 gave the same figures. The slow and fast runs predate the oscillator points that are read after the bias has settled, so they ran on the band and lock voltage of the older count (band 15 at slow), and their window was bisected between 0.5 and 8 ns with 20 ps steps. The main runs took 421,352 iterations at tt and 451,553 at fast on 23461f6, within 2% of the counts projected.
+Runs: at tt, ``make lock`` on commit 4c9f94e, with the present filter, the bias held at its operating point from the start and the window read after the third edge in six halvings, on a machine shared with four other runs. At slow the loop bench in CI on a clean clone of 9aa8b80 (six sign-off jobs at a time), and at fast the loop bench on 23461f6, because in that CI run the fast main run passed the 30 minutes of wall time that the bench then allowed an ngspice run, and a rerun at fast on a clean clone of 3874fb9 gave the same figures. The slow and fast runs are of the first filter (20 kΩ, 31 pF), predate the oscillator points that are read after the bias has settled, so they ran on the band and lock voltage of the older count (band 15 at slow), and their window was bisected between 0.5 and 8 ns with 20 ps steps; they are not rerun here, because the whole run is not CI's.
 
-At tt the phase error fell below 0.1 ns within 0.73 µs and the last 0.5 µs held between −0.068 and −0.059 ns. The window figure is the smaller of the two sides, each taken as the lag between the sources in front of the kit buffers, and at tt it is the lead side. The late side is wider (3.17 ns at the pfd's own inputs in the pfd bench), so the 3 ns lag at edge 1 lies inside it, and the doubled pulse at edge 1 comes from the boost that the logic set at the start. Edges 2 and 3 lay at 3.14 and 3.18 ns, the second of them outside the late side, so the pulse at edge 4 was doubled. At fast the window is 2.11 ns, so the 3 ns start is outside it and the pump was doubled for five edges. At slow (window 3.69 ns) the start is inside the window on both sides.
+At tt the model, started from the run's state at edge 1 (vctrl, C1 and the 3.00 ns phase error, pump doubled), follows the transistors over all 80 edges of the 2 µs within 3.82% of the step at edge 1, and the run's phase error stays under 0.1 ns from 0.80 µs on, 0.74 µs after edge 1. The plot overlays the model's phase errors on the run's. The window figure is the smaller of the two sides, each taken as the lag between the sources in front of the kit buffers, and at tt it is the lead side. The late side is wider, so the 3 ns lag at edge 1 lies inside it, and the doubled pulse at edge 1 comes from the boost that the logic set at the start. In the first filter's run at fast the window was 2.11 ns, so the 3 ns start was outside it and the pump was doubled for five edges. At slow (window 3.69 ns) the start is inside the window on both sides.
 
 The plot ``doc/plots/lock_tt.png`` is the lock transient of the whole transistor run at tt.
 

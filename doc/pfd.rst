@@ -204,3 +204,19 @@ Budget
 The cell has 113 MOSFETs: 56 in the two flops, 4 in the reset gate and 53 of
 its own, four more than before for the late sampler's clock. The delay
 capacitors are MIM and the resistors ``res_high_po_0p35``.
+
+Crossings
+---------
+
+Run: ``make crossings`` on commit 4c9f94e, the block's shortest bench at four corners beyond sign-off's three, once, outside CI, schematic with the kit cells from their extracted layout, no mismatch. The corners are ss at 1.71 V and -40 C with R and C high (slow cold), ff at 1.71 V and 125 C with R and C low (fast hot), ss at 1.71 V and 125 C with R and C low, and ff at 1.89 V and -40 C with R and C high (these two with the passives opposite the transistors).
+
+============================  ===========  ===========  ================  =================
+figure                        ss -40 C     ff 125 C     ss 125 C, RC low  ff -40 C, RC high
+============================  ===========  ===========  ================  =================
+window late / early (ns)      4.40 / 4.35  2.07 / 2.23  2.13 / 2.52       3.81 / 3.49
+reset pulse (ns)              0.58         0.40         0.60              0.31
+late_errors, window_glitches  0, 0         0, 0         0, 0              0, 0
+outside_unsettled             1            0            0                 1
+============================  ===========  ===========  ================  =================
+
+The window stays within the plan's 2.0 to 4.5 ns at every crossing. As at slow (``pfd_outside_slow`` in the pending list), ``outside`` is not yet settled 5 ns after the reference edge at ss and -40 C and at ff and -40 C; the logic samples it at mid-cycle, 12.5 ns after the edge.

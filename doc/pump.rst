@@ -256,7 +256,8 @@ The bench was also run once at the crossings of the specification's ranges,
 outside CI (``--corner slow --at temp=-40`` and ``--corner fast --at
 temp=125 --at vdd=1.71``, same commit). The charge stays within 0.6 fC and
 the mismatch within 1.03%, and the spur is −74.3 and −71.6 dBc. The
-passives at the opposite corner to the transistors were not run.
+passives at the opposite corner to the transistors are in the crossing run
+below.
 
 At tt the pump and the real bias cell together are the 9.70 µA of the bias
 cell at 2.40 times, so ``i_up_ua`` reads 23.26 µA against the plan's 24 µA.
@@ -277,3 +278,19 @@ replica amplifier and the ``vbn`` diode with its feed add 17, and the drive
 gates and inverters of both halves 18. The source and sink enable switches
 with their copies in the replica, the replica's nfet switch copy, the old idle
 loads and the old drive gates go (23). The core stays under its limit of 600.
+
+Crossings
+---------
+
+Run: ``make crossings`` on commit 4c9f94e, the block's shortest bench at four corners beyond sign-off's three, once, outside CI, schematic with the kit cells from their extracted layout, no mismatch. The corners are ss at 1.71 V and -40 C with R and C high (slow cold), ff at 1.71 V and 125 C with R and C low (fast hot), ss at 1.71 V and 125 C with R and C low, and ff at 1.89 V and -40 C with R and C high (these two with the passives opposite the transistors).
+
+========================  ========  ========  ================  =================
+figure                    ss -40 C  ff 125 C  ss 125 C, RC low  ff -40 C, RC high
+========================  ========  ========  ================  =================
+spur_dbc (at most -35)    -70.9     -68.2     -64.7             -81.6
+charge_max_fc (within 2)  0.69      0.60      1.07              -0.52
+mismatch (%)              0.51      1.03      0.66              1.03
+i_up (uA)                 21.5      23.6      25.4              20.7
+========================  ========  ========  ================  =================
+
+Every figure holds at every crossing; the passives opposite the transistors, not run before, give the worst spur (ss, 125 C, R low) and the largest static charge.

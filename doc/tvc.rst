@@ -288,3 +288,19 @@ places every logic edge 0.5 ns after the falling edge.
 A frame that opens less than about 300 ns after the bias is enabled sees the
 sinks' gate still settling and reads the divided clock slow. The sequencer's
 16 cycles of BIAS keep the first frame later than that.
+
+Crossings
+---------
+
+Run: ``make crossings`` on commit 4c9f94e, the block's shortest bench at four corners beyond sign-off's three, once, outside CI, schematic with the kit cells from their extracted layout, no mismatch. The corners are ss at 1.71 V and -40 C with R and C high (slow cold), ff at 1.71 V and 125 C with R and C low (fast hot), ss at 1.71 V and 125 C with R and C low, and ff at 1.89 V and -40 C with R and C high (these two with the passives opposite the transistors).
+
+=======================  ========  ========  ================  =================
+figure                   ss -40 C  ff 125 C  ss 125 C, RC low  ff -40 C, RC high
+=======================  ========  ========  ================  =================
+errors, -1% and +1% (0)  0         0         0                 0
+margin_mv                4.82      6.41      7.30              4.82
+trip_pct                 -0.11     -0.12     +0.07             +0.08
+trip search frames       4         4         4                 4
+=======================  ========  ========  ================  =================
+
+The converter decides both periods right at every crossing, with its trip point within 0.12% of equal periods.

@@ -39,6 +39,9 @@ BIAS_NODES = ("vpre", "ibias_pump", "ibias_tvc")
 RESET_SETTLE = 55e-9
 
 FIRST_BAND = 8
+# the first guesses of a stepped run of every band at vpre, low enough for the slow corner
+GUESS_BAND0 = 0.7 * 590e6
+GUESS_STEP = 1.056
 # the nominal ratio of neighbouring bands sets only the first guess
 BAND_RATIO = 1.056
 
@@ -304,6 +307,11 @@ class CoreBench:
         if late:
             raise MeasureError(f"{name}: the count ran past its step at points {late}: the guesses are too high")
         return [STAIR_CYCLES / (found[f"last{index}"] - found[f"first{index}"]) for index in range(len(points))]
+
+    def bands_at(self, vpre):
+        """Every band's frequency at vpre, in one stepped run with the core's wire loads."""
+        guesses = [GUESS_BAND0 * GUESS_STEP ** band for band in range(16)]
+        return self.staircase([(band, vpre) for band in range(16)], guesses, name="vco_vpre")
 
     def wire_loads(self, nets):
         """The core netlist's estimated wire loads on these nets, as in the core, for a bench of part of it."""

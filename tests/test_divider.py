@@ -87,6 +87,18 @@ def test_count_check_finds_a_wrong_period():
     assert divider.errors(measured, applied) == 1
 
 
+def test_count_check_leaves_out_an_output_edge_before_the_clock():
+    codes = [0, 15, 7, 8]
+    clock, out = chain_edges(codes)
+    time, bits = bit_waves(out, codes)
+    clock = clock + 1e-9
+    early = np.concatenate(([0.5e-9], out + 1e-9))
+    time = time + 1e-9
+    measured, applied = divider.count_check(clock, early, time, bits, 1.8, skip=5)
+    assert list(measured) == [16 + code for code in codes]
+    assert divider.errors(measured, applied) == 0
+
+
 def test_errors_need_matching_lists():
     with pytest.raises(MeasureError):
         divider.errors([16, 17], [0])
