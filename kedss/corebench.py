@@ -323,10 +323,17 @@ class CoreBench:
         return lines
 
     def band_and_lock(self, vpre):
-        """The lowest band above the target at vpre (the one the search stops on), and vctrl at the target in it."""
+        """The lowest band above the target at vpre, with the core's wire loads (the band that the model's search
+        stops on), and vctrl at the target in it.
+
+        Without the wire loads band 14 at slow read above the target, while in the core it ran 1.5% slow and the
+        search and the model both stopped on band 15."""
+        def measure(bands):
+            guesses = [GUESS_BAND0 * GUESS_STEP ** band for band in bands]
+            return self.staircase([(band, vpre) for band in bands], guesses, name="vco_band")
+
         try:
-            band, measured = lowest_band_above(lambda bands: self.frequencies([(band, vpre) for band in bands],
-                                                                              slowest=SLOWEST_NEAR_TARGET))
+            band, measured = lowest_band_above(measure)
         except MeasureError as error:
             raise MeasureError(f"{error} at vpre {vpre:.3f} V") from None
         grid = [vpre - 0.3, vpre - 0.15, vpre]
