@@ -44,7 +44,7 @@ settling: all
 # the model bench at every corner: its parameters become the logic bench's corner tables, and the phase
 # noise plot at slow goes to doc/plots
 model-cases: all
-	KEDSS_SOURCE="written by benches/model.py (bench model) on commit $$(git rev-parse --short HEAD), schematic" \
+	KEDSS_NOISE=all KEDSS_SOURCE="written by benches/model.py (bench model) on commit $$(git rev-parse --short HEAD), schematic" \
 		signoff sim signoff/kedss.toml model --corner tt,slow,fast -j $(JOBS) --out build/signoff/model-cases
 	for corner in tt slow fast; do \
 		cp build/signoff/model-cases/spec/model/$$corner/parameters.json tests/cases/model_$$corner.json; done

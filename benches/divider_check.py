@@ -25,7 +25,7 @@ def main():
 
     # ratio of every period against the p that was applied
     clock = divider.edges(time, wave["clk"], supply)
-    out = divider.edges(time, wave["out"], supply)
+    out = divider.after_start(clock, divider.edges(time, wave["out"], supply))
     bits = [wave[f"p{bit}"] for bit in range(4)]
     measured, applied = divider.count_check(clock, out, time, bits, supply)
     count_errors = divider.errors(measured, applied)
@@ -48,7 +48,7 @@ def main():
     # power at 960 MHz with p = 8, over whole output periods
     time, wave = power_time, power_wave
     clock = divider.edges(time, wave["clk"], supply)
-    out = divider.edges(time, wave["out"], supply)
+    out = divider.after_start(clock, divider.edges(time, wave["out"], supply))
     power_ratios = divider.ratios(clock, out)[2:]
     if power_ratios.size < 4:
         raise MeasureError(f"{power_ratios.size} output periods in the power run")

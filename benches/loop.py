@@ -27,8 +27,9 @@ from kedss.stimulus import reference_pwl  # noqa: E402
 RATIO = 24
 STEPS_PER_CYCLE = 50
 RUN = 2e-6
-# the model settles from this start to 40 ppm within 1.8 us at slow, so the last 0.5 us of 2.5 us is settled
-SETTLING_RUN = 2.5e-6
+# the settling runs of 2.5 us held 0.2, 0.9 and 1.3 ppm over their last 0.5 us at tt, slow and fast, and the
+# slow tail's time constant R C1 is 0.54 us at slow, so the last 0.5 us of 2 us holds a few ppm
+SETTLING_RUN = 2.0e-6
 HELD = 0.5e-6
 SLICE = 0.1e-6
 PERIOD = 25e-9
@@ -38,6 +39,9 @@ OFFSET = -0.020
 PHASE = 3e-9
 IN_LOCK_CYCLES = 10
 IN_LOCK_PHASE = 1.5e-9
+# the ten cycles and the run before them that places their start share one step bound, so the lock voltage
+# is corrected by the frequency the ring runs at that bound: 30 steps a cycle, as in the search bench
+IN_LOCK_STEPS_PER_CYCLE = 30
 # the behavioural oscillator leaves no fast node, so the step is set by the edges and this bound
 SETTLING_STEP = 0.1e-9
 # the oscillator curve for the settling run, about the lock voltage: fine where the loop settles, wide enough for
@@ -114,22 +118,29 @@ class Run(CoreBench):
 
 
 def oscillator_curve(run, band, vlock, vlock_core, core_mhz):
-    """The band's curve about the core's lock voltage, measured on the oscillator bench in one stepped run and
-    scaled by the frequency that the core's own oscillator gave at vlock."""
+    """The band's curve about the core's lock voltage, measured on the oscillator bench with the core's wire loads
+    in one stepped run: as measured, and scaled by the frequency that the core's own oscillator gave at vlock."""
     control = [vlock_core + step for step in CURVE]
     guesses = [core_mhz * 1e6 * (1 + 0.4 * step) for step in CURVE]
     bench = run.staircase([(band, volts) for volts in control], guesses, name="vco_curve")
     scale = core_mhz * 1e6 / float(np.interp(vlock, control, bench))
-    return control, [value * scale for value in bench]
+    return (control, [value * scale for value in bench]), (control, list(bench))
 
 
-def settling(run, band, curve, vlock_core, window):
-    """The settling run: every block on transistors but the oscillator and divider, which follow the curve."""
+def lock_voltage(curve):
+    control, frequency = curve
+    return float(np.interp(TARGET, frequency, control))
+
+
+def settling(run, band, curve, window):
+    """The settling run: every block on transistors but the oscillator and divider, which follow the curve, from
+    20 mV below the curve's own lock voltage."""
     control, frequency = curve
     core = run.folder / "settling_core.spice"
     core.write_text(settling_core((ROOT / "core/kedss_core.spice").read_text(), control, frequency, RATIO,
                                   TARGET))
-    vstart = vlock_core + OFFSET
+    vlock = lock_voltage(curve)
+    vstart = vlock + OFFSET
     options = {"step": SETTLING_STEP, "held": "v(xcore.xoscillator.excess)=0"}
     edge, before, delay, _, _ = run.divided_phase("settling_phase", band, vstart, core=core, **options)
     first = edge - PHASE - delay
@@ -143,13 +154,13 @@ def settling(run, band, curve, vlock_core, window):
     figures.update(start_figures(time, traces["ref"], traces["fb"], traces["boost"], traces["pump_en"], run.vdd / 2,
                                  first - 1e-9))
     slope = np.gradient(frequency, control)
-    figures.update({"settling_kvco_mhz_per_v": float(np.interp(vlock_core, control, slope)) / 1e6,
+    figures.update({"settling_vlock_v": vlock, "settling_kvco_mhz_per_v": float(np.interp(vlock, control, slope)) / 1e6,
                     "settling_cpu_s": cpu})
     step = edge_errors(time, traces, run.vdd / 2, first, int(SETTLING_RUN / PERIOD))
     title = (f"bench loop, corner {run.corner}, settling run (behavioural oscillator and divider): "
              f"band {band}, N = {RATIO}")
     np.savez_compressed(run.folder / "settling.npz", time=time, **traces)
-    return figures, step, (time, traces, title)
+    return figures, step, (time, traces, title), vstart
 
 
 def edge_errors(time, traces, threshold, first, count):
@@ -165,20 +176,23 @@ def edge_errors(time, traces, threshold, first, count):
             "vctrl": float(np.interp(ref[0] - 1e-9, time, traces["vctrl"]))}
 
 
-def loop_parameters(run, band, curve, vpre, windows):
-    """What the model needs for the loop's step response, measured in this run: the band's curve, the pump at
-    the lock voltage, R, C1, C2, the window and the reset pulse. The search's and preset's parameters play no
-    part in a closed-loop step and are left at neutral values."""
+def block_parameters(run, lock, vpre, windows):
+    """What the model needs for the loop's step response besides the band's curve, measured in this run: the
+    pump about the lock voltage, R, C1, C2, the window and the reset pulse. The search's and preset's parameters
+    play no part in a closed-loop step and are left at neutral values."""
     from kedss import pump
 
-    control, frequency = curve
     resistance, c1, c2 = run.filter_elements()
     late, early = windows
-    lock = float(np.interp(TARGET, frequency, control))
     currents = pump.model_currents(run, lock - PUMP_SPAN, lock + PUMP_SPAN)
-    return model.Parameters(bands={band: (tuple(control), tuple(frequency))}, resistance=resistance, c1=c1, c2=c2,
-                            window_late=late, window_early=early, reset_pulse=run.reset_pulse(), tvc_trip=0.0,
-                            vpre=vpre, bias_time=0.0, preset_tau=1e-9, corner=run.corner, **currents)
+    return dict(resistance=resistance, c1=c1, c2=c2, window_late=late, window_early=early,
+                reset_pulse=run.reset_pulse(), tvc_trip=0.0, vpre=vpre, bias_time=0.0, preset_tau=1e-9,
+                corner=run.corner, **currents)
+
+
+def loop_parameters(band, curve, blocks):
+    control, frequency = curve
+    return model.Parameters(bands={band: (tuple(control), tuple(frequency))}, **blocks)
 
 
 def compared(parameters, band, step, c1):
@@ -190,7 +204,7 @@ def compared(parameters, band, step, c1):
 
 def in_lock(run, band, vlock, kvco):
     """Ten reference cycles on transistors from lock with the divided clock late by a phase step."""
-    options = {"traces": IN_LOCK_TRACES}
+    options = {"traces": IN_LOCK_TRACES, "step": 1 / (IN_LOCK_STEPS_PER_CYCLE * TARGET)}
     edge, before, delay, time, values = run.divided_phase("in_lock_phase", band, vlock, **options)
     out = crossings(time, values["out"], run.vdd / 2, "rise")
     out = out[out > SETTLE]
@@ -221,9 +235,7 @@ def in_lock(run, band, vlock, kvco):
                "count_min": int(counts.min()), "count_max": int(counts.max()),
                "in_lock_phase_first_ns": phase_first * 1e9, "in_lock_phase_last_ns": phase_last * 1e9,
                "correction_ns": moved * 1e9, "vctrl_step_mv": (vctrl_end - vctrl_start) * 1e3,
-               "iterations_per_us": iterations_per_us,
-               "transistor_run_cpu_min": iterations_per_us * (RUN + SETTLE) * 1e6 * ITERATION_COST / 60,
-               "in_lock_cpu_s": cpu}
+               "in_lock_iterations_per_us": iterations_per_us, "in_lock_cpu_s": cpu}
     np.savez_compressed(run.folder / "in_lock.npz", time=time, **traces)
     return figures, edge_errors(time, traces, threshold, first, IN_LOCK_CYCLES + 1)
 
@@ -283,10 +295,10 @@ def transistor_run(run, band, vlock, kvco, windows, vpre):
     figures["loop_cpu_s"] = cpu
 
     # the model from the run's start, its curve scaled by the core's own frequency at vstart
-    curve = oscillator_curve(run, band, vstart, vlock, frequency / 1e6)
+    curve, _ = oscillator_curve(run, band, vstart, vlock, frequency / 1e6)
     step = edge_errors(time, traces, run.vdd / 2, first, int(RUN / PERIOD))
-    figures["model_error_pct"], modelled = compared(loop_parameters(run, band, curve, vpre, windows), band, step,
-                                                    vstart)
+    blocks = block_parameters(run, lock_voltage(curve), vpre, windows)
+    figures["model_error_pct"], modelled = compared(loop_parameters(band, curve, blocks), band, step, vstart)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     title = f"bench loop, corner {run.corner}, schematic: band {band}, N = {RATIO}"
@@ -311,14 +323,17 @@ def main():
 
     figures, ten = in_lock(run, band, vlock, kvco)
     vlock_core, core_mhz = figures["in_lock_vctrl_v"], figures["in_lock_start_mhz"]
-    curve = oscillator_curve(run, band, vlock, vlock_core, core_mhz)
-    settled, step, plot = settling(run, band, curve, vlock_core, window)
+    # the ten cycles ran at their own step bound, so the model follows them on the curve scaled by the frequency
+    # the core's ring gave there, and the settling run's oscillator follows the curve as measured
+    scaled, measured = oscillator_curve(run, band, vlock, vlock_core, core_mhz)
+    settled, step, plot, vstart = settling(run, band, measured, window)
     figures.update(settled)
 
     # the model from the start of each run, on parameters measured here; both runs start with C1 at vctrl
-    parameters = loop_parameters(run, band, curve, vpre, windows)
-    figures["model_error_pct"], _ = compared(parameters, band, ten, vlock_core)
-    figures["settling_model_error_pct"], modelled = compared(parameters, band, step, vlock_core + OFFSET)
+    blocks = block_parameters(run, lock_voltage(scaled), vpre, windows)
+    figures["model_error_pct"], _ = compared(loop_parameters(band, scaled, blocks), band, ten, vlock_core)
+    figures["settling_model_error_pct"], modelled = compared(loop_parameters(band, measured, blocks), band, step,
+                                                             vstart)
     time, traces, title = plot
     lock_transient(run.folder / "lock.png", time, traces, window, title, run.vdd / 2,
                    model_edges=(step["edges"], modelled))

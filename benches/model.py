@@ -25,6 +25,7 @@ SEARCH_RATIOS = range(18, 25)
 TVC_OFFSET = 0.01
 RECOVERY = 2
 SPREAD_TARGETS = (18.0, 21.375, 24.0)
+NOISE_CORNERS = ("slow",)
 
 
 def chosen_band(at_vpre, search_ratio, trip):
@@ -161,8 +162,10 @@ def main():
         if name in cases:
             print(f"* {name} set by: {cases[name]}")
 
-    # jitter_integer is judged at slow alone, but jitter_fractional at every corner, so the estimate runs at each
-    jitter(run, parameters, outcomes)
+    # jitter_integer is judged at slow alone and jitter_fractional gates nothing, so in CI the estimate runs at
+    # slow; KEDSS_NOISE=all runs it at every corner (make model-cases)
+    if run.corner in NOISE_CORNERS or os.environ.get("KEDSS_NOISE") == "all":
+        jitter(run, parameters, outcomes)
     return 0
 
 

@@ -12,6 +12,14 @@ def _times(name, values):
     return values
 
 
+def after_start(clock, out):
+    """The output edges from the clock's first edge on. An output edge before it comes from the start-up (at
+    1.71 V, -40 C and 125 C the output toggled once before the buffered clock's first edge), not from a count."""
+    clock = _times("clock", clock)
+    out = _times("output", out)
+    return out[out >= clock[0]] if clock.size else out
+
+
 def ratios(clock, out):
     """Clock rising edges in each output period, counted in (out[k], out[k + 1]]."""
     clock = _times("clock", clock)
@@ -42,14 +50,8 @@ def levels(time, bits, instants, supply):
 
 
 def count_check(clock, out, time, bits, supply, skip=2, settle=10):
-    """Ratio of each output period after the first skip, and p read settle clock cycles after its opening edge.
-
-    An output edge before the clock's first edge comes from the start-up (at 1.71 V, -40 C and 125 C the output
-    toggled once before the buffered clock's first edge), not from a count, and is left out."""
-    clock = _times("clock", clock)
-    out = _times("output", out)
-    if clock.size:
-        out = out[out >= clock[0]]
+    """Ratio of each output period after the first skip, and p read settle clock cycles after its opening edge."""
+    out = after_start(clock, out)
     measured = ratios(clock, out)[skip:]
     if measured.size == 0:
         raise MeasureError("no output period left after the start-up")

@@ -172,3 +172,11 @@ def test_rise_time_from_ten_to_ninety_percent():
     assert divider.rise_times(time, value, 1.8) == pytest.approx([1.6], abs=0.01)
     with pytest.raises(MeasureError):
         divider.rise_times(time, 1.8 - value, 1.8)
+
+
+def test_after_start_keeps_the_edges_from_the_first_clock_edge():
+    clock = np.array([1.0, 2.0, 3.0])
+    assert list(divider.after_start(clock, np.array([0.5, 1.5, 2.5]))) == [1.5, 2.5]
+    assert list(divider.after_start(clock, np.array([1.5, 2.5]))) == [1.5, 2.5]
+    with pytest.raises(MeasureError):
+        divider.after_start(clock, np.array([2.5, 1.5]))
