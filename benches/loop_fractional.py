@@ -20,6 +20,10 @@ from kedss.netlist import KIT_CELL, instance_model  # noqa: E402
 from kedss.stimulus import reference_pwl  # noqa: E402
 from loop import ITERATION_COST, PERIOD, SETTLE, TRACES, Run, deck_lines, transient_figure  # noqa: E402
 
+# both runs at the ten cycles' step bound of the loop bench, 30 steps a cycle, so the phase run corrects the lock
+# voltage for the frequency the ring gives at that bound (the power document compares it with 50 steps)
+STEP = 1 / (30 * TARGET)
+
 REFERENCE = 40e6
 # 23.9375: from cleared accumulators a fraction nearer 1 (0.99) gives runs of ten and more periods at 24,
 # which a window of eight periods can miss, while 15/16 changes the ratio in every few periods
@@ -316,7 +320,8 @@ def main():
     # the pump off and the modulator held: the divided clock's phase and the core's own lock voltage
     traces = {**TRACES, "out": "v(clk_out)"}
     spent = children_cpu()
-    edge, before, delay, time, values = run.divided_phase("phase", band, vtarget, core=run.core, traces=traces)
+    edge, before, delay, time, values = run.divided_phase("phase", band, vtarget, core=run.core, traces=traces,
+                                                          step=STEP)
     phase_cpu = children_cpu() - spent
     phase_text = (run.folder / "phase.log").read_text(errors="replace")
     iterations_per_us = transient_figure(phase_text, "iterations") / ((SETTLE + 1.5 * PERIOD) * 1e6)
@@ -339,7 +344,7 @@ def main():
     traces = {**traces, "supply": f"i({SUPPLY})", **supplies}
     reference = reference_pwl(first, stop, period=PERIOD, clear_at=clear)
     text, core_cpu = run.simulate("fractional", run.loop_lines(band, vlock_core, reference, stop, clear + 0.5e-9,
-                                                               traces=traces), XSPICE_INIT, core=run.core,
+                                                               traces=traces, step=STEP), XSPICE_INIT, core=run.core,
                                   minutes=WALL_MINUTES)
     time, values = read_wrdata(run.folder / "traces.txt", list(traces))
 

@@ -86,3 +86,13 @@ Settling run at 0.2 ns steps
 ----------------------------
 
 With the step bound of the settling run raised from 0.1 to 0.2 ns to save CPU time, the divided clock's phase at lock moved in steps of 10 to 20 ps from one reference period to the next at tt and slow, and at slow the last 0.5 µs read 41.5 ppm with the extracted kit cells, against 0.006 ppm at 0.1 ns. The behavioural oscillator's phase is only as good as the step that integrates it, so the bound is back at 0.1 ns. Runs: loop bench at tt and slow, schematic with extracted kit cells.
+
+CI past 65 minutes with the model and the faults
+------------------------------------------------
+
+A sign-off of 8995ccd in a clean clone held to two cores took 4790 s (79.8 minutes; 149 CPU minutes), of which the spec check took 4420 s and the two faults 364 s, the filter fault's model bench at slow running alone at the end. The loop bench took about 17 CPU minutes a corner, the search 8 to 14, the model bench 6.5, and the search at slow and fast ran four frames because the band it starts below was judged on the oscillator's bench without the core's wire loads. Fixes, each checked against the figures it could move: the vco and tvc decks on the KLU solver (same figures, 153 against 224 s and 235 against 264 s at tt); the search starting two bands below the lowest band that runs clear of the decision tolerance with the core's wire loads (three frames at slow, two at fast); the ten cycles and their placing run at 30 steps a cycle; the settling run at 2 µs; the window bisected without its end runs; the jitter estimate at slow alone in CI; and the power run of ``loop_fractional`` at 30 steps a cycle (4.406 against 4.401 mW at tt, 370 against 521 CPU s). Splitting the model bench's curve points into two stepped runs, each with its own step, saved 4 of 149 CPU seconds at slow and moved the margins by up to 0.25°, and was not kept. Runs: the sign-off of 8995ccd, and the benches named in the loop, tvc and model documents.
+
+Settling run at 0.15 ns steps, and fine steps near the edges alone
+-----------------------------------------------------------------
+
+At 0.15 ns the settling run's phase at lock still moved by about 5 ps from one reference period to the next at tt, and its last 0.5 µs read 30 ppm against 0.2 ppm at 0.1 ns. A run with a 0.5 ns bound and breakpoints every 0.1 ns from 2 ns before to 4 ns after each reference edge, set by a silent PWL source, cost more CPU than the plain 0.1 ns bound, because the step is cut after every breakpoint, and was stopped. Runs: copies of the settling deck of the loop bench at tt on 8995ccd, outside signoff.
