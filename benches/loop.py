@@ -41,7 +41,7 @@ IN_LOCK_CYCLES = 10
 IN_LOCK_PHASE = 1.5e-9
 # the ten cycles and the run before them that places their start share one step bound, so the lock voltage
 # is corrected by the frequency the ring runs at that bound: 30 steps a cycle, as in the search bench
-IN_LOCK_STEPS_PER_CYCLE = 30
+IN_LOCK_STEPS_PER_CYCLE = 25
 # the behavioural oscillator leaves no fast node, so the step is set by the edges and this bound
 SETTLING_STEP = 0.1e-9
 # the oscillator curve for the settling run, about the lock voltage: fine where the loop settles, wide enough for

@@ -19,7 +19,7 @@ FRAMES = 6
 # coarser than the usual 50 steps a cycle: at 30 the ring runs 0.3% slow against 50 at tt, a small part of
 # the 1% decision step. The smallest decision margin moved by under 1 mV at tt and fast, and every decision
 # kept its sign by 10 mV or more
-STEPS_PER_CYCLE = 30
+STEPS_PER_CYCLE = 25
 RATIO = 24
 # frames whose period difference lies within a band's step of equal periods give the decision point
 NEAR = 0.06
@@ -116,20 +116,20 @@ def decision_point(found, near=NEAR):
     return max(trips, key=abs)
 
 
-def holding_band(at_vpre, target=TARGET, tolerance=TOLERANCE):
+def holding_band(band, measured, target=TARGET, tolerance=TOLERANCE):
     """The lowest band that holds the target at vpre: more than the decision point's tolerance above it, so that
-    the search cannot pass it, on frequencies with the core's wire loads. The search starts two bands below.
+    the search cannot pass it, on frequencies with the core's wire loads (CoreBench.band_walk toward the target
+    and tolerance gives band and measured). The search starts two bands below it.
 
     On the oscillator's own bench, without those loads, band 14 at slow read above the target but ran 1.5% slow
     in the core, and band 4 at fast ran 0.01% above it, which the search may pass, so each search ran four
-    frames where three show the same decisions."""
-    at_vpre = np.asarray(at_vpre, dtype=float)
-    if at_vpre.shape != (16,) or not np.all(np.isfinite(at_vpre)) or np.any(np.diff(at_vpre) <= 0):
-        raise MeasureError(f"sixteen band frequencies rising with the code expected, got {at_vpre}")
-    above = np.nonzero(at_vpre > target * (1 + tolerance))[0]
-    if above.size == 0:
-        raise MeasureError(f"no band runs {tolerance:.1%} above the target at vpre: band 15 at {at_vpre[-1] / 1e6:.1f} MHz")
-    return int(above[0])
+    frames where three show the same decisions. The walk's answer is checked against the bands it measured."""
+    clear = target * (1 + tolerance)
+    if band not in measured or not measured[band] > clear or (band - 1 in measured and measured[band - 1] > clear):
+        raise MeasureError(f"band {band} is not the lowest band above {clear / 1e6:.1f} MHz in {measured}")
+    if band > 0 and band - 1 not in measured:
+        raise MeasureError(f"the band below band {band} was not measured: {measured}")
+    return band
 
 
 def transient_iterations(text):
@@ -142,7 +142,8 @@ def transient_iterations(text):
 def main():
     run = CoreBench()
     vpre = run.vpre()
-    holding = holding_band(run.bands_at(vpre))
+    walked, measured = run.band_walk(vpre, TARGET * (1 + TOLERANCE))
+    holding = holding_band(walked, measured)
     start = max(holding - 2, 0)
 
     vvp = run.folder / "kedss_cosim_search.vvp"

@@ -308,6 +308,15 @@ class CoreBench:
             raise MeasureError(f"{name}: the count ran past its step at points {late}: the guesses are too high")
         return [STAIR_CYCLES / (found[f"last{index}"] - found[f"first{index}"]) for index in range(len(points))]
 
+    def band_walk(self, vpre, target=TARGET):
+        """The lowest band above target at vpre with the core's wire loads, found by lowest_band_above in short
+        stepped runs, and every band measured on the way."""
+        def measure(bands):
+            guesses = [GUESS_BAND0 * GUESS_STEP ** band for band in bands]
+            return self.staircase([(band, vpre) for band in bands], guesses, name="vco_band")
+
+        return lowest_band_above(measure, target)
+
     def bands_at(self, vpre):
         """Every band's frequency at vpre, in one stepped run with the core's wire loads."""
         guesses = [GUESS_BAND0 * GUESS_STEP ** band for band in range(16)]
@@ -328,12 +337,8 @@ class CoreBench:
 
         Without the wire loads band 14 at slow read above the target, while in the core it ran 1.5% slow and the
         search and the model both stopped on band 15."""
-        def measure(bands):
-            guesses = [GUESS_BAND0 * GUESS_STEP ** band for band in bands]
-            return self.staircase([(band, vpre) for band in bands], guesses, name="vco_band")
-
         try:
-            band, measured = lowest_band_above(measure)
+            band, measured = self.band_walk(vpre)
         except MeasureError as error:
             raise MeasureError(f"{error} at vpre {vpre:.3f} V") from None
         grid = [vpre - 0.3, vpre - 0.15, vpre]

@@ -174,21 +174,19 @@ def test_decision_point_takes_the_farthest_near_frame_in_both_orders():
 
 
 def test_the_holding_band_runs_clear_of_the_decision_tolerance():
-    bands = 600e6 * 1.056 ** np.arange(16)
     # band 9 at 960.1 MHz may be passed by the search, so band 10 holds the target
-    bands = bands * (960.1e6 / bands[9])
-    assert search.holding_band(bands, target=960e6, tolerance=0.005) == 10
-    # 0.6% above is clear of the tolerance
-    assert search.holding_band(bands * (966e6 / 960.1e6), target=960e6, tolerance=0.005) == 9
+    measured = {8: 909e6, 9: 960.1e6, 10: 1013.9e6}
+    assert search.holding_band(10, measured, target=960e6, tolerance=0.005) == 10
+    # 0.6% above is clear of the tolerance, so band 10 is not the lowest
+    with pytest.raises(MeasureError):
+        search.holding_band(10, {9: 966e6, 10: 1020e6}, target=960e6, tolerance=0.005)
+    assert search.holding_band(9, {8: 915e6, 9: 966e6}, target=960e6, tolerance=0.005) == 9
 
 
-def test_the_holding_band_refuses_a_garbled_or_short_table():
-    bands = 600e6 * 1.056 ** np.arange(16)
+def test_the_holding_band_refuses_an_answer_its_measurements_do_not_show():
     with pytest.raises(MeasureError):
-        search.holding_band(bands[:15])
+        search.holding_band(10, {9: 900e6}, target=960e6)
     with pytest.raises(MeasureError):
-        search.holding_band(bands[::-1])
+        search.holding_band(10, {10: 1000e6}, target=960e6)
     with pytest.raises(MeasureError):
-        search.holding_band(np.where(np.arange(16) == 3, np.nan, bands))
-    with pytest.raises(MeasureError):
-        search.holding_band(bands * 0.5, target=960e6)
+        search.holding_band(10, {9: 900e6, 10: 962e6}, target=960e6, tolerance=0.005)
