@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kedss.corebench import TARGET, CoreBench, checked, lowest_band_above  # noqa: E402
+from kedss.corebench import SLOWEST_NEAR_TARGET, TARGET, CoreBench, checked, lowest_band_above  # noqa: E402
 from kedss.measure import MeasureError  # noqa: E402
 
 LOW, HIGH = 0.5, 1.2
@@ -21,7 +21,7 @@ GRID = [0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3]
 def chosen_band(run, temperature, supply):
     """The lowest band above the target at vpre, as the search picks it."""
     def at_vpre(bands):
-        return run.frequencies([(band, VPRE) for band in bands], temperature, supply)
+        return run.frequencies([(band, VPRE) for band in bands], temperature, supply, slowest=SLOWEST_NEAR_TARGET)
 
     try:
         band, _ = lowest_band_above(at_vpre)

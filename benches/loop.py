@@ -27,9 +27,9 @@ from kedss.stimulus import reference_pwl  # noqa: E402
 RATIO = 24
 STEPS_PER_CYCLE = 50
 RUN = 2e-6
-# the settling runs of 2.5 us held 0.2, 0.9 and 1.3 ppm over their last 0.5 us at tt, slow and fast, and the
-# slow tail's time constant R C1 is 0.54 us at slow, so the last 0.5 us of 2 us holds a few ppm
-SETTLING_RUN = 2.0e-6
+# the settling runs of 2 us held 1.1, 2.9 and 1.7 ppm over their last 0.5 us at tt, slow and fast, and their
+# phase error stayed under 0.1 ns from 0.8 us on; 1.6 us leaves the last 0.5 us after 1.1 us
+SETTLING_RUN = 1.6e-6
 HELD = 0.5e-6
 SLICE = 0.1e-6
 PERIOD = 25e-9
@@ -41,7 +41,7 @@ IN_LOCK_CYCLES = 10
 IN_LOCK_PHASE = 1.5e-9
 # the ten cycles and the run before them that places their start share one step bound, so the lock voltage
 # is corrected by the frequency the ring runs at that bound: 30 steps a cycle, as in the search bench
-IN_LOCK_STEPS_PER_CYCLE = 25
+IN_LOCK_STEPS_PER_CYCLE = 30
 # the behavioural oscillator leaves no fast node, so the step is set by the edges and this bound
 SETTLING_STEP = 0.1e-9
 # the oscillator curve for the settling run, about the lock voltage: fine where the loop settles, wide enough for

@@ -19,7 +19,7 @@ FRAMES = 6
 # coarser than the usual 50 steps a cycle: at 30 the ring runs 0.3% slow against 50 at tt, a small part of
 # the 1% decision step. The smallest decision margin moved by under 1 mV at tt and fast, and every decision
 # kept its sign by 10 mV or more
-STEPS_PER_CYCLE = 25
+STEPS_PER_CYCLE = 30
 RATIO = 24
 # frames whose period difference lies within a band's step of equal periods give the decision point
 NEAR = 0.06

@@ -31,44 +31,45 @@ The gate-level run uses N = 23.99, not the analog run's 23.9375, because 15/16 l
 Results
 -------
 
-Run: ``signoff sim signoff/kedss.toml loop_fractional --corner tt`` in a clean export of commit 9f7c9e4, view: schematic.
+Run: ``signoff sim signoff/kedss.toml loop_fractional --corner tt`` on a copy of 64713d8 with both runs bounded at 30 steps a cycle, the bench as CI runs it (see Step bound), view: schematic.
 
 =====================================  ===============  =============
 part                                   plan at 960 MHz  measured (mW)
 =====================================  ===============  =============
-vco                                    3.5              2.176
-outbuf (with 200 fF on ``clk_out``)    2                0.882
+vco                                    3.5              2.086
+outbuf (with 200 fF on ``clk_out``)    2                0.883
 divider                                2.5              0.120
-pfd                                    0.4 with pump    0.024
-pump                                                    0.110
+pfd                                    0.4 with pump    0.030
+pump                                                    0.185
 filter                                                  0.000
-tvc (idle, in reset)                   0.3              0.135
-bias                                   0.4              0.279
-kit interface buffers (22 buf_1)       0.3              0.033
-reference buffer (clkbuf_4)                             0.026
-core, ``core_power_mw``                                 3.783
-logic, ``logic_power_mw``              about 0.5        0.578
-total, ``power_mw``                    about 10         4.361 (limit 22)
+tvc (idle, in reset)                   0.3              0.185
+bias                                   0.4              0.278
+kit interface buffers (buf_1)          0.3              0.034
+reference buffer (clkbuf_4)                             0.027
+core, ``core_power_mw``                                 3.829
+logic, ``logic_power_mw``              about 0.5        0.577
+total, ``power_mw``                    about 10         4.406 (limit 22)
 =====================================  ===============  =============
 
-The filter's ``vdd`` feeds the inverter of its preset switches and the bodies of their pfets, and carries only about 1 nA of leakage. At 960 MHz the parts that scale with frequency would draw about 0.3% more than at 957.5 MHz.
+The filter's ``vdd`` feeds the inverter of its preset switches and the bodies of their pfets, and carries only leakage (the bench prints −0.04 µW, within the sum's rounding). At 960 MHz the parts that scale with frequency would draw about 0.3% more than at 957.5 MHz.
 
 =================================  =========
 figure                             value
 =================================  =========
-band, Kvco                         9, 321 MHz/V
-lock voltage on the core           1.003 V
-oscillator over the window         957.30 MHz (−208 ppm)
+band, Kvco                         10, 334 MHz/V
+lock voltage (oscillator bench)    0.852 V
+oscillator over the window         957.89 MHz (+410 ppm)
 ratios counted in the window       23 to 25
-largest phase error in the window  0.76 ns
-logic cells, area                  2085, 19,080 µm²
-logic toggles per bit and cycle    0.065
+largest phase error in the window  0.71 ns
+logic toggles per bit and cycle    0.063
 =================================  =========
+
+The first half of the window gave 3.837 mW and the second half 3.821 mW (0.40% apart), and single periods ranged from 3.806 to 3.840 mW.
 
 Averaging window
 ----------------
 
-The first half of the window gave 3.777 mW and the second half 3.790 mW (0.33% apart), and single periods ranged from 3.754 to 3.802 mW. The table below is read from the run's traces.
+In the run of commit 9f7c9e4 (band 9, before the bias was held at its operating point from the start), the first half of the window gave 3.777 mW and the second half 3.790 mW (0.33% apart), and single periods ranged from 3.754 to 3.802 mW. The table below is read from that run's traces.
 
 ======  ==========  ===========  ========  ========  ===========  ==============
 period  core (mW)   vco (mW)     divider   pump      tvc          ratio counted
@@ -84,6 +85,11 @@ period  core (mW)   vco (mW)     divider   pump      tvc          ratio counted
 ======  ==========  ===========  ========  ========  ===========  ==============
 
 The modulator moves the divider's power by about 10% and the oscillator's by 0.4% from one period to the next, which the eight periods average well. The difference between the halves comes mostly from the pump and the tvc, which are still starting. The pump is off until the release, so its mirrors start from zero at that edge. The bias cell restarts as well. At the operating point the bridges give 0 V, so the kit buffer in front of the bias cell's enable pulls ``ben`` from its initial condition down to 0.05 V within 0.1 ns, before the logic's first output reaches it, and ``ben`` is back above 1.6 V by 0.5 ns (a 30 ns run of the deck of bec40e4 with ``ben`` traced, and the bias current of 9f7c9e4 dips in the same way). The bias current then reaches its level only 50 to 85 ns after the start, before the window. From the per-period values the pump and the tvc would add about 0.02 mW once settled (an estimate), which leaves the total near 4.4 mW against the limit of 22 mW. A window that starts after they settle would cost about 0.8 CPU seconds for each extra nanosecond.
+
+Step bound
+----------
+
+Both transient runs are bounded at 30 steps an oscillator cycle, the bound of the loop bench's ten cycles on transistors, where they were bounded at 50 before. The ring runs about 0.3% slower at that bound, and the run with the pump off corrects the lock voltage for it as before. At tt the core's power moved from 3.824 to 3.829 mW and ``power_mw`` from 4.401 to 4.406 mW (+0.1%), and the bench's CPU time fell from 521 to 363 s (run with the pump off 88 s, main run 213 s). Runs: the bench in CI's sign-off of a clean clone of 8995ccd at 50 steps, and ``signoff sim signoff/kedss.toml loop_fractional --corner tt`` on a copy of 64713d8 with the bound at 30, view: schematic. Band 10 at tt in both, Kvco 334 MHz/V, lock voltage 0.852 V.
 
 CPU
 ---

@@ -422,10 +422,11 @@ class CoreBench:
         # the buffers' delays differ, so one pulse also carries that difference and the shorter is the reset
         return min(widths)
 
-    def windows(self, steps=5):
-        """The magnitude of the phase error at which outside sets, with fb late and with fb early: five halvings
-        of 1 to 6 ns leave it to 0.16 ns, a twentieth of it."""
-        return tuple(window_edge(self.outside, sign, low=1e-9, high=6e-9, steps=steps) for sign in (1, -1))
+    def windows(self, steps=4):
+        """The magnitude of the phase error at which outside sets, with fb late and with fb early: four halvings
+        of the plan's range for it, 2.0 to 4.5 ns, leave it to 0.16 ns, a twentieth of it. A window outside that
+        range reads one decision at every step and fails."""
+        return tuple(window_edge(self.outside, sign, low=2.0e-9, high=4.5e-9, steps=steps) for sign in (1, -1))
 
     def filter_elements(self):
         """R, C1 and C2 of the filter cell at the corner, from its admittance at vctrl with the preset open."""

@@ -17,7 +17,7 @@ class Ring:
     def __init__(self, cold, hot):
         self.base = {-40: cold, 125: hot}
 
-    def frequencies(self, points, temperature, supply):
+    def frequencies(self, points, temperature, supply, slowest=None):
         return [self.base[temperature] * 1.056 ** band * (1 + 0.3 * (volts - 0.967)) for band, volts in points]
 
 
@@ -44,7 +44,7 @@ def test_out_of_reach_clamps_outside_the_range():
 
 def test_falling_curve_fails():
     class Broken(Ring):
-        def frequencies(self, points, temperature, supply):
+        def frequencies(self, points, temperature, supply, slowest=None):
             return [1e9 - 1e6 * volts for _, volts in points]
     with pytest.raises(MeasureError):
         drift.control_voltage(Broken(1, 1), 8, 125, 1.71)
@@ -56,7 +56,7 @@ class Counting(Ring):
         self.ratio = ratio
         self.points = []
 
-    def frequencies(self, points, temperature, supply):
+    def frequencies(self, points, temperature, supply, slowest=None):
         self.points += points
         return [self.base[temperature] * self.ratio ** band * (1 + 0.3 * (volts - 0.967)) for band, volts in points]
 
