@@ -51,13 +51,13 @@ The loop run therefore starts with vctrl and C1 both 20 mV below the lock voltag
 Loop bench
 ----------
 
-``benches/loop.py`` is the command bench ``loop``. At each corner it first measures what the start needs, on the corner's transistors: vpre from the bias cell loaded by the pump and the tvc, the oscillator (with its buffer and the divider as load) at vpre band by band to find the band the search stops on (the lowest band above 960 MHz at vpre), three points of that band's tuning curve for the lock voltage and Kvco, and the pfd window. The window is bisected between 1 and 6 ns in five halvings for each sign of the phase error, each step a 75 ns run of the pfd with its kit buffers, loaded by the pump and filter and read at mid-cycle after the third reference edge, and the smaller side is kept. The ends of the interval are not run; a bisection whose steps all read inside, or all outside, fails. The bias operating point, inner nodes included, is kept from the vpre run, and every core run starts with an ``.ic`` that holds the bias cell there (``CoreBench.bias_start``): without it the core's operating point had the bias cell off, and its start-up took about 100 ns to bring the pump's current back, which put the ten cycles on transistors 30 to 50% away from the model.
+``benches/loop.py`` is the command bench ``loop``. At each corner it first measures what the start needs, on the corner's transistors: vpre from the bias cell loaded by the pump and the tvc, the oscillator (with its buffer and the divider as load) at vpre band by band to find the band the search stops on (the lowest band above 960 MHz at vpre), three points of that band's tuning curve for the lock voltage and Kvco, and the pfd window. The window is bisected over 1.5 to 5.0 ns, which holds the plan's range of 2.0 to 4.5 ns with room, in four halvings (0.22 ns) for each sign of the phase error, each step a 75 ns run of the pfd with its kit buffers, loaded by the pump and filter and read at mid-cycle after the third reference edge, and the smaller side is kept. The ends of the interval are not run; a bisection whose steps all read inside, or all outside, fails, so a window outside 1.5 to 5.0 ns stops the bench. The bias operating point, inner nodes included, is kept from the vpre run, and every core run starts with an ``.ic`` that holds the bias cell there (``CoreBench.bias_start``): without it the core's operating point had the bias cell off, and its start-up took about 100 ns to bring the pump's current back, which put the ten cycles on transistors 30 to 50% away from the model.
 
 The whole loop on transistors costs about 41 CPU minutes a corner with its preparation, of which the 2 µs run takes 27. That is over the 30 minutes a corner that the specification allows, and three corners of it took CI past its time limit. By default the bench therefore makes the specification's two stand-in runs, which take about 15 CPU minutes a corner with the same preparation:
 
-- **Settling run.** The core netlist with the oscillator, its buffer and the divider replaced by a phase integrator. A behavioural current charges 1 nF with the oscillator's frequency offset from 960 MHz, so the node holds the excess phase in oscillator cycles, and a behavioural source gives the divided clock, with edges of about 0.1 ns, where the total phase passes a multiple of 24. Every other block, the kit buffers, the wire-load estimates and the cosimulated logic are the same as in the transistor run. The oscillator's curve is the chosen band's frequency on the oscillator's own bench at the corner (the oscillator with its buffer, the divider as load and the core's wire loads), at seven control voltages within 0.25 V of the core's lock voltage, in one stepped run, interpolated linearly between them. With the wire loads the curve reads within 0.05% of the core's own ring (959.5 MHz at the voltage where the core ran 960 MHz at tt), so it is taken as measured. The divider's delay is left out, because it only shifts the divided clock's phase, which the start takes out. The run starts 20 mV below the curve's own lock voltage (``settling_vlock_v``) and 3 ns late, and lasts 2 µs with steps of at most 0.1 ns. With the first filter the slow corner had not settled after 2 µs, so the run lasted 3 µs and then 2.5 µs; the runs of 2.5 µs with the present filter read 0.9, 1.4 and 0.2 ppm over 1.5 to 2 µs at tt, slow and fast, against 0.2, 1.0 and 0.4 ppm over 2 to 2.5 µs, and the slow tail's time constant R·C1 is 0.54 µs at slow (see the failure notes for the steps of 0.2 and 0.15 ns). It gives ``frequency_error_ppm`` and ``window_margin_ns`` over its last 0.5 µs, ``start_phase_ns`` and ``boosted_pulses``. Its lock transient goes to ``lock.png``.
+- **Settling run.** The core netlist with the oscillator, its buffer and the divider replaced by a phase integrator. A behavioural current charges 1 nF with the oscillator's frequency offset from 960 MHz, so the node holds the excess phase in oscillator cycles, and a behavioural source gives the divided clock, with edges of about 0.1 ns, where the total phase passes a multiple of 24. Every other block, the kit buffers, the wire-load estimates and the cosimulated logic are the same as in the transistor run. The oscillator's curve is the chosen band's frequency on the oscillator's own bench at the corner (the oscillator with its buffer, the divider as load and the core's wire loads), at seven control voltages within 0.25 V of the core's lock voltage, in one stepped run, interpolated linearly between them. With the wire loads the curve reads within 0.05% of the core's own ring (959.5 MHz at the voltage where the core ran 960 MHz at tt), so it is taken as measured. The divider's delay is left out, because it only shifts the divided clock's phase, which the start takes out. The run starts 20 mV below the curve's own lock voltage (``settling_vlock_v``) and 3 ns late, and lasts 1.6 µs with steps of at most 0.1 ns. With the first filter the slow corner had not settled after 2 µs, so the run lasted 3 µs and then 2.5 µs. With the present filter runs of 2 µs read 1.1, 2.9 and 1.7 ppm over their last 0.5 µs at tt, slow and fast, with the phase error under 0.1 ns from 0.8 µs on, and the run was cut to 1.6 µs for CI's time (see the failure notes, also for the steps of 0.2 and 0.15 ns). It gives ``frequency_error_ppm`` and ``window_margin_ns`` over its last 0.5 µs, ``start_phase_ns`` and ``boosted_pulses``. Its lock transient goes to ``lock.png``.
 - **Ten cycles on transistors.** The whole core starts at the lock voltage with C1 at the same voltage and the divided clock 1.5 ns late at edge 1, and runs ten reference cycles. A run with the pump off first gives the divided clock's phase and the oscillator's frequency, and the lock voltage is corrected by that frequency for the core's own loads. Both runs are bounded at 30 steps an oscillator cycle, as in the search bench: the ring then runs about 0.23% slower than at 50 (947.5 against 949.7 MHz at tt before the correction), which the correction takes out because both runs share the bound, and at tt the counts, the correction and the model's agreement were those of 50 steps (24, 1.66 against 1.68 ns, 2.9 against 3.8%) at 0.77 of the CPU time. The bench prints the oscillator cycles counted in each divided period (``count_min``, ``count_max``), the phase error at edges 1 and 11, how far it moved toward zero (``correction_ns``) and the change of vctrl (``vctrl_step_mv``). It fails unless every count is 24 and the phase error fell. It also prints the Newton iterations of this run a simulated microsecond (``in_lock_iterations_per_us``); the whole transistor run makes its own projection at 50 steps a cycle (below).
-- **Model agreement.** The model (``kedss/model.py``) runs from the state at edge 1 of the ten cycles, with vctrl and C1 read there, the phase error at edge 1 and the doubled pump where the logic set it, on parameters measured in the same bench: the band's curve scaled to the frequency the core's ring gave at the ten cycles' step bound (for the settling run, the curve as its oscillator follows it), the pump's currents about the lock voltage, R, C1 and C2, the window and the reset pulse. ``model_error_pct`` is the largest difference of the phase errors at the eleven edges, as a share of the step at edge 1 (the plan's definition), and ``settling_model_error_pct`` is the same over the settling run's 100 edges from its start. ``tests/test_model.py`` shows that a doubled pump current or Kvco moves the figure past 20%.
+- **Model agreement.** The model (``kedss/model.py``) runs from the state at edge 1 of the ten cycles, with vctrl and C1 read there, the phase error at edge 1 and the doubled pump where the logic set it, on parameters measured in the same bench: the band's curve scaled to the frequency the core's ring gave at the ten cycles' step bound (for the settling run, the curve as its oscillator follows it), the pump's currents about the lock voltage, R, C1 and C2, the window and the reset pulse. ``model_error_pct`` is the largest difference of the phase errors at the eleven edges, as a share of the step at edge 1 (the plan's definition), and ``settling_model_error_pct`` is the same over the settling run's 64 edges from its start. ``tests/test_model.py`` shows that a doubled pump current or Kvco moves the figure past 20%.
 
 With ``KEDSS_LOOP_RUN=transistor`` in its environment the bench makes the whole transistor run in their place. ``make lock`` runs it at tt and ``make lock-corners`` at slow and fast.
 

@@ -424,9 +424,10 @@ class CoreBench:
 
     def windows(self, steps=4):
         """The magnitude of the phase error at which outside sets, with fb late and with fb early: four halvings
-        of the plan's range for it, 2.0 to 4.5 ns, leave it to 0.16 ns, a twentieth of it. A window outside that
-        range reads one decision at every step and fails."""
-        return tuple(window_edge(self.outside, sign, low=2.0e-9, high=4.5e-9, steps=steps) for sign in (1, -1))
+        of 1.5 to 5.0 ns, which holds the plan's range of 2.0 to 4.5 ns with room, leave it to 0.22 ns. With 2.0 to
+        4.5 ns the fast corner's early side (2.15 ns) lay below the lowest step read (2.16 ns). A window that no
+        step brackets fails."""
+        return tuple(window_edge(self.outside, sign, low=1.5e-9, high=5.0e-9, steps=steps) for sign in (1, -1))
 
     def filter_elements(self):
         """R, C1 and C2 of the filter cell at the corner, from its admittance at vctrl with the preset open."""
