@@ -16,10 +16,10 @@ from kedss.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 FRAME = 8 * 25e-9
 FRAMES = 6
-# coarser than the usual 50 steps a cycle: at 30 the ring runs 0.3% slow against 50 at tt, a small part of
-# the 1% decision step. The smallest decision margin moved by under 1 mV at tt and fast, and every decision
-# kept its sign by 10 mV or more
-STEPS_PER_CYCLE = 30
+# coarser than the usual 50 steps a cycle: at 30 the ring runs 0.3% slow against 50 at tt, and at 25 another
+# 0.11 to 0.19% slow (bands 8 to 10 at tt, 13 to 15 at slow), a small part of the 1% decision step. From 30 to
+# 25 the decision point in the core moved by under 0.02% at tt and slow, and the chosen bands stayed
+STEPS_PER_CYCLE = 25
 RATIO = 24
 # frames whose period difference lies within a band's step of equal periods give the decision point
 NEAR = 0.06
