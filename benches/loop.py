@@ -27,9 +27,9 @@ from kedss.stimulus import reference_pwl  # noqa: E402
 RATIO = 24
 STEPS_PER_CYCLE = 50
 RUN = 2e-6
-# the settling runs of 2 us held 1.1, 2.9 and 1.7 ppm over their last 0.5 us at tt, slow and fast, and their
-# phase error stayed under 0.1 ns from 0.8 us on; 1.6 us leaves the last 0.5 us after 1.1 us
-SETTLING_RUN = 1.6e-6
+# the settling runs of 2.5 us held 0.2, 0.9 and 1.3 ppm over their last 0.5 us at tt, slow and fast, and runs of
+# 2 us 1.1, 2.9 and 1.7 ppm; a run of 1.6 us read 50.8 ppm at tt, where the tail near the zero was still moving
+SETTLING_RUN = 2.0e-6
 HELD = 0.5e-6
 SLICE = 0.1e-6
 PERIOD = 25e-9

@@ -90,7 +90,7 @@ With the step bound of the settling run raised from 0.1 to 0.2 ns to save CPU ti
 CI past 65 minutes with the model and the faults
 ------------------------------------------------
 
-A sign-off of 8995ccd in a clean clone held to two cores took 4790 s (79.8 minutes; 149 CPU minutes), of which the spec check took 4420 s and the two faults 364 s, the filter fault's model bench at slow running alone at the end. The loop bench took about 17 CPU minutes a corner, the search 8 to 14, the model bench 6.5, and the search at slow and fast ran four frames because the band it starts below was judged on the oscillator's bench without the core's wire loads. Fixes, each checked against the figures it could move: the vco and tvc decks on the KLU solver (same figures, 153 against 224 s and 235 against 264 s at tt); the search starting two bands below the lowest band that runs clear of the decision tolerance with the core's wire loads (three frames at slow, two at fast); the ten cycles and their placing run at 30 steps a cycle (at 25 the model's agreement fell from 3.0% to 10.3% at tt, and the search at 25 saved little, so both stay at 30); the settling run at 1.6 µs; the window bisected without its end runs, over 1.5 to 5.0 ns in four halvings (over the plan's 2.0 to 4.5 ns the fast corner's early side, 2.15 ns, lay below the lowest step read and the bench failed); the drift bench's band walk stopping at the 21st rise of 600 MHz; the jitter estimate at slow alone in CI; and the power run of ``loop_fractional`` at 30 steps a cycle (4.406 against 4.401 mW at tt, 370 against 521 CPU s). Splitting the model bench's curve points into two stepped runs, each with its own step, saved 4 of 149 CPU seconds at slow and moved the margins by up to 0.25°, and was not kept. Runs: the sign-off of 8995ccd, and the benches named in the loop, tvc and model documents.
+A sign-off of 8995ccd in a clean clone held to two cores took 4790 s (79.8 minutes; 149 CPU minutes), of which the spec check took 4420 s and the two faults 364 s, the filter fault's model bench at slow running alone at the end. The loop bench took about 17 CPU minutes a corner, the search 8 to 14, the model bench 6.5, and the search at slow and fast ran four frames because the band it starts below was judged on the oscillator's bench without the core's wire loads. Fixes, each checked against the figures it could move: the vco and tvc decks on the KLU solver (same figures, 153 against 224 s and 235 against 264 s at tt); the search starting two bands below the lowest band that runs clear of the decision tolerance with the core's wire loads (three frames at slow, two at fast); the ten cycles and their placing run at 30 steps a cycle (at 25 the model's agreement fell from 3.0% to 10.3% at tt, and the search at 25 saved little, so both stay at 30); the settling run at 2 µs (at 1.6 µs it read 50.8 ppm at tt, so it stays at 2 µs); the window bisected without its end runs, over 1.5 to 5.0 ns in four halvings (over the plan's 2.0 to 4.5 ns the fast corner's early side, 2.15 ns, lay below the lowest step read and the bench failed); the drift bench's band walk stopping at the 21st rise of 600 MHz; the jitter estimate at slow alone in CI; and the power run of ``loop_fractional`` at 30 steps a cycle (4.406 against 4.401 mW at tt, 370 against 521 CPU s). Splitting the model bench's curve points into two stepped runs, each with its own step, saved 4 of 149 CPU seconds at slow and moved the margins by up to 0.25°, and was not kept. Runs: the sign-off of 8995ccd, and the benches named in the loop, tvc and model documents.
 
 Settling run at 0.15 ns steps, and fine steps near the edges alone
 -----------------------------------------------------------------
