@@ -342,7 +342,9 @@ class CoreBench:
         except MeasureError as error:
             raise MeasureError(f"{error} at vpre {vpre:.3f} V") from None
         grid = [vpre - 0.3, vpre - 0.15, vpre]
-        curve = self.frequencies([(band, volts) for volts in grid], slowest=SLOWEST_NEAR_TARGET)
+        # one stepped run with the core's wire loads, from guesses under the band's frequency at vpre
+        guesses = [0.85 * measured[band] * (1 + 0.4 * (volts - vpre)) for volts in grid]
+        curve = self.staircase([(band, volts) for volts in grid], guesses, name="vco_lock")
         if not all(np.diff(curve) > 0):
             raise MeasureError(f"band {band} does not rise with vctrl: {curve}")
         if not curve[0] < TARGET < curve[-1]:
