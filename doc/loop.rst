@@ -51,7 +51,7 @@ The loop run therefore starts with vctrl and C1 both 20 mV below the lock voltag
 Loop bench
 ----------
 
-``benches/loop.py`` is the command bench ``loop``. At each corner it first measures what the start needs, on the corner's transistors: vpre from the bias cell loaded by the pump and the tvc, the oscillator (with its buffer and the divider as load) at vpre band by band to find the band the search stops on (the lowest band above 960 MHz at vpre), three points of that band's tuning curve for the lock voltage and Kvco, and the pfd window. The window is bisected over 1.5 to 5.0 ns, which holds the plan's range of 2.0 to 4.5 ns with room, in four halvings (0.22 ns) for each sign of the phase error, each step a 75 ns run of the pfd with its kit buffers, loaded by the pump and filter and read at mid-cycle after the third reference edge, and the smaller side is kept. The ends of the interval are not run; a bisection whose steps all read inside, or all outside, fails, so a window outside 1.5 to 5.0 ns stops the bench. The bias operating point, inner nodes included, is kept from the vpre run, and every core run starts with an ``.ic`` that holds the bias cell there (``CoreBench.bias_start``): without it the core's operating point had the bias cell off, and its start-up took about 100 ns to bring the pump's current back, which put the ten cycles on transistors 30 to 50% away from the model.
+``benches/loop.py`` is the command bench ``loop``. At each corner it first measures what the start needs, on the corner's transistors: vpre from the bias cell loaded by the pump and the tvc, the oscillator (with its buffer, the divider as load and the core's wire loads) at vpre in short stepped runs, band by band, to find the lowest band above 960 MHz at vpre, the band the model's search stops on, three points of that band's tuning curve in one stepped run for the lock voltage and Kvco, and the pfd window. Without the wire loads band 14 at slow read above 960 MHz, while the core ran it 1.5% slow and the search and the model both stop on band 15; at fast band 4 runs within 0.2% of 960 MHz at vpre, and the walk took band 5, as the transistor search did in some runs. The window is bisected over 1.5 to 5.0 ns, which holds the plan's range of 2.0 to 4.5 ns with room, in four halvings (0.22 ns) for each sign of the phase error, each step a 75 ns run of the pfd with its kit buffers, loaded by the pump and filter and read at mid-cycle after the third reference edge, and the smaller side is kept. The ends of the interval are not run; a bisection whose steps all read inside, or all outside, fails, so a window outside 1.5 to 5.0 ns stops the bench. The bias operating point, inner nodes included, is kept from the vpre run, and every core run starts with an ``.ic`` that holds the bias cell there (``CoreBench.bias_start``): without it the core's operating point had the bias cell off, and its start-up took about 100 ns to bring the pump's current back, which put the ten cycles on transistors 30 to 50% away from the model.
 
 The whole loop on transistors costs about 41 CPU minutes a corner with its preparation, of which the 2 µs run takes 27. That is over the 30 minutes a corner that the specification allows, and three corners of it took CI past its time limit. By default the bench therefore makes the specification's two stand-in runs, which take about 15 CPU minutes a corner with the same preparation:
 
