@@ -131,7 +131,7 @@ Results
 -------
 
 Run: ``make model-cases`` on commit 6d5ce21, which runs the model bench (``benches/model.py``) at tt, slow and
-fast; the bench calls ``estimate`` at the band and control voltage at which the model's cold start to 24.0
+fast with the estimate at each (CI makes it at slow alone, where jitter_integer is judged); the bench calls ``estimate`` at the band and control voltage at which the model's cold start to 24.0
 locked, with the parameters it measured in the same run. Schematic netlists with the estimated wire loads,
 kit cells from their extracted layout. Each source's share is printed as ``jitter_<source>_ps`` and
 ``jitter_<source>_pct`` (a share of the variance), and the ring's L(1 MHz) as ``ring_l1mhz_dbc``.

@@ -119,7 +119,8 @@ The model bench measures every parameter at its corner, on the corner's transist
    * - R, C1, C2
      - fitted to the filter cell's admittance at vctrl from 1 kHz to 10 GHz, preset open
    * - late and early window
-     - bisected in runs of the pfd with its kit buffers, loaded by the pump and filter
+     - bisected in runs of the pfd with its kit buffers, loaded by the pump and filter, read at mid-cycle after
+       the third reference edge: four halvings of 1.5 to 5.0 ns (0.22 ns) since c25f11d, five of 1 to 6 ns before
    * - reset pulse
      - the shorter of the pfd's up and dn pulses with ref and fb nearly in step
    * - TVC decision point
@@ -150,9 +151,12 @@ compares the Python modulator with ``kedss_mash`` and ``kedss_triangle`` through
 Results
 -------
 
-Run: ``make model-cases`` on commit 6d5ce21 (``signoff sim signoff/kedss.toml model`` at tt, slow and fast),
-schematic netlists with the kit cells from their extracted layout. Every figure is from the model on the
-parameters measured in the same run; the jitter figures are estimates.
+Run: ``make model-cases`` on commit 6d5ce21 (``signoff sim signoff/kedss.toml model`` at tt, slow and fast,
+with the jitter estimate at each), schematic netlists with the kit cells from their extracted layout. Every
+figure is from the model on the parameters measured in the same run; the jitter figures are estimates. CI
+estimates jitter at slow alone, where jitter_integer is judged, and since that run the window is bisected in
+four halvings of 1.5 to 5.0 ns, which at fast moved the windows by up to 0.13 ns and the margins by 0.02°
+(model bench at fast on c25f11d); the README gives CI's figures.
 
 =================================  ===============  ===============  ===============
 parameter or figure                tt               slow             fast

@@ -200,8 +200,9 @@ bench CPU s, before                 394            failed         failed
 
 Runs: search bench on e5f828a with ``signoff sim signoff/kedss.toml search
 --corner C``, schematic with the kit cells extracted. The search runs the
-core from two bands below the band that the oscillator's own bench finds
-above 960 MHz at vpre, with the sequencer cosimulated, and each frame's
+core from two bands below the band that the oscillator's own bench found
+above 960 MHz at vpre (on e5f828a; now the lowest band more than 0.5% above
+it with the core's wire loads, see below), with the sequencer cosimulated, and each frame's
 divided window is taken from the divider's edges in the same run.
 ``core_trip_pct`` is the period difference at which the capacitor difference
 at edge 6 would be zero, from the frame's window difference and the
@@ -256,10 +257,12 @@ read within 0.08% of equal periods with the divided window 8 or 23 ns after
 the release, with the core's 35% duty cycle, and at the core's 35 ps steps
 and tolerance (scratch runs at tt).
 
-The search frames run at 30 steps an oscillator period, at which the ring
-runs about 0.3% slower than at 50. The converter compares the run's own
-divided clock, so its decision is unaffected, but a band's core frequency is
-read about 0.3% low.
+The search frames run at 25 steps an oscillator period, at which the ring
+runs about 0.3% slower than at 50 and another 0.11 to 0.19% slower than at
+30 (bands 8 to 10 at tt and 13 to 15 at slow; from 30 to 25 the decision
+point moved by under 0.02%). The converter compares the run's own divided
+clock, so its decision is unaffected, but a band's core frequency is read
+about 0.45% low.
 
 Model interface
 ---------------
