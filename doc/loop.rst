@@ -87,27 +87,28 @@ The stand-in runs, which CI makes:
 =============================  ================  ================  ================
 figure                         tt                slow              fast
 =============================  ================  ================  ================
-band, Kvco (MHz/V)             10, 335           14, 275           4, 344
-window (ns)                    2.93              3.68              2.15
+band, Kvco (MHz/V)             10, 329           15, 277           5, 355
+window (ns)                    2.92              3.58              2.05
 settling run
-``frequency_error_ppm``        0.67 (limit 40)   0.28              1.27
-``window_margin_ns``           2.93              3.45              2.14
-``start_phase_ns``             2.96              3.00              2.94
-``boosted_pulses``             1                 1                 3
-settling run, CPU s            297               299               341
+``settling_vlock_v``           0.856             0.761             0.870
+``frequency_error_ppm``        12.8 (limit 40)   0.20              0.32
+``window_margin_ns``           2.86              3.54              2.03
+``start_phase_ns``             2.96              2.12              2.94
+``boosted_pulses``             1                 0                 2
+``settling_model_error_pct``   2.1               52.3              2.5
+settling run, CPU s            225               309               353
 ten cycles on transistors
 ``count_min``, ``count_max``   24, 24            24, 24            24, 24
-phase at edges 1 and 11 (ns)   1.51, 0.29        1.48, 0.75        1.49, 0.21
-``vctrl_step_mv``              9.3               8.5               7.4
-core oscillator (MHz)          949.6             947.9             951.4
-lock voltage on the core (V)   0.854             0.958             0.995
-iterations a µs                205,517           196,164           219,709
-whole run, projected CPU min   27.1              25.9              29.0
-ten cycles, CPU s              253               249               264
-bench, CPU minutes             15.8              15.7              17.5
+phase at edges 1 and 11 (ns)   1.50, −0.20       1.50, −0.02       1.51, −0.30
+``correction_ns``              1.70              1.51              1.80
+``vctrl_step_mv``              6.2               6.0               6.3
+core oscillator (MHz)          958.8             959.1             959.2
+lock voltage on the core (V)   0.862             0.768             0.873
+``model_error_pct``            1.9 (limit 20)    3.8               2.5
+ten cycles, CPU s              188               183               299
 =============================  ================  ================  ================
 
-Runs: ``signoff sim signoff/kedss.toml loop --corner C`` at each corner, schematic, on d1ce18a, whose CI run in a clean clone printed the same figures; the CPU figures are from a machine shared with other runs. The core oscillator's frequency is taken at the lock voltage from the oscillator bench, with the pump off. The plot ``doc/plots/settling_tt.png`` is the settling run at tt.
+Run: CI's sign-off in a clean clone of d6a41ca (two cores, two jobs at a time), schematic with the kit cells extracted. The core oscillator's frequency is the one the ten cycles' run with the pump off gave at the lock voltage of the stepped curve, at 30 steps a cycle. The plot ``doc/plots/settling_tt.png`` is the settling run at tt from that run. At slow the settling run starts with a long first pump pulse and reaches edge 1 2.1 ns late, not 3 ns, so its model comparison reads 52%; the ten cycles there agree within 3.8% (``settling_start_slow`` in the pending list). At tt the settling run's last 0.5 µs reads 12.8 ppm, where runs with the lock voltage of the three-point curve read 1.1 ppm: the tail near the loop's zero is still moving at 2 µs at tt.
 
 The whole transistor run, which ``make lock`` and ``make lock-corners`` make:
 

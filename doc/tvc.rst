@@ -175,28 +175,39 @@ run straight after a first one, as in a search, reads its capacitor side
 Decision point in the core
 --------------------------
 
-In the core the decision point lies within 0.25% of equal periods, and the
+In the core the decision point lies within 0.2% of equal periods, and the
 search stops at the lowest band whose oscillator runs more than 0.5% above
 960 MHz at the preset, at every corner:
 
 =================================== ============== ============== ==============
 figure (search bench)               tt             slow           fast
 =================================== ============== ============== ==============
-band above 960 MHz at vpre,         10             14             4
-oscillator's own bench
-bands run                           8 to 10        12 to 15       2 to 5
-core MHz of the band below the      941.8 (9)      946.3 (14)     960.1 (4)
+lowest band 0.5% above 960 MHz at   10             15             5
+vpre, with the core's wire loads
+bands run                           8 to 10        13 to 15       3 to 5
+core MHz of the band below the      940.4 (9)      944.9 (14)     959.1 (4)
 chosen one
-core MHz of the chosen band         993.2          1001.1         1004.1
+core MHz of the chosen band         991.8          999.2          1004.1
 band chosen                         10             15             5
 bands_above                         0              0              0
-core_trip_pct (capacitors)          -0.06          -0.11          -0.09
+core_trip_pct (capacitors)          -0.05          -0.09          -0.09
 comparator_pct                      -0.10          -0.10          +0.10
-decision_pct                        -0.16          -0.21          +0.01
+decision_pct                        -0.15          -0.19          +0.01
+smallest decision margin (mV)       15.3           8.6            1.2
 band_margin_pct                     8.59           4.72           9.46
-bench CPU s                         603            747            872
-bench CPU s, before                 394            failed         failed
+bench CPU s                         439            413            552
 =================================== ============== ============== ==============
+
+Runs: CI's sign-off in a clean clone of d6a41ca, search bench, schematic with
+the kit cells extracted, 25 steps an oscillator period. At fast band 4 runs
+0.1% below the target in the core at that step, within the decision point's
+0.5%, and the search passed it with 1.2 mV to spare.
+
+The table of the search bench on e5f828a, which started from two bands below
+the band that the oscillator's own bench found above 960 MHz at vpre and ran
+at 30 steps a period, read band 14 and 4 there, ran bands 12 to 15 and 2 to 5
+at slow and fast, and gave decision points of -0.16, -0.21 and +0.01% in 603,
+747 and 872 CPU seconds.
 
 Runs: search bench on e5f828a with ``signoff sim signoff/kedss.toml search
 --corner C``, schematic with the kit cells extracted. The search runs the

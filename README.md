@@ -13,50 +13,65 @@ ref_in ─ clkbuf_4 ─┬─────────────► pfd ─ up/
                           bias ─► pump, tvc, vpre
 ```
 
-The analog blocks are xschem schematics in `xschem/`, one leaf cell each, with the reason for each size beside its device, joined with a kit reference buffer and kit buffers at every logic signal in the hand-written core netlist `core/kedss_core.spice`. The logic is synthesisable SystemVerilog in `rtl/`, cosimulated in ngspice through d_cosim on Icarus Verilog.
+The analog blocks are xschem schematics in `xschem/`, one leaf cell each, with the reason for each size beside its device, joined with a kit reference buffer and kit buffers at every logic signal in the hand-written core netlist `core/kedss_core.spice` (604 MOSFETs with the kit cells' own). The logic is synthesisable SystemVerilog in `rtl/`, cosimulated in ngspice through d_cosim on Icarus Verilog. The loop model `kedss/model.py` is a sampled, event-to-event model of the loop and its logic, with its parameters measured at each corner.
 
 ## Results
 
-Every figure below is from the transistor schematics with estimated wire loads (view: schematic). Runs: "bench" is the bench run alone with `signoff sim signoff/kedss.toml BENCH --corner C` at each corner, on commit d1ce18a; "CI 9aa8b80" is `.ci/run` in a clean clone of commit 9aa8b80 with an empty HOME, for the oscillator bench, which has not changed since; "whole run" is the loop on transistors in every block for 2 µs (`make lock` and `make lock-corners`): at tt the loop bench with `KEDSS_LOOP_RUN=transistor` on commit d1ce18a, at slow the CI run of 9aa8b80, and at fast the loop bench on commit 23461f6. `.ci/run` in a clean clone of d1ce18a with an empty HOME, held to two cores (`taskset -c 0,1`, `JOBS=2`), printed the same figures as the "bench" runs, took 49 minutes and ended SIGNOFF OPEN.
+Every figure below is from the transistor schematics with estimated wire loads and the kit cells from their extracted layout (view: schematic); no block is drawn yet, so none is from an extracted layout. "CI" is `.ci/run` in a clean clone of commit d6a41ca with an empty HOME, held to two cores (`taskset -c 0,1`, `JOBS=2`): it took 3895 s (64.9 minutes), of which the sign-off's spec check took 3474 s and its two faults 382 s, and ended `SIGNOFF OPEN` with exit 0, every failing row on `signoff/pending`. The commits after d6a41ca change documents and the pending list's text alone. Model figures are the loop model's (`kedss/model.py`) on parameters that its bench measured at the same corner in the same run; jitter figures are estimates from `.noise` and the ring's impulse sensitivity (`doc/jitter.rst`).
 
 The whole loop on transistors takes about 41 CPU minutes a corner with its preparation, over the 30 minutes a corner that the specification allows it, so CI judges the lock rows on the specification's two stand-in runs: a settling run with the oscillator and divider behavioural, fitted to their transistor runs at the corner, and ten reference cycles on transistors alone from lock (`doc/loop.rst`).
 
-| row | limit | tt | slow | fast | run |
+| row | limit | tt | slow | fast | run and view |
 |---|---|---|---|---|---|
-| range_low, band 0 lowest (vco.fmin_mhz) | at most 720 MHz | 511 | 387 | 681 | CI 9aa8b80 |
-| range_high, band 15 highest (vco.fmax_mhz) | at least 960 MHz | 1419 | 1098 | 1766 | CI 9aa8b80 |
-| band_overlap (vco.overlap_pct) | at least 20% | 72.2 | 67.7 | 72.5 | CI 9aa8b80 |
-| tvc_sign, wrong decisions in 20 mismatch samples (tvc.errors) | 0 | 0 | 0 | 0 | bench |
-| the same, smallest decision margin | none | 5.12 mV | 3.77 mV | 6.90 mV | bench |
-| search_band, room around 960 MHz in the chosen band (search.band_margin_pct) | at least 1% | 8.59 | 4.72 | 9.46 | bench |
-| reference_spur (pump.spur_dbc) | at most −35 dBc | −50.0 | −46.3 | −64.8 | bench |
-| lock_frequency_typical and lock_frequency (loop.frequency_error_ppm), settling run | at most 40 ppm | 0.7 | 0.3 | 1.3 | bench |
-| lock_phase_typical and lock_phase (loop.window_margin_ns), settling run | at least 0 ns | 2.93 | 3.45 | 2.14 | bench |
-| ten cycles on transistors from lock: cycles a divided period, phase at edges 1 and 11 | 24, falling | 24, 1.51 → 0.29 ns | 24, 1.48 → 0.75 ns | 24, 1.49 → 0.21 ns | bench |
-| whole run: frequency error, window margin, doubled pulses | at most 40 ppm, at least 0 ns | 17.6 ppm, 2.87 ns, 2 | 1.6 ppm, 3.49 ns, 1 (band 15) | 17.9 ppm, 2.06 ns, 5 | whole run |
-| held_band_drift, the project's row (drift.margin_mv) | at least 0 mV | −100 (missed) | −100 (missed) | −100 (missed) | bench |
-| lock_time, phase margins, jitter, spread depth, model agreement | | pending | | | model not built |
-| power, logic bench, reset test, slack, routing | | pending | | | not built |
+| range_low: band 0's lowest frequency (vco.fmin_mhz) | at most 720 MHz | 511 | 387 | 681 | CI, vco bench |
+| range_high: band 15's highest frequency (vco.fmax_mhz) | at least 960 MHz | 1419 | 1098 | 1766 | CI, vco bench |
+| band_overlap (vco.overlap_pct) | at least 20% | 72.2 | 67.7 | 72.5 | CI, vco bench |
+| tvc_sign: wrong decisions at ±1%, 20 mismatch samples (tvc.errors) | 0 | 0 | 0 | 0 | CI, tvc bench |
+| the same: smallest decision margin | | 4.13 mV | 1.28 mV | 5.39 mV | CI, tvc bench |
+| search_band: room around 960 MHz in the band the transistor search chooses (search.band_margin_pct) | at least 1% | 8.59 (band 10) | 4.72 (band 15) | 9.46 (band 5) | CI, search bench |
+| search_band_lowest (project): bands above the lowest that runs 0.5% above the target | 0 | 0 | 0 | 0 | CI, search bench |
+| search_decision_point (project): the converter's decision point in the core (search.decision_pct) | within ±0.5% | −0.15 | −0.19 | +0.01 | CI, search bench |
+| lock_time: worst over 776 cold starts and retargets (model.lock_us) | at most 8 µs | 6.38 | 7.63 | 5.35 | CI, model |
+| phase_margin_normal (model.pm_normal_deg) | at least 50° | 62.2 | 61.0 | 60.1 | CI, model |
+| phase_margin_boost (model.pm_boost_deg) | at least 50° | 61.8 | 61.9 | 61.8 | CI, model |
+| lock_flag_settled (project): cases whose lock flag rose before 40 ppm | 0 | 0 | 0 | 0 | CI, model |
+| spread_depth (model.spread_depth_pct) | 0.45 to 0.55% | 0.502 | 0.502 | 0.501 | CI, model |
+| jitter_integer, 10 kHz to 20 MHz (model.jitter_integer_ps) | at most 15 ps rms at slow | 10.4 | 13.3 | 8.4 | CI at slow; tt and fast from `make model-cases` on 6d5ce21; estimate |
+| the same: the ring's share of the variance, ring L(1 MHz) at 960 MHz | | 96%, −89.5 dBc/Hz | 97%, −89.0 dBc/Hz | 97%, −90.6 dBc/Hz | as above; estimate |
+| jitter_fractional, stretch (model.jitter_fractional_ps) | at most 50 ps rms | 45.7 | 32.5 | 54.1 (missed) | CI at slow; tt and fast from `make model-cases` on 6d5ce21; estimate |
+| reference_spur (pump.spur_dbc) | at most −35 dBc | −71.0 | −67.0 | −76.9 | CI, pump bench |
+| pump_static_charge (project): charge at zero phase error (pump.charge_max_fc) | within ±2 fC | 0.52 | 1.02 | −0.49 | CI, pump bench |
+| preset_error (project): vctrl and C1 from vpre after the preset (filter.preset_error_mv) | at most 5 mV | 0.023 | 0.058 | 0.001 | CI, filter bench |
+| power at 960 MHz, fractional, core on transistors plus logic (loop_fractional.power_mw) | at most 22 mW at tt | 4.41 (core 3.83, logic 0.58) | | | CI, loop_fractional bench |
+| lock_frequency(_typical): settling run, last 0.5 µs of 2 µs (loop.frequency_error_ppm) | at most 40 ppm | 12.8 | 0.20 | 0.32 | CI, loop bench, settling run |
+| lock_phase(_typical): window less the largest phase error (loop.window_margin_ns) | at least 0 ns | 2.86 | 3.54 | 2.03 | CI, loop bench, settling run |
+| ten cycles on transistors from lock: cycles a divided period, phase at edges 1 and 11 | 24, falling | 24, 1.50 → −0.20 ns | 24, 1.50 → −0.02 ns | 24, 1.51 → −0.30 ns | CI, loop bench |
+| model_agreement: model against the ten cycles (loop.model_error_pct) | at most 20% | 1.9 | 3.8 | 2.5 | CI, loop bench and model |
+| the same against the settling run (loop.settling_model_error_pct) | | 2.1 | 52.3 (start differs, pending) | 2.5 | CI, loop bench and model |
+| whole run on transistors, 2 µs: frequency error, window margin, model agreement | | 15.7 ppm, 2.91 ns, 3.8% | | | `make lock` on 4c9f94e |
+| logic_failures, logic_cases, logic_reset (logic bench, cocotb and Icarus) | 0, at least 8, 0 | 0, 95, 0 | | | CI, logic bench (no corner) |
+| held_band_drift (drift.margin_mv) | at least 0 mV | −100 (missed) | −100 (missed) | −100 (missed) | CI, drift bench; pending, comes with the compensated ring |
+| setup_slack, hold_slack, route_violations | | not built | | | pending: the logic through the OpenROAD flow |
 
-The whole runs at slow and fast predate the oscillator points that are read after the bias has settled, which moved the band at slow from 15 to 14.
+The faults: `tests/faults/mash_stale_accumulator.patch` (the MASH's second stage fed the first accumulator's old value) makes the logic bench fail 5 of 95 cases, and `tests/faults/filter_zero_resistor_half.patch` (the filter's zero resistor drawn at half its length) raises `jitter_integer` at slow from 13.3 to 18.3 ps (runs of patched copies of 8995ccd); in CI's run the sign-off found both caught.
 
 | block figure | plan | tt | slow | fast | run |
 |---|---|---|---|---|---|
-| band step | 5.3 to 5.9% | 5.38 to 5.62% | 5.24 to 6.06% | 4.58 to 5.88% | CI 9aa8b80 |
-| band holding 960 MHz at vpre, its Kvco | about 300 MHz/V | 10, 335 | 14, 275 | 4, 344 | bench (loop) |
-| oscillator power at 960 MHz | 3.5 mW | 2.07 | 1.63 | 2.79 | block |
-| whole loop run, Newton iterations a simulated µs and projected CPU minutes | 30 min a corner | 205,517, 27.1 | 196,164, 25.9 | 219,709, 29.0 | bench (loop, ten cycles) |
-| pfd window, lead / lag at the pfd's inputs | 2.8 ns, 2.0 to 4.5 ns | 3.03 / 3.17 ns | 3.77 ns (smaller side) | 2.19 ns (smaller side) | block (slow and fast before the pump's drives were gated) |
-| pfd window in front of the kit buffers, smaller side | | 2.93 ns | 3.68 ns | 2.15 ns | bench (loop) |
-| pfd reset pulse | | 0.30 ns | 0.43 ns | 0.23 ns | block |
-| pump current, normal / boosted | 24 / 48 µA | 23.1 / 46.2 | 18.9 / 37.7 | 27.9 / 55.9 | CI 9aa8b80 (normal), block (boosted) |
-| pump up/dn mismatch, 0.5 to 1.2 V | 5% | 1.18% | 1.25% | 1.62% | bench |
-| filter preset error after 200 ns | 5 mV | 4.9 mV | 50.3 mV | 0.8 mV | block |
-| divider miscounts at 1.3 GHz, p = 0 to 15 and changing | 0 | 0 | 0 | 0 | block |
-| bias settling | 0.3 µs | 0.080 µs | 0.093 µs | 0.063 µs | block |
-| core MOSFETs, kit cells included | under 600 | 572 | | | bench (loop) |
+| band step at vpre | 5.3 to 5.9% | 5.38 to 5.63% | 5.24 to 6.06% | 4.58 to 5.88% | CI, vco bench |
+| oscillator power at 960 MHz | 3.5 mW | 2.07 | 1.63 | 2.79 | CI, vco bench |
+| band of the loop run at vpre, Kvco there | about 300 MHz/V | 10, 329 | 15, 277 | 5, 355 | CI, loop bench |
+| pump current, normal / doubled | 24 / 48 µA | 23.3 / 46.5 | 18.9 / 37.9 | 28.1 / 56.3 | CI, model bench |
+| pump up/dn mismatch, 0.5 to 1.2 V | 5% | 0.80% | 0.60% | 0.98% | CI, pump bench |
+| R, C1, C2 fitted to the filter's admittance | | 24.8 kΩ, 16.5 pF, 0.86 pF | 29.0 kΩ, 18.5 pF, 0.96 pF | 21.3 kΩ, 14.6 pF, 0.75 pF | CI, model bench |
+| loop unity gain, normal / doubled pump | about 1 MHz | 1.15 / 2.41 MHz | 0.76 / 1.99 MHz | 1.29 / 2.73 MHz | CI, model |
+| pfd window, late / early, in front of the kit buffers | 2.8 ns, 2.0 to 4.5 ns | 3.14 / 2.92 ns | 4.02 / 3.58 ns | 2.27 / 2.05 ns | CI, model bench |
+| pfd reset pulse | | 0.47 ns | 0.67 ns | 0.35 ns | CI, model bench |
+| TVC decision point (tvc testbench) | within 1% | −0.13% | −0.14% | +0.11% | CI, model bench |
+| bias settling | 0.3 µs | 0.110 µs | 0.123 µs | 0.095 µs | CI, model bench |
+| divider miscounts at 1.3 GHz, p = 0 to 15 and changing | 0 | 0 | 9 of 61 (pending) | 0 | divider bench: tt and fast while it was designed, slow on 64713d8 |
+| core MOSFETs, kit cells included | under 600 | 604 (pending) | | | CI, loop bench |
 
-"block" is the block's own bench, run with `signoff sim` at each corner while the block was designed. The settling run at tt is plotted in `doc/plots/settling_tt.png`, the whole run at tt in `doc/plots/lock_tt.png`, and the oscillator's tuning curves in `doc/plots/vco_tuning.png`. No block is drawn yet, so no figure is from an extracted layout. Every row that is not met, and every part of the specification not built yet, is listed in `signoff/pending`, which CI prints.
+The settling run at tt from CI is plotted in `doc/plots/settling_tt.png`, the whole transistor run at tt with the model's phase errors over it in `doc/plots/lock_tt.png` (`make lock` on 4c9f94e), the phase noise by source at slow in `doc/plots/phase_noise_slow.png` (`make model-cases` on 6d5ce21, estimate), and the oscillator's tuning curves in `doc/plots/vco_tuning.png`. Every row that is not met, and every part of the specification not built yet, is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -64,21 +79,24 @@ The two commands below do all the set-up that the project needs on a machine wit
 
 | command | what it does |
 |---|---|
-| `make lock` | the main job: builds the netlists and the cosimulated logic, then runs the whole loop on transistors at the typical corner (bench `loop` with `KEDSS_LOOP_RUN=transistor`, about 45 CPU minutes), prints its figures and writes the lock transient to `doc/plots/lock_tt.png` |
+| `make lock` | the main job: builds the netlists and the cosimulated logic, then runs the whole loop on transistors at the typical corner (bench `loop` with `KEDSS_LOOP_RUN=transistor`, about 45 CPU minutes), prints its figures with the model's agreement over the whole run, and writes the lock transient with the model overlaid to `doc/plots/lock_tt.png` |
 | `make check` | the tests: builds everything, runs the project's tests (`pytest`), then `signoff run signoff/kedss.toml` whole, and prints `signoff/pending`. `.ci/run` calls it |
 
-One bench at one corner runs with `signoff sim signoff/kedss.toml BENCH --corner tt` (benches: vco, outbuf, divider, pfd, pump, filter, tvc, bias, search, drift, loop). `make settling` runs the loop bench's stand-in runs at tt, as CI does, and plots the settling run; `make lock-corners` runs the whole loop on transistors at slow and fast.
+One bench at one corner runs with `signoff sim signoff/kedss.toml BENCH --corner tt` (benches: vco, outbuf, divider, pfd, pump, filter, tvc, bias, search, drift, loop, model, loop_fractional, logic). `make settling` runs the loop bench's stand-in runs at tt, as CI does, and plots the settling run; `make lock-corners` runs the whole loop on transistors at slow and fast; `make model-cases` runs the model bench at every corner with the jitter estimate everywhere, writes the logic bench's corner tables to `tests/cases/` and the phase noise plot; `make crossings` runs each block's shortest bench at four corners beyond sign-off's three.
 
 ## Tools
 
-The project needs ngspice 45 with its XSPICE code models and the Icarus d_cosim library, xschem, Icarus Verilog 13, Python 3.11, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` is the project's sign-off. Only `SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice 45 with its XSPICE code models and the Icarus d_cosim library, xschem, Icarus Verilog 13, Yosys with `read_slang`, OpenSTA, Python 3.11, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` is the project's sign-off. Only `SIGNOFF PASS` on its last line is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
 ## Documents
 
 | document | contents |
 |---|---|
-| `doc/design_review.rst` | failing cases found in the plan, with the fix and the test or run that covers each |
-| `doc/loop.rst` | loop design, bring-up from behavioural blocks to transistors, and the loop and search runs |
-| `doc/vco.rst`, `doc/divider.rst`, `doc/pfd.rst`, `doc/pump.rst`, `doc/filter.rst`, `doc/tvc.rst`, `doc/bias.rst` | each block's design and bench figures |
-| `doc/logic.rst` | sequencer, registers, lock detector and modulator |
+| `doc/design_review.rst` | failing cases found in the plan and in the first loop, with the fix and the test or run that covers each |
+| `doc/model.rst` | the loop model as a reference manual: equations, parameters with their source, results per corner |
+| `doc/loop.rst` | loop design, the loop bench's runs, model agreement, and bring-up from behavioural blocks to transistors |
+| `doc/jitter.rst` | the jitter estimate from the ring's impulse sensitivity and the blocks' noise, with each source's share |
+| `doc/power.rst` | the power of the core on transistors and of the synthesised logic |
+| `doc/logic.rst` | sequencer, registers, lock detector, modulator and triangle, their benches and mutations |
+| `doc/vco.rst`, `doc/divider.rst`, `doc/pfd.rst`, `doc/pump.rst`, `doc/filter.rst`, `doc/tvc.rst`, `doc/bias.rst` | each block's design, bench figures and crossing corners |
 | `doc/failures/` | design failures met on the way, each with its cause and fix |
