@@ -20,8 +20,8 @@ XSPICE_INIT = ["set xtrtol=7"]
 MEASURED_FIRST = 12
 MEASURED_CYCLES = 8
 MEASURED_STOP = 50e-9
-# the bands that a walk to the target measures at vpre, and the chosen band down to 0.5 V, ran at 650 MHz or
-# more at tt, slow and fast (model bench), so runs of those stop at the 21st rise of 600 MHz (35 ns)
+# the search's chosen band at 0.5 V and the bands near the target at vpre ran at 650 MHz or more at tt, slow and
+# fast (model bench), so runs of those stop at the 21st rise of 600 MHz (35 ns); a slower point fails its run
 SLOWEST_NEAR_TARGET = 600e6
 
 # one run steps the oscillator from point to point: each step waits STAIR_SETTLE cycles of its guessed
@@ -39,11 +39,10 @@ BIAS_NODES = ("vpre", "ibias_pump", "ibias_tvc")
 RESET_SETTLE = 55e-9
 
 FIRST_BAND = 8
-# the first guesses of a stepped run of every band at vpre, low enough for the slow corner
-GUESS_BAND0 = 0.7 * 590e6
-GUESS_STEP = 1.056
-# the nominal ratio of neighbouring bands sets only the first guess
+# the nominal ratio of neighbouring bands sets only first guesses
 BAND_RATIO = 1.056
+# band 0's guess in a stepped run of bands at vpre, low enough for the slow corner
+GUESS_BAND0 = 0.7 * 590e6
 
 BUFFERED = {"preset": "fpreset", "pump_en": "pen", "boost": "pboost", "tvc_start": "tstart", "tvc_reset": "treset",
             "tvc_compare": "tcompare", "bias_en": "ben", "vco_en": "ven",
@@ -312,14 +311,14 @@ class CoreBench:
         """The lowest band above target at vpre with the core's wire loads, found by lowest_band_above in short
         stepped runs, and every band measured on the way."""
         def measure(bands):
-            guesses = [GUESS_BAND0 * GUESS_STEP ** band for band in bands]
+            guesses = [GUESS_BAND0 * BAND_RATIO ** band for band in bands]
             return self.staircase([(band, vpre) for band in bands], guesses, name="vco_band")
 
         return lowest_band_above(measure, target)
 
     def bands_at(self, vpre):
         """Every band's frequency at vpre, in one stepped run with the core's wire loads."""
-        guesses = [GUESS_BAND0 * GUESS_STEP ** band for band in range(16)]
+        guesses = [GUESS_BAND0 * BAND_RATIO ** band for band in range(16)]
         return self.staircase([(band, vpre) for band in range(16)], guesses, name="vco_vpre")
 
     def wire_loads(self, nets):

@@ -17,7 +17,7 @@ The analog blocks are xschem schematics in `xschem/`, one leaf cell each, with t
 
 ## Results
 
-Every figure below is from the transistor schematics with estimated wire loads and the kit cells from their extracted layout (view: schematic); no block is drawn yet, so none is from an extracted layout. "CI" is `.ci/run` in a clean clone of commit d6a41ca with an empty HOME, held to two cores (`taskset -c 0,1`, `JOBS=2`): it took 3895 s (64.9 minutes), of which the sign-off's spec check took 3474 s and its two faults 382 s, and ended `SIGNOFF OPEN` with exit 0, every failing row on `signoff/pending`. The commits after d6a41ca change documents and the pending list's text alone. Model figures are the loop model's (`kedss/model.py`) on parameters that its bench measured at the same corner in the same run; jitter figures are estimates from `.noise` and the ring's impulse sensitivity (`doc/jitter.rst`).
+Every figure below is from the transistor schematics with estimated wire loads and the kit cells from their extracted layout (view: schematic); no block is drawn yet, so none is from an extracted layout. "CI" is `.ci/run` in a clean clone of commit d6a41ca with an empty HOME, held to two cores (`taskset -c 0,1`, `JOBS=2`): it took 3895 s (64.9 minutes), of which the sign-off's spec check took 3474 s and its two faults 382 s, and ended `SIGNOFF OPEN` with exit 0, every failing row on `signoff/pending`. The commits after d6a41ca change documents and the pending list's text, and fold two equal constants of `kedss/corebench.py` into one (both 1.056, so no figure moves). Model figures are the loop model's (`kedss/model.py`) on parameters that its bench measured at the same corner in the same run; jitter figures are estimates from `.noise` and the ring's impulse sensitivity (`doc/jitter.rst`).
 
 The whole loop on transistors takes about 41 CPU minutes a corner with its preparation, over the 30 minutes a corner that the specification allows it, so CI judges the lock rows on the specification's two stand-in runs: a settling run with the oscillator and divider behavioural, fitted to their transistor runs at the corner, and ten reference cycles on transistors alone from lock (`doc/loop.rst`).
 
