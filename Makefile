@@ -4,8 +4,8 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem --rcfile xschem/xschemrc -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-# one run a core of the 2-core CI machine (nproc can report more than its share)
-JOBS ?= 2
+# one run a core; nproc honours taskset
+JOBS ?= $(shell nproc)
 
 .PHONY: all setup netlists test signoff check lock lock-corners settling model-cases crossings clean
 all: setup netlists cosim
