@@ -121,7 +121,8 @@ def measure(run):
     vpre = timed("vpre", run.vpre)
     trip = timed("tvc", tvc.trip_point, run)
     curves, bands, middle, _ = timed("vco", band_curves, run, vpre, trip)
-    currents = timed("pump", pump.model_currents, run)
+    currents = timed("pump", pump.model_currents, run, sweep=pump.COMPLIANCE_SWEEP)
+    compliance = pump.read_compliance(run.folder)
     resistance, c1, c2 = timed("filter", run.filter_elements)
     late, early = timed("window", run.windows)
     bias_time, preset_tau = timed("preset", bias_and_preset, run, vpre)
@@ -130,12 +131,12 @@ def measure(run):
         bands=curves, resistance=resistance, c1=c1, c2=c2, window_late=late, window_early=early,
         reset_pulse=reset_pulse, tvc_trip=trip, vpre=vpre, bias_time=bias_time, preset_tau=preset_tau,
         corner=run.corner, source=os.environ.get("KEDSS_SOURCE", "model bench"), **currents)
-    return parameters, bands, middle, spent
+    return parameters, bands, middle, spent, compliance
 
 
 def main():
     run = CoreBench()
-    parameters, bands, middle, spent = measure(run)
+    parameters, bands, middle, spent, compliance = measure(run)
     (run.folder / "parameters.json").write_text(json.dumps(parameters.to_dict(), indent=1) + "\n")
     measured_cpu = run.cpu
     for name, value in (("vpre_v", parameters.vpre), ("tvc_trip_pct", parameters.tvc_trip * 100),
@@ -147,7 +148,9 @@ def main():
                         ("pump_down_boost_ua", parameters.down_boost * 1e6),
                         ("filter_r_kohm", parameters.resistance / 1e3), ("filter_c1_pf", parameters.c1 * 1e12),
                         ("filter_c2_pf", parameters.c2 * 1e12), ("bias_us", parameters.bias_time * 1e6),
-                        ("preset_tau_ns", parameters.preset_tau * 1e9), ("bands_lowest", bands[0]),
+                        ("preset_tau_ns", parameters.preset_tau * 1e9),
+                        ("compliance_low_v", compliance[0]), ("compliance_high_v", compliance[1]),
+                        ("bands_lowest", bands[0]),
                         ("bands_highest", bands[-1]), *spent.items()):
         print(f"{name} = {value:.6g}", flush=True)
 
@@ -155,6 +158,19 @@ def main():
     constants = model.logic_constants(ROOT / "rtl/kedss_pkg.sv")
     outcomes = model.sweep(parameters, constants)
     figures, cases = model.summary(parameters, constants, outcomes, [model.word(n) for n in SPREAD_TARGETS])
+
+    # the lock flag, the lock time and the margins with every band's Kvco at 0.7 and 1.3 of its own
+    spread_figures, spread_cases, spread_outcomes = model.kvco_spread(parameters, constants)
+    figures.update(spread_figures)
+    cases.update(spread_cases)
+    figures["flag_before_settling_nominal"] = figures["flag_before_settling"]
+    figures["flag_before_settling"] += sum(spread_figures[f"flag_before_settling_{model.scale_label(factor)}"]
+                                           for factor in model.KVCO_SCALES)
+    figures["lock_cycles"] = constants["LOCK_CYCLES"]
+    figures["pm_spread_deg"] = min(value for name, value in spread_figures.items() if name.startswith("pm_"))
+    room, low, high = model.boosted_room(outcomes, compliance)
+    figures.update(boosted_vctrl_low_v=low, boosted_vctrl_high_v=high, boosted_room_mv=room * 1e3)
+    figures["boosted_room_mv_kvco_spread"] = model.boosted_room(spread_outcomes, compliance)[0] * 1e3
     figures["model_cpu_s"] = time.process_time() - started
     figures["measure_cpu_s"] = measured_cpu
     for name, value in figures.items():

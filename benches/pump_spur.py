@@ -18,7 +18,7 @@ BAND_STEP = 1.055
 LOW, HIGH = pump.CONTROL_RANGE
 # each gain is a central difference over 0.1 V, so the curve is read either side of the three points
 DELTA = 0.05
-WIDE = (0.2, 1.7)
+WIDE = pump.COMPLIANCE_SWEEP
 LEAK_STEP = 0.1
 # the core's wire estimate on vctrl; the oscillator's input is not in the load
 VCTRL_LOAD = 15e-15
@@ -83,10 +83,8 @@ def current_figures(folder, points):
     for name, current in (("i_up_ua", up), ("i_dn_ua", dn), ("i_up_boost_ua", up_doubled),
                           ("i_dn_boost_ua", dn_doubled)):
         figures[name] = pump.at(volts, current, VCTRL) * 1e6
-    low_up, high_up = pump.compliance(volts, up_doubled)
-    low_dn, high_dn = pump.compliance(volts, dn_doubled)
-    figures["compliance_low_v"] = max(low_up, low_dn)
-    figures["compliance_high_v"] = min(high_up, high_dn)
+    figures["compliance_low_v"], figures["compliance_high_v"] = pump.doubled_compliance(volts, up_doubled,
+                                                                                         dn_doubled)
 
     leaks = []
     for state in ("idle", "up", "dn"):

@@ -106,7 +106,7 @@ constant              value   counts
 ====================  ======  ================================================
 ``BIAS_CYCLES``       16      reference cycles of BIAS
 ``PRESET_CYCLES``     8       least reference cycles of each preset
-``LOCK_CYCLES``       112     inside samples in a row for LOCK, from the
+``LOCK_CYCLES``       132     inside samples in a row for LOCK, from the
                               model (below)
 ``LOSS_CYCLES``       4       outside samples in a row for loss of lock
 ``RECOVERY_CYCLES``   256     reference cycles of BOOST before a band step
@@ -165,11 +165,16 @@ SEARCH at band 0 one cycle later, with the 8-cycle preset and a new transfer.
 
 The count of inside samples must be long enough that the output is within
 40 ppm before the flag rises at every corner, and the model's lock time is
-taken at the later of the flag and the settling. The model's slowest settling
-to 40 ppm after the last cycle outside the window is 104 cycles at slow, so
-the count is 112. The first value, 64, raised the flag up to 2.0 µs early.
-The lock-flag cases of the closed-loop bench (below) check the count at each
-corner.
+taken at the later of the flag and the settling. The count must also hold
+when the extracted ring and its spread move Kvco, so the model bench runs its
+cold starts and retargets again in 1/8 steps with every band's curve scaled
+by 0.7 and by 1.3 about vpre. On the corner tables of 6d5ce21 in
+tests/cases, the slowest settling to 40 ppm after the last cycle outside the
+window is then 128 cycles, at slow with Kvco at 0.7 (102 at nominal), so the
+count is 132. The first value, 64, raised the flag up to
+2.0 µs early, and 112, set from the nominal curves alone, raised it early in
+36 of the 104 cases at slow with Kvco at 0.7. The lock-flag cases of the
+closed-loop bench (below) check the count at each corner.
 
 Band recovery
 -------------
@@ -472,12 +477,12 @@ divided clock can be stopped.
 ==================  =====  ==========================================================
 testbench           cases  content
 ==================  =====  ==========================================================
-tb_logic            21     reset levels, release on the third falling edge, BIAS
+tb_logic            22     reset levels, release on the third falling edge, BIAS
                            length with writes in cycles 1, 10 and 31, frame timing,
                            band stepping, faster without done, a done that rises
                            after the comparator's edge, ERROR at band 15,
-                           boost against outside, LOCK on exactly the 112th inside
-                           sample after a run of 111, loss after 4 outside, integer
+                           boost against outside, no LOCK after a run of 131 inside
+                           samples, LOCK on exactly the 132nd, loss after 4 outside, integer
                            and fractional p, read-back of every register through
                            ``rdata``, refused writes (each of bits 31 to 25, range,
                            depth), retarget handshake, 8-cycle preset, queued
@@ -677,16 +682,16 @@ prints a ``PASS`` or ``FAIL`` line for each case and the summary.
 figure                 value   meaning
 =====================  ======  ==================================================
 ``failures``           0       failed cases
-``cases``              95      cases run, 80 in Icarus and 15 in cocotb
+``cases``              96      cases run, 81 in Icarus and 15 in cocotb
 ``unknown_outputs``    0       samples with an unknown output, reset test
-``cpu_s``              18.6    CPU seconds of iverilog, vvp and the cocotb runner
+``cpu_s``              6.72    CPU seconds of iverilog, vvp and the cocotb runner
 =====================  ======  ==================================================
 
-Run: ``signoff sim signoff/kedss.toml logic --corner tt``, RTL (no corner)
-against the model's plant with the model bench's tables of commit 9a141d1
-(schematic; their TVC decision point was not measured and is 0), commit
-648d9f3. The whole run took 20.8 s of CPU (user and system), of which the
-cocotb cases alone took 12.4 to 12.7 s in two runs.
+Run: ``signoff sim signoff/kedss.toml logic``, RTL (no corner) against the
+model's plant with the model bench's tables of commit 6d5ce21 (schematic),
+with LOCK_CYCLES at 132. An earlier run on the tables of 9a141d1, at commit
+648d9f3, took 20.8 s of CPU, of which the cocotb cases alone took 12.4 to
+12.7 s.
 
 The closed-loop figures of that run are below. They come from the model, not
 from transistors.

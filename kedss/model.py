@@ -240,6 +240,9 @@ class Plant:
         self.divided_window = []
         self.faster = False
         self.done = False
+        # the lowest and highest vctrl at the end of a doubled pulse
+        self.boosted_low = math.inf
+        self.boosted_high = -math.inf
 
     # controls
     def set_controls(self, band=None, preset=None, pump_en=None, boost=None, tvc_start=None, tvc_reset=None,
@@ -250,6 +253,9 @@ class Plant:
             self.preset = bool(preset)
         if pump_en is not None:
             self.pump_en = bool(pump_en)
+            # the pfd's flops are held reset while the pump is disabled
+            if not self.pump_en:
+                self._reset_pfd()
         if boost is not None:
             self.boost = bool(boost)
         if tvc_start is not None:
@@ -310,6 +316,9 @@ class Plant:
         self.time += length
         self.cycles += gained
         self.total_cycles += gained
+        if self.boost and segment.current != 0 and length > 0:
+            self.boosted_low = min(self.boosted_low, self.v2)
+            self.boosted_high = max(self.boosted_high, self.v2)
 
     # pfd
     def _reset_pfd(self):
@@ -322,10 +331,8 @@ class Plant:
 
     def reference_edge(self):
         self.reference_edges.append(self.time)
-        if self.up:
-            # a divided edge went missing for a whole period: up stays set
-            pass
-        else:
+        # a divided edge that went missing for a whole period leaves up set
+        if self.pump_en and not self.up:
             self.up = True
             self.up_since = self.time
             if self.down:
@@ -336,7 +343,7 @@ class Plant:
     def _divided_edge(self):
         self.cycles -= self.ratio
         self.divided_edges.append(self.time)
-        if not self.down:
+        if self.pump_en and not self.down:
             self.down = True
             self.down_since = self.time
             if self.up:
@@ -656,6 +663,8 @@ class Outcome:
     state: str
     flag_before_settling: bool
     lock_cycles_needed: int
+    boosted_low: float = math.inf
+    boosted_high: float = -math.inf
 
 
 def settled_from(frequency, reference, outside, start):
@@ -720,7 +729,8 @@ def judge(loop, target_word, case, start_time, confirm):
     closed = [index for index, state in enumerate(states) if state in ("BOOST", "LOCK", "SPREAD") and index >= after]
     band = loop.reference.band
     common = dict(case=case, band=band, vctrl=loop.plant.v2, state=loop.reference.state,
-                  divide=ratio(target_word))
+                  divide=ratio(target_word), boosted_low=loop.plant.boosted_low,
+                  boosted_high=loop.plant.boosted_high)
     never = Outcome(locked=False, lock_time=math.inf, flag_time=math.inf, settle_time=math.inf,
                     bias_end=math.inf, search_end=math.inf, acquisition_end=math.inf, flag_before_settling=False,
                     lock_cycles_needed=0, **common)
@@ -836,6 +846,58 @@ def sweep(parameters, constants, words=None, offsets=(0.01, -0.01), spread_depth
         for offset in offsets:
             outcomes.append(retarget(parameters, constants, old, new, chosen[old], offset, spread_depth=depth))
     return outcomes
+
+
+# the lock flag against the spread of Kvco/N
+
+KVCO_SCALES = (0.7, 1.3)
+SCALED_STEP = 1 / 8
+
+
+def scaled(parameters, factor):
+    """The corner's parameters with every band's curve made steeper by factor about its frequency at vpre."""
+    bands = {}
+    for band, curve in parameters.bands.items():
+        centre = curve(parameters.vpre)
+        bands[band] = Curve(curve.volts, tuple(centre + factor * (hertz - centre) for hertz in curve.hertz))
+    return replace(parameters, bands=bands)
+
+
+def scale_label(factor):
+    return f"kvco_{factor:.1f}".replace(".", "p")
+
+
+def kvco_spread(parameters, constants, factors=KVCO_SCALES, step=SCALED_STEP):
+    """Cold starts and retargets in `step` steps with every band's curve scaled by each factor: the figures of
+    each scaling under its label, and every outcome."""
+    figures, cases, outcomes = {}, {}, []
+    for factor in factors:
+        label = scale_label(factor)
+        steeper = scaled(parameters, factor)
+        found = sweep(steeper, constants, targets(step))
+        worst = max(found, key=lambda outcome: outcome.lock_time)
+        needed = max(found, key=lambda outcome: outcome.lock_cycles_needed)
+        (normal, _, normal_case), (boost, _, boost_case) = margins(steeper, found)
+        figures.update({f"lock_us_{label}": worst.lock_time * 1e6 if worst.locked else HORIZON * 1e6,
+                        f"lock_cycles_needed_{label}": needed.lock_cycles_needed,
+                        f"flag_before_settling_{label}": sum(outcome.flag_before_settling for outcome in found),
+                        f"model_unlocked_{label}": sum(not outcome.locked for outcome in found),
+                        f"pm_normal_deg_{label}": normal, f"pm_boost_deg_{label}": boost})
+        cases.update({f"lock_us_{label}": worst.case, f"lock_cycles_needed_{label}": needed.case,
+                      f"pm_normal_deg_{label}": normal_case, f"pm_boost_deg_{label}": boost_case})
+        outcomes += found
+    return figures, cases, outcomes
+
+
+def boosted_room(outcomes, compliance):
+    """The smaller distance in volts from the ends of vctrl under doubled pulses, over every outcome, to the ends
+    of the pump's compliance (low, high); negative where a pulse left it."""
+    low = min((outcome.boosted_low for outcome in outcomes), default=math.inf)
+    high = max((outcome.boosted_high for outcome in outcomes), default=-math.inf)
+    if not (math.isfinite(low) and math.isfinite(high)):
+        raise ModelError("no case ran a doubled pulse, so the pump's compliance is not judged")
+    bottom, top = compliance
+    return min(top - high, low - bottom), low, high
 
 
 # sampled open-loop gain

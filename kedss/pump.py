@@ -3,6 +3,8 @@ import numpy as np
 from kedss.measure import MeasureError, crossings, read_wrdata
 
 CONTROL_RANGE = (0.5, 1.2)
+# the sweep that reaches both ends of the doubled currents' compliance
+COMPLIANCE_SWEEP = (0.2, 1.7)
 SWEEP_STEP = 0.05
 CURRENT_FILES = ("pump_up.txt", "pump_dn.txt", "pump_up_doubled.txt", "pump_dn_doubled.txt")
 
@@ -73,10 +75,11 @@ def read_currents(folder):
     return volts, up, dn, up_doubled, dn_doubled
 
 
-def model_currents(run, low=CONTROL_RANGE[0], high=CONTROL_RANGE[1]):
-    """The four currents that the loop model takes, each the mean over the control range, from a run of
-    current_lines on a CoreBench."""
-    run.simulate("pump_currents", current_lines(run.vdd, low, high))
+def model_currents(run, low=CONTROL_RANGE[0], high=CONTROL_RANGE[1], sweep=None):
+    """The four currents that the loop model takes, each the mean over low to high, from a run of current_lines
+    on a CoreBench over sweep (low to high if none)."""
+    start, stop = sweep or (low, high)
+    run.simulate("pump_currents", current_lines(run.vdd, start, stop))
     volts, *currents = read_currents(run.folder)
     inside = (volts >= low - 1e-9) & (volts <= high + 1e-9)
     up, down, up_boost, down_boost = (float(np.mean(current[inside])) for current in currents)
@@ -298,6 +301,19 @@ def compliance(volts, current, centre=0.85, drop=0.1):
         return float(volts[inner] + share * (volts[outer] - volts[inner]))
 
     return edge(-1), edge(1)
+
+
+def doubled_compliance(volts, up_doubled, dn_doubled):
+    """The output range over which both doubled currents stay in compliance."""
+    low_up, high_up = compliance(volts, up_doubled)
+    low_dn, high_dn = compliance(volts, dn_doubled)
+    return max(low_up, low_dn), min(high_up, high_dn)
+
+
+def read_compliance(folder):
+    """The doubled currents' compliance from the last run of current_lines in folder."""
+    volts, _, _, up_doubled, dn_doubled = read_currents(folder)
+    return doubled_compliance(volts, up_doubled, dn_doubled)
 
 
 def _bands(measured):

@@ -22,10 +22,11 @@ package kedss_pkg;
   localparam logic [3:0]  DEPTH_RESET  = 4'd4;
 
   // sequence counts, in reference cycles; LOCK_CYCLES covers the model's slowest settling to 40 ppm after
-  // the last cycle outside the window (104 cycles at slow) with 8 to spare
+  // the last cycle outside the window with every band's Kvco at 0.7 and 1.3 of its own (128 cycles at slow,
+  // Kvco at 0.7) with 4 to spare
   localparam int BIAS_CYCLES      = 16;
   localparam int PRESET_CYCLES    = 8;
-  localparam int LOCK_CYCLES      = 112;
+  localparam int LOCK_CYCLES      = 132;
   localparam int LOSS_CYCLES      = 4;
   localparam int RECOVERY_CYCLES  = 256;
   localparam int RECOVERY_STEPS   = 2;

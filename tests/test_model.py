@@ -326,3 +326,76 @@ def test_a_doubled_pump_or_kvco_moves_the_step_response_past_twenty_percent(chan
         changed = replace(p, bands={**p.bands, 8: (volts, tuple(middle + 2 * (h - middle) for h in hertz))})
     assert model_error_pct(nominal, nominal) == 0
     assert model_error_pct(nominal, model.phase_step(changed, 8, vctrl, vctrl, 1.5e-9, 11)) > 20
+
+
+# the spread of Kvco/N and the doubled pulses
+
+def test_a_scaled_curve_keeps_its_frequency_at_vpre_and_scales_its_slope():
+    p = parameters()
+    for factor in (0.7, 1.3):
+        steeper = model.scaled(p, factor)
+        for band in (0, 8, 15):
+            original, changed = p.curve(band), steeper.curve(band)
+            assert changed(p.vpre) == pytest.approx(original(p.vpre), rel=1e-12)
+            assert changed.gain(1.0) == pytest.approx(factor * original.gain(1.0), rel=1e-9)
+    assert model.scale_label(0.7) == "kvco_0p7"
+    assert model.scale_label(1.3) == "kvco_1p3"
+
+
+def test_the_pfd_is_held_clear_while_the_pump_is_disabled():
+    p = parameters()
+    plant = model.Plant(p, 8, 0.967)
+    plant.set_controls(pump_en=True)
+    plant.reference_edge()
+    assert plant.up
+    plant.set_controls(pump_en=False)
+    assert not plant.up and not plant.down
+    plant.reference_edge()
+    plant._divided_edge()
+    assert not plant.up and not plant.down and plant.errors == []
+
+
+def outcome_with(low, high):
+    common = dict(locked=True, lock_time=1e-6, flag_time=1e-6, settle_time=1e-6, bias_end=0, search_end=0,
+                  acquisition_end=0, divide=24.0, state="LOCK", flag_before_settling=False, lock_cycles_needed=0,
+                  case="c", band=8, vctrl=0.9)
+    return model.Outcome(boosted_low=low, boosted_high=high, **common)
+
+
+def test_the_boosted_room_takes_the_nearer_end_in_either_order():
+    first = [outcome_with(0.40, 1.10), outcome_with(0.70, 1.35)]
+    room, low, high = model.boosted_room(first, (0.25, 1.50))
+    assert (low, high) == (0.40, 1.35)
+    assert room == pytest.approx(0.15)
+    assert model.boosted_room(list(reversed(first)), (0.25, 1.50)) == (room, low, high)
+    below = model.boosted_room([outcome_with(0.20, 1.00)], (0.25, 1.50))[0]
+    assert below == pytest.approx(-0.05)
+
+
+def test_the_boosted_room_refuses_outcomes_with_no_doubled_pulse():
+    with pytest.raises(model.ModelError):
+        model.boosted_room([outcome_with(math.inf, -math.inf)], (0.25, 1.50))
+    with pytest.raises(model.ModelError):
+        model.boosted_room([], (0.25, 1.50))
+
+
+def test_a_doubled_pulse_lifts_vctrl_by_its_charge_over_c2():
+    p = parameters()
+    plant = model.Plant(p, 8, 0.967)
+    plant.set_controls(pump_en=True, boost=True)
+    plant.reference_edge()
+    plant.advance(plant.time + 1e-9)
+    # 48 uA for 1 ns into 0.84 pF, less the little that R passes to C1 meanwhile
+    assert plant.boosted_high - 0.967 == pytest.approx(48e-6 * 1e-9 / 0.84e-12, rel=0.1)
+    assert plant.boosted_low == pytest.approx(plant.boosted_high)
+
+
+def test_the_kvco_spread_prints_each_scaling_and_slows_the_shallow_loop():
+    p = parameters()
+    figures, cases, outcomes = model.kvco_spread(p, CONSTANTS, step=3)
+    assert len(outcomes) == 2 * (3 * 2 + 6)
+    for label in ("kvco_0p7", "kvco_1p3"):
+        assert figures[f"model_unlocked_{label}"] == 0
+        assert 0 < figures[f"lock_us_{label}"] < 12
+        assert f"lock_cycles_needed_{label}" in cases
+    assert figures["pm_normal_deg_kvco_0p7"] != pytest.approx(figures["pm_normal_deg_kvco_1p3"], abs=0.5)

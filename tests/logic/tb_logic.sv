@@ -177,8 +177,9 @@ module tb_logic;
     expect_true(cycles_in_lock > 5, $sformatf("%0d outside cycles in LOCK", cycles_in_lock));
     end_case();
 
-    // the count was 16 once, and a 5-bit compare against 5'(64) reads 0, so lock never rose
-    begin_case($sformatf("%0d inside cycles in a row give LOCK", LOCK_CYCLES));
+    // the count was 16 once, and a 5-bit compare against 5'(64) reads 0, so lock never rose; two runs of
+    // LOCK_CYCLES do not fit in one BOOST before its band recovery, so the short run has a case of its own
+    begin_case($sformatf("%0d inside cycles in a row do not give LOCK", LOCK_CYCLES - 1));
     run_to_boost(2);
     outside_default = 1'b1;
     tick(3);
@@ -188,13 +189,27 @@ module tb_logic;
     outside_script.push_back(1'b1);
     repeat (LOCK_CYCLES - 1) outside_script.push_back(1'b0);
     outside_script.push_back(1'b1);
+    while (mid < m0 + 10 + 1 + (LOCK_CYCLES - 1) + 1) begin
+      expect_true(status_state() == BOOST && !lock, "BOOST through the short run");
+      tick();
+    end
+    expect_true(status_state() == BOOST && !lock, "still BOOST after the short run");
+    end_case();
+
+    begin_case($sformatf("%0d inside cycles in a row give LOCK", LOCK_CYCLES));
+    run_to_boost(2);
+    outside_default = 1'b1;
+    tick(3);
+    m0 = mid;
+    repeat (10) outside_script.push_back(1'b0);
+    outside_script.push_back(1'b1);
     repeat (LOCK_CYCLES) outside_script.push_back(1'b0);
     outside_default = 1'b0;
     while (!lock && mid < m0 + 3 * LOCK_CYCLES) begin
       expect_true(status_state() == BOOST, "BOOST before the whole run");
       tick();
     end
-    expect_true(mid == m0 + 10 + 1 + (LOCK_CYCLES - 1) + 1 + LOCK_CYCLES,
+    expect_true(mid == m0 + 10 + 1 + LOCK_CYCLES,
                 $sformatf("LOCK on the %0dth inside cycle", LOCK_CYCLES));
     expect_true(lock && rdata[0] && status_state() == LOCK && pump_en && !preset,
                 "lock flag, STATUS lock, pump on");
