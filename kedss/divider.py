@@ -20,16 +20,23 @@ def after_start(clock, out):
     return out[out >= clock[0]] if clock.size else out
 
 
-def ratios(clock, out):
-    """Clock rising edges in each output period, counted in (out[k], out[k + 1]]."""
+def ratios(clock, out, tolerance=0.25):
+    """Clock cycles in each output period: the period over the mean clock period, to the nearest whole cycle.
+
+    The clock edges are not counted between output edges, because an output that lags its clock edge by close
+    to a whole cycle (0.76 ns against 0.77 ns at slow and 1.3 GHz) moves an edge from one window to the next
+    and reads as a pair of miscounts. A period more than tolerance of a cycle off the clock grid reads 0, which
+    no code gives."""
     clock = _times("clock", clock)
     out = _times("output", out)
     if out.size < 2:
         raise MeasureError(f"{out.size} output edges, two needed for a period")
     if clock.size < 2 or clock[0] > out[0] or clock[-1] < out[-1]:
         raise MeasureError("the clock edges do not span the output edges")
-    counts = np.searchsorted(clock, out[1:], side="right") - np.searchsorted(clock, out[:-1], side="right")
-    return counts.astype(int)
+    cycles = np.diff(out) / ((clock[-1] - clock[0]) / (clock.size - 1))
+    counts = np.rint(cycles).astype(int)
+    counts[np.abs(cycles - counts) > tolerance] = 0
+    return counts
 
 
 def levels(time, bits, instants, supply):
@@ -161,3 +168,25 @@ def average_power(time, voltage, current, start, stop):
 
 def edges(time, value, supply, edge="rise"):
     return crossings(time, value, supply / 2, edge)
+
+
+def highest_counting(counts_right, low, high, halvings):
+    """Bisect in equal frequency ratios between low, which counts right, and high, which is taken to fail
+    unrun. Returns the highest frequency that counted right and the lowest that did not (or high)."""
+    if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high) or halvings < 1:
+        raise MeasureError(f"no search between {low} and {high} in {halvings} halvings")
+    for _ in range(halvings):
+        middle = float(np.sqrt(low * high))
+        if counts_right(middle):
+            low = middle
+        else:
+            high = middle
+    return low, high
+
+
+def headroom_pct(fmax, ring_top):
+    """How far the highest right count lies above the ring's top, in percent."""
+    values = np.array([fmax, ring_top], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError(f"frequencies must be positive, got {fmax} and {ring_top}")
+    return float(100 * (fmax / ring_top - 1))

@@ -51,6 +51,21 @@ def test_ratios_need_two_edges_and_a_spanning_clock():
         divider.ratios(clock, np.array([out[0], np.nan]))
 
 
+def test_ratios_hold_where_the_output_lags_by_a_whole_cycle():
+    codes = [0, 15, 3, 12]
+    clock, out = chain_edges(codes, settle=0)
+    lag = PERIOD + np.array([-5e-12, 4e-12, -3e-12, 5e-12, -4e-12])
+    assert list(divider.ratios(clock, out - DELAY + lag)) == [16, 31, 19, 28]
+
+
+def test_a_period_off_the_clock_grid_reads_zero():
+    clock, out = chain_edges([0, 8, 8], settle=0)
+    out[2] += 0.4 * PERIOD
+    assert list(divider.ratios(clock, out)) == [16, 0, 0]
+    out[2] -= 0.2 * PERIOD
+    assert list(divider.ratios(clock, out)) == [16, 24, 24]
+
+
 def test_levels_are_least_significant_first():
     time = np.array([0.0, 1.0])
     one = np.array([1.8, 1.8])
@@ -180,3 +195,44 @@ def test_after_start_keeps_the_edges_from_the_first_clock_edge():
     assert list(divider.after_start(clock, np.array([1.5, 2.5]))) == [1.5, 2.5]
     with pytest.raises(MeasureError):
         divider.after_start(clock, np.array([2.5, 1.5]))
+
+
+def test_search_finds_the_highest_frequency_that_counts():
+    tried = []
+
+    def counts_right(frequency):
+        tried.append(frequency)
+        return frequency < 2.2e9
+
+    low, high = divider.highest_counting(counts_right, 1.3e9, 4e9, 6)
+    assert len(tried) == 6 and all(1.3e9 < frequency < 4e9 for frequency in tried)
+    assert low < 2.2e9 <= high
+    assert high / low == pytest.approx((4e9 / 1.3e9) ** (1 / 64))
+
+
+def test_search_ends_near_the_ceiling_when_every_step_counts():
+    low, high = divider.highest_counting(lambda frequency: True, 1.3e9, 4e9, 5)
+    assert high == 4e9
+    assert low == pytest.approx(4e9 / (4e9 / 1.3e9) ** (1 / 32))
+    low, high = divider.highest_counting(lambda frequency: False, 1.3e9, 4e9, 5)
+    assert low == 1.3e9
+
+
+def test_search_needs_an_ordered_range():
+    with pytest.raises(MeasureError):
+        divider.highest_counting(lambda frequency: True, 4e9, 1.3e9, 5)
+    with pytest.raises(MeasureError):
+        divider.highest_counting(lambda frequency: True, 0.0, 4e9, 5)
+    with pytest.raises(MeasureError):
+        divider.highest_counting(lambda frequency: True, float("nan"), 4e9, 5)
+    with pytest.raises(MeasureError):
+        divider.highest_counting(lambda frequency: True, 1.3e9, 4e9, 0)
+
+
+def test_headroom_over_the_ring():
+    assert divider.headroom_pct(2.2e9, 1.1e9) == pytest.approx(100.0)
+    assert divider.headroom_pct(1.1e9, 2.2e9) == pytest.approx(-50.0)
+    assert divider.headroom_pct(1.21e9, 1.1e9) == pytest.approx(10.0)
+    for fmax, ring in ((float("nan"), 1.1e9), (2.2e9, 0.0), (-2.2e9, 1.1e9), (2.2e9, None)):
+        with pytest.raises(MeasureError):
+            divider.headroom_pct(fmax, ring)
