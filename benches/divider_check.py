@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Divider bench: the count at 1.3 GHz, the highest clock frequency that counts right and the ring's top beside
-it, with p changing every output cycle, and the power at 960 MHz."""
+"""Figures of the divider bench, from its own runs of the divider and of the ring."""
 import os
 import sys
 from pathlib import Path

@@ -67,7 +67,10 @@ higher cell reads later by the cycles that the cells below it added. The last
 read comes no later than the clk edge that makes the next out edge. A p
 written shortly after out edge k therefore sets the period from edge k to
 edge k + 1, with no extra cycle of latency, and it has about 15 input cycles
-to settle (out itself lags its clk edge by 0.5 to 0.8 ns).
+to settle (out itself lags its clk edge by 0.5 to 0.8 ns). At the slow
+corner and 1.3 GHz that lag is within 5 ps of one input period, so a count
+of clk edges between out edges is ambiguous there, and the ratio must be
+read from the output period.
 
 The mod outputs of the first cells, which are the usual taps of this chain,
 would put the out edge 2 to 9 input cycles before the reads, against the 10
@@ -95,31 +98,50 @@ for 2.2 RC, and 93 ps from 10% to 90% was measured at tt.
 
 The chain switches about 40 fF for each input cycle, so it draws 0.12 mW at
 960 MHz against the 2.5 mW budget. Low-threshold nfets were not needed: with
-nfet_01v8 the chain still counts right at 2.4 GHz at the slow corner.
+nfet_01v8 and p changing every cycle the chain counts right up to 2.28 GHz at
+the slow corner, 2.08 times the ring's top there.
 
 Testbench
 ---------
 
-``benches/divider.sp`` drives clk from a 100 ohm pulse source with 0.3 ns
-edges through a kit clkbuf_4 with 8 fF of wire, and loads out with a
-dfrtp_1 clock pin, 5 fF for the tvc, a kit buf_1 to the logic and 15 fF of
-wire. A model of the modulator (an XSPICE state machine) steps on each rising
-edge of the buffered out and drives p through dac bridges with 0.3 ns edges,
-100 ohm and kit buf_1 buffers, so p changes about 0.95 ns after the out edge.
+The divider testbench (``benches/divider_check.py``, on the circuit in
+``benches/divider.sp``) drives clk from a 100 ohm pulse source through a kit
+clkbuf_4 with 8 fF of wire, and loads out with a dfrtp_1 clock pin, 5 fF for
+the tvc, a kit buf_1 to the logic and 15 fF of wire. A model of the modulator
+(an XSPICE state machine) steps on each rising edge of the buffered out and
+drives p through dac bridges with 0.3 ns edges, 100 ohm and kit buf_1
+buffers, so p changes about 1 ns after the out edge. The source's edges are
+0.3 ns, or 0.4 of the period above 1.33 GHz. Every divider run takes 50 time
+steps a clock cycle and starts from ``uic``.
 
-The first run, at 1.3 GHz, holds p = 0 for three cycles, holds every p from 0
-to 15 for two cycles, and then changes p every cycle through 0, 15, 7, 8, 3,
-12, 1, 14, 5, 10, 2, 13, 4, 11, 6, 9. The second run, at 960 MHz with p = 8,
-gives the power. The first two output periods of each run are start-up and
-are not checked. The post script ``benches/divider_check.py`` counts the
-clk edges in every output period and compares the count with 16 + p, where p
-is read 10 input cycles after the period's opening edge.
+The testbench makes four kinds of run at each corner:
+
+- the count run at 1.3 GHz holds p = 0 for three cycles, holds every p from
+  0 to 15 for two cycles, and then changes p every cycle through 0, 15, 7, 8,
+  3, 12, 1, 14, 5, 10, 2, 13, 4, 11, 6, 9;
+- the power run at 960 MHz holds p = 8;
+- the search runs change p every cycle through 0, 15, 7, 8, 3, 12, 1, 14 and
+  0 after the same start. Four halvings of the frequency ratio between
+  1.3 GHz and 4 GHz place them, and a run in which every period counts right
+  raises the lower end;
+- the ring run is the vco testbench's circuit (vco, outbuf and their loads)
+  in band 15 at vctrl = 1.2 V. A first transient gives an estimate, and the
+  second runs at the vco testbench's time step for band 15 and is read over
+  eight cycles after 10 ns, as there.
+
+The first two output periods of each divider run are start-up and are not
+checked. Each later period is taken in clock cycles as its length over the
+mean clock period, rounded, and compared with 16 + p, where p is read 10
+input cycles after the period's opening edge. A period more than a quarter
+cycle off the clock grid counts as wrong. A search run whose p cannot be read
+at an output edge has lost the count and fails.
 
 =================== =========================================================
 figure              meaning
 =================== =========================================================
-count_errors        periods whose count differs from 16 + p, both runs
-periods             output periods checked
+count_errors        periods whose count differs from 16 + p, count and power
+                    runs
+periods             output periods checked in those runs
 p_values            distinct p values checked at 1.3 GHz
 ratio_min, _max     least and greatest count
 delay_ns            clk rising (divider pin) to out rising, mean
@@ -131,34 +153,53 @@ sample_max_cycles   the same for the latest p read
 hold_ns             least time from a p read to the next change of p
 p_delay_ns          out edge to change of p in the testbench, mean
 power_mw            divider supply at 960 MHz with p = 8
+fmax_count_mhz      highest search frequency at which every period counted
+                    right (1.3 GHz if none above it did)
+fail_count_mhz      lowest search frequency that miscounted (4000 if none did)
+ring_top_mhz        ring frequency in band 15 at vctrl = 1.2 V
+headroom_pct        100 (fmax_count_mhz / ring_top_mhz - 1)
+cpu_s               CPU time of all the testbench's ngspice runs
 =================== =========================================================
 
 The clock buffer's supply is separate, so power_mw leaves out the charge of
-the clk pin.
+the clk pin. The sign-off rows are ``divider_count`` (count_errors at most 0)
+and ``divider_headroom`` (headroom_pct at least 10%).
 
 Results
 -------
 
-Divider testbench, schematic, at 1.3 GHz for the counts and 960 MHz for the
-power.
+Divider testbench, schematic with the kit cells from their extracted layout,
+run alone with ``signoff sim`` at each corner on commit 84d6dc5.
 
 =================== ========= ========= =========
 figure              tt        slow      fast
 =================== ========= ========= =========
 count_errors        0         0         0
-periods             61        60        61
+periods             56        56        56
 p_values            16        16        16
 ratio_min, _max     16, 31    16, 31    16, 31
-delay_ns            0.605     0.761     0.494
-delay_spread_ps     6.7       8.5       6.1
+delay_ns            0.607     0.765     0.498
+delay_spread_ps     6.7       8.7       5.4
 high_ns             6.11      6.10      6.11
-rise_ps             93        110       79
+rise_ps             97        115       82
 sample_min_cycles   15.18     14.98     15.33
 sample_max_cycles   22.68     22.60     22.74
-hold_ns             1.16      1.27      1.08
-p_delay_ns          0.95      0.99      0.91
-power_mw            0.124     0.119     0.133
+hold_ns             1.21      1.33      1.12
+p_delay_ns          1.00      1.06      0.95
+power_mw            0.125     0.119     0.133
+fmax_count_mhz      2624      2280      3020
+fail_count_mhz      2815      2446      3240
+ring_top_mhz        1419.1    1097.7    1765.5
+headroom_pct        84.9      107.7     71.1
+cpu_s               164       158       159
 =================== ========= ========= =========
+
+The ring's top equals fmax_mhz in the results of the vco document at all
+three corners. At the crossing corner ss, 1.71 V, 125 C with R and C low, the
+same testbench on the same commit (run alone with the crossing corners'
+configuration) reads every divider figure as at slow, because the divider
+holds no resistor or capacitor of the kit, and a ring top of 1299.6 MHz, so
+count_errors is 0 and headroom_pct is 75.5.
 
 At the slow corner the chain counts right for p = 0, 5, 10 and 15 up to
 2.4 GHz and first miscounts at 2.5 GHz (p = 5 gives 22). This was a

@@ -1,8 +1,16 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from kedss import divider
 from kedss.measure import MeasureError
+
+spec = importlib.util.spec_from_file_location("divider_check",
+                                              Path(__file__).resolve().parents[1] / "benches/divider_check.py")
+divider_check = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(divider_check)
 
 PERIOD = 1 / 1.3e9
 DELAY = 0.6e-9
@@ -236,3 +244,8 @@ def test_headroom_over_the_ring():
     for fmax, ring in ((float("nan"), 1.1e9), (2.2e9, 0.0), (-2.2e9, 1.1e9), (2.2e9, None)):
         with pytest.raises(MeasureError):
             divider.headroom_pct(fmax, ring)
+
+
+def test_sequence_table_steps_through_the_codes_and_holds_the_last():
+    lines = divider_check.sequence_file([0, 9, 6]).splitlines()
+    assert lines == ["0 0s 0s 0s 0s 1 -> 1", "1 1s 0s 0s 1s 1 -> 2", "2 0s 1s 1s 0s 1 -> 2"]

@@ -40,3 +40,21 @@ The first output buffer (1/0.5 um, then 2/1 um) rose in 167 ps at tt and
 149 ps at fast into the 25 fF of the core's loads. The first inverter
 grew to 1.5/0.75 um and the second to 4/2 um, and the rise is now 93 ps at
 tt. Runs: constant-p transients at tt and fast, 1.3 GHz, schematic.
+
+Miscount of the count check at slow
+-----------------------------------
+
+At the slow corner the divider testbench read 9 of 61 periods at 1.3 GHz one
+cycle off, in pairs where p changed, one period long and the next short by the
+same cycle. The chain itself counted right. Each out edge, walked back through
+the ripple c3, c2, c1 to the clk edge that made it, gave 16 + p for every
+period, and every cell read the right p bit between 15 and 22.6 input cycles
+after the out edge (14.98 to 22.6), 1.33 ns or more before p next changed. The cause was the
+check. At slow out lags its clk edge by 763 to 771 ps, depending on p, against
+a 769 ps period, so each out edge lands within 5 ps of the next clk edge, and
+counting clk edges between out edges moved one edge into the neighbouring
+period wherever the lag crossed the period. The check now takes each output
+period over the mean clock period, rounded to whole cycles, and reads every
+period right at slow. The schematic is unchanged. Runs: divider testbench at
+slow on commit 805549c (edge count, 9 errors) and on commit 84d6dc5 (period
+count, 0 errors), schematic.
