@@ -122,7 +122,8 @@ The testbench makes four kinds of run at each corner:
 - the power run at 960 MHz holds p = 8;
 - the search runs change p every cycle through 0, 15, 7, 8, 3, 12, 1, 14 and
   0 after the same start. Four halvings of the frequency ratio between
-  1.3 GHz and 4 GHz place them, and a run in which every period counts right
+  1.3 GHz and 4 GHz place them (0.65 to 1.3 GHz, after a run at 0.65 GHz,
+  when the count run miscounts), and a run in which every period counts right
   raises the lower end;
 - the ring run is the vco testbench's circuit (vco, outbuf and their loads)
   in band 15 at vctrl = 1.2 V. A first transient gives an estimate, and the
