@@ -92,6 +92,26 @@ one period, the integral Γ of its exponential and B = (I_cp/C2, 0):
 python-control gives the margin and the unity-gain frequency of L(z). The bench takes the worst over every
 band that a locked case used, each at its smallest and largest K_vco/N, with the pump normal and doubled.
 
+Kvco spread and compliance
+--------------------------
+
+The extracted ring and the spread of Kvco/N over bands and corners can move each band's gain by ±30%, and the
+lock count must hold there too. After its own cases the bench runs the cold starts to every target in 1/8 steps
+and the three retargets, each with the decision point moved by ±1%, twice more: once with every band's curve
+scaled by 0.7 about its frequency at vpre, and once by 1.3. For each scaling it prints ``lock_us``, the count
+that the flag needs (``lock_cycles_needed``), the cases whose flag rose before 40 ppm, and both phase margins,
+each with a suffix such as ``_kvco_0p7``. ``flag_before_settling`` counts the nominal and the scaled cases
+together, and ``pm_spread_deg`` is the smaller margin of the two scalings. LOCK_CYCLES is set from the largest
+count needed over all three.
+
+The pfd is held clear while the pump is disabled, as the cell's ``en`` does, so the first pulse after the
+loop closes is the phase error of the first pair of edges.
+
+A doubled pulse lifts or drops vctrl by up to I·R. The bench sweeps the pump's doubled currents from 0.2 to
+1.7 V, takes the range over which both stay within 10% of their value at 0.85 V, and prints the lowest and
+highest vctrl at the end of any doubled pulse of its nominal cases, with ``boosted_room_mv``, the smaller
+distance of the two to that range (``boosted_room_mv_kvco_spread`` for the scaled cases).
+
 Spread
 ------
 
