@@ -15,13 +15,15 @@ aout [out_d] [out] beh_dac
 .model beh_fdiv d_fdiv(div_factor=24 high_cycles=12 i_count=0 rise_delay=50p fall_delay=50p)
 .ends
 
-.subckt beh_pfd ref fb up upb dn dnb outside late vdd vss window=2.8n
-aref [ref fb] [ref_d fb_d] beh_adc
+.subckt beh_pfd ref fb en up upb dn dnb outside late vdd vss window=2.8n
+aref [ref fb en] [ref_d fb_d en_d] beh_adc
 aone one beh_high
 azero zero beh_low
 aup one ref_d zero clear up_d upb_d beh_dff
 adn one fb_d zero clear dn_d dnb_d beh_dff
-aclear [up_d dn_d] clear beh_reset_and
+aboth [up_d dn_d] both beh_reset_and
+* held reset while en is low
+aclear [both ~en_d] clear beh_or
 arefw ref_d ref_late beh_window
 afbw fb_d fb_late beh_window
 aupnet [up_d dnb_d] up_net beh_and
@@ -49,6 +51,6 @@ c2 vctrl vss {c2}
 .model beh_dff d_dff(clk_delay=80p set_delay=80p reset_delay=80p rise_delay=20p fall_delay=20p)
 .model beh_and d_and(rise_delay=20p fall_delay=20p)
 .model beh_or d_or(rise_delay=20p fall_delay=20p)
-.model beh_reset_and d_and(rise_delay=250p fall_delay=50p)
+.model beh_reset_and d_and(rise_delay=230p fall_delay=30p)
 .model beh_high d_pullup(load=1f)
 .model beh_low d_pulldown(load=1f)

@@ -67,7 +67,7 @@ def deck(transistor, reference_delay, stop, vstart, band, ratio, enable=True, vl
         lines += [f"xvco vctrl b3 b2 b1 b0 en clk_div vdd 0 beh_vco v0={vlock}"]
     lines += [
         f"xdiv clk_div p3 p2 p1 p0 fb vdd 0 {cell('divider')}",
-        f"xpfd ref fb up upb dn dnb outside late vdd 0 {cell('pfd')}",
+        f"xpfd ref fb en up upb dn dnb outside late vdd 0 {cell('pfd')}",
         f"xpump up upb dn dnb boost en ibias vctrl vdd 0 {cell('pump')}",
         f"xfilter vctrl vpre preset vdd 0 {cell('filter')}",
         "* boost taken from outside on the falling reference edge",

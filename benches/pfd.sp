@@ -1,6 +1,6 @@
 pfd window sweep and reset overlap
 * ref and the divided clock come from 100 ohm sources through kit buffers, as in the core;
-* the pump, filter and bias form the real load, with the pump enabled and not boosted.
+* the pump, filter and bias form the real load, with the pump and detector enabled and not boosted.
 * fb lags by 1.7 ns in the first run and leads by 1.7 ns in the second, and the lag
 * grows by 50 ps a cycle, so outside flips once in each run. A single pulse before the
 * first edges (on ref in the first run, on fb in the second) clears the flops, so the
@@ -18,7 +18,7 @@ rfb fb_source fb_in 100
 xfbbuf fb_in 0 0 vdd vdd fb sky130_fd_sc_hd__buf_1
 cest_fb fb 0 15f
 
-xpfd ref fb up upb dn dnb outside late vdd 0 pfd
+xpfd ref fb en up upb dn dnb outside late vdd 0 pfd
 
 ven en_source 0 {vdd}
 ren en_source en_in 100
@@ -37,7 +37,8 @@ xlate late 0 0 vdd vdd late_logic sky130_fd_sc_hd__buf_1
 * the pfd's own kit cells, held idle: signoff writes a kit cell that the deck places in its extracted view, ahead
 * of the plain copies that come with the pfd, and ngspice keeps the first definition of a subcircuit
 xflopview 0 0 0 0 0 vdd vdd flopview_q sky130_fd_sc_hd__dfrtp_1
-xnandview 0 0 0 0 vdd vdd nandview_y sky130_fd_sc_hd__nand2_1
+xgateview 0 0 0 0 0 vdd vdd gateview_y sky130_fd_sc_hd__a21oi_1
+xinvview 0 0 0 vdd vdd invview_y sky130_fd_sc_hd__inv_1
 .ic v(vctrl)=0.95 v(xfilter.mid)=0.95
 
 .control
@@ -45,9 +46,9 @@ xnandview 0 0 0 0 vdd vdd nandview_y sky130_fd_sc_hd__nand2_1
 * view has no such device and stops the run here
 let extracted = (@c.xrefbuf.cw0[capacitance] gt 0) + (@c.xfbbuf.cw0[capacitance] gt 0)
 let extracted = extracted + (@c.xpfd.x1.cw0[capacitance] gt 0) + (@c.xpfd.x2.cw0[capacitance] gt 0)
-let extracted = extracted + (@c.xpfd.x3.cw0[capacitance] gt 0)
+let extracted = extracted + (@c.xpfd.x3.cw0[capacitance] gt 0) + (@c.xpfd.x4.cw0[capacitance] gt 0)
 echo "extracted_kit_cells = $&extracted"
-if extracted lt 5
+if extracted lt 6
   echo "Error: a kit cell of the pfd or its inputs is simulated from the kit's plain SPICE"
   quit 1
 end

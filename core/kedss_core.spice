@@ -37,7 +37,7 @@ xbufdone done vss vss vdd vdd done_logic sky130_fd_sc_hd__buf_1
 xvco vctrl vband[3] vband[2] vband[1] vband[0] ven ring vdd vss vco
 xoutbuf ring clk_div clk_out vdd vss outbuf
 xdivider clk_div dp[3] dp[2] dp[1] dp[0] fdiv vdd vss divider
-xpfd ref fdiv up upb dn dnb outside late vdd vss pfd
+xpfd ref fdiv pen up upb dn dnb outside late vdd vss pfd
 xpump up upb dn dnb pboost pen ibias_pump vctrl vdd vss pump
 xfilter vctrl vpre fpreset vdd vss filter
 

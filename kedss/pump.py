@@ -102,7 +102,7 @@ def charge_lines(points, boost=False):
              f"ven_in en_in 0 pwl(0 0 {ENABLE * 1e9:.4g}n 0 {(ENABLE + rise) * 1e9:.4g}n {{vdd}})",
              "xen_buf en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_1",
              *logic("boost", "{vdd}" if boost else 0),
-             "xpfd ref fb up upb dn dnb outside late vdd 0 pfd",
+             "xpfd ref fb en up upb dn dnb outside late vdd 0 pfd",
              "xoutside outside 0 0 vdd vdd outside_logic sky130_fd_sc_hd__buf_1",
              "xlate late 0 0 vdd vdd late_logic sky130_fd_sc_hd__buf_1",
              "xpump up upb dn dnb boost en ibias_pump out vdd 0 pump",

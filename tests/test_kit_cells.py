@@ -133,10 +133,11 @@ echo "current = $&i(v1)"
     assert "redefinition" in done.stdout + done.stderr
 
 
-def test_pfd_bench_defines_its_kit_cells_first():
-    """The pfd deck instantiates the pfd's kit cells itself, so signoff writes their extracted views ahead of the
+@pytest.mark.parametrize("bench", ["pfd.sp", "pfd_start.sp"])
+def test_pfd_bench_defines_its_kit_cells_first(bench):
+    """Each pfd deck instantiates the pfd's kit cells itself, so signoff writes their extracted views ahead of the
     pfd's plain copies, and it reads a wiring capacitor in each kit instance, which only an extraction has."""
-    deck = (ROOT / "benches/pfd.sp").read_text()
+    deck = (ROOT / "benches" / bench).read_text()
     found = subcircuits([(ROOT / "build/netlist/pfd.spice").read_text(), deck])
     inside = {(line.split()[0].lower(), instance_model(line).lower()) for line in found["pfd"][1]
               if KIT_NAME.fullmatch(instance_model(line))}

@@ -142,7 +142,7 @@ CORE = """.subckt kedss_core ref vctrl fdiv clk_out vdd vss
 xvco vctrl b3 b2 b1 b0 ven ring vdd vss vco
 xoutbuf ring clk_div clk_out vdd vss outbuf
 xdivider clk_div p3 p2 p1 p0 fdiv vdd vss divider
-xpfd ref fdiv up upb dn dnb outside late vdd vss pfd
+xpfd ref fdiv pen up upb dn dnb outside late vdd vss pfd
 cest_ring ring vss 4f
 cest_clk_div clk_div vss 8f
 cest_fdiv fdiv vss 15f

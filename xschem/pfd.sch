@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {detector: kit flops reset through a nand of the driver outputs} -60 -110 0 0 0.4 0.4 {}
+T {detector: kit flops reset from the driver outputs, held reset while en is low} -60 -110 0 0 0.4 0.4 {}
 C {sky130_stdcells/dfrtp_1.sym} 0 0 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd}
 C {devices/lab_pin.sym} -90 -20 0 0 {name=l1 lab=ref}
 C {devices/lab_pin.sym} -90 0 0 0 {name=l2 lab=vdd}
@@ -17,11 +17,16 @@ C {devices/lab_pin.sym} 170 0 0 0 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 170 20 0 0 {name=l7 lab=rstb}
 C {devices/lab_pin.sym} 350 -20 0 1 {name=l8 lab=qd}
 T {dn flop, d tied high} 200 70 0 0 0.25 0.25 {}
-C {sky130_stdcells/nand2_1.sym} 520 0 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd}
-C {devices/lab_pin.sym} 460 -20 0 0 {name=l9 lab=up}
-C {devices/lab_pin.sym} 460 20 0 0 {name=l10 lab=dn}
-C {devices/lab_pin.sym} 580 0 0 1 {name=l11 lab=rstb}
-T {reset from driver outputs} 460 70 0 0 0.25 0.25 {}
+C {sky130_stdcells/a21oi_1.sym} 540 0 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd}
+C {devices/lab_pin.sym} 460 -40 0 0 {name=l9 lab=up}
+C {devices/lab_pin.sym} 460 0 0 0 {name=l10 lab=dn}
+C {devices/lab_pin.sym} 460 40 0 0 {name=l234 lab=enb}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l11 lab=rstb}
+T {reset from driver outputs or enb. a21oi_1: the nand2_1 stack on up and dn, one more input} 460 70 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_1.sym} 800 0 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd}
+C {devices/lab_pin.sym} 760 0 0 0 {name=l235 lab=en}
+C {devices/lab_pin.sym} 840 0 0 1 {name=l236 lab=enb}
+T {smallest kit inverter: en is static} 720 70 0 0 0.25 0.25 {}
 T {up and upb drivers} -60 90 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l12 lab=ua}
@@ -374,11 +379,12 @@ C {devices/lab_pin.sym} 800 1800 0 1 {name=l233 lab=vss}
 T {drives ck: 5 um of gates in the sampler} 720 1840 0 0 0.25 0.25 {}
 C {devices/ipin.sym} 2180 0 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} 2180 30 0 0 {name=p2 lab=fb}
-C {devices/opin.sym} 2180 60 0 0 {name=p3 lab=up}
-C {devices/opin.sym} 2180 90 0 0 {name=p4 lab=upb}
-C {devices/opin.sym} 2180 120 0 0 {name=p5 lab=dn}
-C {devices/opin.sym} 2180 150 0 0 {name=p6 lab=dnb}
-C {devices/opin.sym} 2180 180 0 0 {name=p7 lab=outside}
-C {devices/opin.sym} 2180 210 0 0 {name=p8 lab=late}
-C {devices/iopin.sym} 2180 240 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} 2180 270 0 0 {name=p10 lab=vss}
+C {devices/ipin.sym} 2180 60 0 0 {name=p3 lab=en}
+C {devices/opin.sym} 2180 90 0 0 {name=p4 lab=up}
+C {devices/opin.sym} 2180 120 0 0 {name=p5 lab=upb}
+C {devices/opin.sym} 2180 150 0 0 {name=p6 lab=dn}
+C {devices/opin.sym} 2180 180 0 0 {name=p7 lab=dnb}
+C {devices/opin.sym} 2180 210 0 0 {name=p8 lab=outside}
+C {devices/opin.sym} 2180 240 0 0 {name=p9 lab=late}
+C {devices/iopin.sym} 2180 270 0 0 {name=p10 lab=vdd}
+C {devices/iopin.sym} 2180 300 0 0 {name=p11 lab=vss}

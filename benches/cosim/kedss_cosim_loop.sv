@@ -76,8 +76,8 @@ module kedss_cosim_loop
     rst_n = 1'b1;
   end
 
-  // the pump stays off until the first falling reference edge after the given time, so the
-  // pfd is put in a known state before the loop closes
+  // the pump stays off, and the pfd held reset, until the first falling reference edge after
+  // the given time, so the pfd starts empty when the loop closes
   initial released = 1'b0;
   always @(negedge level[5])
     if ($realtime >= release_ns)
