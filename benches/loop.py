@@ -60,7 +60,7 @@ IN_LOCK_TRACES = {**TRACES, "out": "v(clk_out)"}
 
 
 def deck_lines(band, vstart, reference, stop, release, c1_node, vvp, step=None, held="v(xcore.ring)=0",
-               traces=TRACES, bias=""):
+               traces=TRACES, bias="", bypass=1):
     """The loop deck above the core: the logic through its bridges, the reference and the start state."""
     fixed = 1 / (STEPS_PER_CYCLE * TARGET)
     start = f".ic v(xcore.vctrl)={vstart:.4f} v(xcore.xfilter.{c1_node})={vstart:.4f}"
@@ -73,7 +73,7 @@ def deck_lines(band, vstart, reference, stop, release, c1_node, vvp, step=None, 
         f"{start} {held}",
         f".ic {logic_levels(start_levels(band, preset=False, ratio=RATIO))}",
         bias,
-        ".options method=trap bypass=1 klu",
+        f".options method=trap bypass={bypass} klu",
         ".control",
         f"tran {fixed:.4g} {stop:.4g} 0 {step or fixed:.4g}",
         f"wrdata traces.txt {' '.join(traces.values())}",
@@ -141,7 +141,9 @@ def settling(run, band, curve, window):
                                   TARGET))
     vlock = lock_voltage(curve)
     vstart = vlock + OFFSET
-    options = {"step": SETTLING_STEP, "held": "v(xcore.xoscillator.excess)=0"}
+    # device bypass let vctrl step by about 1 mV at slow once the phase sat near its offset, and the last 0.5 us
+    # read 123 ppm against 25 ppm without it, at the same CPU time
+    options = {"step": SETTLING_STEP, "held": "v(xcore.xoscillator.excess)=0", "bypass": 0}
     edge, before, delay, _, _ = run.divided_phase("settling_phase", band, vstart, core=core, **options)
     first = edge - PHASE - delay
     clear = before + 2e-9
