@@ -108,7 +108,23 @@ lock voltage on the core (V)   0.862             0.768             0.873
 ten cycles, CPU s              188               183               299
 =============================  ================  ================  ================
 
-Run: CI's sign-off in a clean clone of d6a41ca (two cores, two jobs at a time), schematic with the kit cells extracted. The core oscillator's frequency is the one the ten cycles' run with the pump off gave at the lock voltage of the stepped curve, at 30 steps a cycle. The plot ``doc/plots/settling_tt.png`` is the settling run at tt from that run. At slow the settling run starts with a long first pump pulse and reaches edge 1 2.1 ns late, not 3 ns, so its model comparison reads 52%; the ten cycles there agree within 3.8% (``settling_start_slow`` in the pending list). At tt the settling run's last 0.5 µs reads 12.8 ppm, where runs with the lock voltage of the three-point curve read 1.1 ppm: the tail near the loop's zero is still moving at 2 µs at tt.
+Run: CI's sign-off in a clean clone of d6a41ca (two cores, two jobs at a time), schematic with the kit cells extracted. The core oscillator's frequency is the one the ten cycles' run with the pump off gave at the lock voltage of the stepped curve, at 30 steps a cycle. The plot ``doc/plots/settling_tt.png`` is the settling run at tt from that run. In that run the settling run at slow started with a long first pump pulse and reached edge 1 2.1 ns late, not 3 ns, so its model comparison read 52%, while the ten cycles there agreed within 3.8%. At tt the settling run's last 0.5 µs reads 12.8 ppm, where runs with the lock voltage of the three-point curve read 1.1 ppm: the tail near the loop's zero is still moving at 2 µs at tt.
+
+The pfd now holds its flops reset while the pump enable is low, and the settling run has no device bypass (see the failure notes). The loop bench run alone with ``signoff sim`` on commit ab645bd (at slow from the working tree just before that commit, with the same bench and cells), schematic with the kit cells extracted, gave:
+
+=============================  ================  ================  ================
+figure                         tt                slow              fast
+=============================  ================  ================  ================
+``frequency_error_ppm``        3.4 (limit 40)    24.6              6.9
+``window_margin_ns``           2.86              3.49              2.03
+``start_phase_ns``             2.97              3.00              2.96
+``boosted_pulses``             0                 0                 2
+``settling_model_error_pct``   3.0 (limit 20)    2.6               3.3
+``model_error_pct``            1.6               1.9               2.8
+settling run, CPU s            73                69                93
+=============================  ================  ================  ================
+
+``model_error_pct`` is that of the ten cycles on transistors. At slow the settling run's phase error reaches its offset of −0.09 ns at about 0.5 µs and then still moves by about 12 ps in the last 0.5 µs, which is the 24.6 ppm.
 
 The whole transistor run, which ``make lock`` and ``make lock-corners`` make:
 

@@ -3,11 +3,14 @@ Phase detector
 
 The phase detector is a tri-state detector of two kit flip-flops
 (``sky130_fd_sc_hd__dfrtp_1``, D tied high) clocked by ``ref`` and ``fb``.
-A kit ``nand2_1`` of the pump drive signals ``up`` and ``dn`` resets both
-flops. Because the reset is taken after the output drivers, the two driver
-stages act as the reset delay, so the flops see a reset pulse long enough to
-clear their master latches, and both pump switches are closed together for
-0.3 to 0.6 ns in every cycle. This overlap removes the dead zone.
+A kit ``a21oi_1`` resets both flops when the pump drive signals ``up`` and
+``dn`` are both high, and holds them reset while ``en`` is low. Its
+series pair on ``up`` and ``dn`` is the stack of a ``nand2_1``, and its
+third input comes from ``en`` through a kit ``inv_1``. Because the reset is
+taken after the output drivers, the two driver stages act as the reset
+delay, so the flops see a reset pulse long enough to clear their master
+latches, and both pump switches are closed together for 0.3 to 0.65 ns in
+every cycle. This overlap removes the dead zone.
 
 Two small samplers beside the detector compare the phase error with a window
 and drive ``outside`` and ``late``. They are true single-phase flops with the
@@ -27,6 +30,7 @@ port         dir     use
 ===========  ======  ==========================================================
 ``ref``      in      reference from the kit ``clkbuf_4``
 ``fb``       in      divided clock from the divider
+``en``       in      pump enable (``pen``), 0 holds both flops reset
 ``up``       out     up pulse, drives the pump's idle switches
 ``upb``      out     complement of ``up``, drives the pump's output switches
 ``dn``       out     dn pulse, drives the pump's output switches
@@ -127,13 +131,25 @@ copy of the bench that writes the sampler's nodes shows the pulse). Either answe
 such an error, and the level is settled long before the logic samples it at
 mid-cycle.
 
-The flops start from whatever state the operating point leaves them in, as
-they do at power-up. The pump's drives are gated by its enable, and the
-sequencer enables the pump only in BOOST, after the BIAS and SEARCH states,
-by which time reference and divided edges have cleared the detector, so a
-stray ``up`` at the start moves no charge. A bench
-that runs the pump from time zero clears the detector first, as the pfd and
-pump benches do.
+Start
+-----
+
+While ``en`` is low the flops are held reset, so the detector is empty
+whatever state the supply ramp or the operating point left it in, and edges
+on ``ref`` and ``fb`` give no pulse. The core drives ``en`` from the same
+buffered pump enable as the pump, and the sequencer registers that enable on
+the falling reference edge. ``en`` therefore rises in mid-cycle with no edge
+pending, and the first reference edge after it and the divided edge nearest
+that reference edge give a pulse pair like every later one.
+
+``en`` must not rise just after a rising reference edge. The released ``ref``
+flop would miss that edge, and a lagging divided edge would set ``dn`` for
+nearly a period, a first correction of the wrong sign.
+
+The window flags are not held. While ``en`` is low the late flag is rewritten
+at every reference edge and reads 0, and the early flag keeps its last value
+until the next rise of ``up``. ``outside`` is therefore valid from 5 ns after
+the first reference edge after ``en`` rises, as in every later cycle.
 
 Bench
 -----
@@ -149,7 +165,7 @@ puts the flops in a known state. The maximum time step is 20 ps, because at
 
 signoff writes the extracted view of a kit cell that the deck places itself,
 but a listed cell's own kit cells come with it in the kit's plain SPICE. The
-deck therefore places one idle ``dfrtp_1`` and one idle ``nand2_1``, whose
+deck therefore places one idle ``dfrtp_1``, ``a21oi_1`` and ``inv_1``, whose
 extracted views come first, and ngspice ignores the later plain copies. Before
 the first run the deck reads a wiring capacitor inside each kit instance on
 ``ref``, ``fb`` and in the detector, which only an extracted view has, and
@@ -158,7 +174,7 @@ stops if one is missing.
 =======================  =========================================================
 figure                   meaning
 =======================  =========================================================
-``extracted_kit_cells``  kit instances found extracted (5, or the run stops)
+``extracted_kit_cells``  kit instances found extracted (6, or the run stops)
 ``window_late_ns``       lag at which ``outside`` first reads 1, midway between cycles
 ``window_early_ns``      the same for a lead
 ``window_ns``            the smaller of the two
@@ -171,13 +187,45 @@ figure                   meaning
                          in a cycle where it changes
 =======================  =========================================================
 
+``benches/pfd_start.sp`` (bench ``pfd_start``) has the same inputs and load,
+with ``en`` from a 100 Ω source through the kit ``buf_1`` that the core puts
+on the pump enable. There is no clearing pulse. The operating point is found
+with ``en`` low, two reference edges pass while it stays low, and ``en``
+rises with the second falling reference edge. ``fb`` lags by 1.5 ns at the
+sources in the first run and leads by 1.5 ns in the second, and each run
+lasts 120 ns with a 20 ps maximum step. ``benches/pfd_start_check.py`` reads
+the waveforms with ``kedss/pfd.py``. The applied error is the ``fb`` edge
+nearest the first reference edge after ``en`` rises, less that reference
+edge, both at the detector's inputs. A pulse still high when ``en`` rises is
+taken to begin there.
+
+=======================  =========================================================
+figure                   meaning
+=======================  =========================================================
+``start_applied_*_ns``   applied phase error of the run (``lag`` or ``lead``)
+``start_pulse_*_ns``     width of the first ``up`` pulse after ``en`` rises, less
+                         that of the first ``dn`` pulse
+``start_error_*_ns``     ``start_pulse`` less ``start_applied``
+``next_error_*_ns``      the same for the pulse pair after the first
+``start_error_ns``       the larger magnitude of the two ``start_error``
+``start_sign_errors``    runs whose first pulse has the wrong sign
+``start_held_edges``     ``up`` or ``dn`` edges while ``en`` is low, and pulses
+                         still high when it rises
+``extracted_kit_cells``  kit instances found extracted (7, or the run stops)
+=======================  =========================================================
+
+The project row ``pfd_start_error`` holds ``start_error_ns`` within ±0.2 ns at
+every corner. That is twice the offset between the ``up`` and ``dn`` paths
+at slow, and two orders below the error of a pending or missed edge, which is
+close to a whole period.
+
 Results
 ~~~~~~~
 
-All figures are from the schematic with extracted kit cells, bench ``pfd`` run
-alone with ``signoff sim`` at each corner: tt and fast on commit 34f35a2, slow
-on commit 0827175, whose detector, pump, filter, bias and bench are those of
-34f35a2. CPU is the user and system time of the run.
+All figures are from the schematic with extracted kit cells, benches ``pfd``
+and ``pfd_start`` run alone with ``signoff sim`` at each corner on commit
+e2b01e6 (``pfd_start`` again on ab645bd, with the same figures). CPU is the
+user and system time of the run.
 
 =======================  ========  ========  ========
 figure                   tt        slow      fast
@@ -185,30 +233,57 @@ figure                   tt        slow      fast
 ``window_late_ns``       3.02      3.88      2.16
 ``window_early_ns``      3.08      3.82      2.24
 ``window_ns``            3.02      3.82      2.16
-``reset_ns``             0.41      0.60      0.30
+``reset_ns``             0.43      0.63      0.32
 ``late_errors``          0         0         0
 ``window_glitches``      0         0         0
 ``outside_unsettled``    0         1         0
 ``outside_settle_ns``    3.75      4.89      2.71
-``extracted_kit_cells``  5         5         5
-CPU                      681 s     823 s     723 s
+``extracted_kit_cells``  6         6         6
+CPU                      263 s     287 s     271 s
 =======================  ========  ========  ========
 
-On commit 0588f24, with the kit's plain SPICE and the former sampler, the
-same bench at tt read 3.17 ns late, 3.03 ns early and a reset pulse of
-0.30 ns, in 692 s.
+With the ``nand2_1`` reset gate (commit 34f35a2) the windows were the same
+and the reset pulse was 0.41, 0.60 and 0.30 ns, 20 to 30 ps shorter than
+with the ``a21oi_1``. On commit 0588f24, with the kit's plain SPICE and the former
+sampler, the bench at tt read 3.17 ns late, 3.03 ns early and a reset pulse
+of 0.30 ns.
+
+=========================  ========  ========  ========
+figure                     tt        slow      fast
+=========================  ========  ========  ========
+``start_applied_lag_ns``   1.598     1.607     1.586
+``start_pulse_lag_ns``     1.648     1.708     1.598
+``start_error_lag_ns``     0.050     0.102     0.012
+``next_error_lag_ns``      0.051     0.103     0.013
+``start_applied_lead_ns``  −1.402    −1.394    −1.414
+``start_pulse_lead_ns``    −1.358    −1.299    −1.407
+``start_error_lead_ns``    0.044     0.095     0.007
+``next_error_lead_ns``     0.045     0.096     0.008
+``start_error_ns``         0.050     0.102     0.012
+``start_sign_errors``      0         0         0
+``start_held_edges``       0         0         0
+``extracted_kit_cells``    7         7         7
+CPU                        22 s      21 s      23 s
+=========================  ========  ========  ========
+
+The first pulse pair after ``en`` rises differs from the next by 1.3 ps at
+most, at every corner and on both sides, so the first correction is that of
+any later cycle. The error left in both is the detector's own offset with
+these input buffers (``ref`` from a ``clkbuf_4``, ``fb`` from a ``buf_1``),
+which the loop holds as a static phase offset.
 
 Budget
 ------
 
-The cell has 113 MOSFETs: 56 in the two flops, 4 in the reset gate and 53 of
-its own, four more than before for the late sampler's clock. The delay
-capacitors are MIM and the resistors ``res_high_po_0p35``.
+The cell has 117 MOSFETs: 56 in the two flops, 6 in the reset gate, 2 in the
+inverter on ``en`` and 53 of its own. The hold on ``en`` added four to the
+``nand2_1`` that the reset gate replaced. The delay capacitors are MIM and
+the resistors ``res_high_po_0p35``.
 
 Crossings
 ---------
 
-Run: ``make crossings`` on commit 4c9f94e, the block's shortest bench at four corners beyond sign-off's three, once, outside CI, schematic with the kit cells from their extracted layout, no mismatch. The corners are ss at 1.71 V and -40 C with R and C high (slow cold), ff at 1.71 V and 125 C with R and C low (fast hot), ss at 1.71 V and 125 C with R and C low, and ff at 1.89 V and -40 C with R and C high (these two with the passives opposite the transistors).
+Run: ``make crossings`` on commit 4c9f94e, before the ``en`` input, the block's shortest bench at four corners beyond sign-off's three, once, outside CI, schematic with the kit cells from their extracted layout, no mismatch. The corners are ss at 1.71 V and -40 C with R and C high (slow cold), ff at 1.71 V and 125 C with R and C low (fast hot), ss at 1.71 V and 125 C with R and C low, and ff at 1.89 V and -40 C with R and C high (these two with the passives opposite the transistors).
 
 ============================  ===========  ===========  ================  =================
 figure                        ss -40 C     ff 125 C     ss 125 C, RC low  ff -40 C, RC high

@@ -96,3 +96,13 @@ Settling run at 0.15 ns steps, and fine steps near the edges alone
 -----------------------------------------------------------------
 
 At 0.15 ns the settling run's phase at lock still moved by about 5 ps from one reference period to the next at tt, and its last 0.5 µs read 30 ppm against 0.2 ppm at 0.1 ns. A run with a 0.5 ns bound and breakpoints every 0.1 ns from 2 ns before to 4 ns after each reference edge, set by a silent PWL source, cost more CPU than the plain 0.1 ns bound, because the step is cut after every breakpoint, and was stopped. Runs: copies of the settling deck of the loop bench at tt on 8995ccd, outside signoff.
+
+Long first pump pulse in the settling run at slow
+-------------------------------------------------
+
+The settling run at slow began with a pump pulse that took vctrl from 0.741 to 1.016 V before edge 1, which then came 2.12 ns late in place of 3 ns, and its model comparison read 52.3%. The operating point left the pfd's up flop set. The divided edge at 25.1 ns ended that pulse while the pump was still off, the clearing pulse at 27.6 ns set the flop again, and the pump, released on the clearing pulse's falling edge at 28.8 ns, pushed up until the divided edge of edge 1 at 49.4 ns. The pfd now holds its flops reset while the pump enable is low (see the phase detector's failure notes), so it starts empty when the pump is released. The run at slow now reaches edge 1 3.00 ns late and its model comparison reads 2.3%. Runs: loop bench at slow on 805549c and e2b01e6, schematic.
+
+Settling run at slow moved by device bypass
+-------------------------------------------
+
+With the proper start the settling run at slow read 122.7 ppm over its last 0.5 µs, where the long first pulse had given 0.20 ppm. The phase error sat near its offset of −0.09 ns from 0.5 µs on, and from about 1.7 µs vctrl fell by 1.4 mV over eight cycles and the ``dn`` pulse shortened by 40 ps, so the phase moved to −0.03 ns. A copy of the run with ``.options bypass=0`` and the same traces read 24.6 ppm, with the phase moving by 12 ps over the last 0.5 µs, at the same CPU time (74 against 72 s). The steps therefore came from device bypass, which skips devices whose voltages have barely moved. The settling run now has no bypass, and the runs on transistors keep it. Runs: loop bench at slow on e2b01e6, copies of its settling deck with more traces, with and without bypass, outside signoff, and the loop bench at slow on ab645bd.

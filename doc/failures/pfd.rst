@@ -113,3 +113,28 @@ output stage gave pulses on ``outside`` up to 0.7 ns long that crossed the
 went from 9 to 9.1 µm square to keep the late window at 2.16 ns at fast (the
 moved clock pfet had taken it to 2.02 ns). Shown by the copy of the pfd bench
 at slow, and by the pfd bench at every corner on 34f35a2.
+
+Flop set by the operating point
+-------------------------------
+
+At slow the operating point of the core left the ``up`` flop set. Benches
+that run the pump from time zero cleared the detector with one pulse before
+the first edges, but in the loop bench's settling run the divided edge at
+25 ns reset the set flop, and the clearing pulse at 27.6 ns then set it
+again with no divided edge to end it until edge 1 at 49.4 ns. The pump, which
+the wrapper enables on the clearing pulse's falling edge, pushed ``up`` for
+20.5 ns (see the loop's failure notes). A new ``en`` input now holds both
+flops reset through a kit ``a21oi_1`` on the reset path while the pump
+enable is low, and the core wires it to the buffered pump enable. Shown by
+the loop bench at slow on 805549c and on e2b01e6, and by the pfd_start bench
+at tt, slow and fast on e2b01e6.
+
+Pump enable just after a reference edge
+---------------------------------------
+
+With ``en`` rising 0.5 ns after a rising reference edge, the released ``ref``
+flop missed that edge and the divided edge 1.6 ns later set ``dn``, which
+stayed high for 23.3 ns until the next reference edge. The sequencer
+registers the pump enable on the falling reference edge, and every bench
+raises ``en`` on a falling reference edge to match. Shown by a copy of the
+pfd_start bench at slow with ``en`` moved to 30.5 ns, on e2b01e6.
