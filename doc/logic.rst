@@ -151,7 +151,9 @@ measures it. When band 15 does not fire, the state is ERROR on slot 6 of its
 frame.
 
 In BOOST, ``boost`` is set on each mid-cycle at which ``outside`` is 1 and the
-pump is on, so it covers the pump pulse of the next reference edge. It is low
+pump was already on, so it covers the pump pulse of the next reference edge.
+The mid-cycle that enables the pump takes no boost, because the pfd is held
+reset while the pump is off and its window flags are stale then. It is low
 in every other state. The lock detector counts consecutive inside and outside
 samples while ``pump_en`` is high. The ``LOCK_CYCLES``-th inside sample in a
 row moves BOOST to LOCK on that mid-cycle. The 4th outside sample in a row
@@ -477,13 +479,14 @@ divided clock can be stopped.
 ==================  =====  ==========================================================
 testbench           cases  content
 ==================  =====  ==========================================================
-tb_logic            22     reset levels, release on the third falling edge, BIAS
+tb_logic            23     reset levels, release on the third falling edge, BIAS
                            length with writes in cycles 1, 10 and 31, frame timing,
                            band stepping, faster without done, a done that rises
                            after the comparator's edge, ERROR at band 15,
-                           boost against outside, no LOCK after a run of 131 inside
-                           samples, LOCK on exactly the 132nd, loss after 4 outside, integer
-                           and fractional p, read-back of every register through
+                           boost against outside and none on the enabling
+                           edge, no LOCK after a run of 131 inside samples,
+                           LOCK on exactly the 132nd, loss after 4 outside,
+                           integer and fractional p, read-back of every register through
                            ``rdata``, refused writes (each of bits 31 to 25, range,
                            depth), retarget handshake, 8-cycle preset, queued
                            writes, writes 1 to 8 cycles apart with an 18.7 MHz
@@ -682,7 +685,7 @@ prints a ``PASS`` or ``FAIL`` line for each case and the summary.
 figure                 value   meaning
 =====================  ======  ==================================================
 ``failures``           0       failed cases
-``cases``              96      cases run, 81 in Icarus and 15 in cocotb
+``cases``              97      cases run, 82 in Icarus and 15 in cocotb
 ``unknown_outputs``    0       samples with an unknown output, reset test
 ``cpu_s``              6.72    CPU seconds of iverilog, vvp and the cocotb runner
 =====================  ======  ==================================================

@@ -150,9 +150,12 @@ The window flags are not held. While ``en`` is low the late flag is rewritten
 at every reference edge and reads 0, and the early flag keeps its last value
 until the next rise of ``up``, which after power-up is whatever the supply
 ramp left. ``outside`` as sampled on the edge that raises ``en`` can therefore
-read 1 and double the first pulse. It is valid from 5 ns after the first
-reference edge after ``en`` rises, as in every later cycle. In the loop
-bench's runs at tt, slow and fast the operating point left it at 0.
+read 1. The sequencer takes no boost on that edge (it requires the pump to
+have been enabled already), and the lock detector and the band recovery's
+sign read ``outside`` only while the pump was enabled, so the stale level is
+never used. ``outside`` is valid from 5 ns after the first reference edge
+after ``en`` rises, as in every later cycle. In the loop bench's runs at tt,
+slow and fast the operating point left it at 0.
 
 Bench
 -----

@@ -516,8 +516,8 @@ class Reference:
             self.late_seen = late
         self.state, self.band, self.count, self.steps = state, band, count, steps
         self.framing, self.slot, self.recovering = framing, slot, recovering
+        self.boost = closed and state == "BOOST" and outside and self.pump_en
         self.preset, self.pump_en = not closed, closed
-        self.boost = closed and state == "BOOST" and outside
         self.tvc_start, self.tvc_reset = frame_open, not frame_open
         self.tvc_compare = frame_open and slot == 5
         self.done_armed = bool(done) if frame_open and slot == 5 else self.done_armed and frame_open

@@ -222,7 +222,9 @@ module kedss_sequencer
       recovering   <= recovering_next;
       preset       <= !closed_next;
       pump_en      <= closed_next;
-      boost        <= closed_next && state_next == BOOST && outside;
+      // the pfd is held reset while the pump is off and its window flags keep their old state, so the
+      // edge that enables the pump takes no outside
+      boost        <= closed_next && state_next == BOOST && outside && pump_en;
       bias_en      <= 1'b1;
       vco_en       <= 1'b1;
       tvc_start    <= frame_open_next;

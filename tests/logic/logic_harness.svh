@@ -62,6 +62,7 @@
   // synchronised reset rises by a nonblocking write, so this reads it as it was before the edge.
   int  mid = -1;
   bit  outside_at_mid;
+  bit  pump_en_at_mid;
   real last_fall;
 
   always @(negedge ref_clk) begin
@@ -70,6 +71,7 @@
     else
       mid = -1;
     outside_at_mid = outside;
+    pump_en_at_mid = pump_en;
     last_fall      = $realtime;
   end
 

@@ -10,6 +10,7 @@ module tb_logic;
   bit compare_seen;
   int boost_checked;
   int cycles_in_lock;
+  int waited;
   int seen_values;
   int release_edges;
   real mean_p;
@@ -167,7 +168,8 @@ module tb_logic;
       if (n == 320)
         outside_percent = 3;
       tick();
-      expect_true(boost == (status_state() == BOOST && outside_at_mid), "boost follows outside in BOOST only");
+      expect_true(boost == (status_state() == BOOST && outside_at_mid && pump_en_at_mid),
+                  "boost follows outside in BOOST only, from the cycle after the pump is enabled");
       if (status_state() == BOOST)
         boost_checked++;
       if (status_state() == LOCK && outside_at_mid)
@@ -175,6 +177,20 @@ module tb_logic;
     end
     expect_true(boost_checked > 100, $sformatf("%0d BOOST cycles checked", boost_checked));
     expect_true(cycles_in_lock > 5, $sformatf("%0d outside cycles in LOCK", cycles_in_lock));
+    end_case();
+
+    begin_case("no boost on the edge that enables the pump");
+    apply_reset();
+    faster_bands = 16'hffff << 2;
+    outside_default = 1'b1;
+    waited = 0;
+    while (!pump_en && waited < 16 + 40 + 8 * 3) begin
+      tick();
+      waited++;
+    end
+    expect_true(pump_en && !boost, "pump enabled with boost low, outside high");
+    tick();
+    expect_true(pump_en && boost, "boost on the next edge");
     end_case();
 
     // the count was 16 once, and a 5-bit compare against 5'(64) reads 0, so lock never rose; two runs of
