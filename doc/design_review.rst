@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and with small sums of the loop equations, and nothing was simulated at that stage. A second reading of the plan against the specification added cases D1 to D3, and a review after the first loop locked on transistors added L1 to L12. The table keeps each failing case, its severity, the fix taken and the test or run that covers it. Where that test belongs to a part not built yet, the part is named and the item stands in signoff/pending.
+The plan was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and with small sums of the loop equations, and nothing was simulated at that stage. A second reading of the plan against the specification added cases D1 to D3, a review after the first loop locked on transistors added L1 to L12, a review after the loop model and the complete logic added M1 to M5, and a reading of the plan as changed by it added N1 to N5. The table keeps each failing case, its severity, the fix taken and the test or run that covers it. Where that test belongs to a part not built yet, the part is named and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ The plan was reviewed before design by reviewers who had no part in it and were 
    * - D3
      - LOCK is entered after 16 cycles inside the window, when a loop with a 0.33 µs time constant can still be 1,900 ppm off, so the flag rises before lock by the specification's measure.
      - lock flag wrong for up to 2 µs
-     - LOCK_CYCLES is 112, set from the model: the slowest settling to 40 ppm after the last cycle outside the window is 104 cycles, at slow. The model's lock time is the later of the flag and the settling.
+     - LOCK_CYCLES is set from the model: it was 112 against a slowest settling to 40 ppm after the last cycle outside the window of 104 cycles at slow, and is 132 since M1. The model's lock time is the later of the flag and the settling.
      - Model bench: flag_before_settling over every case at every corner (project row lock_flag_settled). Logic bench against the model: the flag against the plant's per-period frequency at each corner.
    * - L1
      - The ring's reference current comes through a resistor from vdd, so supply and temperature move a held band by more than its span and held_band_drift misses by more than 100 mV at every corner.
@@ -142,3 +142,53 @@ The plan was reviewed before design by reviewers who had no part in it and were 
      - style
      - The xschem files are the sources, edited as schematics, with the reason for each size beside its device; the writer is gone.
      - The netlists built before and after were equal, cell by cell.
+   * - M1
+     - The lock count had no room for the spread of Kvco/N. With every band's curve scaled by 0.7 about vpre the flag rose before 40 ppm in many cold starts and retargets at every corner, because 128 cycles were needed against LOCK_CYCLES = 112. The slow tail after acquisition sets that count.
+     - breaks the lock flag (D3) once the extracted ring moves Kvco
+     - The model bench reruns its cold starts and retargets in 1/8 steps with every band's Kvco at 0.7 and 1.3, and LOCK_CYCLES is 132 from the largest count those runs need (128, at slow with Kvco at 0.7). Re-choosing the pump and the filter's zero for a shorter tail comes with the compensated ring, and stands in signoff/pending (loop_retune) with lock_us at 7.75 µs at slow and 8.1 µs there with Kvco at 0.7.
+     - lock_flag_settled counts the scaled cases at every corner. The bench prints lock_us, the count needed and both margins at each scaling, and the project row phase_margin_kvco_spread holds the margins (48.4° at fast with Kvco at 0.7, pending with the compensated ring).
+   * - M2
+     - At slow the operating point left the pfd's up flop set, so the settling run opened with a long pump pulse and its model comparison read 52%.
+     - degrades the stand-in run; a hazard for any loop closing without a search
+     - The pfd's flops are held reset while its new ``en`` port (the pump enable) is low. The cause of the long pulse was that flop, set again by the clearing pulse and released into the pump with it.
+     - Project row pfd_start_error: the pfd_start bench raises ``en`` on a falling reference edge from the operating point at every corner and compares the first pulse pair with the phase error (within 0.11 ns). The settling run's model comparison reads 3.0, 2.6 and 3.3% at tt, slow and fast.
+   * - M3
+     - The divider miscounted 9 of 61 periods at 1.3 GHz at slow where p changed.
+     - degrades (a miscount in BOOST near the top of band 15 at slow)
+     - The divider counted right. At slow its output lags the clock edge that makes it by 763 to 771 ps against a 769 ps period, so the check, which counted clock edges between output edges, moved one edge into the neighbouring period. The check now takes each output period over the clock period.
+     - Project rows divider_count (0 miscounts at 1.3 GHz with p changing) and divider_headroom (at least 10% above the ring's top, band 15 at 1.2 V, measured in the same bench) at every corner.
+   * - M4
+     - The ring gives 96.7% of the jitter at slow, with L(1 MHz) of −89.0 dBc/Hz against its −91 dBc/Hz budget.
+     - degrades jitter_integer margin
+     - The compensated ring spends up to 8 mW on its noise. It is not built yet.
+     - Model bench's jitter estimate at slow with each source's share; vco_phase_noise stays in signoff/pending until it is met.
+   * - M5
+     - CI ran two benches at a time whatever the machine, so eight cores took as long as two.
+     - degrades the cost of every change
+     - CI runs as many benches at once as ``nproc`` gives, and its total CPU time is held under 140 minutes.
+     - ``.ci/run`` prints its wall time, its total CPU time and the cores it ran on.
+   * - N1
+     - The lock count is part of the lock time. At slow a cold start to 24.0 spends 0.4 µs in bias, up to 3.5 µs searching and 1.0 µs acquiring before the count, so raising the count for Kvco at 0.7 nearly uses the 8 µs.
+     - blocks lock_time at slow
+     - Band 13 at the preset must reach 970 MHz at slow, so the search takes at most 14 frames, and the re-tuned loop must need under 100 cycles at Kvco ×0.7, both with the compensated ring. Until then LOCK_CYCLES is 132 and lock_us at slow is 7.75 µs (bias 0.4, search 3.28, acquisition 0.8, count 3.28).
+     - Model bench at every corner: lock_time, the count needed at each scaling, lock_us at each scaling, and boosted_room_mv, the room between vctrl at the end of every doubled pulse and the pump's doubled compliance measured in the same run (project row boosted_compliance).
+   * - N2
+     - If ``en`` rose just after a rising reference edge, the released ref flop would miss that edge and a late divided edge would set dn, a first pulse of the wrong sign about 22 ns wide.
+     - would break the first correction after M2
+     - ``en`` rises on a falling reference edge, as the sequencer drives it. A copy of the pfd_start bench with ``en`` 0.5 ns after a rising edge gave the 23 ns pulse of the wrong sign, which the row catches.
+     - pfd_start bench at every corner.
+   * - N3
+     - A pfd held in reset reads as inside the window, so the lock detector would count the search's cycles as inside.
+     - none
+     - Does not hold: the lock detector's enable is the pump enable, which clears both counts while it is low. The held pfd's window flags keep their old state, and the sequencer now takes no boost on the edge that enables the pump, so that stale level is never used either.
+     - Logic bench: the recovery and lock-flag cases, and no boost on the enabling edge.
+   * - N4
+     - The extraction adds capacitance that the bank does not switch, which compresses the steps and costs current.
+     - blocks range (extracted) or power
+     - The bank and the devices are sized against the extracted fixed capacitance before the noise sizing, with the drawn ring.
+     - vco bench and the drawn ring's own configuration on the extraction at every corner (with the drawn ring).
+   * - N5
+     - The whole transistor loop run at tt takes 27 CPU minutes, so CI could not reach 30 minutes on any number of cores.
+     - none for CI
+     - Does not hold for CI, which runs the two stand-in runs. It holds for ``make lock``, whose whole run is timed by a 0.1 µs slice first.
+     - Loop bench prints its projected CPU time before the whole run.
