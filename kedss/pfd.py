@@ -37,11 +37,10 @@ def first_pulses(time, traces, level):
     """The first up and dn pulses after en rises, against the phase error applied at the pfd's inputs, and the
     pair after them.
 
-    traces holds ref, fb, en, up and dn. pulse is the up width less the dn width, error is pulse less the applied
-    error (the fb edge nearest the first ref edge after en, less that ref edge), next_error is the same for the second pair,
-    and
-    held counts the up and dn edges seen while en was low, with a pulse still high when en rises. Such a pulse
-    is taken to begin as en rises."""
+    traces holds ref, fb, en, up and dn. pulse is the up width less the dn width, error is pulse less the
+    applied error (the fb edge nearest the first ref edge after en, less that ref edge), next_error is the same
+    for the second pair, and held counts the up and dn edges seen while en was low, with a pulse still high when
+    en rises. Such a pulse is taken to begin as en rises."""
     missing = [name for name in ("ref", "fb", "en", "up", "dn") if name not in traces]
     if missing:
         raise MeasureError(f"no {', '.join(missing)} trace")
