@@ -80,9 +80,9 @@ The two commands below do all the set-up that the project needs on a machine wit
 | command | what it does |
 |---|---|
 | `make lock` | the main job: builds the netlists and the cosimulated logic, then runs the whole loop on transistors at the typical corner (bench `loop` with `KEDSS_LOOP_RUN=transistor`, about 45 CPU minutes), prints its figures with the model's agreement over the whole run, and writes the lock transient with the model overlaid to `doc/plots/lock_tt.png` |
-| `make check` | the tests: builds everything, runs the project's tests (`pytest`), then `signoff run signoff/kedss.toml` whole, and prints `signoff/pending`. `.ci/run` calls it |
+| `make check` | the tests: builds everything, runs the project's tests (`pytest`), then `signoff run signoff/kedss.toml` whole with as many benches at once as `nproc` gives, and prints `signoff/pending`. `.ci/run` calls it and prints its wall time, its total CPU time and the cores it ran on |
 
-One bench at one corner runs with `signoff sim signoff/kedss.toml BENCH --corner tt` (benches: vco, outbuf, divider, pfd, pump, filter, tvc, bias, search, drift, loop, model, loop_fractional, logic). `make settling` runs the loop bench's stand-in runs at tt, as CI does, and plots the settling run; `make lock-corners` runs the whole loop on transistors at slow and fast; `make model-cases` runs the model bench at every corner with the jitter estimate everywhere, writes the logic bench's corner tables to `tests/cases/` and the phase noise plot; `make crossings` runs each block's shortest bench at four corners beyond sign-off's three.
+One bench at one corner runs with `signoff sim signoff/kedss.toml BENCH --corner tt` (benches: vco, outbuf, divider, pfd, pfd_start, pump, filter, tvc, bias, search, drift, loop, model, loop_fractional, logic). `make settling` runs the loop bench's stand-in runs at tt, as CI does, and plots the settling run; `make lock-corners` runs the whole loop on transistors at slow and fast; `make model-cases` runs the model bench at every corner with the jitter estimate everywhere, writes the logic bench's corner tables to `tests/cases/` and the phase noise plot; `make crossings` runs each block's shortest bench at four corners beyond sign-off's three.
 
 ## Tools
 
