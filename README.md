@@ -13,13 +13,13 @@ ref_in ─ clkbuf_4 ─┬─────────────► pfd ─ up/
                           bias ─► pump, tvc, vpre
 ```
 
-The analog blocks are xschem schematics in `xschem/`, one leaf cell each, with the reason for each size beside its device, joined with a kit reference buffer and kit buffers at every logic signal in the hand-written core netlist `core/kedss_core.spice` (604 MOSFETs with the kit cells' own). The logic is synthesisable SystemVerilog in `rtl/`, cosimulated in ngspice through d_cosim on Icarus Verilog. The loop model `kedss/model.py` is a sampled, event-to-event model of the loop and its logic, with its parameters measured at each corner.
+The analog blocks are xschem schematics in `xschem/`, one leaf cell each, with the reason for each size beside its device, joined with a kit reference buffer and kit buffers at every logic signal in the hand-written core netlist `core/kedss_core.spice` (608 MOSFETs with the kit cells' own). The logic is synthesisable SystemVerilog in `rtl/`, cosimulated in ngspice through d_cosim on Icarus Verilog. The loop model `kedss/model.py` is a sampled, event-to-event model of the loop and its logic, with its parameters measured at each corner.
 
 ## Results
 
-Every figure below is from the transistor schematics with estimated wire loads and the kit cells from their extracted layout (view: schematic); no block is drawn yet, so none is from an extracted layout. "CI" is `.ci/run` in a clean clone of commit d6a41ca with an empty HOME, held to two cores (`taskset -c 0,1`, `JOBS=2`): it took 3895 s (64.9 minutes), of which the sign-off's spec check took 3474 s and its two faults 382 s, and ended `SIGNOFF OPEN` with exit 0, every failing row on `signoff/pending`. The commits after d6a41ca change documents and the pending list's text, and fold two equal constants of `kedss/corebench.py` into one (both 1.056, so no figure moves). Model figures are the loop model's (`kedss/model.py`) on parameters that its bench measured at the same corner in the same run; jitter figures are estimates from `.noise` and the ring's impulse sensitivity (`doc/jitter.rst`).
+Every figure below is from the transistor schematics with estimated wire loads and the kit cells from their extracted layout (view: schematic); no block is drawn yet, so none is from an extracted layout. "CI" is `.ci/run` in a clean clone of commit 2ac5250 with an empty HOME on eight cores (eight benches at once): it took 604 s of wall time and 2841 s of CPU time (47 minutes) in all, of which the sign-off's spec check took 462 s of wall time and its two faults 127 s, and ended `SIGNOFF OPEN` with exit 0, every failing row on `signoff/pending`. The commits after 2ac5250 change documents only. Model figures are the loop model's (`kedss/model.py`) on parameters that its bench measured at the same corner in the same run; jitter figures are estimates from `.noise` and the ring's impulse sensitivity (`doc/jitter.rst`).
 
-The whole loop on transistors takes about 41 CPU minutes a corner with its preparation, over the 30 minutes a corner that the specification allows it, so CI judges the lock rows on the specification's two stand-in runs: a settling run with the oscillator and divider behavioural, fitted to their transistor runs at the corner, and ten reference cycles on transistors alone from lock (`doc/loop.rst`).
+The whole loop on transistors took about 41 CPU minutes a corner with its preparation on an earlier machine, over the 30 minutes a corner that the specification allows it, so CI judges the lock rows on the specification's two stand-in runs: a settling run with the oscillator and divider behavioural, fitted to their transistor runs at the corner, and ten reference cycles on transistors alone from lock (`doc/loop.rst`).
 
 | row | limit | tt | slow | fast | run and view |
 |---|---|---|---|---|---|
@@ -30,30 +30,36 @@ The whole loop on transistors takes about 41 CPU minutes a corner with its prepa
 | the same: smallest decision margin | | 4.13 mV | 1.28 mV | 5.39 mV | CI, tvc bench |
 | search_band: room around 960 MHz in the band the transistor search chooses (search.band_margin_pct) | at least 1% | 8.59 (band 10) | 4.72 (band 15) | 9.46 (band 5) | CI, search bench |
 | search_band_lowest (project): bands above the lowest that runs 0.5% above the target | 0 | 0 | 0 | 0 | CI, search bench |
-| search_decision_point (project): the converter's decision point in the core (search.decision_pct) | within ±0.5% | −0.15 | −0.19 | +0.01 | CI, search bench |
-| lock_time: worst over 776 cold starts and retargets (model.lock_us) | at most 8 µs | 6.38 | 7.63 | 5.35 | CI, model |
+| search_decision_point (project): the converter's decision point in the core (search.decision_pct) | within ±0.5% | −0.17 | −0.19 | +0.22 | CI, search bench |
+| lock_time: worst over 776 cold starts and retargets (model.lock_us) | at most 8 µs | 6.88 | 7.75 | 5.63 | CI, model |
+| the same at slow: bias, search, acquisition, count | | | 0.40, 3.28, 0.80, 3.28 | | CI, model |
+| the same in 1/8 steps with every band's Kvco at ×0.7 / ×1.3 (printed beside the row) | | 6.85 / 6.65 | 8.13 / 7.53 | 5.63 / 5.43 | CI, model |
+| cycles the lock flag needs at nominal, ×0.7, ×1.3, against LOCK_CYCLES = 132 | | 67, 125, 75 | 102, 128, 99 | 63, 110, 53 | CI, model |
 | phase_margin_normal (model.pm_normal_deg) | at least 50° | 62.2 | 61.0 | 60.1 | CI, model |
-| phase_margin_boost (model.pm_boost_deg) | at least 50° | 61.8 | 61.9 | 61.8 | CI, model |
-| lock_flag_settled (project): cases whose lock flag rose before 40 ppm | 0 | 0 | 0 | 0 | CI, model |
+| phase_margin_boost (model.pm_boost_deg) | at least 50° | 61.8 | 61.9 | 61.7 | CI, model |
+| phase_margin_kvco_spread (project): both margins with every band's Kvco at ×0.7 and ×1.3 (model.pm_spread_deg) | at least 50° | 53.0 | 55.8 | 48.4 (missed, pending) | CI, model |
+| boosted_compliance (project): vctrl after every doubled pulse to the pump's doubled compliance (model.boosted_room_mv) | at least 0 mV | 94.6 | 118.3 | 126.2 | CI, model and pump DC run in the same bench |
+| lock_flag_settled (project): cases whose lock flag rose before 40 ppm, with the Kvco ×0.7 and ×1.3 cases | 0 | 0 | 0 | 0 | CI, model |
 | spread_depth (model.spread_depth_pct) | 0.45 to 0.55% | 0.502 | 0.502 | 0.501 | CI, model |
-| jitter_integer, 10 kHz to 20 MHz (model.jitter_integer_ps) | at most 15 ps rms at slow | 10.4 | 13.3 | 8.4 | CI at slow; tt and fast from `make model-cases` on 6d5ce21; estimate |
-| the same: the ring's share of the variance, ring L(1 MHz) at 960 MHz | | 96%, −89.5 dBc/Hz | 97%, −89.0 dBc/Hz | 97%, −90.6 dBc/Hz | as above; estimate |
+| jitter_integer, 10 kHz to 20 MHz (model.jitter_integer_ps) | at most 15 ps rms at slow | 10.4 | 13.28 | 8.4 | CI at slow; tt and fast from `make model-cases` on 6d5ce21; estimate |
+| the same: the ring's share of the variance, ring L(1 MHz) at 960 MHz | | 96%, −89.5 dBc/Hz | 96.6%, −89.0 dBc/Hz | 97%, −90.6 dBc/Hz | as above; estimate |
 | jitter_fractional, stretch (model.jitter_fractional_ps) | at most 50 ps rms | 45.7 | 32.5 | 54.1 (missed) | CI at slow; tt and fast from `make model-cases` on 6d5ce21; estimate |
-| reference_spur (pump.spur_dbc) | at most −35 dBc | −71.0 | −67.0 | −76.9 | CI, pump bench |
-| pump_static_charge (project): charge at zero phase error (pump.charge_max_fc) | within ±2 fC | 0.52 | 1.02 | −0.49 | CI, pump bench |
+| reference_spur (pump.spur_dbc) | at most −35 dBc | −71.2 | −67.3 | −76.7 | CI, pump bench |
+| pump_static_charge (project): charge at zero phase error (pump.charge_max_fc) | within ±2 fC | 0.31 | 0.74 | −0.60 | CI, pump bench |
 | preset_error (project): vctrl and C1 from vpre after the preset (filter.preset_error_mv) | at most 5 mV | 0.023 | 0.058 | 0.001 | CI, filter bench |
 | power at 960 MHz, fractional, core on transistors plus logic (loop_fractional.power_mw) | at most 22 mW at tt | 4.41 (core 3.83, logic 0.58) | | | CI, loop_fractional bench |
-| lock_frequency(_typical): settling run, last 0.5 µs of 2 µs (loop.frequency_error_ppm) | at most 40 ppm | 12.8 | 0.20 | 0.32 | CI, loop bench, settling run |
-| lock_phase(_typical): window less the largest phase error (loop.window_margin_ns) | at least 0 ns | 2.86 | 3.54 | 2.03 | CI, loop bench, settling run |
-| ten cycles on transistors from lock: cycles a divided period, phase at edges 1 and 11 | 24, falling | 24, 1.50 → −0.20 ns | 24, 1.50 → −0.02 ns | 24, 1.51 → −0.30 ns | CI, loop bench |
-| model_agreement: model against the ten cycles (loop.model_error_pct) | at most 20% | 1.9 | 3.8 | 2.5 | CI, loop bench and model |
-| the same against the settling run (loop.settling_model_error_pct) | | 2.1 | 52.3 (start differs, pending) | 2.5 | CI, loop bench and model |
+| lock_frequency(_typical): settling run, last 0.5 µs of 2 µs (loop.frequency_error_ppm) | at most 40 ppm | 3.40 | 24.6 | 6.85 | CI, loop bench, settling run |
+| lock_phase(_typical): window less the largest phase error (loop.window_margin_ns) | at least 0 ns | 2.86 | 3.49 | 2.03 | CI, loop bench, settling run |
+| ten cycles on transistors from lock: cycles a divided period, phase at edges 1 and 11 | 24, falling | 24, 1.50 → −0.11 ns | 24, 1.51 → +0.08 ns | 24, 1.51 → −0.25 ns | CI, loop bench |
+| model_agreement: model against the ten cycles (loop.model_error_pct) | at most 20% | 1.6 | 1.9 | 2.8 | CI, loop bench and model |
+| the same against the settling run (loop.settling_model_error_pct), started with the pfd held clear | | 3.0 | 2.6 | 3.3 | CI, loop bench and model |
+| pfd_start_error (project): first pulse pair after en rises on a falling reference edge, less the phase error (pfd_start.start_error_ns) | within ±0.2 ns | 0.050 | 0.102 | 0.012 | CI, pfd_start bench |
 | whole run on transistors, 2 µs: frequency error, window margin, model agreement | | 15.7 ppm, 2.91 ns, 3.8% | | | `make lock` on 4c9f94e |
-| logic_failures, logic_cases, logic_reset (logic bench, cocotb and Icarus) | 0, at least 8, 0 | 0, 95, 0 | | | CI, logic bench (no corner) |
+| logic_failures, logic_cases, logic_reset (logic bench, cocotb and Icarus) | 0, at least 8, 0 | 0, 97, 0 | | | CI, logic bench (no corner) |
 | held_band_drift (drift.margin_mv) | at least 0 mV | −100 (missed) | −100 (missed) | −100 (missed) | CI, drift bench; pending, comes with the compensated ring |
 | setup_slack, hold_slack, route_violations | | not built | | | pending: the logic through the OpenROAD flow |
 
-The faults: `tests/faults/mash_stale_accumulator.patch` (the MASH's second stage fed the first accumulator's old value) makes the logic bench fail 5 of 95 cases, and `tests/faults/filter_zero_resistor_half.patch` (the filter's zero resistor drawn at half its length) raises `jitter_integer` at slow from 13.3 to 18.3 ps (runs of patched copies of 8995ccd); in CI's run the sign-off found both caught.
+The faults: in CI's run `tests/faults/mash_stale_accumulator.patch` (the MASH's second stage fed the first accumulator's old value) made the logic bench fail 5 of 97 cases, and `tests/faults/filter_zero_resistor_half.patch` (the filter's zero resistor drawn at half its length) raised `jitter_integer` at slow from 13.28 to 18.30 ps; the sign-off found both caught.
 
 | block figure | plan | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -65,11 +71,12 @@ The faults: `tests/faults/mash_stale_accumulator.patch` (the MASH's second stage
 | R, C1, C2 fitted to the filter's admittance | | 24.8 kΩ, 16.5 pF, 0.86 pF | 29.0 kΩ, 18.5 pF, 0.96 pF | 21.3 kΩ, 14.6 pF, 0.75 pF | CI, model bench |
 | loop unity gain, normal / doubled pump | about 1 MHz | 1.15 / 2.41 MHz | 0.76 / 1.99 MHz | 1.29 / 2.73 MHz | CI, model |
 | pfd window, late / early, in front of the kit buffers | 2.8 ns, 2.0 to 4.5 ns | 3.14 / 2.92 ns | 4.02 / 3.58 ns | 2.27 / 2.05 ns | CI, model bench |
-| pfd reset pulse | | 0.47 ns | 0.67 ns | 0.35 ns | CI, model bench |
+| pfd reset pulse | | 0.49 ns | 0.70 ns | 0.36 ns | CI, model bench |
 | TVC decision point (tvc testbench) | within 1% | −0.13% | −0.14% | +0.11% | CI, model bench |
 | bias settling | 0.3 µs | 0.110 µs | 0.123 µs | 0.095 µs | CI, model bench |
-| divider miscounts at 1.3 GHz, p = 0 to 15 and changing | 0 | 0 | 9 of 61 (pending) | 0 | divider bench: tt and fast while it was designed, slow on 64713d8 |
-| core MOSFETs, kit cells included | under 600 | 604 (pending) | | | CI, loop bench |
+| divider_count (project): miscounts at 1.3 GHz, p = 0 to 15 and changing (divider.count_errors) | 0 | 0 | 0 | 0 | CI, divider bench |
+| divider_headroom (project): highest clock counted right with p changing every cycle over the ring's top (divider.headroom_pct) | at least 10% | 84.9 (2624 over 1419 MHz) | 107.7 (2280 over 1098 MHz) | 71.1 (3020 over 1766 MHz) | CI, divider bench |
+| core MOSFETs, kit cells included | under 600 | 608 (pending) | | | CI, loop bench |
 
 The settling run at tt from CI is plotted in `doc/plots/settling_tt.png`, the whole transistor run at tt with the model's phase errors over it in `doc/plots/lock_tt.png` (`make lock` on 4c9f94e), the phase noise by source at slow in `doc/plots/phase_noise_slow.png` (`make model-cases` on 6d5ce21, estimate), and the oscillator's tuning curves in `doc/plots/vco_tuning.png`. Every row that is not met, and every part of the specification not built yet, is listed in `signoff/pending`, which CI prints.
 
