@@ -15,15 +15,15 @@ HIGH = 20e6
 OFFSET = 1e6
 GRID = 400
 
-# ring transients: kicks a cycle apart, each ring node at PHASES phases, CHECKED of them again at twice the charge
+# ring transients: kicks a cycle apart, each ring node at PHASES phases, and a second kicked copy of the ring
+# that takes every kick at the same instant with twice the charge
 RING_STEPS = 200
 PHASES = 12
-CHECKED = 3
 SETTLE_CYCLES = 4
 # a kick's amplitude disturbance is gone well within one stage delay, so the phase is read from three quarters
 # of a cycle after it
 SETTLED = 0.75
-# small against a ring node's charge swing: the kicks of twice the charge show the response is still linear
+# small against a ring node's charge swing: the copy kicked with twice the charge shows the response is still linear
 KICK = 1e-15
 KICK_STEPS = 2
 HARMONICS = 4
@@ -265,23 +265,17 @@ def divided_run(bench, band, vctrl, nominal=1 / TARGET):
     return period, time, values
 
 
-def kick_schedule(count, phases=PHASES, checked=CHECKED):
-    """(node, phase, size) of every kick in order: each node at `phases` phases, the nodes' grids offset from
-    one another, and `checked` of those points a node kicked again one cycle later at twice the charge."""
+def kick_schedule(count, phases=PHASES):
+    """(node, phase) of every kick in order: each node at `phases` phases, the nodes' grids offset from one
+    another."""
     total = count * phases
-    stride = phases // checked
-    kicks = []
-    for index in range(total):
-        kicks.append((index % count, index / total, 1.0))
-        if (index // count) % stride == 0:
-            kicks.append((index % count, index / total, 2.0))
-    return kicks
+    return [(index % count, index / total) for index in range(total)]
 
 
 def kick_times(schedule, period):
     """The start of every kick, one cycle apart at least, each at its phase of the nominal period."""
     times, cycle, last = [], SETTLE_CYCLES, None
-    for _, phase, _ in schedule:
+    for _, phase in schedule:
         if last is not None:
             cycle += 1 if phase >= last else 2
         times.append((cycle + phase) * period)
@@ -289,42 +283,46 @@ def kick_times(schedule, period):
     return times
 
 
-def kick_sources(nets, schedule, times, period, charge=KICK):
+def kick_sources(nets, schedule, times, period, charge=KICK, name="ikick"):
     """One current source a ring node, a triangle KICK_STEPS steps each side for every kick on it."""
     width = KICK_STEPS * period / RING_STEPS
+    peak = charge / width
     lines = []
     for index, net in enumerate(nets):
         points = ["0 0"]
-        for (node, _, size), time in zip(schedule, times):
+        for (node, _), time in zip(schedule, times):
             if node == index:
-                peak = size * charge / width
                 points += [f"{time:.6e} 0", f"{time + width:.6e} {peak:.6e}", f"{time + 2 * width:.6e} 0"]
-        lines.append(f"ikick{index} 0 {net} pwl({' '.join(points)})")
+        lines.append(f"{name}{index} 0 {net} pwl({' '.join(points)})")
     return lines
 
 
 def kick_run(bench, band, vctrl, nodes, period):
-    """One transient with two copies of the ring, every kick of the schedule on the first: the kicked and the
-    quiet waveforms of each ring node, the schedule and the kicks' centres."""
+    """One transient with three copies of the ring, every kick of the schedule on the first and the same kicks
+    with twice the charge on the second: the schedule, the kicks' centres, and the waveforms of each ring node
+    of the kicked, the doubled and the quiet copy."""
     schedule = kick_schedule(len(nodes))
     starts = kick_times(schedule, period)
     stop = starts[-1] + 2.5 * period
     step = period / RING_STEPS
-    kicked, quiet = ring_nets(bench, nodes, "xkicked"), ring_nets(bench, nodes, "xquiet")
-    lines = oscillator_lines(bench, band, vctrl, ["kicked", "quiet"], divider=False)
-    lines += kick_sources(kicked, schedule, starts, period)
+    copies = {copy: ring_nets(bench, nodes, f"x{copy}") for copy in ("kicked", "doubled", "quiet")}
+    lines = oscillator_lines(bench, band, vctrl, list(copies), divider=False)
+    lines += kick_sources(copies["kicked"], schedule, starts, period)
+    lines += kick_sources(copies["doubled"], schedule, starts, period, 2 * KICK, "idouble")
+    nets = [net for copy in copies.values() for net in copy]
     lines += [
-        f".ic v({kicked[0]})=0 v({quiet[0]})=0",
+        ".ic " + " ".join(f"v({copy[0]})=0" for copy in copies.values()),
         ".options method=trap",
         ".control",
         f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-        f"wrdata noise_kicks.txt {' '.join(f'v({net})' for net in kicked + quiet)}",
+        f"wrdata noise_kicks.txt {' '.join(f'v({net})' for net in nets)}",
         ".endc",
     ]
     bench.simulate("noise_kicks", lines)
-    time, values = read_wrdata(bench.folder / "noise_kicks.txt", kicked + quiet)
+    time, values = read_wrdata(bench.folder / "noise_kicks.txt", nets)
     centres = np.asarray(starts) + KICK_STEPS * period / RING_STEPS
-    return schedule, centres, time, [values[net] for net in kicked], [values[net] for net in quiet]
+    waves = {copy: [values[net] for net in copy_nets] for copy, copy_nets in copies.items()}
+    return schedule, centres, time, waves["kicked"], waves["doubled"], waves["quiet"]
 
 
 # impulse sensitivity
@@ -393,27 +391,19 @@ def fourier(phase, value, harmonics=HARMONICS):
     return lambda points: basis(points) @ coefficients
 
 
-def sensitivities(schedule, steps, phases, charge=KICK):
-    """The impulse sensitivity of each node (lead in s per C of charge into it, against phase) from the kicks of
-    the first size, and how far each kick of twice the charge is from the one a cycle before it, moved along the
-    fitted function to its own phase: the rms difference as a share of the function's rms (%)."""
-    sizes = np.array([size for _, _, size in schedule])
-    which = np.array([node for node, _, _ in schedule])
-    per_charge = np.asarray(steps) / (sizes * charge)
-    functions, misses, spread = [], [], []
-    for node in sorted(set(which.tolist())):
-        single = (which == node) & (sizes == 1.0)
-        function = fourier(phases[single], per_charge[single])
-        functions.append(function)
-        spread += list(per_charge[single])
-        for index in np.nonzero((which == node) & (sizes != 1.0))[0]:
-            if index == 0 or which[index - 1] != node or sizes[index - 1] != 1.0:
-                raise MeasureError(f"kick {index} of twice the charge follows no kick of the first size")
-            shift = function([phases[index]])[0] - function([phases[index - 1]])[0]
-            misses.append(per_charge[index] - per_charge[index - 1] - shift)
-    if not misses:
-        raise MeasureError("no kick of the second size")
-    linearity = 100 * math.sqrt(np.mean(np.square(misses)) / np.mean(np.square(spread)))
+def sensitivities(schedule, steps, doubled, phases, charge=KICK):
+    """The impulse sensitivity of each node (lead in s per C of charge into it, against phase) from the copy
+    kicked with `charge`, and how far the copy kicked at the same instants with twice the charge is from it,
+    kick by kick: the rms difference per unit charge as a share of the sensitivity's rms (%)."""
+    steps, doubled, phases = (np.asarray(values, float) for values in (steps, doubled, phases))
+    if not steps.shape == doubled.shape == phases.shape == (len(schedule),):
+        raise MeasureError(f"{len(schedule)} kicks, but {steps.size} and {doubled.size} phase steps and "
+                           f"{phases.size} phases")
+    which = np.array([node for node, _ in schedule])
+    per_charge = steps / charge
+    functions = [fourier(phases[which == node], per_charge[which == node]) for node in sorted(set(which.tolist()))]
+    misses = doubled / (2 * charge) - per_charge
+    linearity = 100 * math.sqrt(np.mean(np.square(misses)) / np.mean(np.square(per_charge)))
     return functions, linearity
 
 
@@ -848,15 +838,15 @@ def estimate(bench, parameters, band, vctrl, divide=24):
     # ring: period and divided edge, then the kicks
     nodes = ring_nodes(bench.found)
     period, divided_time, divided_values = divided_run(bench, band, vctrl)
-    schedule, centres, time, kicked, quiet = kick_run(bench, band, vctrl, nodes, period)
+    schedule, centres, time, kicked, doubled, quiet = kick_run(bench, band, vctrl, nodes, period)
     rises = crossings(time, quiet[0], level, "rise")
     if rises.size < len(centres) // 2:
         raise MeasureError(f"the quiet ring gave {rises.size} rising edges")
     ring_period = float(np.polyfit(np.arange(rises.size - 1), rises[1:], 1)[0])
-    marks, leads = paired_crossings(time, kicked, quiet, level, ring_period)
-    steps = phase_steps(marks, leads, centres, ring_period, rises[1])
+    steps = [phase_steps(*paired_crossings(time, copy, quiet, level, ring_period), centres, ring_period, rises[1])
+             for copy in (kicked, doubled)]
     own = crossings(time, kicked[0], level, "rise")
-    functions, linearity = sensitivities(schedule, steps, kick_phases(centres, own, ring_period))
+    functions, linearity = sensitivities(schedule, *steps, kick_phases(centres, own, ring_period))
     if linearity > LINEARITY_LIMIT:
         raise MeasureError(f"kicks of two sizes give sensitivities {linearity:.1f}% apart")
 

@@ -78,37 +78,51 @@ def test_kick_phases_from_the_last_rising_edge():
         noise.kick_phases(np.array([0.5e-9]), rises, 1e-9)
 
 
-def test_schedule_pairs_each_check_with_the_kick_before_it():
+def test_schedule_covers_each_node_at_every_phase_a_cycle_apart():
     schedule = noise.kick_schedule(3)
-    assert 20 <= len(schedule) <= 50
+    assert len(schedule) == 3 * noise.PHASES
+    for node in range(3):
+        phases = sorted(phase for which, phase in schedule if which == node)
+        assert len(phases) == noise.PHASES
+        assert np.diff(phases) == pytest.approx(np.full(noise.PHASES - 1, 1 / noise.PHASES))
     times = noise.kick_times(schedule, 1e-9)
-    for index, (node, phase, size) in enumerate(schedule):
-        if size != 1.0:
-            assert schedule[index - 1][:2] == (node, phase)
-            assert times[index] - times[index - 1] == pytest.approx(1e-9)
     assert min(np.diff(times)) >= 1e-9 * (1 - 1e-9)
 
 
-def sampled(schedule, function, bend=0.0):
-    phases = np.array([phase for _, phase, _ in schedule])
-    sizes = np.array([size for _, _, size in schedule])
-    charge = sizes * noise.KICK
+def sampled(schedule, function, charge, bend=0.0):
+    phases = np.array([phase for _, phase in schedule])
     return phases, function(phases) * charge + bend * charge ** 2
 
 
 def test_sensitivity_of_a_known_shape_and_its_linearity():
     schedule = noise.kick_schedule(3)
     shape = lambda phase: 2e3 * np.sin(2 * np.pi * phase) + 5e2 * np.cos(4 * np.pi * phase)
-    phases, steps = sampled(schedule, shape)
-    functions, linearity = noise.sensitivities(schedule, steps, phases)
+    phases, steps = sampled(schedule, shape, noise.KICK)
+    _, doubled = sampled(schedule, shape, 2 * noise.KICK)
+    functions, linearity = noise.sensitivities(schedule, steps, doubled, phases)
     grid = np.linspace(0, 1, 50)
     assert functions[1](grid) == pytest.approx(shape(grid), abs=1.0)
     assert linearity < 0.01
 
-    # a response that grows as the square of the charge shows up as a miss of the larger kicks
-    _, bent = sampled(schedule, shape, bend=2e17)
-    _, linearity = noise.sensitivities(schedule, bent, phases)
+    # a response that grows as the square of the charge shows up in the doubled copy
+    _, bent = sampled(schedule, shape, noise.KICK, bend=2e17)
+    _, bent_doubled = sampled(schedule, shape, 2 * noise.KICK, bend=2e17)
+    _, linearity = noise.sensitivities(schedule, bent, bent_doubled, phases)
     assert linearity > 5
+
+    # a doubled copy that moved by the single charge alone reads 50% apart, not 0 or 100%
+    _, linearity = noise.sensitivities(schedule, steps, steps, phases)
+    assert linearity == pytest.approx(50, rel=1e-6)
+
+
+def test_sensitivities_refuse_steps_that_do_not_match_the_schedule():
+    schedule = noise.kick_schedule(3)
+    phases = np.array([phase for _, phase in schedule])
+    steps = np.ones(len(schedule)) * 1e-12
+    with pytest.raises(MeasureError):
+        noise.sensitivities(schedule, steps[:-1], steps, phases)
+    with pytest.raises(MeasureError):
+        noise.sensitivities(schedule, steps, steps, phases[:-1])
 
 
 # device noise and its densities
