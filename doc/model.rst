@@ -214,7 +214,8 @@ A case is a cold start to one of the 385 targets from 18.0 to 24.0 in 1/64 steps
 −1%. The worst lock is a cold start at slow in which the search, with the decision point moved 1% late,
 passes band 14 (0.7% above the target at vpre) and steps through every band to band 15: bias 0.4 µs, search
 to 3.88 µs, the last cycle outside the window at 4.85 µs and settling at 6.58 µs. The lock flag rises at
-7.63 µs, after LOCK_CYCLES (112) cycles inside the window, so at every corner the lock time is the flag's.
+7.63 µs, after LOCK_CYCLES (112 in that run) cycles inside the window, so at every corner the lock time is the flag's.
+LOCK_CYCLES is 132 since the Kvco spread runs, and the README gives CI's figures with it (7.75 µs at slow).
 The case that needs the most cycles before the flag may rise, so that it never rises before 40 ppm, is a cold
 start to 20.516 at slow with the decision point 1% early (102, against the 112 counted). Settling, 2.78 µs
 at every corner as the worst over cases, is the tail of the loop near its zero (R·C1 is 0.41 µs at tt), and 40 ppm is a drift of 1 ps a reference period. The band that set each
