@@ -19,7 +19,8 @@ GRID = 400
 # that takes every kick at the same instant with twice the charge
 RING_STEPS = 200
 PHASES = 12
-SETTLE_CYCLES = 4
+# a threshold reference needs up to 15 ns to start, so the kicks begin after it
+SETTLE_CYCLES = 16
 # a kick's amplitude disturbance is gone well within one stage delay, so the phase is read from three quarters
 # of a cycle after it
 SETTLED = 0.75
@@ -28,6 +29,10 @@ KICK = 1e-15
 KICK_STEPS = 2
 HARMONICS = 4
 LINEARITY_LIMIT = 10.0
+# kicks laid out on another period slide along the ring's cycle, and a fit over part of a cycle overshoots
+# where it has no kick
+PERIOD_MATCH = 2e-3
+PHASE_GAP = 0.25
 
 # divided clock and reference edges
 EDGE_STEPS = 100
@@ -325,6 +330,13 @@ def kick_run(bench, band, vctrl, nodes, period):
     return schedule, centres, time, waves["kicked"], waves["doubled"], waves["quiet"]
 
 
+def kick_period(scheduled, measured):
+    """The period to lay the kicks out again on, or None when the ring's own is within PERIOD_MATCH of it."""
+    if not measured > 0:
+        raise MeasureError(f"the kicked ring's period reads {measured}")
+    return None if abs(measured / scheduled - 1) <= PERIOD_MATCH else measured
+
+
 # impulse sensitivity
 
 def paired_crossings(time, kicked, quiet, level, period):
@@ -400,6 +412,11 @@ def sensitivities(schedule, steps, doubled, phases, charge=KICK):
         raise MeasureError(f"{len(schedule)} kicks, but {steps.size} and {doubled.size} phase steps and "
                            f"{phases.size} phases")
     which = np.array([node for node, _ in schedule])
+    for node in sorted(set(which.tolist())):
+        placed = np.sort(phases[which == node] % 1.0)
+        gap = float(np.max(np.diff(np.concatenate([placed, [placed[0] + 1.0]]))))
+        if gap > PHASE_GAP:
+            raise MeasureError(f"node {node}'s kicks leave {gap:.2f} of the cycle without a kick")
     per_charge = steps / charge
     functions = [fourier(phases[which == node], per_charge[which == node]) for node in sorted(set(which.tolist()))]
     misses = doubled / (2 * charge) - per_charge
@@ -838,11 +855,19 @@ def estimate(bench, parameters, band, vctrl, divide=24):
     # ring: period and divided edge, then the kicks
     nodes = ring_nodes(bench.found)
     period, divided_time, divided_values = divided_run(bench, band, vctrl)
-    schedule, centres, time, kicked, doubled, quiet = kick_run(bench, band, vctrl, nodes, period)
-    rises = crossings(time, quiet[0], level, "rise")
-    if rises.size < len(centres) // 2:
-        raise MeasureError(f"the quiet ring gave {rises.size} rising edges")
-    ring_period = float(np.polyfit(np.arange(rises.size - 1), rises[1:], 1)[0])
+    # the ring without the divider runs at its own period, so the kicks are laid out again on it
+    schedule_period = period
+    for _ in range(2):
+        schedule, centres, time, kicked, doubled, quiet = kick_run(bench, band, vctrl, nodes, schedule_period)
+        rises = crossings(time, quiet[0], level, "rise")
+        if rises.size < len(centres) // 2:
+            raise MeasureError(f"the quiet ring gave {rises.size} rising edges")
+        settled = rises[rises > centres[0] - schedule_period]
+        ring_period = float(np.polyfit(np.arange(settled.size), settled, 1)[0])
+        again = kick_period(schedule_period, ring_period)
+        if again is None:
+            break
+        schedule_period = again
     steps = [phase_steps(*paired_crossings(time, copy, quiet, level, ring_period), centres, ring_period, rises[1])
              for copy in (kicked, doubled)]
     own = crossings(time, kicked[0], level, "rise")

@@ -115,6 +115,27 @@ def test_sensitivity_of_a_known_shape_and_its_linearity():
     assert linearity == pytest.approx(50, rel=1e-6)
 
 
+def test_kicks_bunched_in_half_a_cycle_fail():
+    # a ring slower than the kicks' grid slides every kick along its cycle, and a fit over half a cycle
+    # overshoots tenfold in the other half
+    schedule = noise.kick_schedule(3)
+    shape = lambda phase: 1e3 * np.sin(2 * np.pi * phase)
+    phases = np.array([0.05 + 0.5 * (index // 3) / 12 for index in range(len(schedule))])
+    wobble = 1 + 0.05 * np.cos(7 * np.arange(len(schedule)))
+    steps = shape(phases) * noise.KICK * wobble
+    with pytest.raises(MeasureError):
+        noise.sensitivities(schedule, steps, 2 * steps, phases)
+
+
+def test_kick_period_follows_the_ring():
+    assert noise.kick_period(1.0e-9, 1.0e-9) is None
+    assert noise.kick_period(1.0e-9, 1.0005e-9) is None
+    assert noise.kick_period(1.025e-9, 1.036e-9) == pytest.approx(1.036e-9)
+    assert noise.kick_period(1.036e-9, 1.025e-9) == pytest.approx(1.025e-9)
+    with pytest.raises(MeasureError):
+        noise.kick_period(1.0e-9, 0.0)
+
+
 def test_sensitivities_refuse_steps_that_do_not_match_the_schedule():
     schedule = noise.kick_schedule(3)
     phases = np.array([phase for _, phase in schedule])
