@@ -160,7 +160,7 @@ The plan was reviewed before design by reviewers who had no part in it and were 
    * - M4
      - The ring gives 96.7% of the jitter at slow, with L(1 MHz) of −89.0 dBc/Hz against its −91 dBc/Hz budget.
      - degrades jitter_integer margin
-     - The compensated ring spends up to 8 mW on its noise. It is not built yet: a first compensated trial on the schematic read −58.5 dBc/Hz at slow, set by its threshold reference, and was not adopted (vco failure notes).
+     - The compensated ring spends up to 8 mW on its noise. It is not built yet: a first compensated trial on the schematic read −85.6 dBc/Hz at slow, set by its threshold reference, and was not adopted (vco failure notes).
      - Model bench's jitter estimate at slow with each source's share; vco_phase_noise stays in signoff/pending until it is met.
    * - M5
      - CI ran two benches at a time whatever the machine, so eight cores took as long as two.

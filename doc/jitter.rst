@@ -53,11 +53,13 @@ Each node is kicked at 12 phases and a Fourier series of four harmonics is fitte
 A third copy of the ring takes every kick at the same instant with twice the charge. The difference of its
 steps per unit charge from the first copy's, kick by kick, is printed as ``isf_linearity_pct`` (rms, as a
 share of the sensitivity's rms) and stops the estimate above 10%. The kicks are 1 fC and 2 fC, 36 of each.
-An earlier check kicked three points of each node again one cycle later and moved them along the fitted
-function to their partners' phase; the fit cannot follow the sensitivity at a node's own transition, so that
-check read 63 to 82% on a compensated ring whose same-instant check reads 2.7% (model bench at slow, a trial
-of that ring). On this ring at slow the same-instant check reads 1.1%, and the estimate moved from 13.28 to
-13.35 ps (model bench at slow on 8f415e9 with the change).
+The kicks start 16 cycles after the ring's cold start, and they are laid out again on the kicked ring's
+own period wherever it differs by more than 0.2% from the period with the divider, because kicks laid out on
+another period slide along the cycle. Each node's kicks must leave no gap over a quarter of its cycle, or the
+estimate stops. An earlier check kicked three points of each node again one cycle later and moved them along
+the fitted function to their partners' phase; the fit cannot follow the sensitivity at a node's own
+transition, so that check read 63 to 82% on a compensated trial ring. On this ring at slow the estimate moved
+from 13.28 to 13.36 ps with both changes (model bench at slow).
 
 The ring's nodes are not named in the code. They are the shortest loop from the oscillator's ``out`` port
 back to itself in which each step goes from a MOSFET's gate to a node on its channel, never through a

@@ -75,7 +75,8 @@ Compensated ring, first schematic trial
 ---------------------------------------
 
 A compensated ring was designed on the schematic and is not yet the project's
-vco, because its jitter estimate (below) is far over budget. It had no
+vco: its phase noise is worse than the present ring's (below), it misses the
+drift, pushing and step budgets, and the loop is not re-tuned around it. It had no
 resistor from vdd: a threshold reference (Mvgs 80/1 um across Rref, res_high_po
 of about 8.4 kohm, 76 uA at tt, Cref 0.8 pF, a start-up released by the
 reference's own node va) gave the offset current through a 1.6 times copy
@@ -233,23 +234,38 @@ sizes read 82% apart with 1 fC kicks (model bench at slow on the trial) and
 63% with 3 fC kicks, so the bench stopped before its jitter estimate. The fit
 cannot follow the sensitivity at a node's own transition. A third copy of the
 ring now takes every kick at the same instant with twice the charge, and on
-the trial the check reads 2.7% (model bench at slow, trial merged with
-42e155c), against 1.1% on the project's ring.
+the trial the check read 2.7% (model bench at slow, the trial with 42e155c),
+against 1.1% on the project's ring.
+
+Kicks bunched in half a cycle
+-----------------------------
+
+With that check passing, the trial's estimate at slow read L(1 MHz) of
+−58.5 dBc/Hz and jitter_integer of 289 ps. The kicks were laid out on the
+period of the ring with its divider, and started four cycles after a cold
+start. The trial's reference needs up to 15 ns to start and its ring runs
+apart from that period without the divider, so the kicks slid along the
+cycle and each node's twelve kicks fell within half of it. The four-harmonic
+fit overshot about twentyfold where it had no kick. The kicks now start after
+16 cycles, are laid out again on the kicked ring's own period where it differs
+by more than 0.2%, and every node's kicks must cover its cycle with no gap over
+a quarter (e057917). On the project's ring the estimate at slow moved from
+13.35 to 13.36 ps (model bench at slow with that change).
 
 Trial ring's phase noise set by its reference
 ---------------------------------------------
 
-With the check mended, the trial's estimate at slow read L(1 MHz) of
-−58.5 dBc/Hz at 965 MHz and jitter_integer of 287 ps, against −89.0 dBc/Hz
-and 13.3 ps on the project's ring (model bench at slow, pump unchanged). Of the
-ring's noise at 1 MHz, the threshold reference's Mvgs gave 33%, Moffset 17%,
-its pfet mirror (Mpv, Mpva) 14%, Rfilter 12%, and the starvers and Msum most
-of the rest, where on the project's ring the starver mirror (Mnref, Mref,
-Mcopy) gives 71%. The reference's noise moves every stage's current at once,
-and only Rfilter with the starver gates (a pole near 70 MHz) lies between
-them, so at 1 MHz it passes unfiltered. The next ring needs a reference whose
-current noise is far below the starver mirror's, or a filter on its output
-below 1 MHz, which the plan's fast bias settling rules out.
+With the kicks mended, the trial read L(1 MHz) of −85.6 dBc/Hz at 962 MHz at
+slow and jitter_integer of 13.14 ps with the pump unchanged (unity gain
+2.09 MHz, since its Kvco is 552 MHz/V at the lock), against −89.0 dBc/Hz on
+the project's ring (model bench at slow on the trial with e057917's kicks). Of
+the ring's noise at 1 MHz, the threshold reference's Mvgs gave 34%, Moffset
+18%, its pfet mirror (Mpv, Mpva) 15%, Rfilter 11%, and Msum and the starver
+mirror most of the rest, where on the project's ring the starver mirror
+(Mnref, Mref, Mcopy) gives 71%. The reference's noise moves every stage's
+current at once, and only Rfilter with the starver gates (a pole near 70 MHz)
+lies between them. With the pump scaled to the trial's Kvco the loop narrows
+again, so the ring must reach the plan's −91 dBc/Hz with a quieter reference.
 
 Loop on the trial ring
 ----------------------
