@@ -264,8 +264,18 @@ the ring's noise at 1 MHz, the threshold reference's Mvgs gave 34%, Moffset
 mirror most of the rest, where on the project's ring the starver mirror
 (Mnref, Mref, Mcopy) gives 71%. The reference's noise moves every stage's
 current at once, and only Rfilter with the starver gates (a pole near 70 MHz)
-lies between them. With the pump scaled to the trial's Kvco the loop narrows
-again, so the ring must reach the plan's −91 dBc/Hz with a quieter reference.
+lies between them. A hand estimate agrees: the reference's vr carries 12.4 nV/√Hz at 1 MHz at
+slow (Mvgs 10.3, of it 6.5 flicker; Mpva 4.8; Mpv 4.7), which through Moffset
+(1.34 mS) is 16.6 pA/√Hz, 6.6e-8 of the 253 µA in Msum, or −86.9 dBc/Hz for the
+reference alone against the bench's −87.3 dBc/Hz for the same devices. Rfilter
+drawn on res_high_po_0p69 (0.82 kohm at slow, the starver gates' pole near
+130 MHz) gave −86.0 dBc/Hz and 12.64 ps with the drift and pushing unchanged;
+Mvgs at 160/2 um with Moffset scaled to match stopped the model bench's curve
+run, and was not traced (model bench at slow on the trial). With the pump
+scaled to the trial's Kvco the loop narrows again, so the ring must reach the
+plan's −91 dBc/Hz with a reference about 10 dB quieter, for example with a
+filter below 1 MHz between vr and Moffset that a switch bypasses until vr has
+settled after en.
 
 Loop on the trial ring
 ----------------------

@@ -17,7 +17,7 @@ The analog blocks are xschem schematics in `xschem/`, one leaf cell each, with t
 
 ## Results
 
-Every figure below is from the transistor schematics with estimated wire loads and the kit cells from their extracted layout (view: schematic); no block is drawn yet, so none is from an extracted layout. "CI" is `.ci/run` in a clean clone of commit 2133a59 with an empty HOME on eight cores (eight benches at once): it took 528 s of wall time and 2691 s of CPU time (44 minutes) in all, of which the sign-off's spec check took 385 s of wall time and its two faults 129 s, and ended `SIGNOFF OPEN` with exit 0, every failing row on `signoff/pending`. An earlier clean-clone run of 2ac5250, before the jitter estimate's linearity check changed, gave the same figures but for jitter_integer (13.28 ps at slow). The commits after 2133a59 change documents only. Model figures are the loop model's (`kedss/model.py`) on parameters that its bench measured at the same corner in the same run; jitter figures are estimates from `.noise` and the ring's impulse sensitivity (`doc/jitter.rst`).
+Every figure below is from the transistor schematics with estimated wire loads and the kit cells from their extracted layout (view: schematic); no block is drawn yet, so none is from an extracted layout. "CI" is `.ci/run` in a clean clone of commit e057917 with an empty HOME on eight cores (eight benches at once): it took 584 s of wall time and 2795 s of CPU time (47 minutes) in all, of which the sign-off's spec check took 438 s of wall time and its two faults 131 s, and ended `SIGNOFF OPEN` with exit 0, every failing row on `signoff/pending`. Earlier clean-clone runs of 2ac5250 and 2133a59, before the jitter estimate's linearity check and kick layout changed, gave the same figures but for jitter_integer (13.28 and 13.35 ps at slow). The commits after e057917 change documents and the pending list's text only. Model figures are the loop model's (`kedss/model.py`) on parameters that its bench measured at the same corner in the same run; jitter figures are estimates from `.noise` and the ring's impulse sensitivity (`doc/jitter.rst`).
 
 The whole loop on transistors took about 41 CPU minutes a corner with its preparation on an earlier machine, over the 30 minutes a corner that the specification allows it, so CI judges the lock rows on the specification's two stand-in runs: a settling run with the oscillator and divider behavioural, fitted to their transistor runs at the corner, and ten reference cycles on transistors alone from lock (`doc/loop.rst`).
 
@@ -41,7 +41,7 @@ The whole loop on transistors took about 41 CPU minutes a corner with its prepar
 | boosted_compliance (project): vctrl after every doubled pulse to the pump's doubled compliance (model.boosted_room_mv) | at least 0 mV | 94.6 | 118.3 | 126.2 | CI, model and pump DC run in the same bench |
 | lock_flag_settled (project): cases whose lock flag rose before 40 ppm, with the Kvco ×0.7 and ×1.3 cases | 0 | 0 | 0 | 0 | CI, model |
 | spread_depth (model.spread_depth_pct) | 0.45 to 0.55% | 0.502 | 0.502 | 0.501 | CI, model |
-| jitter_integer, 10 kHz to 20 MHz (model.jitter_integer_ps) | at most 15 ps rms at slow | 10.4 | 13.35 | 8.4 | CI at slow; tt and fast from `make model-cases` on 6d5ce21; estimate |
+| jitter_integer, 10 kHz to 20 MHz (model.jitter_integer_ps) | at most 15 ps rms at slow | 10.4 | 13.36 | 8.4 | CI at slow; tt and fast from `make model-cases` on 6d5ce21; estimate |
 | the same: the ring's share of the variance, ring L(1 MHz) at 960 MHz | | 96%, −89.5 dBc/Hz | 96.6%, −89.0 dBc/Hz | 97%, −90.6 dBc/Hz | as above; estimate |
 | jitter_fractional, stretch (model.jitter_fractional_ps) | at most 50 ps rms | 45.7 | 32.5 | 54.1 (missed) | CI at slow; tt and fast from `make model-cases` on 6d5ce21; estimate |
 | reference_spur (pump.spur_dbc) | at most −35 dBc | −71.2 | −67.3 | −76.7 | CI, pump bench |
@@ -59,7 +59,7 @@ The whole loop on transistors took about 41 CPU minutes a corner with its prepar
 | held_band_drift (drift.margin_mv) | at least 0 mV | −100 (missed) | −100 (missed) | −100 (missed) | CI, drift bench; pending, comes with the compensated ring |
 | setup_slack, hold_slack, route_violations | | not built | | | pending: the logic through the OpenROAD flow |
 
-The faults: in CI's run `tests/faults/mash_stale_accumulator.patch` (the MASH's second stage fed the first accumulator's old value) made the logic bench fail 5 of 97 cases, and `tests/faults/filter_zero_resistor_half.patch` (the filter's zero resistor drawn at half its length) raised `jitter_integer` at slow from 13.35 to 18.40 ps; the sign-off found both caught.
+The faults: in CI's run `tests/faults/mash_stale_accumulator.patch` (the MASH's second stage fed the first accumulator's old value) made the logic bench fail 5 of 97 cases, and `tests/faults/filter_zero_resistor_half.patch` (the filter's zero resistor drawn at half its length) raised `jitter_integer` at slow from 13.36 to 18.42 ps; the sign-off found both caught.
 
 | block figure | plan | tt | slow | fast | run |
 |---|---|---|---|---|---|
