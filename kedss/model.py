@@ -855,7 +855,7 @@ SCALED_STEP = 1 / 8
 
 
 def scaled(parameters, factor):
-    """The corner's parameters with every band's curve made steeper by factor about its frequency at vpre."""
+    """The corner's parameters with every band's slope multiplied by factor about its frequency at vpre."""
     bands = {}
     for band, curve in parameters.bands.items():
         centre = curve(parameters.vpre)
@@ -873,11 +873,11 @@ def kvco_spread(parameters, constants, factors=KVCO_SCALES, step=SCALED_STEP):
     figures, cases, outcomes = {}, {}, []
     for factor in factors:
         label = scale_label(factor)
-        steeper = scaled(parameters, factor)
-        found = sweep(steeper, constants, targets(step))
+        curves = scaled(parameters, factor)
+        found = sweep(curves, constants, targets(step))
         worst = max(found, key=lambda outcome: outcome.lock_time)
         needed = max(found, key=lambda outcome: outcome.lock_cycles_needed)
-        (normal, _, normal_case), (boost, _, boost_case) = margins(steeper, found)
+        (normal, _, normal_case), (boost, _, boost_case) = margins(curves, found)
         figures.update({f"lock_us_{label}": worst.lock_time * 1e6 if worst.locked else HORIZON * 1e6,
                         f"lock_cycles_needed_{label}": needed.lock_cycles_needed,
                         f"flag_before_settling_{label}": sum(outcome.flag_before_settling for outcome in found),

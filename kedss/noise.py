@@ -412,13 +412,14 @@ def sensitivities(schedule, steps, doubled, phases, charge=KICK):
         raise MeasureError(f"{len(schedule)} kicks, but {steps.size} and {doubled.size} phase steps and "
                            f"{phases.size} phases")
     which = np.array([node for node, _ in schedule])
-    for node in sorted(set(which.tolist())):
+    nodes = sorted(set(which.tolist()))
+    for node in nodes:
         placed = np.sort(phases[which == node] % 1.0)
         gap = float(np.max(np.diff(np.concatenate([placed, [placed[0] + 1.0]]))))
         if gap > PHASE_GAP:
             raise MeasureError(f"node {node}'s kicks leave {gap:.2f} of the cycle without a kick")
     per_charge = steps / charge
-    functions = [fourier(phases[which == node], per_charge[which == node]) for node in sorted(set(which.tolist()))]
+    functions = [fourier(phases[which == node], per_charge[which == node]) for node in nodes]
     misses = doubled / (2 * charge) - per_charge
     linearity = 100 * math.sqrt(np.mean(np.square(misses)) / np.mean(np.square(per_charge)))
     return functions, linearity
