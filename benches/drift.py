@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """A band chosen at one end of the temperature and supply range, held while the die moves to the other end."""
 import sys
+from itertools import product
 from pathlib import Path
 
 import numpy as np
@@ -12,41 +13,107 @@ from kedss.corebench import SLOWEST_NEAR_TARGET, TARGET, CoreBench, checked, low
 from kedss.measure import MeasureError  # noqa: E402
 
 LOW, HIGH = 0.5, 1.2
+TEMPERATURES = (-40, 125)
+SUPPLIES = (1.71, 1.89)
 COLD = (-40, 1.89)
 HOT = (125, 1.71)
 VPRE = 0.967
-GRID = [0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3]
+# the ends of the curve, and the guesses that find vctrl between them: 0.02% of frequency is about 1 mV
+GRID = [0.4, 1.3]
+GUESSES = 4
+TOLERANCE = 2e-4
+
+# the lock point at its highest and lowest on the chosen band: the frequency at vpre that the converter fires
+# above, and the frequency held. 23.49 is searched at ratio 23 with the converter 1% early, and 23.5 with
+# 0.5% down-spread at ratio 24 with the converter 1% late
+REFERENCE = 40e6
+TVC_ERROR = 0.01
+SPREAD = 0.005
+LOCK_POINTS = {
+    "highest": (23 * REFERENCE * (1 - TVC_ERROR), 23.49 * REFERENCE),
+    "lowest": (24 * REFERENCE * (1 + TVC_ERROR), 23.5 * (1 - SPREAD) * REFERENCE),
+}
 
 
-def chosen_band(run, temperature, supply):
-    """The lowest band above the target at vpre, as the search picks it."""
+class Measured:
+    """The ring's frequencies, each (band, vctrl, temperature, supply) run once and kept for the other cases."""
+
+    def __init__(self, run):
+        self.run = run
+        self.known = {}
+
+    def frequencies(self, points, temperature, supply, slowest=None):
+        keys = [(band, volts, temperature, supply) for band, volts in points]
+        missing = list(dict.fromkeys(key for key in keys if key not in self.known))
+        if missing:
+            found = self.run.frequencies([key[:2] for key in missing], temperature, supply, slowest=slowest)
+            self.known.update(zip(missing, checked(found, len(missing))))
+        return [self.known[key] for key in keys]
+
+    def curve(self, band, temperature, supply):
+        """Every point of one band at one temperature and supply measured so far, by vctrl."""
+        return sorted((key[1], frequency) for key, frequency in self.known.items()
+                      if key[0] == band and key[2:] == (temperature, supply))
+
+
+def chosen_band(run, temperature, supply, threshold=TARGET):
+    """The lowest band above threshold at vpre, as the search picks it."""
     def at_vpre(bands):
         return run.frequencies([(band, VPRE) for band in bands], temperature, supply, slowest=SLOWEST_NEAR_TARGET)
 
     try:
-        band, _ = lowest_band_above(at_vpre)
+        band, _ = lowest_band_above(at_vpre, threshold)
     except MeasureError as error:
         raise MeasureError(f"{error} at {temperature} C and {supply} V") from None
     return band
 
 
-def control_voltage(run, band, temperature, supply):
-    """vctrl at the target in the band, or the end of the grid where the band cannot reach it."""
-    def curve(volts):
-        return checked(run.frequencies([(band, value) for value in volts], temperature, supply), len(volts))
+def next_guess(points, target):
+    """vctrl for the target from the measured points of a rising curve: inverse quadratic interpolation on the
+    three points nearest the target, kept inside the pair that brackets it, or the pair's straight line."""
+    below = max((point for point in points if point[1] < target), default=None)
+    above = min((point for point in points if point[1] > target), default=None)
+    if below is None or above is None:
+        raise MeasureError(f"{target / 1e6:.1f} MHz is not bracketed by {points}")
+    line = below[0] + (target - below[1]) * (above[0] - below[0]) / (above[1] - below[1])
+    nearest = sorted(points, key=lambda point: abs(point[1] - target))[:3]
+    if len(nearest) < 3:
+        return line
+    guess = sum(volts * np.prod([(target - other) / (hertz - other) for _, other in nearest if other != hertz])
+                for volts, hertz in nearest)
+    return float(guess) if below[0] < guess < above[0] else line
 
-    # the two ends settle a target out of reach, so the inner points are run only for one inside
-    ends = curve([GRID[0], GRID[-1]])
+
+def control_voltage(run, band, temperature, supply, target=TARGET):
+    """vctrl at the target in the band, or the end of the grid where the band cannot reach it.
+
+    run is a Measured, so the points of the same curve that earlier targets ran serve this one too."""
+    ends = run.frequencies([(band, GRID[0]), (band, GRID[-1])], temperature, supply)
     if not ends[0] < ends[1]:
         raise MeasureError(f"band {band} does not rise with vctrl at {temperature} C: {ends}")
-    if TARGET <= ends[0]:
+    if target <= ends[0]:
         return GRID[0]
-    if TARGET >= ends[1]:
+    if target >= ends[1]:
         return GRID[-1]
-    frequencies = np.concatenate([ends[:1], curve(GRID[1:-1]), ends[1:]])
-    if not np.all(np.diff(frequencies) > 0):
-        raise MeasureError(f"band {band} does not rise with vctrl at {temperature} C: {frequencies}")
-    return float(np.interp(TARGET, frequencies, GRID))
+
+    # each guess runs faster than the point that brackets the target from below, so its run stops at that
+    # point's rises with 10% to spare (the ring runs slow for its first cycles from uic), not at the grid end's
+    for _ in range(GUESSES):
+        points = run.curve(band, temperature, supply)
+        if any(abs(hertz / target - 1) < TOLERANCE for _, hertz in points):
+            break
+        volts = round(next_guess(points, target), 5)
+        # a guess within a millivolt of a point is as close as the frequency's own resolution allows
+        if min(abs(volts - known) for known, _ in points) < 1e-3:
+            break
+        slowest = 0.9 * max(hertz for _, hertz in points if hertz < target)
+        run.frequencies([(band, volts)], temperature, supply, slowest=slowest)
+        points = run.curve(band, temperature, supply)
+        if not all(np.diff([hertz for _, hertz in points]) > 0):
+            raise MeasureError(f"band {band} does not rise with vctrl at {temperature} C: {points}")
+    points = run.curve(band, temperature, supply)
+    volts, hertz = min(points, key=lambda point: abs(point[1] - target))
+    return volts if abs(hertz / target - 1) < TOLERANCE else next_guess(points, target)
 
 
 def margin_mv(volts):
@@ -60,8 +127,27 @@ def worst_margin_mv(voltages):
     return min(margin_mv(volts) for volts in voltages)
 
 
+def held_cases(run):
+    """Every start at an end of temperature and supply, held at the other end of temperature with the supply at
+    either end, at the highest and the lowest lock point: (point, start, hold, band, vctrl)."""
+    cases = []
+    for start in product(TEMPERATURES, SUPPLIES):
+        for point, (threshold, target) in LOCK_POINTS.items():
+            band = chosen_band(run, *start, threshold=threshold)
+            for hold in product([t for t in TEMPERATURES if t != start[0]], SUPPLIES):
+                cases.append((point, start, hold, band, control_voltage(run, band, *hold, target=target)))
+    return cases
+
+
+def worst_case(cases):
+    if not cases:
+        raise MeasureError("no held case to judge")
+    return min(cases, key=lambda case: margin_mv(case[-1]))
+
+
 def main():
-    run = CoreBench()
+    bench = CoreBench()
+    run = Measured(bench)
     voltages = []
     for name, start, end in (("cold_to_hot", COLD, HOT), ("hot_to_cold", HOT, COLD)):
         band = chosen_band(run, *start)
@@ -70,7 +156,18 @@ def main():
         print(f"{name}_band = {band}")
         print(f"{name}_vctrl_v = {volts:.4g}")
     print(f"margin_mv = {worst_margin_mv(voltages):.4g}")
-    print(f"drift_cpu_s = {run.cpu:.4g}")
+
+    cases = held_cases(run)
+    for point, start, hold, band, volts in cases:
+        print(f"* {point} lock point, band {band} chosen at {start[0]} C and {start[1]} V, "
+              f"held at {hold[0]} C and {hold[1]} V: vctrl {volts:.3f} V")
+    point, start, hold, band, volts = worst_case(cases)
+    print(f"* worst: {point} lock point, band {band} chosen at {start[0]} C and {start[1]} V, held at {hold[0]} C and {hold[1]} V")
+    print(f"worst_band = {band}")
+    print(f"worst_vctrl_v = {volts:.4g}")
+    print(f"worst_margin_mv = {margin_mv(volts):.4g}")
+    print(f"drift_points = {len(run.known)}")
+    print(f"drift_cpu_s = {bench.cpu:.4g}")
     return 0
 
 
