@@ -116,12 +116,12 @@ def main():
         edge = pump.rising_edge(time, up, vdd / 2)
         ripple = abs(impedance * pump.locked_fundamental(time, current, edge))
         figures[f"charge_{label}_fc"] = charge * 1e15
-        figures[f"offset_{label}_ps"] = charge / currents[index] * 1e12
+        figures[f"offset_{label}_ns"] = charge / currents[index] * 1e9
         figures[f"ripple_{label}_uv"] = ripple * 1e6
         figures[f"spur_{label}_dbc"] = pump.spur_dbc(gains[index], ripple, pump.REFERENCE)
 
     figures["charge_max_fc"] = pump.largest_magnitude([figures[f"charge_{label}_fc"] for label in labels])
-    figures["offset_max_ps"] = abs(pump.largest_magnitude([figures[f"offset_{label}_ps"] for label in labels]))
+    figures["offset_max_ns"] = abs(pump.largest_magnitude([figures[f"offset_{label}_ns"] for label in labels]))
     figures["ripple_uv"] = figures["ripple_lock_uv"]
     figures["spur_dbc"] = max(figures[f"spur_{label}_dbc"] for label in labels)
     figures.update({"kvco_band": band, "f_vco_mhz": seen[band] / 1e6, "vlock_v": lock,
