@@ -47,6 +47,16 @@ set num_threads=1
 let vlevel = @vsup[dc]
 let vth = vlevel / 2
 compose vpoints values 0.5 0.967 1.2
+compose gainpoints values 0.5 0.55 0.65 0.917 1.017 1.15 1.2
+compose pushsupplies values -0.05 0.05
+* compose would read 125 -40 as a difference
+compose drifttemps values 125 125 125 125
+let drifttemps[0] = -40
+let drifttemps[2] = -40
+compose driftsupplies values 1.89 1.71 1.71 1.89
+let supplynow = 0
+let tempnow = 0
+let half = 0
 let freq = vector(48)
 let steps = vector(48)
 let result = vector(8)
@@ -169,6 +179,31 @@ while point < 4
   let point = point + 1
 end
 
+* the 960 MHz band's gain at four points of the control range, then its pushing at the corner's temperature
+* and its drift over both diagonals of temperature and supply, all at vpre but the gain points
+echo name vctrl_v temperature_c supply_v frequency_mhz steps_per_cycle > vco_points.txt
+let point = 0
+while point < 7
+  let vnow = gainpoints[point]
+  alter vtune dc = $&vnow
+  let estimate = freq[3 * band] * 1e6
+  let tmax = 1 / (50 * 1.15 * 1.1e9)
+  let tstop = 10e-9 + 14 / (0.85 * estimate)
+  tran $&tmax $&tstop 0 $&tmax
+  let tfirst = 0
+  let tlast = 0
+  meas tran tfirst when v(clk_out)=$&vth rise=1 td=10n
+  meas tran tlast when v(clk_out)=$&vth rise=13 td=10n
+  let fnow = -1
+  let snow = 0
+  if tlast > tfirst
+    let fnow = 12 / (tlast - tfirst) / 1e6
+    let snow = (tlast - tfirst) / 12 / tmax
+  end
+  echo gain $&vnow corner $&vlevel $&fnow $&snow >> vco_points.txt
+  let point = point + 1
+end
+
 * start-up with vctrl at 0 in band 0 and band 15, en rising at 1 ns
 alter vtune dc = 0
 alter @ven[pulse] = [ 0 $&vlevel 1n 0.3n 0.3n 1 2 ]
@@ -193,6 +228,59 @@ tran 20p 20n 0 20p
 let ioff = 0
 meas tran ioff avg i(vvco) from=10n to=20n
 let result[7] = -ioff * 1e6
+
+* pushing and drift at vpre, with en kicked again and the band levels at each supply
+let vnow = vpoints[1]
+alter vtune dc = $&vnow
+let band = result[0]
+let b3 = floor(band / 8)
+let b2 = floor(band / 4) - 2 * b3
+let b1 = floor(band / 2) - 2 * floor(band / 4)
+let b0 = band - 2 * floor(band / 2)
+let point = 0
+while point < 6
+  if point < 2
+    let supplynow = vlevel + pushsupplies[point]
+    let tempnow = 0
+  else
+    let supplynow = driftsupplies[point - 2]
+    let tempnow = drifttemps[point - 2]
+    option temp = $&tempnow
+  end
+  alter vsup dc = $&supplynow
+  alter vvco dc = $&supplynow
+  alter voutbuf dc = $&supplynow
+  let level = b3 * supplynow
+  alter vband3 dc = $&level
+  let level = b2 * supplynow
+  alter vband2 dc = $&level
+  let level = b1 * supplynow
+  alter vband1 dc = $&level
+  let level = b0 * supplynow
+  alter vband0 dc = $&level
+  alter @ven[pulse] = [ $&supplynow 0 0.1n 0.1n 0.1n 0.2n 1 ]
+  let half = supplynow / 2
+  let estimate = 0.7 * freq[3 * band + 1] * 1e6
+  let tmax = 1 / (50 * 1.15 * 1.3e9)
+  let tstop = 10e-9 + 14 / estimate
+  tran $&tmax $&tstop 0 $&tmax
+  let tfirst = 0
+  let tlast = 0
+  meas tran tfirst when v(clk_out)=$&half rise=1 td=10n
+  meas tran tlast when v(clk_out)=$&half rise=13 td=10n
+  let fnow = -1
+  let steps_now = 0
+  if tlast > tfirst
+    let fnow = 12 / (tlast - tfirst) / 1e6
+    let steps_now = (tlast - tfirst) / 12 / tmax
+  end
+  if point < 2
+    echo push $&vnow corner $&supplynow $&fnow $&steps_now >> vco_points.txt
+  else
+    echo drift $&vnow $&tempnow $&supplynow $&fnow $&steps_now >> vco_points.txt
+  end
+  let point = point + 1
+end
 
 let band960 = result[0]
 let kvco = result[3]

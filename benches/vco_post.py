@@ -4,10 +4,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from kedss.vco import figures, read_table
+from kedss.vco import figures, gain_figures, read_points, read_table
 
 VPRE = 0.967
 
-table = read_table(Path(os.environ.get("SIGNOFF_DIR", ".")) / "vco_table.txt")
-for name, value in figures(table, VPRE).items():
+folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+found = figures(read_table(folder / "vco_table.txt"), VPRE)
+found.update(gain_figures(read_points(folder / "vco_points.txt"), VPRE, float(os.environ["SIGNOFF_VDD"])))
+for name, value in found.items():
     print(f"{name} = {value:.6g}")
