@@ -241,7 +241,6 @@ let point = 0
 while point < 6
   if point < 2
     let supplynow = vlevel + pushsupplies[point]
-    let tempnow = 0
   else
     let supplynow = driftsupplies[point - 2]
     let tempnow = drifttemps[point - 2]

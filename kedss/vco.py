@@ -24,17 +24,23 @@ class TuningTable:
         self.steps_per_cycle = steps_per_cycle
 
 
-def read_table(path):
-    """Rows of band, vctrl (V), frequency (MHz) and time steps per cycle, one header line."""
+def rows_after_header(path, first):
+    """The words of every line below a header line that starts with first."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"{path}: {error}") from None
-    if not lines or lines[0][0] != "band":
+    if not lines or lines[0][0] != first:
         raise MeasureError(f"{path}: no header line")
+    return lines[1:]
+
+
+def read_table(path):
+    """Rows of band, vctrl (V), frequency (MHz) and time steps per cycle, one header line."""
+    lines = rows_after_header(path, "band")
     try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+        rows = np.array([[float(word) for word in line] for line in lines])
     except ValueError:
         raise MeasureError(f"{path}: a value is not a number") from None
     if rows.shape != (BANDS * POINTS, 4):
@@ -108,15 +114,8 @@ def figures(table, vpre):
 def read_points(path):
     """Rows of name, vctrl (V), temperature (C, or 'corner'), supply (V), frequency (MHz) and time steps per
     cycle, one header line, as the vco bench writes its gain, pushing and drift points."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    if not lines or lines[0][0] != "name":
-        raise MeasureError(f"{path}: no header line")
     points = {}
-    for words in lines[1:]:
+    for words in rows_after_header(path, "name"):
         if len(words) != 6 or words[0] not in POINT_COUNTS:
             raise MeasureError(f"{path}: a row is not name, vctrl, temperature, supply, frequency, steps: {words}")
         try:
