@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and with small sums of the loop equations, and nothing was simulated at that stage. A second reading of the plan against the specification added cases D1 to D3, a review after the first loop locked on transistors added L1 to L12, a review after the loop model and the complete logic added M1 to M5, and a reading of the plan as changed by it added N1 to N5. The table keeps each failing case, its severity, the fix taken and the test or run that covers it. Where that test belongs to a part not built yet, the part is named and the item stands in signoff/pending.
+The plan was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand and with small sums of the loop equations, and nothing was simulated at that stage. A second reading of the plan against the specification added cases D1 to D3, a review after the first loop locked on transistors added L1 to L12, a review after the loop model and the complete logic added M1 to M5, and a reading of the plan as changed by it added N1 to N5. A review after the pfd, the divider and the first compensated ring added V1 to V4, and a reading of the plan as changed by it added W1 to W8. The table keeps each failing case, its severity, the fix taken and the test or run that covers it. Where that test belongs to a part not built yet, the part is named and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,63 @@ The plan was reviewed before design by reviewers who had no part in it and were 
      - none for CI
      - Does not hold for CI, which runs the two stand-in runs. It holds for ``make lock``, whose whole run is timed by a 0.1 µs slice first.
      - Loop bench prints its projected CPU time before the whole run.
+   * - V1
+     - The drift, step and pushing budgets were fixed figures derived for a span of 22%. The first compensated trial, with spans of 34 to 47%, was judged against figures that no longer followed from its span, while W1 and W2 show that its drift is in fact too large for the rooms beside its lock points.
+     - blocks held_band_drift
+     - The drift and step budgets follow from the span and from the rooms read on the measured curve, the drift bench's margins are held at 100 mV on the schematic as room for the extraction, and pushing is printed.
+     - Drift bench at every corner (held_band_drift, held_band_worst). The vco bench prints the drift on both diagonals, the pushing with its share of Kvco, Kvco at 0.5 V, 0.6 V, vpre and 1.2 V, every step, the smallest span, the rooms above and below vpre with the drift they allow, and band 13 at vpre. The compensated ring is not adopted yet, so both drift rows stand in signoff/pending.
+   * - V2
+     - The trial's threshold reference set its phase noise (−85.6 dBc/Hz at 1 MHz at slow), because it moves all three stages at once with only a pole near 70 MHz in between. With the pump scaled to the trial's Kvco the loop narrows again and the ring's share gives about 17.7 ps by hand, over the 15 ps of jitter_integer.
+     - blocks jitter_integer once the loop is re-tuned
+     - The reference reaches the starvers through a low-pass with its pole under 100 kHz, bypassed after en until it has settled. The sources after it are long, wide and degenerated.
+     - Model bench's jitter estimate at slow with each source's share, on the adopted compensated ring (not built yet; vco_phase_noise and vco_compensation in signoff/pending).
+   * - V3
+     - A ring still settling after a slow filter's bypass misreads the converter's 1% decision in the first search frame.
+     - blocks search at a corner
+     - The ring is within 0.1% of its final frequency 0.3 µs after en, inside BIAS, at every corner.
+     - Project row vco_start from the vco bench, and the search bench's rows. The row comes with the filtered reference (vco_start in signoff/pending).
+   * - V4
+     - With every band's Kvco at ×0.7 the worst lock at slow is 8.12 µs against 8 µs, spent in the search and the lock count.
+     - degrades lock_time once the extracted ring moves Kvco
+     - A project row holds lock_us under 8 µs with every band's Kvco at ×0.7 and ×1.3 at every corner. Band 13 at slow and the re-tuned loop's shorter tail pay for it.
+     - Model bench at every corner, project row lock_time_kvco_spread with the re-tuned loop (in signoff/pending). The model bench prints both figures beside lock_time now.
+   * - W1
+     - The room above vpre left out the search-ratio offset. Target 23.49 is searched at ratio 23, and with the converter 1% early the band fires at 910.8 MHz at vpre, so lock lies 3.2% above vpre (3.8% at 18.49). The drift bench locked at 960 MHz with the band chosen exactly and missed it.
+     - blocks holding lock over temperature
+     - The highest lock point lies 3.8% above vpre and the lowest the largest step and 4.3% below. Both rooms are read on the measured curve, and vpre is placed where they balance.
+     - Locked row held_band_worst: the drift bench's search picks the band at 910.8 MHz for target 23.49 and at 969.6 MHz for target 23.5 with 0.5% down-spread (935.3 MHz), and finds vctrl for each held target. On the present ring it reads −100 mV at tt and stands in signoff/pending.
+   * - W2
+     - The drift bench ran one diagonal, (−40 °C, 1.89 V) to (125 °C, 1.71 V), where the trial's pushing cancels part of its heating. On the other diagonal both add, about 16% at slow by hand.
+     - blocks holding lock over temperature
+     - The held-band drift is the largest change from either end of temperature with the supply at either end to the other end, so pushing counts on both diagonals.
+     - held_band_worst runs all 16 cases: four starts, two holds each at the other end of temperature, two lock points. The vco bench prints the drift on both diagonals.
+   * - W3
+     - The end rules were set at the slow and fast corners, the extremes only for a ring that runs slowest hot. The trial runs about 12.8% slower at ss, −40 °C and 1.71 V than at slow, so the search can end in ERROR there, and band 0 at ff, 125 °C and 1.71 V can miss range_low.
+     - blocks range and search at a crossing
+     - Band 13's rule at the slowest end of ss and band 0's at the fastest end of ff.
+     - ``make crossings``, with the vco bench printing band 13 and band 15 at vpre and band 0 at 0.5 V, recorded in the vco document. It is run with the compensated ring.
+   * - W4
+     - A filter given by its pole alone can add more noise than it removes. With its pole at 100 kHz on 5 pF its own output noise at 125 °C is 8.4 nV/√Hz at 1 MHz, more than the plan allows the whole ring.
+     - blocks jitter_integer
+     - The filter's own output noise, its resistor included, is at most 4 nV/√Hz at 1 MHz at slow (fp/C at most 4.3 kHz/pF). The bypass passes its start charge within 0.3 µs and the switch's injection stays under 0.2 mV.
+     - Jitter estimate at slow with each source's share, the filter's resistor named, and the vco_start row, with the compensated ring (in signoff/pending).
+   * - W5
+     - With the pump scaled to about 0.55 of its current, the ±2 fC allowed at zero phase error is a static phase offset of 0.19 ns, not the 0.1 ns that the window budget assumes.
+     - degrades the lock_phase margin
+     - The offset in time, the charge over the normal pump current, stays under 0.1 ns.
+     - Pump bench prints ``offset_max_ns`` beside the charge, held by the project row pump_static_offset at every corner (0.014 ns at tt on the present pump).
+   * - W6
+     - A start row that compares with the run's own final value passes a ring whose filtered node is still 0.5% off, because with a time constant over 1.6 µs the final value is not reached in a short run.
+     - degrades the search's decision point
+     - Compare with a short run started from the operating point with the filtered node at the reference.
+     - Project row vco_start, with the filtered reference (in signoff/pending).
+   * - W7
+     - Long, wide sources after the filter would lengthen the starvers, which already failed on the trial: at 1.2 µm and twice the width the ring ran 70% faster and the span fell to 9.6%.
+     - would break the span
+     - Length and degeneration go on the devices that copy the filtered reference, and the starvers stay short.
+     - vco bench spans (span_min_pct) at every corner.
+   * - W8
+     - The loop assumed at most 10% of frequency error at loop closing, and the trial's 6.7% step at slow already gives 10.7%.
+     - degrades the acquisition budget
+     - The initial error follows the step rule, the largest step and 4.8%.
+     - Model bench's cold starts at slow, which close the loop from the band the search picks at the corner's own steps.
