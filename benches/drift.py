@@ -20,7 +20,7 @@ HOT = (125, 1.71)
 VPRE = 0.967
 # the ends of the curve, and the guesses that find vctrl between them: 0.02% of frequency is about 1 mV
 GRID = [0.4, 1.3]
-GUESSES = 4
+GUESSES = 6
 TOLERANCE = 2e-4
 
 # the lock point at its highest and lowest on the chosen band: the frequency at vpre that the converter fires
@@ -68,25 +68,26 @@ def chosen_band(run, temperature, supply, threshold=TARGET):
     return band
 
 
-def next_guess(points, target):
-    """vctrl for the target from the measured points of a rising curve: inverse quadratic interpolation on the
-    three points nearest the target, kept inside the pair that brackets it, or the pair's straight line."""
+def bracket(points, target):
+    """The measured points nearest the target below and above it, by vctrl."""
     below = max((point for point in points if point[1] < target), default=None)
     above = min((point for point in points if point[1] > target), default=None)
     if below is None or above is None:
         raise MeasureError(f"{target / 1e6:.1f} MHz is not bracketed by {points}")
-    line = below[0] + (target - below[1]) * (above[0] - below[0]) / (above[1] - below[1])
-    nearest = sorted(points, key=lambda point: abs(point[1] - target))[:3]
-    if len(nearest) < 3:
-        return line
-    guess = sum(volts * np.prod([(target - other) / (hertz - other) for _, other in nearest if other != hertz])
-                for volts, hertz in nearest)
-    return float(guess) if below[0] < guess < above[0] else line
+    return below, above
+
+
+def on_line(below, above, target, weights=(1.0, 1.0)):
+    """vctrl where the straight line between two points, their frequency errors weighted, meets the target."""
+    low, high = (below[1] - target) * weights[0], (above[1] - target) * weights[1]
+    return below[0] - low * (above[0] - below[0]) / (high - low)
 
 
 def control_voltage(run, band, temperature, supply, target=TARGET):
     """vctrl at the target in the band, or the end of the grid where the band cannot reach it.
 
+    The guesses are regula falsi with the Illinois weighting: an end of the bracket kept twice in a row has its
+    error halved, so a curve that lies flat at one end (the V-to-I off below its threshold) cannot stall them.
     run is a Measured, so the points of the same curve that earlier targets ran serve this one too."""
     ends = run.frequencies([(band, GRID[0]), (band, GRID[-1])], temperature, supply)
     if not ends[0] < ends[1]:
@@ -96,24 +97,30 @@ def control_voltage(run, band, temperature, supply, target=TARGET):
     if target >= ends[1]:
         return GRID[-1]
 
-    # each guess runs faster than the point that brackets the target from below, so its run stops at that
-    # point's rises with 10% to spare (the ring runs slow for its first cycles from uic), not at the grid end's
+    below, above = bracket(run.curve(band, temperature, supply), target)
+    weights, kept = [1.0, 1.0], None
     for _ in range(GUESSES):
-        points = run.curve(band, temperature, supply)
-        if any(abs(hertz / target - 1) < TOLERANCE for _, hertz in points):
-            break
-        volts = round(next_guess(points, target), 5)
+        nearest = min((below, above), key=lambda point: abs(point[1] - target))
+        if abs(nearest[1] / target - 1) < TOLERANCE:
+            return nearest[0]
+        volts = round(on_line(below, above, target, weights), 5)
         # a guess within a millivolt of a point is as close as the frequency's own resolution allows
-        if min(abs(volts - known) for known, _ in points) < 1e-3:
+        if min(abs(volts - below[0]), abs(above[0] - volts)) < 1e-3:
             break
-        slowest = 0.9 * max(hertz for _, hertz in points if hertz < target)
-        run.frequencies([(band, volts)], temperature, supply, slowest=slowest)
-        points = run.curve(band, temperature, supply)
-        if not all(np.diff([hertz for _, hertz in points]) > 0):
-            raise MeasureError(f"band {band} does not rise with vctrl at {temperature} C: {points}")
-    points = run.curve(band, temperature, supply)
-    volts, hertz = min(points, key=lambda point: abs(point[1] - target))
-    return volts if abs(hertz / target - 1) < TOLERANCE else next_guess(points, target)
+
+        # each guess runs faster than the bracket's lower point, so its run stops at that point's rises with
+        # 10% to spare (the ring runs slow for its first cycles from uic), not at the grid end's
+        hertz = run.frequencies([(band, volts)], temperature, supply, slowest=0.9 * below[1])[0]
+        if not below[1] - TOLERANCE * target < hertz < above[1] + TOLERANCE * target:
+            raise MeasureError(f"band {band} falls with vctrl at {temperature} C: {run.curve(band, temperature, supply)}")
+        side = 0 if hertz < target else 1
+        if side == 0:
+            below = (volts, hertz)
+        else:
+            above = (volts, hertz)
+        weights = [1.0, 1.0] if side != kept else [w / 2 if index != side else w for index, w in enumerate(weights)]
+        kept = side
+    return on_line(below, above, target)
 
 
 def margin_mv(volts):

@@ -143,13 +143,15 @@ def test_earlier_points_serve_a_second_target():
     assert len(ring.points) - first <= 2
 
 
-def test_guess_inside_the_bracket():
+def test_bracket_and_line():
     points = [(0.4, 800e6), (0.9, 950e6), (1.3, 1000e6)]
-    guess = drift.next_guess(points, 960e6)
-    assert 0.9 < guess < 1.3
-    assert drift.next_guess([(0.4, 800e6), (1.3, 1000e6)], 900e6) == pytest.approx(0.85)
+    assert drift.bracket(points, 960e6) == ((0.9, 950e6), (1.3, 1000e6))
+    assert drift.bracket(points[::-1], 960e6) == ((0.9, 950e6), (1.3, 1000e6))
+    assert drift.on_line((0.4, 800e6), (1.3, 1000e6), 900e6) == pytest.approx(0.85)
+    # the upper end's error halved moves the line's root toward it
+    assert drift.on_line((0.4, 800e6), (1.3, 1000e6), 900e6, (1.0, 0.5)) == pytest.approx(0.4 + 0.9 * 100 / 150)
     with pytest.raises(MeasureError, match="bracketed"):
-        drift.next_guess([(0.4, 800e6), (1.3, 1000e6)], 1100e6)
+        drift.bracket([(0.4, 800e6), (1.3, 1000e6)], 1100e6)
 
 
 def test_worst_margin_in_both_orders():
@@ -237,3 +239,24 @@ def test_worst_case_in_both_orders():
     assert drift.margin_mv(drift.worst_case([near_bottom, near_top])[-1]) == pytest.approx(50)
     with pytest.raises(MeasureError):
         drift.worst_case([])
+
+
+class Threshold(Counting):
+    """Flat at 931 MHz up to 0.45 V, where the V-to-I turns on, then rising by 400 MHz/V"""
+
+    def frequencies(self, points, temperature, supply, slowest=None):
+        self.points += points
+        return [931e6 + 400e6 * max(v - 0.45, 0) for _, v in points]
+
+
+def test_flat_bottom_of_the_curve():
+    volts = drift.control_voltage(drift.Measured(Threshold(1, 1)), 14, -40, 1.89, target=935.3e6)
+    assert volts == pytest.approx(0.45 + 4.3e6 / 400e6, abs=1e-3)
+
+
+def test_falling_inside_the_curve_fails():
+    class Dip(Counting):
+        def frequencies(self, points, temperature, supply, slowest=None):
+            return [900e6 + 200e6 * v - (150e6 if 0.6 < v < 1.0 else 0) for _, v in points]
+    with pytest.raises(MeasureError, match="falls"):
+        drift.control_voltage(drift.Measured(Dip(1, 1)), 14, -40, 1.89, target=1050e6)
