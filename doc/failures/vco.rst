@@ -198,9 +198,11 @@ Bench kick too weak for the wider ring
 The vco bench kicks each point out of its balanced operating point by
 dropping en for 0.2 ns. With Mstop at 2 um, bands 8 to 15 at 0.5 V at fast
 stayed balanced and read no frequency, and with Mstop at 6 um bands 13 and
-15 still did (vco bench, fast). Mstop is now 6 um and the bench drops en for
-0.5 ns. The reference's own parking devices are 1 um long, so that so short
-a pulse barely moves it.
+15 still did (vco bench, fast). That trial took Mstop at 6 um and a bench
+that dropped en for 0.5 ns, with the reference's own parking devices 1 um
+long so that so short a pulse barely moved it. The bench change went with the
+trial and is not in the project, whose vco bench still drops en for 0.2 ns;
+the second trial starts within 2 ns of that drop (below).
 
 Reference took 30 ns to start in the core runs
 ----------------------------------------------
@@ -290,3 +292,263 @@ Kvco at 0.7 (129 to 138 with the filter unchanged and the pump at 0.65 to
 0.55), and a lock time of 7.3 µs at slow with LOCK_CYCLES at 132. The margins over the Kvco spread
 held because the trial's V-to-I is linear (48.4° at fast on the project's
 ring, where band 0 locks low on its curve).
+
+Compensated ring, second schematic trial
+----------------------------------------
+
+The second trial rebuilds the first one on the schematic and adds a filter
+between the threshold reference and the starving current. Rfilter
+(res_high_po, about 280 kohm at tt) and Cfilter (cap_mim_m3_1, four plates of
+38.5 um, 12 pF) hold the filter's own noise at 1 MHz to 3.2 nV/√Hz at slow
+(309 kohm and 13.4 pF there, a pole at 38 kHz, from .noise on the pair). Mbypass
+connects Cfilter to a copy of vr for 0.12 to 0.24 µs after en, timed by
+Rdelay and Cdelay through a NOR gate, and Mstartoffset supplies the offset
+current from the unfiltered vr while the bypass is closed. The copy of vr
+is switched off a few gate delays after the bypass opens. The notes below
+are the failures met on the way, each from a design deck of the vco and
+outbuf in the run folder of the trial unless a vco bench run is named.
+
+The vco bench on the second trial (run vco8, schematic) and the design decks
+on the same schematic read:
+
+==========================================  ===============  ===============  ===============
+figure (second trial schematic)             tt               slow             fast
+==========================================  ===============  ===============  ===============
+fmin / fmax (MHz)                           380 / 1391       316 / 1155       466 / 1728
+overlap, smallest span (%)                  84.0, 41.5       79.5, 34.2       88.0, 50.5
+steps (%)                                   3.87 to 6.62     4.28 to 7.23     3.80 to 5.79
+band 13 at vpre (MHz)                       1106             935              1341
+band near 960 MHz                           11               14               7
+Kvco at 0.5, 0.6, vpre, 1.2 V (MHz/V)       686, 675,        632, 604,        743, 752,
+                                            595, 418         475, 281         725, 633
+pushing (MHz/V, share of Kvco)              −67 (−0.11)      165 (0.35)       −363 (−0.50)
+largest change at vpre, four ends (%)       6.5              7.8              10.9
+rooms above / below vpre (%)                12.1 / 30.7      8.5 / 26.7       15.9 / 34.8
+drift allowed at vpre (%)                   7.3              3.7              11.1
+rooms and drift allowed at 0.86 V (%)       20.1 / 25.8,     14.9 / 22.4,     25.8 / 29.3,
+                                            13.9             9.9              18.2
+power at 960 MHz (mW)                       5.74             4.54             7.53
+frequency 0.3 µs after en, from the         +0.042           +0.088           −0.022
+operating point's (%)
+filtered node 0.3 µs after en (mV)          +0.07            +0.18            −0.06
+bypass injection (mV)                       +0.12            +0.11            +0.09
+==========================================  ===============  ===============  ===============
+
+The second trial's schematic is not the project's vco. Its devices outside
+the bank are listed below as drawn (W/L in um, fingers in parentheses), and
+the bank is the project's bank with every segment's capacitance scaled by
+2.65 and no fixed MIM.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - device
+     - type, size
+     - role
+   * - Mvgs
+     - nfet_01v8 80/1 (8)
+     - threshold reference over Rref
+   * - Rref, Rrefcopy 1 to 3
+     - res_high_po_0p35, 7.6 long
+     - reference resistor and copies
+   * - Mpv, Mpva
+     - pfet_01v8_lvt 160/2 (16)
+     - reference mirror
+   * - Mfollow
+     - nfet_03v3_nvt 20/0.9 (2)
+     - native follower, makes vr
+   * - Cref
+     - cap_mim_m3_1 20 x 20
+     - loop compensation on va
+   * - Mpvcopy, Mfollowcopy
+     - lvt 480/2 (48), nvt 60/0.9 (6)
+     - vr copy at three times the branch, charges Cfilter
+   * - Menref, Menrefcopy
+     - nfet_01v8 20/0.15, 60/0.15
+     - cut Rref and its copies off
+   * - Mstartpull, Mstartsense, Mkick
+     - pfet 0.42/4, nfet 4/0.5 and 2/0.5
+     - start-up released by va
+   * - Rfilter
+     - res_high_po_0p35, 265 long
+     - filter, about 280 kohm at tt
+   * - Cfilter
+     - cap_mim_m3_1 38.5 x 38.5, 4
+     - filter, 12 pF
+   * - Mbypass
+     - nfet_01v8 2/0.15
+     - bypass from the vr copy
+   * - Rdelay, Cdelay
+     - res_high_po_0p35 119 long, MIM 31 x 31
+     - bypass timing from en
+   * - NOR and two inverters
+     - 1/0.15 and 0.42 to 0.5/0.15
+     - bypass and copy-off edges
+   * - Moffset, Mstartoffset
+     - nfet_01v8 168/2 (12)
+     - offset current, filtered and unfiltered while bypassed
+   * - Mtune
+     - nfet_03v3_nvt 18/0.9 (2)
+     - V-to-I on vctrl
+   * - Rtune
+     - res_high_po_1p41, 10 long
+     - V-to-I degeneration, 2.56 kohm
+   * - Msum, Mcopy
+     - pfet_01v8_lvt 40/0.6 (4)
+     - sum and its copy
+   * - Mnref
+     - nfet_01v8 20/0.6 (2)
+     - nfet starver mirror input
+   * - Mstarvep1 to 3
+     - pfet_01v8_lvt 240/0.6 (24)
+     - pfet starvers, ratio 6
+   * - Mstarven1 to 3
+     - nfet_01v8 120/0.6 (12)
+     - nfet starvers, ratio 6
+   * - Mup1 to 3, Muplvt1 to 3
+     - pfet_01v8 31/0.15 and pfet_01v8_lvt 31/0.35 (4)
+     - pull-ups, half regular and half lvt
+   * - Mdown1 to 3
+     - nfet_01v8_lvt 110/0.15 (12)
+     - pull-downs
+   * - Mstop, Mstopring1
+     - pfet 20/0.15, nfet 10/0.15
+     - park out high and ring1 low
+   * - Menp/Menn, Menintp/Menintn
+     - 4/0.15 and 2/0.15, 8/0.15 and 4/0.15
+     - en inverters
+
+The band near 960 MHz is the bench's band960. Kvco, pushing (0.1 V on every
+supply), the four ends (-40 and 125 C at 1.71 and 1.89 V, band held at vpre)
+and the rooms come from design decks of that band. The rooms follow the
+band plan (the allowed drift is the smaller of the room above less 3.8% and
+the room below less the largest step and 4.3%, less 1%). The filtered node
+is read against vr 0.3 µs after en rises from a run with en low at first,
+and the injection is the step of Cfilter across the bypass's opening. The
+rooms balance at 0.86 V on the slow curve, where the drift fits at every
+corner, while at 0.967 V the slow corner misses by 4.1%.
+
+Core runs read the ring before its filter settles
+-------------------------------------------------
+
+The drift bench on the second trial read margins of 110 mV at tt, -100 mV
+at slow (clamped at its grid) and 152 mV at fast (run drift7), and with the
+copy of vr switched off after the bypass 82 mV at tt and -81 mV at fast,
+while at slow it stopped because band 13 fell from 1529 to 1515 MHz between
+1.15 and 1.3 V at 125 C (run drift8). The core runs start from zero and
+count the ring from its 12th to its 20th rise, about 20 to 50 ns in, while
+the bypass is still closed and Mstartoffset still adds its current. Band 14
+at 0.967 V at slow read 1571 MHz there against 996 MHz settled (a design
+deck with the core run's start). These margins therefore do not judge this cell, which settles within
+0.1% 0.3 µs after en.
+
+Pfet mirror of the reference held at the rail cold
+--------------------------------------------------
+
+With the mirror on pfet_01v8 (80/0.5 um) the diode needed 1.18 V at 76 µA
+at -40 C, so the follower sat in triode with pv at 0.62 V and vr at 0.60 V,
+va went to the rail, and the reference current was set by the diode (op of
+the cell at -40 C, tt). The mirror is now pfet_01v8_lvt, whose diode needs
+0.64 V there.
+
+Mirror copy lost to its own drain voltage
+-----------------------------------------
+
+With an nfet_01v8 follower va sat at 1.58 V at -40 C, so Mpva had 0.22 V
+across it and carried 58 µA against 81 µA in Mpv. A native follower
+(nfet_03v3_nvt, 20/0.9 um) brought va to 1.01 V, but with the mirror at
+0.5 um Mpva still carried 91 µA against 68 µA in Mpv at 125 C, and the
+offset current rose with heat. The mirror is now 160/2 um. Mpv and Mvgs then
+agree within 1.5% from -40 to 125 C (83, 77 and 68 µA at tt), and the offset
+current falls by 12%.
+
+Tuning current flat with heat
+-----------------------------
+
+Rtune on res_high_po rises by 8% from -40 to 125 C, and the native's
+falling threshold cancelled it, so the tuning current went from 211 to
+207 µA and band 7 at vpre ran 7% faster at 125 C and 1.71 V than at -40 C
+and 1.89 V (812.7 and 868.9 MHz, tt). Rtune is now res_generic_nd, which
+rises by 26% over the same range. The tuning current then falls by 12% and
+band 7 at vpre and 1.8 V moved by 1.5% from -40 to 125 C (817.8 and
+830.0 MHz, tt).
+
+Pull-ups and the pushing
+------------------------
+
+With Rtune on res_generic_nd, the 960 MHz band at vpre still changed by up
+to 10.6% at tt, 19.3% at slow and 12.5% at fast between the four ends of
+temperature and supply, because the pushing changed sign with temperature
+(+8.9% for 0.18 V at -40 C and -4.7% at 125 C, tt). The regular pull-ups
+set the positive part, since at -40 C their threshold leaves a weak drive
+that grows with the supply. Wider pull-ups (100 um of pfet_01v8) moved both
+ends negative and the worse diagonal of band 7 to -9.7%. Pull-ups of
+pfet_01v8_lvt at 0.35 um pushed -3.1% and -7.4%, but the ring then ran 15%
+slower hot (777.9 MHz at -40 C against 659.6 MHz at 125 C, both at 1.71 V).
+Each pull-up is now half pfet_01v8 (31/0.15 um) and half pfet_01v8_lvt
+(31/0.35 um), and with the smaller rise of the ring with heat Rtune is back
+on res_high_po. The largest change of the 960 MHz band at vpre fell to 6.6%
+at tt, 6.1% at slow and 10.9% at fast.
+The slower pull-ups moved the whole range down by 12 to 17% (band 15 at
+vpre read 957 MHz at slow, vco bench), so the fixed MIM loads are gone,
+which brings band 13 at vpre at slow from 850 to 935 MHz. A starver ratio of
+seven instead of six overshot to 1138 MHz and raised the pushing cold, so
+the ratio stays at six.
+
+Filter capacitor on vr made the reference oscillate
+---------------------------------------------------
+
+With the bypass from vr itself, the 12 pF of Cfilter on vr made the
+reference loop oscillate (vr between 0.57 and 0.75 V and va between 0.57 and
+1.78 V at tt), and 0.3 µs after en the ring was 0.41% off at tt and 9.2% off
+at slow. A copy of the follower (Mfollowcopy over Mpvcopy and its own copies
+of Rref) now makes vrcopy outside the loop, and the bypass charges Cfilter
+from it.
+
+Bypass opened before the filter had settled
+-------------------------------------------
+
+With the copy at the size of the reference branch and the NOR gate driving
+Mbypass directly, Cfilter was still 1.4 mV short of vr when the bypass
+opened at tt, because the slow edge raised the switch's resistance before
+the charge was done. The copy is now three times the reference branch, two
+inverters sharpen the edge, and Mbypass is 2 um wide. Cfilter is then within
+0.13 mV of vr 0.3 µs after en at tt, slow and fast.
+
+No start with vctrl at 0
+------------------------
+
+With only the filtered offset current, the ring waited for Cfilter to charge
+and the vco bench saw no swing 30 ns after en at tt and slow (start_ok 0,
+vco bench at tt and slow on the second trial's first build). Mstartoffset,
+a twin of Moffset on vr, now adds the offset current through Mstartswitch
+while the bypass is closed, and the ring swings fully by 30 ns.
+
+Filter park moved by the bench kick
+-----------------------------------
+
+A park device on Cfilter, driven by the inverted en, took charge from
+Cfilter during the bench's 0.2 ns drop of en, which Rfilter then returned
+only over microseconds. Started from the operating point, the ring read
+0.6% below its settled frequency at fast and 0.2% at tt. The park device
+is gone, and Cfilter empties through Rfilter and Rref when off.
+
+Native followers conducted with en low
+--------------------------------------
+
+With va parked at vss, the native followers still conducted at zero gate
+voltage from the parked pv nodes into Rref and its copies, so the cell drew
+22 µA at tt and 35 µA at slow with en low (vco bench at tt and slow).
+Menref and Menrefcopy now cut the resistors, and the cell draws 1.4 µA at tt.
+
+Bench kick too weak at fast, again
+----------------------------------
+
+Once Menref and Menrefcopy hung on en, its load (about 130 um of gates with
+Mstop and Mentune) slowed the bench's 0.2 ns drop of en so much that bands
+10, 12 and 14 at 0.5 V started only 16 ns later and read no frequency at
+fast (vco bench at fast, and the same band run alone from that bench's deck).
+en now drives one inverter, whose output drives a second one (enint) for the
+enable switches and parks, and Mstopring1 pulls ring1 low while Mstop pulls
+out high. Band 10 at 0.5 V then starts within 2 ns.
