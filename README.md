@@ -17,7 +17,7 @@ The analog blocks are xschem schematics in `xschem/`, one leaf cell each, with t
 
 ## Results
 
-Every figure below is from the transistor schematics with estimated wire loads and the kit cells from their extracted layout (view: schematic); no block is drawn yet, so none is from an extracted layout. "CI" is `.ci/run` in a clean clone of commit e057917 with an empty HOME on eight cores (eight benches at once): it took 584 s of wall time and 2795 s of CPU time (47 minutes) in all, of which the sign-off's spec check took 438 s of wall time and its two faults 131 s, and ended `SIGNOFF OPEN` with exit 0, every failing row on `signoff/pending`. Earlier clean-clone runs of 2ac5250 and 2133a59, before the jitter estimate's linearity check and kick layout changed, gave the same figures but for jitter_integer (13.28 and 13.35 ps at slow). The commits after e057917 change documents and the pending list's text only. Model figures are the loop model's (`kedss/model.py`) on parameters that its bench measured at the same corner in the same run; jitter figures are estimates from `.noise` and the ring's impulse sensitivity (`doc/jitter.rst`).
+Every figure below is from the transistor schematics with estimated wire loads and the kit cells from their extracted layout (view: schematic); no block is drawn yet, so none is from an extracted layout. "CI" is `.ci/run` in a clean clone of commit 9b76847 with an empty HOME on eight cores (eight benches at once): it took 1848 s of wall time and 10469 s of CPU time (174 minutes) in all, over the 140 CPU minutes budgeted (pending `ci_cpu_time`), of which the sign-off's spec check took 1519 s of wall time and its two faults 281 s, and ended `SIGNOFF OPEN` with exit 0, every failing row on `signoff/pending`. Every figure that an earlier CI run (e057917, on a faster machine) also gave came out the same. The commits after 9b76847 change documents and the pending list only. Model figures are the loop model's (`kedss/model.py`) on parameters that its bench measured at the same corner in the same run; jitter figures are estimates from `.noise` and the ring's impulse sensitivity (`doc/jitter.rst`).
 
 The whole loop on transistors took about 41 CPU minutes a corner with its preparation on an earlier machine, over the 30 minutes a corner that the specification allows it, so CI judges the lock rows on the specification's two stand-in runs: a settling run with the oscillator and divider behavioural, fitted to their transistor runs at the corner, and ten reference cycles on transistors alone from lock (`doc/loop.rst`).
 
@@ -46,6 +46,7 @@ The whole loop on transistors took about 41 CPU minutes a corner with its prepar
 | jitter_fractional, stretch (model.jitter_fractional_ps) | at most 50 ps rms | 45.7 | 32.5 | 54.1 (missed) | CI at slow; tt and fast from `make model-cases` on 6d5ce21; estimate |
 | reference_spur (pump.spur_dbc) | at most −35 dBc | −71.2 | −67.3 | −76.7 | CI, pump bench |
 | pump_static_charge (project): charge at zero phase error (pump.charge_max_fc) | within ±2 fC | 0.31 | 0.74 | −0.60 | CI, pump bench |
+| pump_static_offset (project): that charge over the normal pump current (pump.offset_max_ns) | at most 0.1 ns | 0.014 | 0.039 | 0.021 | CI, pump bench |
 | preset_error (project): vctrl and C1 from vpre after the preset (filter.preset_error_mv) | at most 5 mV | 0.023 | 0.058 | 0.001 | CI, filter bench |
 | power at 960 MHz, fractional, core on transistors plus logic (loop_fractional.power_mw) | at most 22 mW at tt | 4.41 (core 3.83, logic 0.58) | | | CI, loop_fractional bench |
 | lock_frequency(_typical): settling run, last 0.5 µs of 2 µs (loop.frequency_error_ppm) | at most 40 ppm | 3.40 | 24.6 | 6.85 | CI, loop bench, settling run |
@@ -57,6 +58,7 @@ The whole loop on transistors took about 41 CPU minutes a corner with its prepar
 | whole run on transistors, 2 µs: frequency error, window margin, model agreement | | 15.7 ppm, 2.91 ns, 3.8% | | | `make lock` on 4c9f94e |
 | logic_failures, logic_cases, logic_reset (logic bench, cocotb and Icarus) | 0, at least 8, 0 | 0, 97, 0 | | | CI, logic bench (no corner) |
 | held_band_drift (drift.margin_mv) | at least 0 mV | −100 (missed) | −100 (missed) | −100 (missed) | CI, drift bench; pending, comes with the compensated ring |
+| held_band_worst: both lock points, from either end of temperature at either supply to the other end at either supply (drift.worst_margin_mv) | at least 0 mV | −100 (missed) | −100 (missed) | −100 (missed) | CI, drift bench; pending, comes with the compensated ring |
 | setup_slack, hold_slack, route_violations | | not built | | | pending: the logic through the OpenROAD flow |
 
 The faults: in CI's run `tests/faults/mash_stale_accumulator.patch` (the MASH's second stage fed the first accumulator's old value) made the logic bench fail 5 of 97 cases, and `tests/faults/filter_zero_resistor_half.patch` (the filter's zero resistor drawn at half its length) raised `jitter_integer` at slow from 13.36 to 18.42 ps; the sign-off found both caught.
@@ -65,6 +67,11 @@ The faults: in CI's run `tests/faults/mash_stale_accumulator.patch` (the MASH's 
 |---|---|---|---|---|---|
 | band step at vpre | 5.3 to 5.9% | 5.38 to 5.63% | 5.24 to 6.06% | 4.58 to 5.88% | CI, vco bench |
 | oscillator power at 960 MHz | 3.5 mW | 2.07 | 1.63 | 2.79 | CI, vco bench |
+| band 13 at vpre | at least 970 MHz at ss, −40 °C | 1184 MHz | 919 MHz | 1484 MHz | CI, vco bench |
+| drift of the 960 MHz band at vpre, −40 to 125 °C with the supply falling / rising | within the rooms | −15.6 / −2.8% | −18.5 / −2.1% | −13.3 / −2.2% | CI, vco bench |
+| drift that the rooms beside the lock points allow | | 2.1% | 0.2% | 2.3% | CI, vco bench |
+| supply pushing, share of Kvco at vpre | | 371 MHz/V, 1.09 | 460 MHz/V, 1.64 | 270 MHz/V, 0.74 | CI, vco bench |
+| Kvco at 0.5 V over Kvco at vpre | at least 0.6 | 0.43 | 0.54 | 0.34 | CI, vco bench |
 | band of the loop run at vpre, Kvco there | about 300 MHz/V | 10, 329 | 15, 277 | 5, 355 | CI, loop bench |
 | pump current, normal / doubled | 24 / 48 µA | 23.3 / 46.5 | 18.9 / 37.9 | 28.1 / 56.3 | CI, model bench |
 | pump up/dn mismatch, 0.5 to 1.2 V | 5% | 0.80% | 0.60% | 0.98% | CI, pump bench |
