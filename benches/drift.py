@@ -109,7 +109,7 @@ def control_voltage(run, band, temperature, supply, target=TARGET):
             break
 
         # each guess runs faster than the bracket's lower point, so its run stops at that point's rises with
-        # 10% to spare (the ring runs slow for its first cycles from uic), not at the grid end's
+        # 10% to spare (the ring runs slow for its first cycles), not at the grid end's
         hertz = run.frequencies([(band, volts)], temperature, supply, slowest=0.9 * below[1])[0]
         if not below[1] - TOLERANCE * target < hertz < above[1] + TOLERANCE * target:
             raise MeasureError(f"band {band} falls with vctrl at {temperature} C: {run.curve(band, temperature, supply)}")

@@ -92,9 +92,7 @@ def transient_figure(text, name):
 
 class Run(CoreBench):
     def loop_lines(self, band, vstart, reference, stop, release, **options):
-        vvp = self.folder / "kedss_cosim_loop.vvp"
-        vvp.unlink(missing_ok=True)
-        vvp.symlink_to(ROOT / "build/cosim/kedss_cosim_loop.vvp")
+        vvp = self.logic("kedss_cosim_loop.vvp")
         return deck_lines(band, vstart, reference, stop, release, self.c1_node(), vvp.name,
                           bias=self.bias_start(), **options)
 

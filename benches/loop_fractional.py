@@ -289,9 +289,7 @@ class FractionalRun(Run):
         self.core.write_text(text)
 
     def loop_lines(self, band, vstart, reference, stop, release, **options):
-        vvp = self.folder / "kedss_cosim_fractional.vvp"
-        vvp.unlink(missing_ok=True)
-        vvp.symlink_to(ROOT / "build/cosim/kedss_cosim_fractional.vvp")
+        vvp = self.logic("kedss_cosim_fractional.vvp")
         lines = deck_lines(band, vstart, reference, stop, release, self.c1_node(), vvp.name,
                            bias=self.bias_start(), **options)
         return with_target(lines, WORD)

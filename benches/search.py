@@ -146,9 +146,7 @@ def main():
     holding = holding_band(walked, measured)
     start = max(holding - 2, 0)
 
-    vvp = run.folder / "kedss_cosim_search.vvp"
-    vvp.unlink(missing_ok=True)
-    vvp.symlink_to(ROOT / "build/cosim/kedss_cosim_search.vvp")
+    vvp = run.logic("kedss_cosim_search.vvp")
     step = 1 / (STEPS_PER_CYCLE * TARGET)
     stop = (FRAMES + 1) * FRAME
     lines = [

@@ -55,7 +55,7 @@ Loop bench
 
 The whole loop on transistors costs about 41 CPU minutes a corner with its preparation, of which the 2 µs run takes 27. That is over the 30 minutes a corner that the specification allows, and three corners of it took CI past its time limit. By default the bench therefore makes the specification's two stand-in runs, which take about 15 CPU minutes a corner with the same preparation:
 
-- **Settling run.** The core netlist with the oscillator, its buffer and the divider replaced by a phase integrator. A behavioural current charges 1 nF with the oscillator's frequency offset from 960 MHz, so the node holds the excess phase in oscillator cycles, and a behavioural source gives the divided clock, with edges of about 0.1 ns, where the total phase passes a multiple of 24. Every other block, the kit buffers, the wire-load estimates and the cosimulated logic are the same as in the transistor run. The oscillator's curve is the chosen band's frequency on the oscillator's own bench at the corner (the oscillator with its buffer, the divider as load and the core's wire loads), at seven control voltages within 0.25 V of the core's lock voltage, in one stepped run, interpolated linearly between them. With the wire loads the curve reads within 0.05% of the core's own ring (959.5 MHz at the voltage where the core ran 960 MHz at tt), so it is taken as measured. The divider's delay is left out, because it only shifts the divided clock's phase, which the start takes out. The run starts 20 mV below the curve's own lock voltage (``settling_vlock_v``) and 3 ns late, and lasts 2 µs with steps of at most 0.1 ns. With the first filter the slow corner had not settled after 2 µs, so the run lasted 3 µs and then 2.5 µs. With the present filter runs of 2 µs read 1.1, 2.9 and 1.7 ppm over their last 0.5 µs at tt, slow and fast, with the phase error under 0.1 ns from 0.8 µs on, while a run of 1.6 µs read 50.8 ppm at tt, where the tail near the loop's zero was still moving (see the failure notes, also for the steps of 0.2 and 0.15 ns). It gives ``frequency_error_ppm`` and ``window_margin_ns`` over its last 0.5 µs, ``start_phase_ns`` and ``boosted_pulses``. Its lock transient goes to ``lock.png``.
+- **Settling run.** The core netlist with the oscillator, its buffer and the divider replaced by a phase integrator. A behavioural current charges 1 nF with the oscillator's frequency offset from 960 MHz, so the node holds the excess phase in oscillator cycles, and a behavioural source gives the divided clock, with edges of about 0.1 ns, where the total phase passes a multiple of 24. Every other block, the kit buffers, the wire-load estimates and the cosimulated logic are the same as in the transistor run. The oscillator's curve is the chosen band's frequency on the oscillator's own bench at the corner (the oscillator with its buffer, the divider's clock input as load and the core's wire loads), at seven control voltages within 0.25 V of the core's lock voltage, in one stepped run, interpolated linearly between them. With the wire loads the curve reads within 0.05% of the core's own ring (959.5 MHz at the voltage where the core ran 960 MHz at tt), so it is taken as measured. The divider's delay is left out, because it only shifts the divided clock's phase, which the start takes out. The run starts 20 mV below the curve's own lock voltage (``settling_vlock_v``) and 3 ns late, and lasts 2 µs with steps of at most 0.1 ns. With the first filter the slow corner had not settled after 2 µs, so the run lasted 3 µs and then 2.5 µs. With the present filter runs of 2 µs read 1.1, 2.9 and 1.7 ppm over their last 0.5 µs at tt, slow and fast, with the phase error under 0.1 ns from 0.8 µs on, while a run of 1.6 µs read 50.8 ppm at tt, where the tail near the loop's zero was still moving (see the failure notes, also for the steps of 0.2 and 0.15 ns). It gives ``frequency_error_ppm`` and ``window_margin_ns`` over its last 0.5 µs, ``start_phase_ns`` and ``boosted_pulses``. Its lock transient goes to ``lock.png``.
 - **Ten cycles on transistors.** The whole core starts at the lock voltage with C1 at the same voltage and the divided clock 1.5 ns late at edge 1, and runs ten reference cycles. A run with the pump off first gives the divided clock's phase and the oscillator's frequency, and the lock voltage is corrected by that frequency for the core's own loads. Both runs are bounded at 30 steps an oscillator cycle, as in the search bench: the ring then runs about 0.23% slower than at 50 (947.5 against 949.7 MHz at tt before the correction), which the correction takes out because both runs share the bound, and at tt the counts, the correction and the model's agreement were those of 50 steps (24, 1.66 against 1.68 ns, 2.9 against 3.8%) at 0.77 of the CPU time. The bench prints the oscillator cycles counted in each divided period (``count_min``, ``count_max``), the phase error at edges 1 and 11, how far it moved toward zero (``correction_ns``) and the change of vctrl (``vctrl_step_mv``). It fails unless every count is 24 and the phase error fell. It also prints the Newton iterations of this run a simulated microsecond (``in_lock_iterations_per_us``); the whole transistor run makes its own projection at 50 steps a cycle (below).
 - **Model agreement.** The model (``kedss/model.py``) runs from the state at edge 1 of the ten cycles, with vctrl and C1 read there, the phase error at edge 1 and the doubled pump where the logic set it, on parameters measured in the same bench: the band's curve scaled to the frequency the core's ring gave at the ten cycles' step bound (for the settling run, the curve as its oscillator follows it), the pump's currents about the lock voltage, R, C1 and C2, the window and the reset pulse. ``model_error_pct`` is the largest difference of the phase errors at the eleven edges, as a share of the step at edge 1 (the plan's definition), and ``settling_model_error_pct`` is the same over the settling run's 80 edges from its start. ``tests/test_model.py`` shows that a doubled pump current or Kvco moves the figure past 20%.
 

@@ -14,9 +14,10 @@ TARGET = 960e6
 # XSPICE lowers trtol to 1 for every run with a bridge, which halves the time step of the whole core; the
 # step is bounded by 50 a VCO cycle anyway
 XSPICE_INIT = ["set xtrtol=7"]
-# from uic the bias nodes start at zero and the ring runs 0.5 to 1.5% slow for about ten cycles, so the count
-# starts at rise 12. Eight cycles give the frequency to 0.02% at 20 ps steps, and the stop leaves room for
-# 20 rises at 450 MHz
+# each run starts from the operating point with the ring held low, so a filtered reference inside the ring is
+# settled from the first cycle. The ring's own bias still moves once it swings, and the ring runs 1 to 1.5%
+# slow for about ten cycles, so the count starts at rise 12. Eight cycles give the frequency to 0.02% at 20 ps
+# steps, and the stop leaves room for 20 rises at 450 MHz
 MEASURED_FIRST = 12
 MEASURED_CYCLES = 8
 MEASURED_STOP = 50e-9
@@ -33,6 +34,10 @@ STAIR_CYCLES = 5
 # 40 steps a cycle of the fastest point: the ring reads within 0.15% of 20 ps steps (tt, bands 3 to 12)
 STAIR_STEPS = 40
 STAIR_MARGIN = 1.3
+
+# the divider's clock input stands in for the divider, as in the vco bench: the ring read within 0.01% of its
+# frequency with the divider (125 C, 1.71 V, tt) in half the CPU time, since the divider never reaches the ring
+DIVIDER_LOAD = ("cdiv clk_div 0 10f", "xdivload clk_div 0 0 vdd vdd div_load sky130_fd_sc_hd__inv_1")
 
 BIAS_NODES = ("vpre", "ibias_pump", "ibias_tvc")
 # the pfd's pulses are read from the third reference cycle
@@ -167,6 +172,17 @@ class CoreBench:
             ".end",
         ]) + "\n"
 
+    def logic(self, name):
+        """A link in the run folder to the cosimulated logic that make built. Without the file d_cosim runs
+        with no ports, and the logic then never moves, so a missing build stops the bench here."""
+        built = ROOT / "build/cosim" / name
+        if not built.is_file():
+            raise MeasureError(f"{built} is not built (make all)")
+        link = self.folder / name
+        link.unlink(missing_ok=True)
+        link.symlink_to(built)
+        return link
+
     def simulate(self, name, lines, init=(), allowed=(), minutes=30, core=None):
         text, cpu = ngspice.run(self.deck(name, lines, core), self.folder, name, minutes=minutes, init=init,
                                 allowed=allowed)
@@ -213,7 +229,7 @@ class CoreBench:
             raise MeasureError("the bias operating point has not been run (vpre)")
         return ".ic " + " ".join(f"v(xcore.{node})={volts:.5f}" for node, volts in sorted(self.bias_levels.items()))
 
-    # oscillator with its buffer and divider, band by static levels through kit buffers
+    # oscillator with its buffer and the divider's clock load, band by static levels through kit buffers
     def frequencies(self, points, temperature=None, supply=None, slowest=None):
         """Oscillator frequency at each (band, vctrl), at the corner or at another temperature and supply.
 
@@ -230,10 +246,9 @@ class CoreBench:
             "xvco vctrl band3 band2 band1 band0 vdd ring vdd 0 vco",
             "xoutbuf ring clk_div clk_out vdd 0 outbuf",
             "cload clk_out 0 200f",
-            "xdivider clk_div vdd 0 0 0 fdiv vdd 0 divider",
-            "xfb fdiv 0 0 vdd vdd fdiv_logic sky130_fd_sc_hd__buf_1",
-            ".options method=trap bypass=1",
-            "* the ring held low at the start, so it starts at once",
+            *DIVIDER_LOAD,
+            ".options method=trap bypass=1 klu",
+            "* the ring held low at the operating point, so it starts at once",
             ".ic v(ring)=0",
             ".control",
         ]
@@ -241,7 +256,7 @@ class CoreBench:
             lines += [f"alter vctrl = {volts}"]
             lines += [f"alter vb{bit} = {supply * ((band >> bit) & 1)}" for bit in range(4)]
             lines += [
-                f"tran 20p {stop * 1e9:.4g}n 0 20p uic",
+                f"tran 20p {stop * 1e9:.4g}n 0 20p",
                 f"meas tran first{index} when v(clk_out)={supply / 2} rise={MEASURED_FIRST}",
                 f"meas tran last{index} when v(clk_out)={supply / 2} rise={MEASURED_FIRST + MEASURED_CYCLES}",
             ]
@@ -253,9 +268,9 @@ class CoreBench:
     def staircase(self, points, guesses, name="vco_staircase"):
         """Oscillator frequency at each (band, vctrl), all in one run that steps from point to point.
 
-        guesses are the expected frequencies, which size each step: the first waits for the bias to come up
-        from zero, a step of vctrl STAIR_SETTLE cycles and a step of the band alone STAIR_BAND_SETTLE, then
-        STAIR_CYCLES are counted. A step that ends before its count does fails the run."""
+        guesses are the expected frequencies, which size each step: the first waits MEASURED_FIRST cycles for
+        the ring's bias to settle once it swings, a step of vctrl STAIR_SETTLE cycles and a step of the band alone
+        STAIR_BAND_SETTLE, then STAIR_CYCLES are counted. A step that ends before its count does fails the run."""
         if len(points) != len(guesses) or not points:
             raise MeasureError("one guess is needed for each point")
         starts, reads, time = [], [], 0.0
@@ -285,13 +300,12 @@ class CoreBench:
             "xvco vctrl band3 band2 band1 band0 vdd ring vdd 0 vco",
             "xoutbuf ring clk_div clk_out vdd 0 outbuf",
             "cload clk_out 0 200f",
-            "xdivider clk_div vdd 0 0 0 fdiv vdd 0 divider",
-            "xfb fdiv 0 0 vdd vdd fdiv_logic sky130_fd_sc_hd__buf_1",
+            *DIVIDER_LOAD,
             *self.wire_loads(("ring", "clk_div")),
             ".options method=trap bypass=1 klu",
             ".ic v(ring)=0",
             ".control",
-            f"tran {step:.4g} {time:.6g} 0 {step:.4g} uic",
+            f"tran {step:.4g} {time:.6g} 0 {step:.4g}",
         ]
         for index, read in enumerate(reads):
             lines += [
