@@ -132,7 +132,7 @@ The model bench measures every parameter at its corner, on the corner's transist
    * - band curves
      - every band at vpre, then each band that a target from 18.0 to 24.0 or a band recovery can reach at
        0.5 V and 1.2 V, all in stepped runs of the oscillator with its buffer and the divider's clock input
-       as load, each started from the operating point with the ring held low. The
+       as load, each started from the operating point by a short pull on the ring node. The
        middle band is also measured at 0.65, 0.8 and 1.1 V, and every other reachable band takes that shape
        between its own three points
    * - pump currents

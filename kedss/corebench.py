@@ -14,9 +14,9 @@ TARGET = 960e6
 # XSPICE lowers trtol to 1 for every run with a bridge, which halves the time step of the whole core; the
 # step is bounded by 50 a VCO cycle anyway
 XSPICE_INIT = ["set xtrtol=7"]
-# each run starts from the operating point with the ring held low, so a filtered reference inside the ring is
-# settled from the first cycle. The ring's own bias still moves once it swings, and the ring runs 1 to 1.5%
-# slow for about ten cycles, so the count starts at rise 12. Eight cycles give the frequency to 0.02% at 20 ps
+# each run starts from the operating point, so a filtered reference inside the ring is settled from the first
+# cycle, and a short pull on the ring node starts it. The ring's own bias still moves once it swings, and the
+# ring runs 1 to 1.5% slow for about ten cycles, so the count starts at rise 12. Eight cycles give the frequency to 0.02% at 20 ps
 # steps, and the stop leaves room for 20 rises at 450 MHz
 MEASURED_FIRST = 12
 MEASURED_CYCLES = 8
@@ -38,6 +38,11 @@ STAIR_MARGIN = 1.3
 # the divider's clock input stands in for the divider, as in the vco bench: the ring read within 0.01% of its
 # frequency with the divider (125 C, 1.71 V, tt) in half the CPU time, since the divider never reaches the ring
 DIVIDER_LOAD = ("cdiv clk_div 0 10f", "xdivload clk_div 0 0 vdd vdd div_load sky130_fd_sc_hd__inv_1")
+
+# an .ic on the ring led the operating point of the compensated trial's reference through gmin stepping to a
+# false state at fast and -40 C (its filtered node at 6 mV, vr at 0.38 V), which its plain operating point does
+# not reach; 0.6 pC drawn from the balanced ring starts it as well
+RING_KICK = "ikick ring 0 pulse(0 2m 0.1n 0.1n 0.1n 0.3n 1)"
 
 BIAS_NODES = ("vpre", "ibias_pump", "ibias_tvc")
 # the pfd's pulses are read from the third reference cycle
@@ -248,8 +253,7 @@ class CoreBench:
             "cload clk_out 0 200f",
             *DIVIDER_LOAD,
             ".options method=trap bypass=1 klu",
-            "* the ring held low at the operating point, so it starts at once",
-            ".ic v(ring)=0",
+            RING_KICK,
             ".control",
         ]
         for index, (band, volts) in enumerate(points):
@@ -303,7 +307,7 @@ class CoreBench:
             *DIVIDER_LOAD,
             *self.wire_loads(("ring", "clk_div")),
             ".options method=trap bypass=1 klu",
-            ".ic v(ring)=0",
+            RING_KICK,
             ".control",
             f"tran {step:.4g} {time:.6g} 0 {step:.4g}",
         ]

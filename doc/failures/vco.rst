@@ -443,6 +443,42 @@ at 0.967 V at slow read 1571 MHz there against 996 MHz settled (a design
 deck with the core run's start). These margins therefore do not judge this cell, which settles within
 0.1% 0.3 µs after en.
 
+The core runs now start from the operating point with the ring held low
+(commit e8d5f2f). On the second trial rebuilt on the schematic (see below),
+the drift bench at slow then read 313.7 mV for held_band_drift and 13 mV for
+held_band_worst, its worst case the highest lock point in band 13 picked at
+125 C and 1.71 V and held at -40 C and 1.71 V at 1.187 V (drift bench at slow,
+the rebuilt trial with e8d5f2f).
+
+False operating point of the trial's reference in the core runs
+---------------------------------------------------------------
+
+At tt and fast the same drift bench stopped. At fast, -40 C and 1.71 V band 5
+at vpre read 630 MHz below band 4's 897 MHz, and at tt a point at 0.4 V ended
+before its 20th rise. A plain ``op`` of the failing deck gives the right
+state (vr and the filtered node at 0.681 V, the bypass gate at 0 V), but the
+operating point that the transient found with an ``.ic`` holding the ring
+low is another one, reached after dynamic gmin stepping failed and true gmin
+stepping ended: the filtered node at 6 mV, vr at 0.38 V, the bypass gate at
+0.67 V, and the inverter after en at 0.43 V with en at the supply, which is no
+DC solution of the cell. The filtered node then charges through Rfilter over
+microseconds. The core runs now start the ring by a 0.3 ns pull on its node
+in place of the ``.ic``, which gave band 5 at 942 MHz above band 4 there, and
+on the project's ring every held case of the drift bench at tt within 1 mV
+of the ``.ic`` start. The trial still stopped the drift bench at fast, where
+band 7 at -40 C and 1.71 V read 639 MHz at 0.4 V and 588 MHz at 0.826 V, the
+second point again after failed dynamic gmin stepping; source stepping alone
+failed too. The trial's own operating point must converge at every corner
+before its core runs can judge it, so its start-up and bypass logic are to
+be mended with the ring (drift bench at tt and fast, and the failing decks
+alone, on the rebuilt trial with e8d5f2f and with the pull). The model
+bench's figures on the trial may therefore come from a false state as well:
+at slow, with the loop not yet re-tuned, it read ring L(1 MHz) of
+-84.2 dBc/Hz at 962.6 MHz, jitter_integer 14.50 ps, jitter_fractional
+63.9 ps, phase_margin_boost 50.2 degrees and phase_margin_kvco_spread
+44.8 degrees, with lock_time 7.43 us (model bench at slow on the rebuilt
+trial with e8d5f2f).
+
 Pfet mirror of the reference held at the rail cold
 --------------------------------------------------
 
