@@ -59,8 +59,10 @@ let tempnow = 0
 let half = 0
 let freq = vector(48)
 let steps = vector(48)
-let result = vector(8)
+let result = vector(9)
 let fnear = vector(3)
+let fstart = vector(2)
+let tread = 0
 let failed = vector(2)
 echo band vctrl_v frequency_mhz steps_per_cycle > vco_table.txt
 
@@ -229,6 +231,53 @@ let ioff = 0
 meas tran ioff avg i(vvco) from=10n to=20n
 let result[7] = -ioff * 1e6
 
+* start: the 960 MHz band at vpre read 0.3 us after en rises, against a start from the operating point, where
+* the filtered reference already sits at its settled level
+let vnow = vpoints[1]
+alter vtune dc = $&vnow
+let band = result[0]
+let b3 = floor(band / 8)
+let b2 = floor(band / 4) - 2 * b3
+let b1 = floor(band / 2) - 2 * floor(band / 4)
+let b0 = band - 2 * floor(band / 2)
+let level = b3 * vlevel
+alter vband3 dc = $&level
+let level = b2 * vlevel
+alter vband2 dc = $&level
+let level = b1 * vlevel
+alter vband1 dc = $&level
+let level = b0 * vlevel
+alter vband0 dc = $&level
+let point = 0
+while point < 2
+  let estimate = 0.7 * freq[3 * result[0] + 1] * 1e6
+  let tmax = 1 / (50 * 1.15 * 1.3e9)
+  let tread = 10e-9
+  if point = 0
+    alter @ven[pulse] = [ 0 $&vlevel 1n 0.3n 0.3n 1 2 ]
+    let tread = 301e-9
+  else
+    alter @ven[pulse] = [ $&vlevel 0 0.1n 0.1n 0.1n 0.2n 1 ]
+  end
+  let tstop = tread + 14 / estimate
+  tran $&tmax $&tstop 0 $&tmax
+  let tfirst = 0
+  let tlast = 0
+  meas tran tfirst when v(clk_out)=$&vth rise=1 td=$&tread
+  meas tran tlast when v(clk_out)=$&vth rise=13 td=$&tread
+  let fstart[point] = -1
+  if tlast > tfirst
+    let fstart[point] = 12 / (tlast - tfirst) / 1e6
+  else
+    let failed[0] = failed[0] + 1
+  end
+  let point = point + 1
+end
+let result[8] = 100
+if fstart[0] > 0 and fstart[1] > 0
+  let result[8] = 100 * (fstart[0] / fstart[1] - 1)
+end
+
 * pushing and drift at vpre, with en kicked again and the band levels at each supply
 let vnow = vpoints[1]
 alter vtune dc = $&vnow
@@ -296,6 +345,12 @@ echo "f960_mhz = $&f960"
 echo "power_mw = $&power"
 echo "start_ok = $&startok"
 echo "off_current_ua = $&offcurrent"
+let startmhz = fstart[0]
+let settledmhz = fstart[1]
+let starterror = result[8]
+echo "start_mhz = $&startmhz"
+echo "start_settled_mhz = $&settledmhz"
+echo "start_error_pct = $&starterror"
 echo "points_failed = $&misses"
 .endc
 .end

@@ -588,3 +588,142 @@ fast (vco bench at fast, and the same band run alone from that bench's deck).
 en now drives one inverter, whose output drives a second one (enint) for the
 enable switches and parks, and Mstopring1 pulls ring1 low while Mstop pulls
 out high. Band 10 at 0.5 V then starts within 2 ns.
+
+Compensated ring, third schematic trial
+---------------------------------------
+
+The third trial starts from the second one rebuilt on the schematic, whose
+vco bench figures came within about 1% of the second trial's table at tt,
+slow and fast (runs vco_tt_1, vco_slow_1 and vco_fast_1 of the trial's run
+folder). It sums the starving current in a wide diode that drives the pfet
+starvers through their own mirror, so the V-to-I keeps its headroom up to
+1.3 V at slow, halves the offset and the mirror branches, shares the pull-up
+between 12 um of pfet_01v8 and 50 um of pfet_01v8_lvt, and scales the ring,
+its bank and its starving current to 0.9 with the starvers at 12.4 times their
+mirror inputs. Its schematic is kept as ``xschem/trial/vco.sch``, which no
+bench reads until it becomes the project's vco. Its devices outside the bank,
+as drawn (W/L in um, fingers in parentheses):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - device
+     - type, size
+     - role
+   * - Mvgs, Rref
+     - nfet_01v8 80/1 (8), res_high_po_0p35 7.6 long
+     - threshold reference, 76 uA at tt
+   * - Mpv, Mpva, Mfollow, Cref
+     - pfet_01v8_lvt 160/2 (16), nfet_03v3_nvt 20/0.9 (2), MIM 20 x 20
+     - reference mirror, native follower, loop compensation
+   * - Mpvcopy, Mfollowcopy, Rrefcopy 1 to 3
+     - lvt 480/2 (48), nvt 60/0.9 (6), res_high_po_0p35 7.6 long
+     - vr copy at three times the branch
+   * - Rfilter, Cfilter, Mbypass
+     - res_high_po_0p35 265 long, MIM 38.5 x 38.5 (4), nfet 2/0.15
+     - filter, about 280 kohm and 12 pF, and its bypass
+   * - Rdelay, Cdelay, NOR and four inverters
+     - res_high_po_0p35 119 long, MIM 31 x 31, 0.42 to 1/0.15
+     - bypass timing, then the copy turned off
+   * - Moffset
+     - nfet_01v8 37.8/2 (3)
+     - offset current from the filtered vr
+   * - Mstartoffset, Mstartswitch
+     - nfet_01v8 113.4/2 (9), nfet 10/0.15
+     - start current while the bypass is closed, three times Moffset
+   * - Mtune, Rtune
+     - nfet_03v3_nvt 8.1/0.9, res_high_po_1p41 15.5 long
+     - V-to-I, about 4 kohm
+   * - Msum, Mcopy
+     - pfet_01v8_lvt 72/0.6 (8)
+     - wide sum diode and its copy
+   * - Mnref, Mncopy, Mpref
+     - nfet_01v8 8.7/0.6, pfet_01v8_lvt 17.4/0.6 (2)
+     - nfet starver input, and the pfet starvers' own mirror
+   * - Mstarvep1 to 3, Mstarven1 to 3
+     - pfet_01v8_lvt 216/0.6 (24), nfet_01v8 108/0.6 (12)
+     - starvers, ratio 12.4
+   * - Mup1 to 3, Muplvt1 to 3, Mdown1 to 3
+     - pfet_01v8 10.8/0.15 (2), pfet_01v8_lvt 45/0.35 (6), nfet_01v8_lvt 99/0.15 (12)
+     - pull-ups in two shares, pull-downs
+
+The bank is the project's with every capacitance and switch width at 2.385
+times (2.65 times 0.9), and no fixed MIM. The vco bench (runs vco_tt_5,
+vco_slow_5 and vco_fast_5 of the trial's run folder, schematic) and the
+trial's design decks read:
+
+==========================================  ===============  ===============  ===============
+figure (third trial schematic)              tt               slow             fast
+==========================================  ===============  ===============  ===============
+fmin / fmax (MHz)                           379 / 1546       320 / 1252       459 / 1940
+overlap, smallest span (%)                  89.0, 54.0       86.5, 45.1       91.4, 64.2
+steps (%)                                   3.81 to 5.79     4.09 to 6.10     3.65 to 5.06
+band 13 at vpre (MHz)                       1204             994              1473
+band near 960 MHz                           9                13               4
+Kvco at 0.5, 0.6, vpre, 1.2 V (MHz/V)       893, 870,        827, 772,        915, 929,
+                                            753, 672         619, 518         889, 832
+pushing (MHz/V, share of Kvco)              −11 (−0.02)      198 (0.32)       −238 (−0.27)
+drift at vpre, supply falling / rising (%)  −3.18 / −3.47    −5.18 / +2.50    +0.06 / −6.33
+largest change at vpre, four ends (%)       5.99             7.49             6.76
+rooms above / below vpre (%)                16.9 / 39.7      13.2 / 33.9      20.5 / 43.9
+drift allowed at vpre (%)                   12.1             8.4              15.7
+power at 960 MHz (mW)                       5.70             4.38             7.68
+frequency 0.3 us after en, from settled     +0.023           +0.087           −0.026
+(%, design deck)
+bypass injection (mV, design deck)          −0.073           −0.061           −0.096
+==========================================  ===============  ===============  ===============
+
+The allowed drift now covers the largest change at every corner, by 0.9% at
+slow. Band 13 at vpre reaches 976.7 MHz at ss, -40 C and 1.71 V (design
+deck), above the band plan's 970 MHz. The filter's own noise is 3.17 nV/√Hz
+at 1 MHz at slow (``.noise`` on Rfilter and Cfilter alone, pole at 38.4 kHz).
+The steps still lie outside 5.3 to 5.9%, and Kvco at vpre is 2.3 times the
+project ring's at tt, so the pump must scale to about 0.45 of its current.
+The start at slow lies within 0.013% of its 0.1% limit. The largest change
+over the four ends was taken from the bench's points file, since the bench
+prints the two diagonals. On the rebuilt second trial the same measure gives
+8.5% at slow against the 7.8% of its table above, which probably came from a
+deck started differently.
+
+The failures met on the way, from the vco bench or the trial's design decks:
+
+- A sum diode four times as wide kept the V-to-I out of compression to
+  1.2 V, but the largest change rose to 14.2%, set by the ring's switches at
+  -40 C and 1.71 V at ss while the bias currents moved by 3.3% at most. The
+  diode then got its own pfet starver mirror.
+- Pfet starvers twice as wide ran the ring 16% faster and raised the largest
+  change to 18%, since the starvers went partly into triode.
+- All-lvt pull-ups slowed the ring by 10 to 12% at 125 C, as on the second
+  trial. The shares of 12 um regular and 50 um lvt kept the cold end up.
+- Pull-downs of 150 um cost 20% of frequency through their own capacitance.
+- A shorter Rtune alone compressed the V-to-I harder and cut the room above
+  to 8.3%. The larger tuning share came only with the halved offset and the
+  wide diode.
+- The extra mirror took the power at fast to 9.20 mW. Halving the mirror
+  branches at the same densities gave 8.26 mW and the 0.9 scaling 7.48 mW.
+- With the offset halved the ring did not start with vctrl at 0 at slow
+  (start_ok 0), since the starver gates charged too slowly. Mstartoffset, on
+  only while the bypass is closed, is now three times Moffset.
+
+While the third trial was shaped only the vco bench and its design decks ran
+on it. The loop on the rebuilt second trial, and the core runs since made on
+the third, are described below.
+
+Loop and core runs on the rebuilt second trial
+----------------------------------------------
+
+The rebuilt second trial holds 115 MOSFETs in the vco against 75 in the
+project's, which takes the core to about 648 against the plan's 600. Its
+search bench at slow had not finished after 30 minutes, against about five
+for the project's ring (search bench at slow on the rebuilt trial with
+e8d5f2f). With its pump at half its current (sources and sinks at half their
+fingers) and the filter unchanged, the model bench at slow read both margins
+above 61 degrees, phase_margin_kvco_spread 57.1 degrees, lock_time 7.83 us
+(7.93 us with every band's Kvco at 0.7) and jitter_fractional 37.9 ps, but
+jitter_integer 22.4 ps against 15, with the unity gain at 0.78 MHz and the
+ring's L(1 MHz) still at -84.2 dBc/Hz, and two cases with Kvco at 0.7 whose
+lock flag rose before 40 ppm (model bench at slow on the rebuilt trial with
+the pump halved, e8d5f2f). The ring's noise, not the loop, sets the miss,
+unless the false operating point above also reaches the model bench's noise
+runs.
