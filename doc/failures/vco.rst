@@ -727,3 +727,20 @@ lock flag rose before 40 ppm (model bench at slow on the rebuilt trial with
 the pump halved, e8d5f2f). The ring's noise, not the loop, sets the miss,
 unless the false operating point above also reaches the model bench's noise
 runs.
+
+On the third trial the drift bench at slow read held_band_drift 199.2 mV and
+held_band_worst 153 mV, its worst case the highest lock point in band 11
+picked at -40 C and 1.89 V and held at 125 C and 1.71 V. At tt it stopped
+because band 12 read 938.9 MHz below band 11's 1046.5 MHz at 125 C and
+1.89 V, and at fast because band 4 at -40 C fell from 935.8 MHz at 0.918 V to
+780 MHz at 0.922 V, both from false operating points as above. With the
+project's pump and filter the model bench at slow read the ring's L(1 MHz)
+at -79.9 dBc/Hz at 962.3 MHz, jitter_integer 20.2 ps, jitter_fractional
+80.6 ps, phase_margin_boost 46.7 degrees and phase_margin_kvco_spread
+42.3 degrees with the unity gain at 2.50 MHz, and lock_time 7.33 us (drift
+and model benches on the third trial with d8880f5, schematic). The halved
+mirror branches and the extra pfet mirror, which no filter follows, are the
+likely sources of the 4.4 dB lost against the rebuilt second trial, and
+neither trial reaches the project ring's -89.0 dBc/Hz, so the mirrors after
+the filter must be sized for noise before the loop is re-tuned around the
+new Kvco.
