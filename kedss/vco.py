@@ -140,7 +140,9 @@ def gain_figures(points, vpre, vdd):
 
     Kvco at 0.5 V and 1.2 V is taken over the 50 mV inside the range, at 0.6 V and vpre over 100 mV about the
     point. Pushing is the change for a supply 50 mV either side of the corner's. Each drift is the frequency
-    at 125 C over that at -40 C, the supply falling on one diagonal and rising on the other."""
+    at 125 C over that at -40 C, the supply falling on one diagonal and rising on the other, and the largest
+    change is the fastest of the four ends over the slowest, which the rooms must hold whichever end the search
+    ran at."""
     gain = {round(volts, 3): hertz for volts, _, _, hertz in points["gain"]}
     wanted = [0.5, 0.55, 0.65, round(vpre - 0.05, 3), round(vpre + 0.05, 3), 1.15, 1.2]
     if sorted(gain) != sorted(wanted):
@@ -171,4 +173,5 @@ def gain_figures(points, vpre, vdd):
         "drift_supply_falling_pct": 100 * falling,
         "drift_supply_rising_pct": 100 * rising,
         "drift_pct": 100 * max(abs(falling), abs(rising)),
+        "drift_ends_pct": 100 * (max(drift.values()) / min(drift.values()) - 1),
     }

@@ -160,6 +160,7 @@ def test_gain_pushing_and_drift_known_answers(tmp_path):
     assert result["drift_supply_falling_pct"] == pytest.approx(100 * (1 / 1.05 - 1))
     assert result["drift_supply_rising_pct"] == pytest.approx(100 * (1 / 0.95 - 1))
     assert result["drift_pct"] == pytest.approx(100 * (1 / 0.95 - 1))
+    assert result["drift_ends_pct"] == pytest.approx(100 * (1.05 / 0.95 - 1))
 
 
 def test_drift_worst_in_both_orders(tmp_path):
@@ -169,6 +170,8 @@ def test_drift_worst_in_both_orders(tmp_path):
     assert first["drift_pct"] == pytest.approx(100 * (1 - 1 / 1.08))
     assert second["drift_pct"] == pytest.approx(100 * (1 - 1 / 1.08))
     assert first["drift_supply_falling_pct"] == pytest.approx(second["drift_supply_rising_pct"])
+    assert first["drift_ends_pct"] == pytest.approx(8.0)
+    assert second["drift_ends_pct"] == pytest.approx(8.0)
     falling = gain_figures(read_points(points_file(tmp_path / "c.txt", push=-100.0)), 0.967, 1.8)
     assert falling["pushing_mhz_per_v"] == pytest.approx(-100, rel=1e-3)
 
