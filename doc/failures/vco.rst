@@ -738,9 +738,14 @@ project's pump and filter the model bench at slow read the ring's L(1 MHz)
 at -79.9 dBc/Hz at 962.3 MHz, jitter_integer 20.2 ps, jitter_fractional
 80.6 ps, phase_margin_boost 46.7 degrees and phase_margin_kvco_spread
 42.3 degrees with the unity gain at 2.50 MHz, and lock_time 7.33 us (drift
-and model benches on the third trial with d8880f5, schematic). The halved
-mirror branches and the extra pfet mirror, which no filter follows, are the
-likely sources of the 4.4 dB lost against the rebuilt second trial, and
-neither trial reaches the project ring's -89.0 dBc/Hz, so the mirrors after
-the filter must be sized for noise before the loop is re-tuned around the
-new Kvco.
+and model benches on the third trial with d8880f5, schematic). The operating
+point of that bench's ring noise decks is the right one (the filtered node
+and vr at 0.601 V, the bypass gate and the inverter after en at 0 V), so the
+figure stands. By device at 1 MHz the noise comes from the starver mirror's
+input Mnref (67%), its feed Mncopy (15%), Mcopy (5%), Msum (5%) and Moffset
+(3%), with every other device under 1%: the flicker of the small and short
+mirror devices that the starver ratio of 12.4 multiplies, which no filter
+follows. The reference and Rfilter give under 0.2%. The mirrors after the
+filter must therefore be sized for noise, larger, longer or degenerated,
+before the loop is re-tuned around the new Kvco (the model bench's noise runs
+at slow on the third trial, ranked device by device at 1 MHz).
