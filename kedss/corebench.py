@@ -39,9 +39,7 @@ STAIR_MARGIN = 1.3
 # frequency with the divider (125 C, 1.71 V, tt) in half the CPU time, since the divider never reaches the ring
 DIVIDER_LOAD = ("cdiv clk_div 0 10f", "xdivload clk_div 0 0 vdd vdd div_load sky130_fd_sc_hd__inv_1")
 
-# an .ic on the ring led the operating point of the compensated trial's reference through gmin stepping to a
-# false state at fast and -40 C (its filtered node at 6 mV, vr at 0.38 V), which its plain operating point does
-# not reach; 0.6 pC drawn from the balanced ring starts it as well
+# 0.6 pC drawn from the balanced ring starts it; the project's ring read the same as with an .ic holding it low
 RING_KICK = "ikick ring 0 pulse(0 2m 0.1n 0.1n 0.1n 0.3n 1)"
 
 BIAS_NODES = ("vpre", "ibias_pump", "ibias_tvc")

@@ -468,10 +468,29 @@ on the project's ring every held case of the drift bench at tt within 1 mV
 of the ``.ic`` start. The trial still stopped the drift bench at fast, where
 band 7 at -40 C and 1.71 V read 639 MHz at 0.4 V and 588 MHz at 0.826 V, the
 second point again after failed dynamic gmin stepping; source stepping alone
-failed too. The trial's own operating point must converge at every corner
-before its core runs can judge it, so its start-up and bypass logic are to
-be mended with the ring (drift bench at tt and fast, and the failing decks
-alone, on the rebuilt trial with e8d5f2f and with the pull). The model
+failed too. The pull does not avoid the false states, since it acts only after the
+operating point is found (drift bench at tt and fast, and the failing decks
+alone, on the rebuilt trial with e8d5f2f and with the pull).
+
+The cause lies in the core runs' options. Direct Newton iteration fails at
+every operating point of the core runs, on the project's ring as well, so
+each relies on dynamic gmin stepping. Where that fails, true gmin stepping
+reports success, but with device bypass on (``bypass=1`` in the core runs'
+frequency and stepped runs) it returns a state frozen at its first large gmin
+step, which is the state with the inverter after en at mid-rail. With
+``bypass=0`` and nothing else changed, dynamic gmin stepping found the right
+state at all 12 points of the third trial where it had failed. With the
+ring's loop broken none of 94 points failed, and with it intact 8 to 11 of
+the same points did, whichever device of the reference, parks and bypass
+logic was changed, so the ring's own DC point trips the stepping. An
+operating point sweep of the third trial (16 bands at 9 control voltages)
+found false states at up to 11 of 144 points at fast and -40 C and up to 6
+at tt, and none were found at slow (the trial's operating point decks and
+drift benches at tt, slow and fast). The core runs' options therefore change
+to ``bypass=0`` with the compensated ring, whose adoption they guard, at
+their cost in CPU time. Feeding Rdelay from en in place of enint, so that the
+bypass logic's DC state follows en alone, cut the failures at those 12 points
+to 2 but at 94 broader points only from 11 to 10, and is not kept. The model
 bench's figures on the trial may therefore come from a false state as well:
 at slow, with the loop not yet re-tuned, it read ring L(1 MHz) of
 -84.2 dBc/Hz at 962.6 MHz, jitter_integer 14.50 ps, jitter_fractional
@@ -749,3 +768,61 @@ follows. The reference and Rfilter give under 0.2%. The mirrors after the
 filter must therefore be sized for noise, larger, longer or degenerated,
 before the loop is re-tuned around the new Kvco (the model bench's noise runs
 at slow on the third trial, ranked device by device at 1 MHz).
+
+Starver mirror sized for noise on the third trial
+-------------------------------------------------
+
+Mnref and Mncopy at 19.3/1.8 um (three fingers) in place of 8.7/0.6 um, with
+the same starver current at ss and 125 C, took the ring's L(1 MHz) at slow
+from -79.9 to -83.5 dBc/Hz and jitter_integer from 20.2 to 14.2 ps with the
+project's pump (model bench at slow, schematic). At 13.9/1.2 um the figures
+were -82.3 dBc/Hz and 15.8 ps. ``xschem/trial/vco.sch`` now carries the
+19.3/1.8 um pair. By device at 1 MHz Mnref then gives 42.5%, Mcopy 15.1%,
+Msum 13.6%, Moffset 9.5% and Mncopy 7.8%. On the vco bench (schematic) the
+largest change over the four ends fell to 2.6, 7.8 and 3.2% at tt, slow and
+fast within the 13.8, 9.9 and 17.5% that the rooms allow, Kvco at vpre rose
+to 840, 689 and 983 MHz/V, and the power at 960 MHz stayed at 7.66 mW at
+fast. Kvco at vpre rose by 8 to 11%, and with the pump unchanged
+phase_margin_boost read 45.8 degrees, phase_margin_kvco_spread 40.1 degrees
+and jitter_fractional 88.3 ps at slow.
+
+Failures met on the way:
+
+- Degeneration of about 0.73 kohm in the mirror inputs and 58 ohm in each
+  nfet starver's source gave -83.9 dBc/Hz, but the top bands ran faster
+  (fmax 2014 MHz at tt), the largest change at slow rose to 14.6% against
+  9.4% allowed, and the start reading reached 0.70% at slow. nbias rose from
+  0.90 to 1.03 V, which probably drives the starvers harder while they are
+  in triode at each edge. The resistors were removed.
+- A long mirror input does not track a short starver over temperature. From
+  -40 to 125 C the mirror ratio moved from 11.98 to 11.90 with the 8.7/0.6 um
+  input, from 9.17 to 9.39 with 17.4/1.2 um and from 7.44 to 8.20 with
+  34.8/2.4 um, so the length was raised in steps and the drift read on the
+  bench at each.
+- The rest is out of reach with these devices. Msum, Mcopy and Moffset give
+  mostly channel thermal noise at 1 MHz, which alone is 10% of the trial's
+  total, so with no noise from Mnref and Mncopy the ring would read about
+  -89.7 dBc/Hz. Lowering their gm needs headroom on the sum node (Mtune has
+  0.39 V across it against a saturation voltage of 0.45 V at slow and 1.3 V),
+  and a lower mirror ratio needs more branch current, while the power at
+  fast is already 7.66 of 8 mW. Reaching -91 dBc/Hz needs a larger current
+  budget or a sum stage with more headroom.
+- The kit's combined models have no wide res_high_po, and ``mult`` on the
+  resistor subcircuit read the same resistance as one device, so parallel
+  resistors were drawn as separate devices.
+
+Start reading on the third trial
+--------------------------------
+
+The vco bench's start reading on the third trial is 0.156, 0.360 and 0.017%
+at tt, slow and fast, against 0.1%, while the trial's design decks read
++0.023, +0.087 and -0.026%. The bench reads the settled frequency 10 ns after
+a 0.2 ns drop of en from the operating point, and the start 0.3 µs after en
+rises from low, while the design decks compared with a run from the operating
+point alone, so the two set-ups differ. With the larger Mnref and Mncopy it read 0.230, 0.502 and 0.036% (vco
+bench at tt, slow and fast on the third trial and on the noise step,
+schematic). Which of the two readings is off has not been traced.
+
+The trial uses nfet_03v3_nvt for Mfollow, Mfollowcopy and Mtune. The plan
+allows kit devices in every cell and limits only the lvt devices to the vco
+and the divider, so the native devices stand.
