@@ -59,7 +59,7 @@ let tempnow = 0
 let half = 0
 let freq = vector(48)
 let steps = vector(48)
-let result = vector(9)
+let result = vector(8)
 let fnear = vector(3)
 let fstart = vector(2)
 let tread = 0
@@ -273,19 +273,8 @@ while point < 2
   end
   let point = point + 1
 end
-let result[8] = 100
-if fstart[0] > 0 and fstart[1] > 0
-  let result[8] = 100 * (fstart[0] / fstart[1] - 1)
-end
 
-* pushing and drift at vpre, with en kicked again and the band levels at each supply
-let vnow = vpoints[1]
-alter vtune dc = $&vnow
-let band = result[0]
-let b3 = floor(band / 8)
-let b2 = floor(band / 4) - 2 * b3
-let b1 = floor(band / 2) - 2 * floor(band / 4)
-let b0 = band - 2 * floor(band / 2)
+* pushing and drift in the same band at vpre, with en kicked again and the band levels at each supply
 let point = 0
 while point < 6
   if point < 2
@@ -347,7 +336,10 @@ echo "start_ok = $&startok"
 echo "off_current_ua = $&offcurrent"
 let startmhz = fstart[0]
 let settledmhz = fstart[1]
-let starterror = result[8]
+let starterror = 100
+if fstart[0] > 0 and fstart[1] > 0
+  let starterror = 100 * (fstart[0] / fstart[1] - 1)
+end
 echo "start_mhz = $&startmhz"
 echo "start_settled_mhz = $&settledmhz"
 echo "start_error_pct = $&starterror"

@@ -16,8 +16,8 @@ TARGET = 960e6
 XSPICE_INIT = ["set xtrtol=7"]
 # each run starts from the operating point, so a filtered reference inside the ring is settled from the first
 # cycle, and a short pull on the ring node starts it. The ring's own bias still moves once it swings, and the
-# ring runs 1 to 1.5% slow for about ten cycles, so the count starts at rise 12. Eight cycles give the frequency to 0.02% at 20 ps
-# steps, and the stop leaves room for 20 rises at 450 MHz
+# ring runs 1 to 1.5% slow for about ten cycles, so the count starts at rise 12. Eight cycles give the
+# frequency to 0.02% at 20 ps steps, and the stop leaves room for 20 rises at 450 MHz
 MEASURED_FIRST = 12
 MEASURED_CYCLES = 8
 MEASURED_STOP = 50e-9
