@@ -206,7 +206,7 @@ The plan was reviewed before design by reviewers who had no part in it and were 
      - A ring still settling after a slow filter's bypass misreads the converter's 1% decision in the first search frame.
      - blocks search at a corner
      - The ring is within 0.1% of its final frequency 0.3 µs after en, inside BIAS, at every corner.
-     - Project row vco_start from the vco bench, and the search bench's rows. The row comes with the filtered reference (vco_start in signoff/pending).
+     - The vco bench's start_error_pct (the 960 MHz band 0.3 µs after en against a start from the operating point, 0.004% at tt on the present ring in CI's run of 550d56f), and the search bench's rows. The project row vco_start on it comes with the filtered reference (vco_start in signoff/pending).
    * - V4
      - With every band's Kvco at ×0.7 the worst lock at slow is 8.12 µs against 8 µs, spent in the search and the lock count.
      - degrades lock_time once the extracted ring moves Kvco
@@ -241,7 +241,7 @@ The plan was reviewed before design by reviewers who had no part in it and were 
      - A start row that compares with the run's own final value passes a ring whose filtered node is still 0.5% off, because with a time constant over 1.6 µs the final value is not reached in a short run.
      - degrades the search's decision point
      - Compare with a short run started from the operating point with the filtered node at the reference.
-     - Project row vco_start, with the filtered reference (in signoff/pending).
+     - The vco bench's start_error_pct, whose reference run starts from the operating point, where the filtered node sits at the reference. The project row vco_start on it comes with the filtered reference (in signoff/pending).
    * - W7
      - Long, wide sources after the filter would lengthen the starvers, which already failed on the trial: at 1.2 µm and twice the width the ring ran 70% faster and the span fell to 9.6%.
      - would break the span
