@@ -17,7 +17,7 @@ The analog blocks are xschem schematics in `xschem/`, one leaf cell each, with t
 
 ## Results
 
-Every figure below is from the transistor schematics with estimated wire loads and the kit cells from their extracted layout (view: schematic); no block is drawn yet, so none is from an extracted layout. "CI" is `.ci/run` in a clean clone of commit 550d56f with an empty HOME on eight cores (eight benches at once), the machine otherwise idle: it took 1243 s of wall time and 7073 s of CPU time (117 minutes) in all, against the 140 CPU minutes budgeted, of which the sign-off's spec check took 994 s of wall time and its two faults 223 s, and ended `SIGNOFF OPEN` with exit 0, every failing row on `signoff/pending`. Its oscillator runs start from the operating point and load the buffer with the divider's clock input, so the figures that rest on the oscillator's curves moved a little from the CI run of 9b76847, and lock_frequency at fast moved from 6.85 to 28.0 ppm. By the file times of their run folders, the loop bench took the most time, about 870 to 1020 s of wall time a corner, then the search bench, about 460 to 590 s. The commits after 550d56f change documents, the pending list, a comment in `kedss/corebench.py` and the compensated trial's schematic `xschem/trial/vco.sch`, which no bench reads. Model figures are the loop model's (`kedss/model.py`) on parameters that its bench measured at the same corner in the same run; jitter figures are estimates from `.noise` and the ring's impulse sensitivity (`doc/jitter.rst`).
+Every figure below is from the transistor schematics with estimated wire loads and the kit cells from their extracted layout (view: schematic); no block is drawn yet, so none is from an extracted layout. "CI" is `.ci/run` in a clean clone of commit 550d56f with an empty HOME on eight cores (eight benches at once), the machine otherwise idle: it took 1243 s of wall time and 7073 s of CPU time (117 minutes) in all, against the 140 CPU minutes budgeted, of which the sign-off's spec check took 994 s of wall time and its two faults 223 s, and ended `SIGNOFF OPEN` with exit 0, every failing row on `signoff/pending`. Its oscillator runs start from the operating point and load the buffer with the divider's clock input, so the figures that rest on the oscillator's curves moved a little from the CI run of 9b76847, and lock_frequency at fast moved from 6.85 to 28.0 ppm. By the file times of their run folders, the loop bench took the most time, about 870 to 1020 s of wall time a corner, then the search bench, about 460 to 590 s. The commits after 550d56f change documents, the pending list, a comment in `kedss/corebench.py`, the compensated trial's schematic `xschem/trial/vco.sch`, which no bench reads, and the vco bench's deck, whose start reading was rearranged without changing its runs (every figure and point identical at tt; slow and fast not rerun). Model figures are the loop model's (`kedss/model.py`) on parameters that its bench measured at the same corner in the same run; jitter figures are estimates from `.noise` and the ring's impulse sensitivity (`doc/jitter.rst`).
 
 The whole loop on transistors took about 41 CPU minutes a corner with its preparation on an earlier machine, over the 30 minutes a corner that the specification allows it, so CI judges the lock rows on the specification's two stand-in runs: a settling run with the oscillator and divider behavioural, fitted to their transistor runs at the corner, and ten reference cycles on transistors alone from lock (`doc/loop.rst`).
 
