@@ -22,19 +22,31 @@ port        dir     use
 Components
 ----------
 
+The devices are those of the schematic, ``xschem/filter.sch``. The values are
+R, C1 and C2 as the model bench fits them to the filter cell's own admittance
+at ``vctrl`` from 1 kHz to 10 GHz, with the preset open and ``vctrl`` at
+0.9 V, in CI's run on a clean clone of 550d56f (schematic, the figures that
+the README gives). The fit takes in all that the cell itself puts on
+``vctrl``, its switches included; the pump, the bias cell and the
+oscillator's input are not in it.
+
 =======  ====================================  =========  =========  =========
 part     device                                tt         slow       fast
 =======  ====================================  =========  =========  =========
-R1       ``res_high_po_0p35``, L 19.2 µm       20.1 kΩ    23.4 kΩ    17.2 kΩ
-C1       ``cap_mim_m3_1``, 17 × 30 × 30 µm     30.9 pF    34.7 pF    27.3 pF
-C2       ``cap_mim_m3_1``, 20.3 × 20.3 µm      0.83 pF    0.93 pF    0.73 pF
+R1       ``res_high_po_0p35``, L 24 µm         24.8 kΩ    29.0 kΩ    21.3 kΩ
+C1       ``cap_mim_m3_1``, 9 × 30 × 30 µm      16.5 pF    18.5 pF    14.6 pF
+C2       ``cap_mim_m3_1``, 20.3 × 20.3 µm      0.86 pF    0.96 pF    0.75 pF
 =======  ====================================  =========  =========  =========
 
-At tt the zero 1 / (2π·R·C1) is at 0.26 MHz and the pole
-(C1 + C2) / (2π·R·C1·C2) at 9.7 MHz, with C1/C2 = 37. The kit's R and C move
-in the same direction at the corners, so both frequencies move by about
-−25 % at slow and +33 % at fast. The pump's current is made on the same
-resistor, so Icp·R stays within 5 % of 0.46 V.
+From these values, at tt the zero 1 / (2π·R·C1) is at 0.39 MHz
+(R·C1 = 0.41 µs) and the pole (C1 + C2) / (2π·R·C1·C2) at 7.9 MHz, with
+C1/C2 = 19. The kit's R and C move in the same direction at the corners, so
+the zero is at 0.30 MHz at slow and 0.51 MHz at fast, and the pole at 6.0 and
+10.5 MHz, both 23 to 24 % lower at slow and 32 to 33 % higher at fast, and
+C1/C2 stays between 19.2 and 19.5.
+The pump's current is made on the same kind of resistor, so with the pump's
+normal current from the same run (23.3, 18.9 and 28.1 µA) Icp·R is 0.58,
+0.55 and 0.60 V, within 5 % of 0.57 V.
 
 Preset switches
 ---------------
