@@ -46,7 +46,7 @@ the zero is at 0.30 MHz at slow and 0.51 MHz at fast, and the pole at 6.0 and
 C1/C2 stays between 19.2 and 19.5.
 The pump's current is made on the same kind of resistor, so with the pump's
 normal current from the same run (23.3, 18.9 and 28.1 µA) Icp·R is 0.58,
-0.55 and 0.60 V, within 5 % of 0.57 V.
+0.55 and 0.60 V, within 4.4 % of 0.573 V.
 
 Preset switches
 ---------------
